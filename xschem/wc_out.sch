@@ -1,0 +1,259 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=UP}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=DN}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=VTRIP}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=PD}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=PDB}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=READY}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=ABOVE}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=BELOW}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=INBAND}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 30.0 0 0 {name=l1 sig_type=std_logic lab=RH}
+C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20.0 -30.0 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 0.0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {header, standard vt for low off leakage} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MRP W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440.0 30.0 0 0 {name=l5 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 400.0 0.0 0 0 {name=l6 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 440.0 -30.0 0 0 {name=l7 sig_type=std_logic lab=RH}
+C {lab_pin.sym} 440.0 0.0 0 0 {name=l8 sig_type=std_logic lab=VDD}
+T {long, holds reference near 2 uA} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 0 {name=MRN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860.0 -30.0 0 0 {name=l9 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 860.0 30.0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 0.0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {long, lvt keeps vtrip near 0.7 V} 880 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MUH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 30.0 0 0 {name=l13 sig_type=std_logic lab=UH}
+C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 -30.0 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 0.0 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {always-on twin of xmrh} 1300 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=MUP W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700.0 30.0 0 0 {name=l17 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1660.0 0.0 0 0 {name=l18 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 1700.0 -30.0 0 0 {name=l19 sig_type=std_logic lab=UH}
+C {lab_pin.sym} 1700.0 0.0 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {copy of xmrp} 1720 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=MUN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20.0 190.0 0 0 {name=l21 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} -20.0 220.0 0 0 {name=l22 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 20.0 250.0 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 220.0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {copy of xmrn} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MDH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 250.0 0 0 {name=l25 sig_type=std_logic lab=DH}
+C {lab_pin.sym} 400.0 220.0 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 190.0 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 220.0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {always-on twin of xmrh} 460 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 220 0 0 {name=MDP W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860.0 250.0 0 0 {name=l29 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=DH}
+C {lab_pin.sym} 860.0 220.0 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {copy of xmrp} 880 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 220 0 0 {name=MDN W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280.0 190.0 0 0 {name=l33 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1280.0 250.0 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {copy of xmrn} 1300 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MUZ W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1700.0 250.0 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 220.0 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {pd pull-down, long for low leakage} 1720 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MDZ W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 410.0 0 0 {name=l41 sig_type=std_logic lab=DN}
+C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20.0 470.0 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {pd pull-down, long for low leakage} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 440 0 0 {name=MBP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 470.0 0 0 {name=l45 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 440.0 410.0 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 440.0 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {minimum, slow path} 460 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 410.0 0 0 {name=l49 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 820.0 440.0 0 0 {name=l50 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 860.0 470.0 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 440.0 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {minimum, slow path} 880 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=MA1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 470.0 0 0 {name=l53 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1280.0 410.0 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VDD}
+T {nor3 stack, three in series} 1300 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 440 0 0 {name=MA2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 470.0 0 0 {name=l57 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 1700.0 410.0 0 0 {name=l59 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {nor3 stack, three in series} 1720 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MA3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 690.0 0 0 {name=l61 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 20.0 630.0 0 0 {name=l63 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {fast input next to output} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MA4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {minimum} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MA5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 860.0 690.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 660.0 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {minimum} 880 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MA6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 630.0 0 0 {name=l73 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1280.0 690.0 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 660.0 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {minimum} 1300 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 660 0 0 {name=MB1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 690.0 0 0 {name=l77 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1660.0 660.0 0 0 {name=l78 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1700.0 630.0 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 660.0 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {nor3 stack, three in series} 1720 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 910.0 0 0 {name=l81 sig_type=std_logic lab=B2}
+C {lab_pin.sym} -20.0 880.0 0 0 {name=l82 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 20.0 850.0 0 0 {name=l83 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 20.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VDD}
+T {nor3 stack, three in series} 40 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=MB3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 910.0 0 0 {name=l85 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 400.0 880.0 0 0 {name=l86 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 440.0 850.0 0 0 {name=l87 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 440.0 880.0 0 0 {name=l88 sig_type=std_logic lab=VDD}
+T {fast input next to output} 460 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MB4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 850.0 0 0 {name=l89 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 820.0 880.0 0 0 {name=l90 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 860.0 910.0 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 880.0 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {minimum} 880 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MB5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 850.0 0 0 {name=l93 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 1240.0 880.0 0 0 {name=l94 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 1280.0 910.0 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 880.0 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {minimum} 1300 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MB6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 850.0 0 0 {name=l97 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 1660.0 880.0 0 0 {name=l98 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1700.0 910.0 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 880.0 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {minimum} 1720 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1130.0 0 0 {name=l101 sig_type=std_logic lab=NB}
+C {lab_pin.sym} -20.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 20.0 1070.0 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 1100.0 0 0 {name=l104 sig_type=std_logic lab=VDD}
+T {minimum} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1130.0 0 0 {name=l105 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 400.0 1100.0 0 0 {name=l106 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 440.0 1070.0 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 1100.0 0 0 {name=l108 sig_type=std_logic lab=VDD}
+T {minimum} 460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1130.0 0 0 {name=l109 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 820.0 1100.0 0 0 {name=l110 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 860.0 1070.0 0 0 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860.0 1100.0 0 0 {name=l112 sig_type=std_logic lab=VDD}
+T {minimum} 880 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1100 0 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1130.0 0 0 {name=l113 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1240.0 1100.0 0 0 {name=l114 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1280.0 1070.0 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 1100.0 0 0 {name=l116 sig_type=std_logic lab=VDD}
+T {minimum} 1300 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MN5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1070.0 0 0 {name=l117 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1660.0 1100.0 0 0 {name=l118 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1700.0 1130.0 0 0 {name=l119 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1700.0 1100.0 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {nand4 stack, fast input next to output} 1720 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1290.0 0 0 {name=l121 sig_type=std_logic lab=N1}
+C {lab_pin.sym} -20.0 1320.0 0 0 {name=l122 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 20.0 1350.0 0 0 {name=l123 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 20.0 1320.0 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {nand4 stack, four in series} 40 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MN7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1290.0 0 0 {name=l125 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 400.0 1320.0 0 0 {name=l126 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 440.0 1350.0 0 0 {name=l127 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 440.0 1320.0 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {nand4 stack, four in series} 460 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MN8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1290.0 0 0 {name=l129 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 820.0 1320.0 0 0 {name=l130 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 860.0 1350.0 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1320.0 0 0 {name=l132 sig_type=std_logic lab=VSS}
+T {nand4 stack, four in series} 880 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1320 0 0 {name=MI1 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l133 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1240.0 1320.0 0 0 {name=l134 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1280.0 1290.0 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VDD}
+T {longer l cuts hot leakage} 1300 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MI2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {drives flop d input} 1720 1360 0 0 0.2 0.2 {}
+C {capa.sym} 0 1540 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 0 1510 0 0 {name=l141 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 0 1570 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 1580 0 0 0.2 0.2 {}
+C {capa.sym} 420 1540 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 420 1510 0 0 {name=l143 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 420 1570 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 1580 0 0 0.2 0.2 {}
+C {capa.sym} 840 1540 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 840 1510 0 0 {name=l145 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 840 1570 0 0 {name=l146 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 1580 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1540 0 0 {name=CW4 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1260 1510 0 0 {name=l147 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1260 1570 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1300 1580 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1540 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1680 1510 0 0 {name=l149 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1680 1570 0 0 {name=l150 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1720 1580 0 0 0.2 0.2 {}
+C {capa.sym} 0 1760 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 0 1730 0 0 {name=l151 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 0 1790 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 1800 0 0 0.2 0.2 {}
+C {capa.sym} 420 1760 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 420 1730 0 0 {name=l153 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 420 1790 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 1800 0 0 0.2 0.2 {}
+C {capa.sym} 840 1760 0 0 {name=CW8 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 840 1730 0 0 {name=l155 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 840 1790 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 1800 0 0 0.2 0.2 {}
