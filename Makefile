@@ -11,9 +11,7 @@ XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 .DELETE_ON_ERROR:
 
 all: netlist
-	signoff sim signoff/window.toml threshold --corner tt
-	signoff sim signoff/window.toml delay --corner tt
-	signoff sim signoff/window.toml function --corner tt
+	signoff sim signoff/window.toml threshold delay function --corner tt --samples 0
 
 schematics: $(LEAVES:%=xschem/%.sch)
 

@@ -82,3 +82,37 @@ Findings on the first plan
      - First inverters and trip reference on devices that leave a clear overlap at ss_cold.
      - VTRIP and the reference current in the headroom bench; thr rows at ss_cold
      - exists
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan worked three more cases by hand. Each was run on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+     - Run
+   * - C1
+     - serious
+     - With the plan's units at ss, 1.62 V and 125 C, the P2 gate settles slowly once I2 collapses, and the in-band flag comes about 26 ns after the input. The block testbench of the first cut gave 27 ns from the band centre and 29 ns from the far side of the band, so the case held.
+     - Smaller NMOS ratio units, PMOS units at W/L = 12 and 27 um2, and a loop-set tail current that grows at the cold corners. The schematic delay is now within the limit at every corner, with about 4 ns left for extraction.
+     - delay_upper and delay_lower at every corner
+     - exists
+   * - C2
+     - serious
+     - Each drawn block would get its own configuration, so parasitics of wc_core, wc_replica and wc_out that add up along one path could each pass alone while the assembled path misses the delay or threshold limit.
+     - The rows of the specification stay in one configuration (signoff/window.toml), in which every drawn block is simulated from its extracted netlist in the same run. The per-block configurations hold one row each in addition.
+     - thr_upper, thr_lower, drift and delay rows, once the blocks are drawn
+     - to come
+   * - C3
+     - moderate
+     - A step from the band centre is not the slowest exit. From -75 mV the P2 gate must rise further before UP can move.
+     - The delay testbench steps from the band centre and from the far side of the band (-75 mV for the upper exit, +75 mV for the lower) and reports the slower start. The far side adds about 1 ns at ss_hot.
+     - delay_upper and delay_lower
+     - exists

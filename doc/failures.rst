@@ -3,3 +3,42 @@ Design failures
 
 Each failure met while the circuit was designed is kept here with its cause and its fix, newest last.
 
+Pair current below the plan
+---------------------------
+
+The first pair (W/L = 4, W = 20 um, L = 5 um) gave a loop-set tail current of 29.5 uA at tt instead of about 40 uA, because the LVT pair runs in moderate inversion, where the square law of the plan overstates the window for a given current. The pair was widened to W = 24 um at L = 4 um (W/L = 6), which sets 44.8 uA.
+
+Error amplifier tail in triode
+------------------------------
+
+An amplifier with a W = 4 um, L = 4 um PMOS pair needed so much source-gate voltage that its common source rose near VDD and the PB tail fell into triode, and X settled 0.18 V below VTRIP at tt. The pair is now W = 32 um, L = 0.5 um in weak inversion with its bodies tied to the common source, and the NMOS mirror load is W = 16 um, L = 1 um for a lower gate voltage.
+
+Tail floor of zero
+------------------
+
+With a tail-to-master ratio of 4, an I0 of two PB units and an amplifier tail of two units, the start-up floor N(I0 - I_EA) was zero, so the loop had no defined start. With three I0 units the required master current sat off the amplifier's range and it saturated at the hot corners (thresholds of 107 to 112 mV). The ratio is now 3 with three I0 units and a two-unit amplifier tail, which centres the needed range of about +/-8 uA and leaves a floor of 15 to 18 uA, below the lowest loop-set tail current of 27 uA.
+
+Degenerated amplifier out of range
+----------------------------------
+
+A degenerated amplifier with split tails was tried to lower its transconductance and so the size of CX. Its linear range was too small to carry the master current that the hot corners need. The loop measured with a plain five-transistor amplifier needs only about 3.6 pF on X, so the plain amplifier was kept.
+
+Delay of 27 to 29 ns at ss_hot
+------------------------------
+
+With the plan's units (PMOS W = 8 um, L = 2 um and NMOS ratio units W = 6 um, L = 3 um) the delay at ss, 1.62 V and 125 C was 27 ns from the band centre and 29 ns from the far side of the band. The slow nodes are the N5 gate (four units) and the P2 gate, which must move once I2 collapses. Smaller NMOS ratio units (W = 2 um, L = 2 um) and PMOS units at a lower area brought it to 14 ns.
+
+Phase margin of 57 degrees at ss_cold
+-------------------------------------
+
+The second pole of the replica loop came from VTG, which carried about 2 pF of gate on 14 tail units of W = 12 um, L = 1.5 um. Units of W = 6 um, L = 0.75 um at the same W/L give 65 degrees.
+
+Start-up of 2.4 us at ss_hot
+----------------------------
+
+CX of 5.2 pF charged from only about 2.5 uA of replica imbalance at the tail floor. CX of 3.6 pF (MIM, 42 um square) brings the loop-only start-up to 1.9 us from VDD = 0.
+
+Power-down current of wc_out
+----------------------------
+
+At ff_hot wc_out drew 368 nA in power-down, from the LVT header of the trip reference (141 nA off) and the INBAND driver PMOS at W = 1 um, L = 0.15 um (209 nA). The headers are now pfet_01v8 and the driver PMOS is W = 0.84 um, L = 0.25 um, which leaves 8.7 nA.

@@ -13,7 +13,7 @@ spec.loader.exec_module(schematic)
 
 def netlisted(path):
     """{instance: (nodes, model, W, L)} of an xschem netlist, continuation lines joined."""
-    text = path.read_text().replace("\n+", " ")
+    text = re.sub(r"'[^']*'", "expression", path.read_text().replace("\n+", " "))
     found = {}
     for line in text.splitlines():
         words = line.split()

@@ -90,41 +90,47 @@ C {lab_pin.sym} 820.0 440.0 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 410.0 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 440.0 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {weak pull-up, 0.8 to 2.4 uA} 880 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MRS W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MRS1 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 410.0 0 0 {name=l53 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1280.0 470.0 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {copy of a tail unit} 1300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 440 0 0 {name=MRP W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 470.0 0 0 {name=l57 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 1700.0 410.0 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {longer l cuts hot leakage} 1720 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MRN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 630.0 0 0 {name=l61 sig_type=std_logic lab=READY}
+T {tail unit 1 of 2, copies the master current} 1300 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MRS2 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 410.0 0 0 {name=l57 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 1700.0 470.0 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {tail unit 2 of 2} 1720 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MRP W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 690.0 0 0 {name=l61 sig_type=std_logic lab=READY}
 C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 20.0 690.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {minimum} 40 700 0 0 0.2 0.2 {}
-C {capa.sym} 420 660 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 420 630 0 0 {name=l65 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 420 690 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {wire load estimate} 460 700 0 0 0.2 0.2 {}
-C {capa.sym} 840 660 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 840 630 0 0 {name=l67 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 840 690 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 630.0 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {longer l cuts hot leakage} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MRN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {minimum} 460 700 0 0 0.2 0.2 {}
+C {capa.sym} 840 660 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 840 630 0 0 {name=l69 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 840 690 0 0 {name=l70 sig_type=std_logic lab=VDD}
 T {wire load estimate} 880 700 0 0 0.2 0.2 {}
-C {capa.sym} 1260 660 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1260 630 0 0 {name=l69 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1260 690 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {capa.sym} 1260 660 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1260 630 0 0 {name=l71 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 1260 690 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1300 700 0 0 0.2 0.2 {}
-C {capa.sym} 1680 660 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1680 630 0 0 {name=l71 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1680 690 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {capa.sym} 1680 660 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1680 630 0 0 {name=l73 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1680 690 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1720 700 0 0 0.2 0.2 {}
-C {capa.sym} 0 880 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 0 910 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 880 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 0 850 0 0 {name=l75 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 0 910 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {wire load estimate} 40 920 0 0 0.2 0.2 {}
+C {capa.sym} 420 880 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 420 850 0 0 {name=l77 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 420 910 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 920 0 0 0.2 0.2 {}

@@ -23,37 +23,37 @@ C {lab_pin.sym} 400.0 0.0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 440.0 30.0 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 440.0 0.0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {twin of XM1} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=P1 W=6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=P1 W=18 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860.0 30.0 0 0 {name=l9 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 860.0 -30.0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 0.0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {mirror unit, small area for delay} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=P2 W=6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror unit, w/l 12 keeps the pair drains up at ss_cold} 880 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=P2 W=18 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 30.0 0 0 {name=l13 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1280.0 -30.0 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 0.0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {mirror unit} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=P3 W=6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=P3 W=18 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 30.0 0 0 {name=l17 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1660.0 0.0 0 0 {name=l18 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1700.0 -30.0 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700.0 0.0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {mirror unit} 1720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=P4 W=6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=P4 W=18 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 250.0 0 0 {name=l21 sig_type=std_logic lab=G4}
 C {lab_pin.sym} -20.0 220.0 0 0 {name=l22 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20.0 190.0 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 220.0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {mirror unit} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 220 0 0 {name=P5 W=6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 220 0 0 {name=P5 W=18 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440.0 250.0 0 0 {name=l25 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 400.0 220.0 0 0 {name=l26 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 440.0 190.0 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 220.0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {mirror unit} 460 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 220 0 0 {name=P6 W=6 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 220 0 0 {name=P6 W=18 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860.0 250.0 0 0 {name=l29 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=VDD}

@@ -1,0 +1,60 @@
+* cuadra-window ramp: INN tied to the common mode, INP swept, as in the static test of the reference proposal
+.include ../spice/wc_top.spice
+.param vcm=1.1
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Vbench bench 0 {vdd}
+Ibias bench ibias 10u
+Vpd pd 0 0
+
+* INN held at vcm, INP moved by the whole difference
+Vcm cm 0 {vcm}
+Vid dif 0 0
+Ep sp cm dif 0 1
+En sn cm dif 0 0
+Rinp sp inp 1k
+Rinn sn inn 1k
+Vwp wsp 0 {vcm+0.05}
+Vwn wsn 0 {vcm-0.05}
+Rwp wsp winp 1k
+Rwn wsn winn 1k
+
+xdut vdd 0 inp inn winp winn ibias pd above below inband wc_top
+
+* flop loads, clock held low
+Xla 0 above 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1
+Xlb 0 below 0 0 vdd vdd qb sky130_fd_sc_hd__dfxtp_1
+Xli 0 inband 0 0 vdd vdd qi sky130_fd_sc_hd__dfxtp_1
+
+* half the supply, the logic level of the outputs
+Ehalf half 0 vdd 0 0.5
+
+.control
+save v(above) v(below) v(half)
+
+* coarse sweep, then a fine one around each edge
+dc Vid -0.25 0.25 5m
+* the coarse edges are counted from the sampled levels, so that a missing edge
+* fails the fine measure under its own name
+let points = length(v(above))
+let upper_coarse = -0.25 + 5m*(points - mean(v(above) gt v(half))*points) - 2.5m
+let lower_coarse = -0.25 + 5m*mean(v(below) gt v(half))*points - 2.5m
+let upper_from = upper_coarse - 6m
+let upper_to = upper_coarse + 6m
+let lower_from = lower_coarse - 6m
+let lower_to = lower_coarse + 6m
+set upper_sweep = "$&upper_from $&upper_to"
+set lower_sweep = "$&lower_from $&lower_to"
+
+dc Vid $upper_sweep 0.2m
+meas dc vid_upper when v(above)=v(half) rise=1
+let thr_upper_mv = 1000*vid_upper
+print thr_upper_mv
+
+dc Vid $lower_sweep 0.2m
+meas dc vid_lower when v(below)=v(half) fall=1
+let thr_lower_mv = 1000*vid_lower
+print thr_lower_mv
+.endc
+.end

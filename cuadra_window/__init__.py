@@ -1,0 +1,1 @@
+"""Measurements of the cuadra-window testbenches that ngspice's meas cannot make."""

@@ -1,0 +1,99 @@
+import io
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+from pathlib import Path
+from unittest import mock
+
+from cuadra_window import post
+from cuadra_window.waves import MeasureError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_files(folder):
+    # one pole at 1 kHz, gain 1000: unity near 1 MHz with 90 degrees
+    frequencies = [10 ** (index / 20) for index in range(181)]
+    rows = []
+    for frequency in frequencies:
+        value = 1000 / (1 + 1j * frequency / 1e3)
+        rows.append([frequency, value.real, value.imag])
+    write(folder / "loop_ac.txt", ["frequency", "lg", "lg"], rows)
+
+    rows = []
+    for index in range(2001):
+        time = index * 10e-9
+        drive = 0.11 if time > 5e-6 else 0.10
+        response = 0.6 + (0.02 * (1 - math.exp(-(time - 5e-6) / 1e-6)) if time > 5e-6 else 0.0)
+        rows.append([time, drive, response])
+    write(folder / "loop_tran.txt", ["time", "v(wid)", "v(vtg)"], rows)
+
+
+class Post(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def run_post(self, bench):
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(self.folder)}), redirect_stdout(output):
+            status = post.main([bench])
+        return status, output.getvalue()
+
+    def test_loop_figures(self):
+        loop_files(self.folder)
+        status, output = self.run_post("loop")
+        self.assertEqual(status, 0)
+        figures = dict(line.split(" = ") for line in output.splitlines())
+        self.assertAlmostEqual(float(figures["pm_deg"]), 90.06, delta=0.1)
+        self.assertAlmostEqual(float(figures["ugf_mhz"]), 1.0, delta=0.01)
+        # settles over the last 10 % of a 15 us segment, so the tail mean sits 0.2 % below the final value
+        self.assertAlmostEqual(float(figures["settle_us"]), math.log(100), delta=0.1)
+
+    def test_missing_input_fails(self):
+        for bench in post.BENCHES:
+            status, _ = self.run_post(bench)
+            self.assertIsInstance(status, str)
+            self.assertTrue(status.startswith("error: cannot read"), status)
+
+    def test_garbled_inputs_fail(self):
+        for case, message in (("wrdata_short_row.txt", "values under"), ("wrdata_nan.txt", "not finite")):
+            with self.assertRaises(MeasureError) as caught:
+                read_table(CASES / case)
+            self.assertIn(message, str(caught.exception))
+        shutil.copy(CASES / "wrdata_short_row.txt", self.folder / "function.txt")
+        status, _ = self.run_post("function")
+        self.assertIn("values under", status)
+
+    def test_empty_file_fails(self):
+        (self.folder / "startup.txt").write_text("")
+        status, _ = self.run_post("startup")
+        self.assertIn("a header and at least two rows", status)
+
+    def test_unknown_bench_and_missing_folder_fail(self):
+        self.assertTrue(post.main(["threshold"]).startswith("error: usage"))
+        with mock.patch.dict(os.environ, {}, clear=True):
+            self.assertEqual(post.main(["loop"]), "error: SIGNOFF_DIR is not set")
+
+    def test_command_exits_non_zero_with_a_message(self):
+        environment = dict(os.environ, SIGNOFF_DIR=str(self.folder))
+        done = subprocess.run([sys.executable, "-m", "cuadra_window.post", "loop"], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("error: cannot read", done.stderr)
+        self.assertEqual(done.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,64 @@
+import importlib.util
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "scripts/results_table.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+ROWS = [{"name": "delay_upper", "max": 20, "unit": "ns"},
+        {"name": "thr_lower", "min": -112, "max": -88, "unit": "mV"},
+        {"name": "thr_upper_sigma", "max": 5, "unit": "mV", "samples": 50, "statistic": "sigma"},
+        {"name": "supply_current", "max": 300, "unit": "uA", "corners": ["tt"]}]
+
+
+def values_file(folder, lines):
+    (folder / "spec").mkdir()
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+
+
+class Results(unittest.TestCase):
+    def test_worst_value_of_each_corner_in_either_order(self):
+        for order in ([12.5, 21.0], [21.0, 12.5]):
+            with tempfile.TemporaryDirectory() as name:
+                values_file(Path(name), [f"delay_upper,ss_hot,{value},ns,schematic" for value in order]
+                            + ["delay_upper,tt,8.0,ns,schematic"])
+                line = results.table(ROWS[:1], results.figures(Path(name)))[2]
+                cells = [cell.strip() for cell in line.split("|")[1:-1]]
+                self.assertEqual(cells[2], "8")
+                self.assertEqual(cells[4], "21 (missed)")
+                self.assertEqual(cells[3], "not run")
+
+    def test_two_sided_worst_is_the_nearest_bar(self):
+        with tempfile.TemporaryDirectory() as name:
+            values_file(Path(name), ["thr_lower,tt vcm=1.0,-90.0,mV,schematic", "thr_lower,tt vcm=1.3,-109.0,mV,schematic"])
+            line = results.table(ROWS[1:2], results.figures(Path(name)))[2]
+            self.assertEqual([cell.strip() for cell in line.split("|")[1:-1]][2], "-90")
+
+    def test_sampled_and_typical_rows_leave_other_corners_blank(self):
+        with tempfile.TemporaryDirectory() as name:
+            values_file(Path(name), ["thr_upper_sigma,\"tt, sigma of 50 samples\",3.6,mV,schematic",
+                                     "supply_current,tt,276.0,uA,schematic"])
+            lines = results.table(ROWS[2:], results.figures(Path(name)))
+            for line in lines[2:]:
+                cells = [cell.strip() for cell in line.split("|")[1:-1]]
+                self.assertEqual(cells[3:7], ["", "", "", ""])
+            self.assertIn("sigma of 50 samples", lines[2])
+            self.assertIn("| 3.6 |", lines[2])
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            with self.assertRaisesRegex(results.RunError, "missing"):
+                results.figures(Path(name))
+
+    def test_garbled_value_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            values_file(Path(name), ["delay_upper,tt,fast,ns,schematic"])
+            with self.assertRaisesRegex(results.RunError, "without a number"):
+                results.figures(Path(name))
+
+
+if __name__ == "__main__":
+    unittest.main()

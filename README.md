@@ -1,0 +1,75 @@
+# cuadra-window
+
+cuadra-window is a window comparator for the differential current-sense signal of an industrial motor-drive chip. It raises ABOVE or BELOW within 20 ns when INP - INN leaves a band of +/-100 mV, and holds INBAND high while the signal lies inside. The band comes from a single OTA and is held over process and temperature by a replica loop, without trim. The IP is built on the SkyWater SKY130 1.8 V devices and works from 1.62 V to 1.98 V over -40 C to 125 C.
+
+## Design
+
+An NMOS LVT pair splits the tail current Ib into I1 and I2. Equal PMOS LVT mirrors copy both currents, and NMOS mirrors ratioed 3:1 compare each copy with three times the other. Node UP is sourced by a copy of I1 and sunk by three copies of I2, so it rises where I1 = 3 I2, and DN is its mirror image. Each edge therefore lies where one side carries three quarters of Ib.
+
+That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A replica pair, identical to the main pair and loaded by the same mirrors, is driven by the window voltage WINP - WINN = 100 mV. Its balance node X is the replica of UP. A five-transistor error amplifier compares X with VTRIP, the trip voltage of the first output inverter, and steers the current of the tail master diode whose gate VTG is shared by the replica and main tails. The main pair thus trips where the replica balances, at the window voltage, whatever the mobility and the device law.
+
+```
+  INP, INN ----> wc_core ------ UP, DN ------> wc_out ----> ABOVE, BELOW, INBAND
+                    ^                           |   ^
+                    | TAIL                VTRIP |   | READY, PDB
+                    |                           v   |
+  WINP, WINN --> wc_replica ------ X -------> wc_ea |
+                    ^                           |   |
+                    +---------- VTG <-----------+   |
+                    ^                           ^   |
+                    | I0 into VTG               | PB|
+  IBIAS, PD ----> wc_bias ----------------------+---+
+```
+
+| Leaf | Contents |
+|---|---|
+| wc_core | main pair, PMOS diodes and mirrors, NMOS 3:1 mirrors |
+| wc_replica | replica pair and its mirrors to X, CX on X, tail master diode ND, main and replica tail sinks |
+| wc_ea | five-transistor error amplifier with a PMOS LVT pair, output current into VTG |
+| wc_out | first inverters, shorted trip reference with its power-down header, power-down pull-downs, output gates |
+| wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches |
+
+Each leaf is an xschem schematic built from the kit's symbols, so junction areas come from the symbols. The schematic xschem/NAME.sch is typed out by scripts/schematic.py from the device table xschem/NAME.devices, which is a hand-written SPICE subcircuit with the reason for each size beside the device. Matched and ratioed devices are separate unit instances. The top level, spice/wc_top.spice, is hand-written SPICE.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| INP, INN | input | signal and reference, common mode 1.1 V |
+| WINP, WINN | input | window voltage, 100 mV, at the input common mode |
+| IBIAS | input | 10 uA pushed into the IP by a bench current |
+| PD | input | power-down, active high |
+| ABOVE | output | high while INP - INN > +Ve |
+| BELOW | output | high while INP - INN < -Ve |
+| INBAND | output | high while abs(INP - INN) < Ve |
+
+All three outputs are low while PD is high or no tail current flows (READY low), so a state without bias never reads as in band.
+
+## Results
+
+Every figure below is a simulation of the schematic with estimated wire loads, with every analog block as transistors. No block is drawn yet, so nothing here is extracted. The rows are those of the specification and the project's own rows in signoff/window.toml, at the five corners of the sign-off (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C or 125 C, ff at 1.98 V and -40 C or 125 C, with the passives at their matching extremes).
+
+<!-- results: written by scripts/results_table.py -->
+<!-- end of results -->
+
+Rows that are not met yet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Set-up and use
+
+The project needs ngspice, xschem, Python 3 and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which holds every figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the open-items list.
+
+```
+make          # netlists the leaves and runs the threshold, delay and function testbenches at tt
+make check    # the test command: unit tests, then signoff run on each configuration in signoff/
+```
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | findings of the design review, with the fix and the run that covers each |
+| doc/operating_points.rst | headroom margins and loop operating point at every corner |
+| doc/failures.rst | design failures met, with cause and fix |
+
+The topology follows "Design of OTA-Based Window Comparator" (section 1 and its equation 1), and the two-sine function test follows its section 4.
