@@ -20,18 +20,18 @@ Findings on the first plan
      - serious
      - At ss, 1.62 V and -40 C with 1.1 V common mode, a standard-threshold PMOS diode drops about 1.3 V and leaves the pair drain near 0.3 V, so the pair falls into triode and the threshold moves.
      - PMOS mirrors in pfet_01v8_lvt. The headroom bench prints the pair's VDS - VDSAT at 1.0, 1.1 and 1.3 V common mode and the tail drain, each held at zero or more by a row.
-     - thr_upper and thr_lower at ss_cold, the headroom rows, doc/operating_points.rst
+     - thr_upper and thr_lower at ss_cold, the headroom rows and the operating-point table
      - exists
    * - R2
      - serious
      - With the kit's mismatch slopes, small PMOS units give about 5.9 mV of threshold sigma, and 50 samples estimate sigma only to 10 %.
-     - Pairs near 100 um2 and PMOS LVT units near 17 um2, for a 4.3 mV target.
+     - Pairs of 96 um2 (W = 24 um, L = 4 um) and PMOS LVT units of 27 um2 (W = 18 um, L = 1.5 um). The NMOS ratio units are small (4 um2) for delay, because the PMOS mirrors dominate the sigma.
      - thr_upper_sigma and thr_lower_sigma (50 samples); a 200-sample run outside CI
      - 50 samples exist; 200 samples to come
    * - R3
      - serious
      - At ss, 1.62 V and 125 C the loop-set tail current is about half the estimate, and the falling side of the mirror (I2 collapsing through the P2 and N5 diode nodes) sets the delay, which comes to 21 to 27 ns.
-     - Pair W/L chosen for about 40 uA at tt and 20 uA at ss_hot. The delay is measured on both exits at every corner.
+     - Pair W/L of 6, which sets about 48 uA at tt and 30 uA at ss_hot and ff_hot. The delay is measured on both exits at every corner, from the band centre and from the far side of the band.
      - delay_upper and delay_lower at every corner; delay against overdrive outside CI
      - corners exist; the sweep is to come
    * - R4
@@ -43,13 +43,13 @@ Findings on the first plan
    * - R5
      - serious
      - A compensation capacitor slewed by a trickle current takes 3 to 23 us to start.
-     - I0 into the tail master sets a floor on the tail current below the lowest loop-set value, so only CX must charge, from the replica's imbalance.
+     - I0 of three PB units into the tail master, against an amplifier tail of three units and a tail-to-master ratio of 4, sets a floor of about 10 uA, below the lowest loop-set tail current (29 uA at ff_hot). Only CX must charge, from the replica's imbalance.
      - startup at every corner
      - exists
    * - R6
      - serious
      - After power-down, or with IBIAS open, UP and DN sit low and INBAND would read in band with no tail current.
-     - READY from a bias-good detector on VTG. READY and PDB gate all three outputs.
+     - READY from a bias-good detector, two tail units on VTG against a weak pull-up. READY and PDB gate all three outputs.
      - wake_us in the startup bench; the IBIAS-removed and PD segments of the function bench
      - exists
    * - R7

@@ -42,3 +42,18 @@ Power-down current of wc_out
 ----------------------------
 
 At ff_hot wc_out drew 368 nA in power-down, from the LVT header of the trip reference (141 nA off) and the INBAND driver PMOS at W = 1 um, L = 0.15 um (209 nA). The headers are now pfet_01v8 and the driver PMOS is W = 0.84 um, L = 0.25 um, which leaves 8.7 nA.
+
+Threshold at 159 mV with INN tied at ss_cold
+--------------------------------------------
+
+With INN held at 1.1 V and INP ramped, as in the static test of "Design of OTA-Based Window Comparator", section 4, the upper threshold came to 159 mV at ss, 1.62 V and -40 C, and the two-sine sequence of the function testbench gave four flag errors there. The symmetric sweep of the threshold testbench showed 100 mV, because the replica pair sat at the same common mode as the main pair. The PMOS LVT diodes (W/L = 4) dropped about 1.1 V at that corner, so the pair drain fell to 0.47 V and the conducting pair device ran in triode with only 80 mV across it. The triode compression widened the window, and the replica compensated it only while both pairs shared one common mode. The PMOS units are now W = 18 um, L = 1.5 um (W/L = 12), which lowers their source-gate voltage by about 0.15 V, and the ramp testbench holds both thresholds with INN tied at every corner.
+
+Replica loop out of range at ss_cold
+------------------------------------
+
+Once the pair left triode at ss_cold, the window at 100 mV needed about 75 uA of tail current, more than the 3 x (I0 + amplifier tail) = 75 uA that the loop could give, so X sat 445 mV above VTRIP and the threshold fell to 95.6 mV. The tail-to-master ratio is now 4 (eight tail units for two master units) and the amplifier tail is three PB units, which spans about 10 uA to 118 uA. CX went from 3.6 pF to 5.6 pF to keep the phase margin near 70 degrees with the higher loop gain.
+
+READY low at ff_hot
+-------------------
+
+With the ratio of 4, the tail master current at ff_hot is only about 7 uA, and the READY sense device (W = 4 um, L = 2 um on VTG) carried less than its weak pull-up. READY read 3 mV at the operating point, so no output rose. The sense device is now two tail units (W = 6 um, L = 0.75 um), which copy the whole master current.

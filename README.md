@@ -66,10 +66,13 @@ make check    # the test command: unit tests, then signoff run on each configura
 
 ## Documents
 
+The documents of the project are in doc/.
+
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | findings of the design review, with the fix and the run that covers each |
-| doc/operating_points.rst | headroom margins and loop operating point at every corner |
-| doc/failures.rst | design failures met, with cause and fix |
+| Design review | findings of the design review, with the fix and the run that covers each |
+| Operating points | headroom margins and loop operating point at every corner |
+| Corner crossings | the supply crossings that the sign-off corners leave out |
+| Design failures | design failures met, with cause and fix |
 
 The topology follows "Design of OTA-Based Window Comparator" (section 1 and its equation 1), and the two-sine function test follows its section 4.
