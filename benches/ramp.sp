@@ -1,4 +1,4 @@
-* cuadra-window ramp: INN tied to the common mode, INP swept, as in the static test of the reference proposal
+* cuadra-window ramp: INN tied to the common mode and INP swept, the static test of "Design of OTA-Based Window Comparator", section 4
 .include ../spice/wc_top.spice
 .param vcm=1.1
 

@@ -23,14 +23,10 @@ class RunError(Exception):
 
 
 def rows_of(config):
-    """The [[spec]] rows of the configuration and the files it includes, in order."""
-    found, todo = [], [Path(config)]
-    while todo:
-        data = tomllib.loads(todo.pop(0).read_text())
-        found += data.get("spec", [])
-        if "include" in data:
-            todo.insert(0, Path(data["include"]))
-    return found
+    """The [[spec]] rows of the files that the configuration includes, then its own."""
+    data = tomllib.loads(Path(config).read_text())
+    included = rows_of(data["include"]) if "include" in data else []
+    return included + data.get("spec", [])
 
 
 def limit(row):

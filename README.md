@@ -51,7 +51,40 @@ All three outputs are low while PD is high or no tail current flows (READY low),
 Every figure below is a simulation of the schematic with estimated wire loads, with every analog block as transistors. No block is drawn yet, so nothing here is extracted. The rows are those of the specification and the project's own rows in signoff/window.toml, at the five corners of the sign-off (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C or 125 C, ff at 1.98 V and -40 C or 125 C, with the passives at their matching extremes).
 
 <!-- results: written by scripts/results_table.py -->
+
+Figures from the sign-off run of .ci/run (signoff run signoff/window.toml) on commit 90776a6.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | <= 0 | 0 |  |  |  |  | schematic |
+| function | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| thr_upper | >= 88 and <= 112 mV | 100.3 | 99.6 | 101 | 99.8 | 101 | schematic |
+| thr_lower | >= -112 and <= -88 mV | -100.3 | -99.6 | -101 | -99.8 | -101 | schematic |
+| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.86 |  |  |  |  | schematic |
+| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 4.032 |  |  |  |  | schematic |
+| drift_upper | >= -8 and <= 8 mV | 1.396 |  |  |  |  | schematic |
+| drift_lower | >= -8 and <= 8 mV | -1.396 |  |  |  |  | schematic |
+| delay_upper | <= 20 ns | 10.33 | 7.284 | 15.39 | 7.207 | 15.38 | schematic |
+| delay_lower | <= 20 ns | 10.33 | 7.286 | 15.39 | 7.278 | 15.38 | schematic |
+| loop_pm | >= 50 deg | 70.05 | 77.89 | 72.4 | 70.95 | 68.03 | schematic |
+| startup | <= 3 us | 1.822 | 1.726 | 1.975 | 1.597 | 1.341 | schematic |
+| supply_current | <= 300 uA | 290 |  |  |  |  | schematic |
+| model_error | <= 3 mV | not run | not run | not run | not run | not run | none |
+| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 100.4 | 99.4 | 101 | 99.8 | 101 | schematic |
+| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -100.4 | -99.4 | -101 | -99.8 | -101 | schematic |
+| delay_upper_fast (stretch) | <= 10 ns | 10.33 (missed) | 7.284 | 15.39 (missed) | 7.207 | 15.38 (missed) | schematic |
+| delay_lower_fast (stretch) | <= 10 ns | 10.33 (missed) | 7.286 | 15.39 (missed) | 7.278 | 15.38 (missed) | schematic |
+| thr_upper_ramp | >= 88 and <= 112 mV | 100.4 | 102.2 | 101.2 | 99.8 | 101.2 | schematic |
+| thr_lower_ramp | >= -112 and <= -88 mV | -100.2 | -98.6 | -100.8 | -99.6 | -100.8 | schematic |
+| pair_headroom_cm10 | >= 0 mV | 563.2 | 234.9 | 451.4 | 707.7 | 936 | schematic |
+| pair_headroom | >= 0 mV | 476 | 150.6 | 365.2 | 619.7 | 849.4 | schematic |
+| pair_headroom_cm13 | >= 0 mV | 301.3 | 25.7 | 194 | 443 | 675.4 | schematic |
+| tail_headroom | >= 0 mV | 185.8 | 115 | 233.1 | 152.1 | 272.3 | schematic |
+| ea_headroom | >= 0 mV | 375.4 | 203.7 | 205.1 | 453.3 | 118.8 | schematic |
+
 <!-- end of results -->
+
+In that run every binding row on the transistors is met at every corner it names. The supply current at tt (290 uA) leaves 10 uA under the limit, and the slowest exit (15.4 ns at ss_hot) leaves 4.6 ns for the parasitics of the layout. The stretch delay of 10 ns is missed at tt, ss_hot and ff_hot. The model row has no figure, because the model is not built yet. The ramp rows hold the thresholds with INN tied at 1.1 V and INP ramped, as in the static test of "Design of OTA-Based Window Comparator", section 4, where the input common mode moves away from that of the window voltage. The headroom rows hold the margins of the operating-point table.
 
 Rows that are not met yet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
