@@ -31,7 +31,7 @@ Findings on the first plan
    * - R3
      - serious
      - At ss, 1.62 V and 125 C the loop-set tail current is about half the estimate, and the falling side of the mirror (I2 collapsing through the P2 and N5 diode nodes) sets the delay, which comes to 21 to 27 ns.
-     - Pair W/L of 6, which sets about 48 uA at tt and 30 uA at ss_hot and ff_hot. The delay is measured on both exits at every corner, from the band centre and from the far side of the band.
+     - Pair W/L of 6, which sets 48 uA at tt and 30 uA at ss_hot in the operating-point table. The delay is measured on both exits at every corner, from the band centre and from the far side of the band.
      - delay_upper and delay_lower at every corner; delay against overdrive outside CI
      - corners exist; the sweep is to come
    * - R4
@@ -43,7 +43,7 @@ Findings on the first plan
    * - R5
      - serious
      - A compensation capacitor slewed by a trickle current takes 3 to 23 us to start.
-     - I0 of three PB units into the tail master, against an amplifier tail of three units and a tail-to-master ratio of 4, sets a floor of about 10 uA, below the lowest loop-set tail current (29 uA at ff_hot). Only CX must charge, from the replica's imbalance.
+     - I0 of three PB units into the tail master, against an amplifier tail of three units and a tail-to-master ratio of 4, sets a floor estimated from the unit currents at about 10 uA, below the lowest loop-set tail current (29 uA at ff_hot in the operating-point table). Only CX must charge, from the replica's imbalance.
      - startup at every corner
      - exists
    * - R6
@@ -100,8 +100,8 @@ A second reading of the plan worked three more cases by hand. Each was run on th
      - Run
    * - C1
      - serious
-     - With the plan's units at ss, 1.62 V and 125 C, the P2 gate settles slowly once I2 collapses, and the in-band flag comes about 26 ns after the input. The block testbench of the first cut gave 27 ns from the band centre and 29 ns from the far side of the band, so the case held.
-     - Smaller NMOS ratio units, PMOS units at W/L = 12 and 27 um2, and a loop-set tail current that grows at the cold corners. The schematic delay is now within the limit at every corner, with about 4 ns left for extraction.
+     - With the plan's units at ss, 1.62 V and 125 C, the P2 gate settles slowly once I2 collapses, and the in-band flag comes about 26 ns after the input. The block testbench of the first cut (schematic, with stand-ins for the neighbouring blocks) gave 27 ns from the band centre and 29 ns from the far side of the band, so the case held.
+     - Smaller NMOS ratio units, PMOS units at W/L = 12 and 27 um2, and a loop-set tail current that grows at the cold corners. In the sign-off run of commit 90776a6 (schematic) the slowest exit is 15.4 ns at ss_hot, which leaves 4.6 ns for extraction.
      - delay_upper and delay_lower at every corner
      - exists
    * - C2
@@ -113,6 +113,6 @@ A second reading of the plan worked three more cases by hand. Each was run on th
    * - C3
      - moderate
      - A step from the band centre is not the slowest exit. From -75 mV the P2 gate must rise further before UP can move.
-     - The delay testbench steps from the band centre and from the far side of the band (-75 mV for the upper exit, +75 mV for the lower) and reports the slower start. The far side adds about 1 ns at ss_hot.
+     - The delay testbench steps from the band centre and from the far side of the band (-75 mV for the upper exit, +75 mV for the lower) and reports the slower start. In the sign-off run of commit 90776a6 (schematic) the far side adds 1.3 to 1.8 ns at ss_hot (15.4 ns against 13.6 ns and 14.1 ns from the centre).
      - delay_upper and delay_lower
      - exists

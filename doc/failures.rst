@@ -3,6 +3,8 @@ Design failures
 
 Each failure met while the circuit was designed is kept here with its cause and its fix, newest last.
 
+The figures of the first seven notes and of the power-down note come from the block testbenches run while the first cut was designed, on the schematic with stand-ins for the neighbouring blocks. Those testbenches are not part of the project. The last three notes come from ``signoff sim`` runs of the project's testbenches on the schematic of the whole circuit, before each fix.
+
 Pair current below the plan
 ---------------------------
 
