@@ -85,7 +85,8 @@ def device(words, reason, where):
 
 
 def schematic(name, ports, devices, directions):
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{typed out by scripts/schematic.py from xschem/{name}.devices, which is edited instead}} -300 -120 0 0 0.3 0.3 {{}}"]
     label = 0
 
     def pin(x, y, net):

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by scripts/schematic.py from xschem/wc_replica.devices, which is edited instead} -300 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=WINP}
