@@ -1,14 +1,9 @@
 * cuadra-window delay: steps to 50 mV beyond each measured threshold
 .include ../spice/wc_top.spice
+.include dut.spice
 .param vcm=1.1
 * step targets, set from the measured thresholds before the transient
 .param upper_step=0.15 lower_step=-0.15
-
-* supply and bias
-Vdd vdd 0 {vdd}
-Vbench bench 0 {vdd}
-Ibias bench ibias 10u
-Vpd pd 0 0
 
 * inputs through 1 kohm, differential drive around vcm
 Vcm cm 0 {vcm}
@@ -21,17 +16,6 @@ Ep sp cm dif 0 0.5
 En sn cm dif 0 -0.5
 Rinp sp inp 1k
 Rinn sn inn 1k
-Vwp wsp 0 {vcm+0.05}
-Vwn wsn 0 {vcm-0.05}
-Rwp wsp winp 1k
-Rwn wsn winn 1k
-
-xdut vdd 0 inp inn winp winn ibias pd above below inband wc_top
-
-* flop loads, clock held low
-Xla 0 above 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1
-Xlb 0 below 0 0 vdd vdd qb sky130_fd_sc_hd__dfxtp_1
-Xli 0 inband 0 0 vdd vdd qi sky130_fd_sc_hd__dfxtp_1
 
 * probes
 Evid vid 0 inp inn 1

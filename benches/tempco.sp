@@ -1,12 +1,7 @@
 * cuadra-window tempco: threshold drift from -40 C to 125 C
 .include ../spice/wc_top.spice
+.include dut.spice
 .param vcm=1.1
-
-* supply and bias
-Vdd vdd 0 {vdd}
-Vbench bench 0 {vdd}
-Ibias bench ibias 10u
-Vpd pd 0 0
 
 * inputs through 1 kohm, differential drive around vcm
 Vcm cm 0 {vcm}
@@ -15,17 +10,6 @@ Ep sp cm dif 0 0.5
 En sn cm dif 0 -0.5
 Rinp sp inp 1k
 Rinn sn inn 1k
-Vwp wsp 0 {vcm+0.05}
-Vwn wsn 0 {vcm-0.05}
-Rwp wsp winp 1k
-Rwn wsn winn 1k
-
-xdut vdd 0 inp inn winp winn ibias pd above below inband wc_top
-
-* flop loads, clock held low
-Xla 0 above 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1
-Xlb 0 below 0 0 vdd vdd qb sky130_fd_sc_hd__dfxtp_1
-Xli 0 inband 0 0 vdd vdd qi sky130_fd_sc_hd__dfxtp_1
 
 * half the supply, the logic level of the outputs
 Ehalf half 0 vdd 0 0.5

@@ -53,8 +53,7 @@ def function_errors(table):
     ibias = table.column("i(vibias)")
     outputs = [table.column(f"v({name})") for name in OUTPUTS]
 
-    modes = [(level > rail / 2, abs(current) >= IBIAS_PRESENT) for level, rail, current in zip(pd, supply, ibias)]
-    off = [powered_down or not biased for powered_down, biased in modes]
+    off = [level > rail / 2 or abs(current) < IBIAS_PRESENT for level, rail, current in zip(pd, supply, ibias)]
     turned_off = [times[index] for index in range(1, len(times)) if off[index] and not off[index - 1]]
     turned_on = [times[index] for index in range(1, len(times)) if off[index - 1] and not off[index]]
 
@@ -68,8 +67,7 @@ def function_errors(table):
                for edges, settle in ((turned_off, OFF_SETTLE), (turned_on, WAKE_SETTLE))):
             continue
 
-        powered_down, biased = modes[bisect.bisect_right(times, instant) - 1]
-        if powered_down or not biased:
+        if off[bisect.bisect_right(times, instant) - 1]:
             state = "off"
         else:
             low, high = span(times, vid, instant - SETTLE, instant)
