@@ -22,8 +22,8 @@ Rwn wsn winn 1k
 xcore vdd 0 inp inn tail up dn wc_core
 xrep vdd 0 winp winn tail vtg xr wc_replica
 xea vdd 0 xa vtrip pb vtg wc_ea
-xout vdd 0 up dn vtrip pd pdb ready above below inband wc_out
-xbias vdd 0 ibias pd pdb pb vtg ready wc_bias
+xout vdd 0 up dn vtrip vtg pd pdb ready above below inband wc_out
+xbias vdd 0 ibias pd pdb pb vtg xr ready wc_bias
 
 * flop loads, clock held low
 Xla 0 above 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1

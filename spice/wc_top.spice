@@ -4,6 +4,6 @@
 xcore VDD VSS INP INN TAIL UP DN wc_core
 xrep VDD VSS WINP WINN TAIL VTG X wc_replica
 xea VDD VSS X VTRIP PB VTG wc_ea
-xout VDD VSS UP DN VTRIP PD PDB READY ABOVE BELOW INBAND wc_out
-xbias VDD VSS IBIAS PD PDB PB VTG READY wc_bias
+xout VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND wc_out
+xbias VDD VSS IBIAS PD PDB PB VTG X READY wc_bias
 .ends wc_top

@@ -10,12 +10,13 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=UP}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=DN}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=VTRIP}
-C {ipin.sym} -300 200 0 0 {name=p6 lab=PD}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=PDB}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=READY}
-C {iopin.sym} -300 320 0 0 {name=p9 lab=ABOVE}
-C {iopin.sym} -300 360 0 0 {name=p10 lab=BELOW}
-C {iopin.sym} -300 400 0 0 {name=p11 lab=INBAND}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=VTG}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=PD}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=PDB}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=READY}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=ABOVE}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=BELOW}
+C {iopin.sym} -300 440 0 0 {name=p12 lab=INBAND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 30.0 0 0 {name=l1 sig_type=std_logic lab=RH}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 sig_type=std_logic lab=PD}
@@ -82,18 +83,18 @@ C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20.0 470.0 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {pd pull-down, long for low leakage} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 440 0 0 {name=MBP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 440 0 0 {name=MBP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440.0 470.0 0 0 {name=l45 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 440.0 410.0 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 440.0 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {minimum, slow path} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt holds readyb at vdd while the supply ramps} 460 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MBN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 410.0 0 0 {name=l49 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 820.0 440.0 0 0 {name=l50 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 860.0 470.0 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 440.0 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {minimum, slow path} 880 480 0 0 0.2 0.2 {}
+T {weak, leaks less than xmbp at low supply} 880 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=MA1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 470.0 0 0 {name=l53 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=PD}
@@ -118,12 +119,12 @@ C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {minimum} 460 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MA5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 660 0 0 {name=MA5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=ABOVE}
 C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 860.0 690.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 660.0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {minimum} 880 700 0 0 0.2 0.2 {}
+T {lvt holds above low while the supply ramps} 880 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MA6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 630.0 0 0 {name=l73 sig_type=std_logic lab=ABOVE}
 C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=PD}
@@ -154,12 +155,12 @@ C {lab_pin.sym} 820.0 880.0 0 0 {name=l90 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 860.0 910.0 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 880.0 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {minimum} 880 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MB5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 880 0 0 {name=MB5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 850.0 0 0 {name=l93 sig_type=std_logic lab=BELOW}
 C {lab_pin.sym} 1240.0 880.0 0 0 {name=l94 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 1280.0 910.0 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 880.0 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {minimum} 1300 920 0 0 0.2 0.2 {}
+T {lvt holds below low while the supply ramps} 1300 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MB6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 850.0 0 0 {name=l97 sig_type=std_logic lab=BELOW}
 C {lab_pin.sym} 1660.0 880.0 0 0 {name=l98 sig_type=std_logic lab=PD}
@@ -214,47 +215,107 @@ C {lab_pin.sym} 820.0 1320.0 0 0 {name=l130 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 860.0 1350.0 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 1320.0 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {nand4 stack, four in series} 880 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1320 0 0 {name=MI1 W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l133 sig_type=std_logic lab=INBAND}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1320 0 0 {name=MH1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l133 sig_type=std_logic lab=NBB}
 C {lab_pin.sym} 1240.0 1320.0 0 0 {name=l134 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1280.0 1290.0 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VDD}
-T {longer l cuts hot leakage} 1300 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MI2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=INBAND}
+T {minimum} 1300 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MH2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=NBB}
 C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {drives flop d input} 1720 1360 0 0 0.2 0.2 {}
-C {capa.sym} 0 1540 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 0 1510 0 0 {name=l141 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} 0 1570 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 1580 0 0 0.2 0.2 {}
-C {capa.sym} 420 1540 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 420 1510 0 0 {name=l143 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 420 1570 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 1580 0 0 0.2 0.2 {}
-C {capa.sym} 840 1540 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 840 1510 0 0 {name=l145 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 840 1570 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 1580 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1540 0 0 {name=CW4 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1260 1510 0 0 {name=l147 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 1260 1570 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 1580 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1540 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1680 1510 0 0 {name=l149 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 1680 1570 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 1580 0 0 0.2 0.2 {}
-C {capa.sym} 0 1760 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 0 1730 0 0 {name=l151 sig_type=std_logic lab=ABOVE}
-C {lab_pin.sym} 0 1790 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 1800 0 0 0.2 0.2 {}
-C {capa.sym} 420 1760 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 420 1730 0 0 {name=l153 sig_type=std_logic lab=BELOW}
-C {lab_pin.sym} 420 1790 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 1800 0 0 0.2 0.2 {}
-C {capa.sym} 840 1760 0 0 {name=CW8 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 840 1730 0 0 {name=l155 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 840 1790 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 1800 0 0 0.2 0.2 {}
+T {minimum} 1720 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MH3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1570.0 0 0 {name=l141 sig_type=std_logic lab=HD}
+C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=NBB}
+C {lab_pin.sym} 20.0 1510.0 0 0 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VDD}
+T {recharges hd at once when nb rises} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MH4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1510.0 0 0 {name=l145 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=NBB}
+C {lab_pin.sym} 440.0 1570.0 0 0 {name=l147 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 440.0 1540.0 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {minimum} 460 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MH5 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1510.0 0 0 {name=l149 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 860.0 1570.0 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {tail unit 1 of 2, hold current tracks ib} 880 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1540 0 0 {name=MH6 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {tail unit 2 of 2} 1300 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1540 0 0 {name=CH model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 1680.0 1570.0 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {hold longer than the skew of a jump across the band} 1720 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MI1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1790.0 0 0 {name=l159 sig_type=std_logic lab=IA}
+C {lab_pin.sym} -20.0 1760.0 0 0 {name=l160 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 20.0 1730.0 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VDD}
+T {nor2 stack, longer l cuts hot leakage} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MI2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1790.0 0 0 {name=l163 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 400.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=IA}
+C {lab_pin.sym} 440.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VDD}
+T {nor2 stack} 460 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MI3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1730.0 0 0 {name=l167 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 820.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 860.0 1790.0 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=VSS}
+T {exit path, drives flop d input} 880 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MI4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l171 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=VSS}
+T {minimum} 1300 1800 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1760 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1680 1730 0 0 {name=l175 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 1680 1790 0 0 {name=l176 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1720 1800 0 0 0.2 0.2 {}
+C {capa.sym} 0 1980 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 0 1950 0 0 {name=l177 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 0 2010 0 0 {name=l178 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 2020 0 0 0.2 0.2 {}
+C {capa.sym} 420 1980 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 420 1950 0 0 {name=l179 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 420 2010 0 0 {name=l180 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 2020 0 0 0.2 0.2 {}
+C {capa.sym} 840 1980 0 0 {name=CW4 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 840 1950 0 0 {name=l181 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 840 2010 0 0 {name=l182 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 2020 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1980 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1260 1950 0 0 {name=l183 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1260 2010 0 0 {name=l184 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1300 2020 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1980 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1680 1950 0 0 {name=l185 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 1680 2010 0 0 {name=l186 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1720 2020 0 0 0.2 0.2 {}
+C {capa.sym} 0 2200 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 0 2170 0 0 {name=l187 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 0 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 2240 0 0 0.2 0.2 {}
+C {capa.sym} 420 2200 0 0 {name=CW8 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 420 2170 0 0 {name=l189 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 420 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 2240 0 0 0.2 0.2 {}
+C {capa.sym} 840 2200 0 0 {name=CW9 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 840 2170 0 0 {name=l191 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 840 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 2240 0 0 0.2 0.2 {}
+C {capa.sym} 1260 2200 0 0 {name=CW10 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1260 2170 0 0 {name=l193 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1260 2230 0 0 {name=l194 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1300 2240 0 0 0.2 0.2 {}
