@@ -251,7 +251,7 @@ C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {tail unit 2 of 2} 1300 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1540 0 0 {name=CH model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1540 0 0 {name=CH model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1680.0 1570.0 0 0 {name=l158 sig_type=std_logic lab=VSS}
 T {hold longer than the skew of a jump across the band} 1720 1580 0 0 0.2 0.2 {}
