@@ -43,8 +43,8 @@ Findings on the first plan
    * - R5
      - serious
      - A compensation capacitor slewed by a trickle current takes 3 to 23 us to start.
-     - I0 of three PB units into the tail master, against an amplifier tail of three units and a tail-to-master ratio of 4, sets a floor estimated from the unit currents at about 10 uA, below the lowest loop-set tail current (29 uA at ff_hot in the operating-point table). Only CX must charge, from the replica's imbalance.
-     - startup at every corner
+     - I0 of one PB unit more than the amplifier tail sets a floor of N times one unit on the tail current, below the lowest loop-set tail current. Only CX must charge, from the replica's imbalance. The first cut had I0 and the amplifier tail both at three units, so its floor was only their mismatch (2.4 to 3.2 uA of tail nominally and 0.2 uA in some samples), not the 10 uA that this table once gave. The review of the first cut below (F4) found it.
+     - startup at every corner; startup_samples and cold_wake_samples over 30 fixed-seed samples
      - exists
    * - R6
      - serious
@@ -115,4 +115,68 @@ A second reading of the plan worked three more cases by hand. Each was run on th
      - A step from the band centre is not the slowest exit. From -75 mV the P2 gate must rise further before UP can move.
      - The delay testbench steps from the band centre and from the far side of the band (-75 mV for the upper exit, +75 mV for the lower) and reports the slower start. In the sign-off run of commit 90776a6 (schematic) the far side adds 1.3 to 1.8 ns at ss_hot (15.4 ns against 13.6 ns and 14.1 ns from the centre).
      - delay_upper and delay_lower
+     - exists
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run whole, its leaves and testbenches were read, and its waveforms were looked at in four corners. Every binding row was met on the schematic, and the faults below lie in states that no row checked. The figures of the failing cases are schematic, with fixed seeds, on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+     - Run
+   * - F1
+     - serious
+     - A jump of +/-150 mV across the band with 1 ns edges. The node of the side being left falls after 5.4 ns at tt and 7.8 ns at ss_hot, and the node of the side being entered rises only after 10.8 and 16.1 ns, so INBAND pulsed high for 6.4 to 9.5 ns. The function check skipped 40 ns after every input change.
+     - INBAND's rising edge is held by a capacitor discharged from a copy of the tail current (two tail units on VTG), so the hold follows the skew over the corners. Its falling edge passes through one NOR gate, so the exit delay is unchanged.
+     - function at every corner: direct jumps both ways, judged right or all low at every instant
+     - exists
+   * - F2
+     - serious
+     - PD released with the input outside the band. READY rose 32 to 37 ns after the release, before UP had crossed VTRIP at 43 to 57 ns, so INBAND read in band for 11 to 24 ns. The check skipped 2 us after a wake.
+     - READY rises only a settling time after the supply, the bias and PD are all good, from a timer capacitor charged by a PB copy. The loop and the core settle within it.
+     - function (PD released above and below the band, after a short and a long PD); wake and cold_wake
+     - exists
+   * - F3
+     - serious
+     - IBIAS removed and restored with the input at +115 mV. X floated up on CX, the loop restarted from the wide-window side, VTG overshot by 37 to 55 mV, and INBAND read in band for about 40 ns with READY high.
+     - X is held at VSS, the narrow-window side, whenever PD is high or the bias or supply is not good. IBIAS is sensed at its own diode, so READY falls within about 20 ns of its loss, before the window can move.
+     - function (IBIAS removed and restored at +/-115 mV)
+     - exists
+   * - F4
+     - serious
+     - I0 and the amplifier tail were both three PB units, so the start-up floor was their mismatch. Under 50 fixed-seed samples the tail floor ranged from 0.22 to 8.2 uA, and start-up missed 3 us in 5 of 50 samples at tt.
+     - I0 exceeds the amplifier tail by one PB unit, which sets the floor, and the timer sets the wake time.
+     - startup_samples and cold_wake_samples (30 fixed-seed samples at tt)
+     - exists
+   * - F5
+     - serious
+     - READY rose during the supply ramp at 0.55 to 0.99 V, before the loop worked, so flags were wrong for up to 0.9 us, and ABOVE and BELOW were both high for 44 ns at ss_hot.
+     - A supply-good term (a PMOS LVT gate drop and an NMOS threshold) joins the bias-good terms before the timer starts. The inverters and pull-downs that hold the outputs low use LVT devices, so they hold at a supply of 0.4 V.
+     - startup_false (wrong-high flags during the ramp, judged from 0.4 V) at every corner
+     - exists
+   * - F6
+     - serious
+     - Delay margin. The slowest exit was 15.4 ns at ss_hot and 16.4 ns at fs, 1.62 V and 125 C. With estimated drawn-core wiring it came to 20.5 ns.
+     - Wire-load estimates on every inner node, fs_hot among the locked corners, and the core resized for speed, as listed in the design failures.
+     - delay_upper and delay_lower at every corner
+     - exists
+   * - F7
+     - moderate
+     - Supply current of 290 uA at tt with a mismatch sigma of 14 uA, so 7 of 50 samples drew more than 300 uA.
+     - The replica runs at a quarter of the core's current with the same gate areas.
+     - supply_samples (30 fixed-seed samples at tt)
+     - exists
+   * - F8
+     - moderate
+     - With the window at 1.1 V and the inputs at 1.3 V the thresholds read +/-161 mV at ss_cold, and headroom was measured at the band centre.
+     - The threshold testbench holds INN and the window at vcm and moves INP, as the IP is used. Headroom is taken at the trip point of each edge. The port table states the window's common mode.
+     - thr_upper_cm and thr_lower_cm (stretch); the headroom rows; the window common-mode run outside CI
      - exists

@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
 START = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
 
@@ -71,7 +71,7 @@ def table(rows, values):
             mark = "" if margin(row, worst) >= 0 else " (missed)"
             cells.append(f"{worst:.4g}{mark}")
         netlists = sorted({netlist for _, _, netlist in found}) or ["none"]
-        statistic = f", {row['statistic']} of {row['samples']} samples" if row.get("samples") else ""
+        statistic = f", {row.get('statistic', 'worst')} of {row['samples']} samples" if row.get("samples") else ""
         lines.append(f"| {name}{statistic} | {limit(row).strip()} | " + " | ".join(cells) + f" | {', '.join(netlists)} |")
     return lines
 

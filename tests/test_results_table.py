@@ -48,6 +48,16 @@ class Results(unittest.TestCase):
             self.assertIn("sigma of 50 samples", lines[2])
             self.assertIn("| 3.6 |", lines[2])
 
+    def test_every_sample_row_shows_the_worst_sample_in_either_order(self):
+        row = [{"name": "startup_samples", "max": 3, "unit": "us", "samples": 30, "corners": ["tt"]}]
+        for order in ([1.9, 2.4], [2.4, 1.9]):
+            with tempfile.TemporaryDirectory() as name:
+                values_file(Path(name), [f"startup_samples,tt sample {number},{value},,schematic"
+                                         for number, value in enumerate(order, 1)])
+                line = results.table(row, results.figures(Path(name)))[2]
+                self.assertIn("worst of 30 samples", line)
+                self.assertIn("| 2.4 |", line)
+
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as name:
             with self.assertRaisesRegex(results.RunError, "missing"):
