@@ -1,95 +1,287 @@
 """Flag checks of the function and start-up testbenches.
 
-Outputs are read as logic levels against half of the present supply,
-v(vdd)/2, so a flag is judged the same way while the supply ramps.
+Every output (ABOVE, BELOW, INBAND) is read as high above half of the
+present supply, v(vdd)/2, so a flag is judged the same way while the
+supply ramps. At every instant each flag is either right or all three are
+low:
 
-Function bench check instants lie on a 5 ns grid over the whole run. At
-each instant the expected state is found as follows:
-
+* A high flag must be justified. Within the last 20 ns the differential
+  input v(vid) = INP - INN at the pins must have held the flag's possible
+  region for at least 2 ns without a break. The possible regions follow
+  from the threshold limits, 100 +/- 12 mV: ABOVE vid > +88 mV, BELOW
+  vid < -88 mV, INBAND |vid| < 112 mV.
+* A flag whose definite region the input has held for the whole of the
+  last 20 ns must be high. The definite regions lie 25 mV beyond the
+  limits: ABOVE vid >= +125 mV, BELOW vid <= -125 mV, INBAND |vid| <= 75 mV.
+* ABOVE and BELOW are never high together.
 * The IP is off while PD is above half the supply or the bench IBIAS
-  current is below 5 uA, and on otherwise. An instant less than 200 ns
-  after the IP turns off is not checked, which leaves the bias nodes time
-  to discharge, and an instant less than 2 us after it turns on again is
-  not checked, because the bias and the replica loop must start again
-  from their floor. The start-up bench times that wake-up itself.
-* While off, all three outputs must be low, whatever the input.
-* While on, the differential input v(vid) = INP - INN at the IP pins must
-  have stayed within +/-75 mV (in band), at or above +125 mV (above) or at
-  or below -125 mV (below) over the 40 ns before the instant. Instants
-  whose preceding 40 ns touch the zone between 75 mV and 125 mV are not
-  checked, since a threshold within 100 +/- 12 mV and its delay may put
-  the flag either way there.
-* The expected outputs (ABOVE, BELOW, INBAND) are (0, 0, 1) in band,
-  (1, 0, 0) above and (0, 1, 0) below.
+  current is below 5 uA. While off, no flag must be high, a high flag
+  must still be justified, and from 500 ns after the IP turns off all
+  three must be low.
+* For 3 us after the IP turns on (PD released with IBIAS present, IBIAS
+  returned with PD low, or the supply rising through the judged level),
+  an instant at which all three flags are low is no error. A flag that is
+  high meanwhile is judged by the rules above.
 
-flag_errors is the number of check instants at which any output differs
-from its expected level. Every state must be met at some check instant,
-or the sequence is taken as broken.
+The rules are applied exactly, on the intervals between the interpolated
+crossings of every level involved, so a runt of any width is seen.
 """
 
 import bisect
+import math
+from dataclasses import dataclass
 
-from .waves import MeasureError, crossing, span, value_at
+from .waves import MeasureError, crossing, value_at
 
-GRID = 5e-9
-SETTLE = 40e-9
-OFF_SETTLE = 200e-9
-WAKE_SETTLE = 2e-6
-IN_BAND_MAX = 0.075
-OUT_OF_BAND_MIN = 0.125
+# below 0.4 V no device of the kit conducts enough to drive a receiving gate
+JUDGED_SUPPLY = 0.4
+
 IBIAS_PRESENT = 5e-6
+HOLD = 2e-9
+EXIT_ALLOWANCE = 20e-9
+OFF_SETTLE = 500e-9
+WAKE = 3e-6
+
+# crossings closer than this are one instant; it only absorbs rounding
+COINCIDENT = 1e-15
+
+OUTPUTS = ("above", "below", "inband")
+
+# open bounds of v(vid) in volts, by output
+POSSIBLE = {"above": (0.088, math.inf), "below": (-math.inf, -0.088), "inband": (-0.112, 0.112)}
+DEFINITE = {"above": (0.125, math.inf), "below": (-math.inf, -0.125), "inband": (-0.075, 0.075)}
 
 EXPECTED = {"in band": (False, False, True), "above": (True, False, False),
             "below": (False, True, False), "off": (False, False, False)}
-OUTPUTS = ("above", "below", "inband")
+CASE_OF_OUTPUT = {"above": "above", "below": "below", "inband": "in band"}
+
+BOTH_SIDES = "ABOVE and BELOW both high"
+HIGH_OFF = "high in power-down"
+UNJUSTIFIED = "{} high outside its region"
+MISSING = "{} low in its region"
+
+# every case the function sequence must contain
+FUNCTION_CASES = ("in band", "above", "below", "off")
+FUNCTION_WAKES = ("PD release above", "PD release below", "bias return above", "bias return below")
+
+
+@dataclass
+class Wrong:
+    start: float
+    end: float
+    vid: float
+    read: tuple
+    rules: list
+
+    @property
+    def length(self):
+        return self.end - self.start
+
+    def describe(self):
+        levels = " ".join(f"{name.upper()}:{int(high)}" for name, high in zip(OUTPUTS, self.read))
+        return (f"wrong from {self.start * 1e6:.4f} us for {self.length * 1e9:.2f} ns, "
+                f"vid {self.vid * 1e3:+.1f} mV, {levels}: {', '.join(self.rules)}")
+
+
+HIGH_RULES = {BOTH_SIDES, HIGH_OFF} | {UNJUSTIFIED.format(name.upper()) for name in OUTPUTS}
+
+
+@dataclass
+class Judgement:
+    segments: list
+    cases: dict
+    wakes: list
+
+    @property
+    def wrong(self):
+        return merge(self.segments)
+
+    def wrong_high(self):
+        """The wrong intervals counted over high flags alone; all-low is never a false flag."""
+        return merge([(start, end, vid, read, [rule for rule in rules if rule in HIGH_RULES])
+                      for start, end, vid, read, rules in self.segments
+                      if any(rule in HIGH_RULES for rule in rules)])
+
+
+def crossings(times, values, level):
+    """Instants at which the interpolated waveform passes level, from either side."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before > 0) != (after > 0):
+            found.append(crossing(times[index - 1], before, times[index], after, 0.0))
+    return found
+
+
+def runs(boundaries, flags):
+    """Maximal intervals of consecutive segments whose flag is set."""
+    found = []
+    for index, flag in enumerate(flags):
+        if not flag:
+            continue
+        if found and found[-1][1] == boundaries[index]:
+            found[-1][1] = boundaries[index + 1]
+        else:
+            found.append([boundaries[index], boundaries[index + 1]])
+    return [tuple(interval) for interval in found]
+
+
+class Intervals:
+    """Sorted disjoint intervals, looked up by instant."""
+
+    def __init__(self, intervals):
+        merged = []
+        for start, end in sorted(intervals):
+            if end <= start:
+                continue
+            if merged and start <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], end)
+            else:
+                merged.append([start, end])
+        self.intervals = [tuple(interval) for interval in merged]
+        self.starts = [start for start, _ in self.intervals]
+
+    def __contains__(self, instant):
+        index = bisect.bisect_right(self.starts, instant) - 1
+        return index >= 0 and instant < self.intervals[index][1]
+
+    def edges(self):
+        return [edge for interval in self.intervals for edge in interval]
+
+
+def unique(instants, first, last):
+    kept = []
+    for instant in sorted(instant for instant in instants if first <= instant <= last):
+        if not kept or instant - kept[-1] > COINCIDENT:
+            kept.append(instant)
+    return kept
+
+
+def inside(bounds, value):
+    low, high = bounds
+    return low < value < high
+
+
+def merge(segments):
+    """Wrong segments joined into maximal intervals; each keeps the input and flags of its first segment."""
+    wrong = []
+    for start, end, vid, read, rules in segments:
+        if wrong and wrong[-1].end == start:
+            wrong[-1].end = end
+            wrong[-1].rules += [rule for rule in rules if rule not in wrong[-1].rules]
+        else:
+            wrong.append(Wrong(start, end, vid, read, list(rules)))
+    return wrong
+
+
+def judge(times, vid, supply, pd, outputs, ibias=None):
+    """Wrong intervals of one instance, the time spent in each case, and its wakes.
+
+    Without an ibias column the bias current is taken as present throughout.
+    A record that begins in power-down is taken as settled there, as after
+    a long PD.
+    """
+    if len(times) < 2 or times[-1] <= times[0]:
+        raise MeasureError("the record spans no time")
+    half = [rail / 2 for rail in supply]
+
+    # segments between every crossing of the raw levels
+    edges = crossings(times, supply, JUDGED_SUPPLY)
+    edges += crossings(times, [level - rail for level, rail in zip(pd, half)], 0.0)
+    if ibias is not None:
+        edges += crossings(times, ibias, IBIAS_PRESENT) + crossings(times, ibias, -IBIAS_PRESENT)
+    for bounds in (*POSSIBLE.values(), *DEFINITE.values()):
+        edges += [edge for level in bounds if math.isfinite(level) for edge in crossings(times, vid, level)]
+    for output in outputs:
+        edges += crossings(times, [level - rail for level, rail in zip(output, half)], 0.0)
+    base = unique(edges + [times[0], times[-1]], times[0], times[-1])
+
+    def state(instant):
+        rail = value_at(times, supply, instant)
+        current = IBIAS_PRESENT if ibias is None else abs(value_at(times, ibias, instant))
+        return {"judged": rail >= JUDGED_SUPPLY,
+                "off": value_at(times, pd, instant) > rail / 2 or current < IBIAS_PRESENT,
+                "pd": value_at(times, pd, instant) > rail / 2,
+                "vid": value_at(times, vid, instant),
+                "high": tuple(value_at(times, output, instant) > rail / 2 for output in outputs)}
+
+    states = [state((start + end) / 2) for start, end in zip(base, base[1:])]
+
+    # justified and required intervals of each output; the operating point counts as held long
+    def held(bounds):
+        found = runs(base, [inside(bounds, entry["vid"]) for entry in states])
+        return [(-math.inf if start == times[0] else start, end) for start, end in found]
+
+    justified, required = {}, {}
+    for name in OUTPUTS:
+        justified[name] = Intervals((start + HOLD, end + EXIT_ALLOWANCE)
+                                    for start, end in held(POSSIBLE[name]) if end - start >= HOLD)
+        required[name] = Intervals((start + EXIT_ALLOWANCE, end) for start, end in held(DEFINITE[name]))
+
+    # settled power-down and wakes
+    off = runs(base, [entry["off"] for entry in states])
+    settled = Intervals((-math.inf if start == times[0] else start + OFF_SETTLE, end) for start, end in off)
+    active = runs(base, [entry["judged"] and not entry["off"] for entry in states])
+    wakes = []
+    for start, _ in active:
+        if start == times[0]:
+            continue
+        before = states[base.index(start) - 1]
+        cause = "supply ramp" if not before["judged"] else "PD release" if before["pd"] else "bias return"
+        after = states[base.index(start)]["vid"]
+        side = "above" if after > POSSIBLE["above"][0] else "below" if after < POSSIBLE["below"][1] else "in band"
+        wakes.append((start, f"{cause} {side}"))
+    waking = Intervals((start, start + WAKE) for start, _ in wakes)
+
+    # the rules on the finest segments
+    derived = settled.edges() + waking.edges()
+    for name in OUTPUTS:
+        derived += justified[name].edges() + required[name].edges()
+    boundaries = unique(base + derived, times[0], times[-1])
+
+    cases = dict.fromkeys(FUNCTION_CASES, 0.0)
+    segments = []
+    for start, end in zip(boundaries, boundaries[1:]):
+        middle = (start + end) / 2
+        entry = states[min(bisect.bisect_right(base, middle) - 1, len(states) - 1)]
+        if not entry["judged"]:
+            continue
+        high = entry["high"]
+        rules = []
+        if high[0] and high[1]:
+            rules.append(BOTH_SIDES)
+        rules += [UNJUSTIFIED.format(name.upper()) for name, flag in zip(OUTPUTS, high)
+                  if flag and middle not in justified[name]]
+        if entry["off"]:
+            if any(high) and middle in settled:
+                rules.append(HIGH_OFF)
+            if middle in settled:
+                cases["off"] += end - start
+        else:
+            excused = not any(high) and middle in waking
+            for name, flag in zip(OUTPUTS, high):
+                if middle in required[name]:
+                    if middle not in waking:
+                        cases[CASE_OF_OUTPUT[name]] += end - start
+                    if not flag and not excused:
+                        rules.append(MISSING.format(name.upper()))
+        if rules:
+            segments.append((start, end, value_at(times, vid, start), high, rules))
+
+    return Judgement(segments, cases, wakes)
 
 
 def function_errors(table):
-    """Counts of check instants by state, and the (instant, state, read) of every wrong one."""
-    times = table.scale
-    vid = table.column("v(vid)")
-    supply = table.column("v(vdd)")
-    pd = table.column("v(pd)")
-    ibias = table.column("i(vibias)")
-    outputs = [table.column(f"v({name})") for name in OUTPUTS]
+    """The judgement of the function bench, which must contain every case."""
+    judgement = judge(table.scale, table.column("v(vid)"), table.column("v(vdd)"), table.column("v(pd)"),
+                      [table.column(f"v({name})") for name in OUTPUTS], table.column("i(vibias)"))
 
-    off = [level > rail / 2 or abs(current) < IBIAS_PRESENT for level, rail, current in zip(pd, supply, ibias)]
-    turned_off = [times[index] for index in range(1, len(times)) if off[index] and not off[index - 1]]
-    turned_on = [times[index] for index in range(1, len(times)) if off[index - 1] and not off[index]]
-
-    counts = dict.fromkeys(EXPECTED, 0)
-    wrong = []
-    for step in range(1, int(times[-1] / GRID) + 1):
-        instant = step * GRID
-        if instant - SETTLE < times[0]:
-            continue
-        if any(bisect.bisect_right(edges, instant) - bisect.bisect_right(edges, instant - settle)
-               for edges, settle in ((turned_off, OFF_SETTLE), (turned_on, WAKE_SETTLE))):
-            continue
-
-        if off[bisect.bisect_right(times, instant) - 1]:
-            state = "off"
-        else:
-            low, high = span(times, vid, instant - SETTLE, instant)
-            if max(-low, high) <= IN_BAND_MAX:
-                state = "in band"
-            elif low >= OUT_OF_BAND_MIN:
-                state = "above"
-            elif high <= -OUT_OF_BAND_MIN:
-                state = "below"
-            else:
-                continue
-
-        half = value_at(times, supply, instant) / 2
-        read = tuple(value_at(times, output, instant) > half for output in outputs)
-        counts[state] += 1
-        if read != EXPECTED[state]:
-            wrong.append((instant, state, read))
-
-    missing = [state for state, count in counts.items() if not count]
+    missing = [case for case, time in judgement.cases.items() if not time]
+    kinds = {kind for _, kind in judgement.wakes}
+    missing += [kind for kind in FUNCTION_WAKES if kind not in kinds]
     if missing:
-        raise MeasureError(f"no check instant in the state {', '.join(missing)}, so the sequence does not test it")
-    return counts, wrong
+        raise MeasureError(f"{table.source}: the sequence lacks {', '.join(missing)}, so it does not test them")
+    return judgement
 
 
 # start-up bench: the expected state of each instance, by the tag in its output names
@@ -123,28 +315,59 @@ def last_wrong(times, supply, signals, expected, start, end):
     return start
 
 
-def startup_times(table):
-    """(valid, wake) in seconds: the last wrong flag after the ramp, and after PD is released."""
-    times = table.scale
-    supply = table.column("v(vdd)")
-    pd = table.column("v(pd)")
-
+def startup_signals(table):
     signals, expected = [], []
     for tag, state in STARTUP_CASES.items():
         for name, high in zip(OUTPUTS, EXPECTED[state]):
             signals.append(table.column(f"v({name}_{tag})"))
             expected.append(high)
+    return signals, expected
+
+
+def released(table, after=0):
+    """The first instant from sample after at which PD falls through half the supply."""
+    times, supply, pd = table.scale, table.column("v(vdd)"), table.column("v(pd)")
+    index = next((index for index in range(max(after, 1), len(times))
+                  if pd[index] < supply[index] / 2 and pd[index - 1] >= supply[index - 1] / 2), None)
+    if index is None:
+        raise MeasureError(f"{table.source}: PD is never released")
+    return index, crossing(times[index - 1], pd[index - 1] - supply[index - 1] / 2, times[index], pd[index] - supply[index] / 2, 0.0)
+
+
+def startup_times(table):
+    """(valid, wake) in seconds: the last wrong flag after the ramp, and after PD is released."""
+    times = table.scale
+    supply = table.column("v(vdd)")
+    pd = table.column("v(pd)")
+    signals, expected = startup_signals(table)
 
     # the window closes as PD begins to rise, before any gate can see it
     rise = next((index for index in range(1, len(times)) if pd[index] > 0.1 * supply[index]), None)
     if rise is None:
         raise MeasureError(f"{table.source}: PD never rises, so there is no wake-up to measure")
     asserted = crossing(times[rise - 1], pd[rise - 1] - 0.1 * supply[rise - 1], times[rise], pd[rise] - 0.1 * supply[rise], 0.0)
-    release = next((index for index in range(rise, len(times)) if pd[index] < supply[index] / 2 and pd[index - 1] >= supply[index - 1] / 2), None)
-    if release is None:
-        raise MeasureError(f"{table.source}: PD is never released")
-    released = crossing(times[release - 1], pd[release - 1] - supply[release - 1] / 2, times[release], pd[release] - supply[release] / 2, 0.0)
+    _, release = released(table, rise)
 
     valid = last_wrong(times, supply, signals, expected, times[0], asserted) - times[0]
-    wake = last_wrong(times, supply, signals, expected, released, times[-1]) - released
+    wake = last_wrong(times, supply, signals, expected, release, times[-1]) - release
     return valid, wake
+
+
+def cold_wake_time(table):
+    """Seconds from the release of a PD held since the operating point to the last wrong flag."""
+    pd, supply = table.column("v(pd)"), table.column("v(vdd)")
+    if not pd[0] > supply[0] / 2:
+        raise MeasureError(f"{table.source}: the record does not start in power-down")
+    signals, expected = startup_signals(table)
+    _, release = released(table)
+    return last_wrong(table.scale, supply, signals, expected, release, table.scale[-1]) - release
+
+
+def false_flags(table):
+    """Wrong-high intervals of every start-up instance over the whole record."""
+    found = []
+    for tag in STARTUP_CASES:
+        judgement = judge(table.scale, table.column(f"v(vid_{tag})"), table.column("v(vdd)"), table.column("v(pd)"),
+                          [table.column(f"v({name}_{tag})") for name in OUTPUTS])
+        found += [(tag, wrong) for wrong in judgement.wrong_high()]
+    return found

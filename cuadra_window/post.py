@@ -15,19 +15,31 @@ SHOWN_ERRORS = 10
 
 
 def function(folder):
-    counts, wrong = flags.function_errors(read_table(folder / "function.txt"))
-    for state, count in counts.items():
-        print(f"checks_{state.replace(' ', '_')} = {count}")
-    for instant, state, read in wrong[:SHOWN_ERRORS]:
-        levels = " ".join(f"{name.upper()}:{int(high)}" for name, high in zip(flags.OUTPUTS, read))
-        print(f"wrong at {instant * 1e6:.4f} us, expected {state}, read {levels}")
+    judgement = flags.function_errors(read_table(folder / "function.txt"))
+    wrong = judgement.wrong
+    for case, time in judgement.cases.items():
+        print(f"checked_{case.replace(' ', '_')}_us = {time * 1e6:.6g}")
+    for instant, kind in judgement.wakes:
+        print(f"wake at {instant * 1e6:.4f} us, {kind}")
+    for interval in wrong[:SHOWN_ERRORS]:
+        print(interval.describe())
+    print(f"wrong_ns = {sum(interval.length for interval in wrong) * 1e9:.6g}")
     print(f"flag_errors = {len(wrong)}")
 
 
 def startup(folder):
-    valid, wake = flags.startup_times(read_table(folder / "startup.txt"))
+    ramp = read_table(folder / "startup.txt")
+    cold = read_table(folder / "startup_cold.txt")
+    valid, wake = flags.startup_times(ramp)
+    cold_wake = flags.cold_wake_time(cold)
+    false = [(f"{name}, {tag}", wrong) for name, table in (("ramp", ramp), ("long PD", cold))
+             for tag, wrong in flags.false_flags(table)]
+    for where, wrong in false[:SHOWN_ERRORS]:
+        print(f"{where}: {wrong.describe()}")
     print(f"valid_us = {valid * 1e6:.6g}")
     print(f"wake_us = {wake * 1e6:.6g}")
+    print(f"cold_wake_us = {cold_wake * 1e6:.6g}")
+    print(f"false_flags = {len(false)}")
 
 
 def loop_figures(folder):

@@ -1,187 +1,354 @@
-import math
 import unittest
 
 from cuadra_window import flags
 from cuadra_window.waves import MeasureError, Table
 
 SUPPLY = 1.8
-STEP = 1e-9
+NS = 1e-9
+US = 1e-6
 
 
-def sampled(end, **signals):
-    """A table of the given functions of time, sampled every nanosecond."""
-    times = [index * STEP for index in range(round(end / STEP) + 1)]
-    names = ["time", *signals]
-    rows = [[time, *(signal(time) for signal in signals.values())] for time in times]
-    return Table(names, rows, "test")
+class Pwl:
+    """A piecewise-linear signal through (time, value) points, flat beyond them."""
 
+    def __init__(self, *points):
+        self.points = sorted(points)
 
-def pwl(*points):
-    """A piecewise-linear function through (time, value) points, flat beyond them."""
-    def value(time):
+    def __call__(self, time):
+        points = self.points
         if time <= points[0][0]:
             return points[0][1]
         for (start, low), (end, high) in zip(points, points[1:]):
             if time <= end:
-                return low + (high - low) * (time - start) / (end - start)
+                return low if end == start else low + (high - low) * (time - start) / (end - start)
         return points[-1][1]
-    return value
 
 
-def steps(*levels, width=300e-9, edge=1e-9):
-    """Levels held for width each, with linear edges between them."""
-    points = [(0.0, levels[0])]
-    for number, level in enumerate(levels[1:], start=1):
-        points += [(number * width, levels[number - 1]), (number * width + edge, level)]
-    return pwl(*points)
+def levels(first, *changes, edge):
+    """A signal that starts at first and moves to each (time, level) over edge."""
+    points = [(0.0, first)]
+    for time, level in changes:
+        points += [(time, points[-1][1]), (time + edge, level)]
+    return Pwl(*points)
 
 
-def comparator(vid, delay, threshold=0.1, mode=lambda time: True):
-    """Ideal flags of a window of +/-threshold, each output delayed."""
-    def output(which):
-        def value(time):
-            level = vid(time - delay)
-            state = "above" if level > threshold else "below" if level < -threshold else "in band"
-            return SUPPLY * flags.EXPECTED[state][which] * mode(time - delay)
-        return value
-    return [output(which) for which in range(3)]
+def vid(first, *changes):
+    return levels(first, *changes, edge=NS)
 
 
-def function_table(vid, outputs, end, pd=lambda time: 0.0, ibias=lambda time: 10e-6):
-    above, below, inband = outputs
-    columns = {"v(vid)": vid, "v(vdd)": lambda time: SUPPLY, "v(pd)": pd, "i(vibias)": ibias,
+def logic(first, *changes):
+    """A flag that starts high or low and toggles at each instant with a 0.1 ns edge."""
+    return levels(SUPPLY * first, *((time, SUPPLY * high) for time, high in changes), edge=0.1 * NS)
+
+
+LOW = logic(0)
+
+
+def record(end, input, above=LOW, below=LOW, inband=LOW, pd=LOW, ibias=Pwl((0.0, 10e-6))):
+    """A function-bench table sampled at every breakpoint, so its interpolation is exact."""
+    columns = {"v(vid)": input, "v(vdd)": Pwl((0.0, SUPPLY)), "v(pd)": pd, "i(vibias)": ibias,
                "v(above)": above, "v(below)": below, "v(inband)": inband}
-    times = [index * STEP for index in range(round(end / STEP) + 1)]
-    rows = [[time, *(signal(time) for signal in columns.values())] for time in times]
+    times = {0.0, end, *(index * 10 * NS for index in range(round(end / (10 * NS))))}
+    for signal in columns.values():
+        times |= {time for time, _ in signal.points if 0.0 <= time <= end}
+    rows = [[time, *(signal(time) for signal in columns.values())] for time in sorted(times)]
     return Table(["time", *columns], rows, "test")
 
 
-# one check instant of every state: in band, above, below, then power-down
-SEQUENCE = steps(0.0, 0.14, 0.06, -0.14, 0.0, width=300e-9)
-PD = pwl((1.5e-6, 0.0), (1.501e-6, SUPPLY))
-END = 4e-6
+def judged(table):
+    return flags.judge(table.scale, table.column("v(vid)"), table.column("v(vdd)"), table.column("v(pd)"),
+                       [table.column(f"v({name})") for name in flags.OUTPUTS], table.column("i(vibias)"))
+
+
+SIDES = {"above": (+1, "ABOVE"), "below": (-1, "BELOW")}
+
+
+class Rule(unittest.TestCase):
+    def assert_one(self, wrong, start, length, *rules):
+        self.assertEqual(len(wrong), 1, [interval.describe() for interval in wrong])
+        self.assertAlmostEqual(wrong[0].start / NS, start / NS, delta=0.02)
+        self.assertAlmostEqual(wrong[0].length / NS, length / NS, delta=0.02)
+        self.assertEqual(wrong[0].rules, list(rules))
+
+    def side_outputs(self, side, old_off, new_on, inband=LOW):
+        """ABOVE and BELOW for a jump from the other side to the given one."""
+        old = logic(1, (old_off, 0))
+        new = logic(0, (new_on, 1))
+        return {"above": new, "below": old, "inband": inband} if side == "above" else \
+               {"above": old, "below": new, "inband": inband}
+
+    def test_steady_flags_are_right(self):
+        for level, name in ((0.15, "above"), (-0.15, "below"), (0.0, "inband")):
+            outputs = {name: logic(1)}
+            self.assertEqual(judged(record(200 * NS, vid(level), **outputs)).wrong, [])
+
+    def test_runt_during_a_fast_jump_is_caught(self):
+        # the input crosses the band in 0.75 ns, which justifies no INBAND pulse
+        for side, (sign, _) in SIDES.items():
+            with self.subTest(side=side):
+                jump = vid(-sign * 0.15, (100 * NS, sign * 0.15))
+                outputs = self.side_outputs(side, 108 * NS, 114 * NS, logic(0, (108 * NS, 1), (108.5 * NS, 0)))
+                self.assert_one(judged(record(300 * NS, jump, **outputs)).wrong,
+                                108.05 * NS, 0.5 * NS, "INBAND high outside its region")
+
+    def test_pulse_after_the_input_held_in_band_is_justified(self):
+        for side, (sign, _) in SIDES.items():
+            with self.subTest(side=side):
+                # |vid| < 112 mV from 100.25 ns to 103.25 ns
+                jump = vid(-sign * 0.15, (100 * NS, 0.0), (102.5 * NS, sign * 0.15))
+                outputs = self.side_outputs(side, 110 * NS, 112.5 * NS, logic(0, (110 * NS, 1), (112.5 * NS, 0)))
+                self.assertEqual(judged(record(300 * NS, jump, **outputs)).wrong, [])
+
+    def test_false_wake_is_caught(self):
+        # INBAND for 15 ns after PD is released with the input outside the band; the side flag
+        # is then judged as well, since not all three are low
+        for side, (sign, name) in SIDES.items():
+            with self.subTest(side=side):
+                outputs = {"inband": logic(0, (505 * NS, 1), (520 * NS, 0)), side: logic(0, (520 * NS, 1))}
+                table = record(2 * US, vid(sign * 0.15), pd=logic(1, (500 * NS, 0)), **outputs)
+                judgement = judged(table)
+                self.assert_one(judgement.wrong, 505.05 * NS, 15 * NS, "INBAND high outside its region",
+                                f"{name} low in its region")
+                self.assertEqual(judgement.wakes[0][1], f"PD release {side}")
+
+    def test_both_sides_high(self):
+        for side, (sign, _) in SIDES.items():
+            with self.subTest(side=side):
+                jump = vid(-sign * 0.15, (100 * NS, sign * 0.15))
+                outputs = self.side_outputs(side, 106 * NS, 105 * NS)
+                self.assert_one(judged(record(300 * NS, jump, **outputs)).wrong,
+                                105.05 * NS, 1 * NS, "ABOVE and BELOW both high")
+
+    def test_late_rise_within_the_allowance(self):
+        # the input reaches the definite level 125 mV at 100.8333 ns
+        for side, (sign, name) in SIDES.items():
+            for late, wrong in ((19.5 * NS, 0.0), (21 * NS, 1 * NS)):
+                with self.subTest(side=side, late=late):
+                    step = vid(0.0, (100 * NS, sign * 0.15))
+                    reached = 100 * NS + NS * 125 / 150
+                    outputs = {"inband": logic(1, (105 * NS, 0)), side: logic(0, (reached + late - 0.05 * NS, 1))}
+                    found = judged(record(300 * NS, step, **outputs)).wrong
+                    if wrong:
+                        self.assert_one(found, reached + 20 * NS, wrong, f"{name} low in its region")
+                    else:
+                        self.assertEqual(found, [])
+
+    def test_late_fall_within_the_allowance(self):
+        # the input leaves the possible region, beyond 88 mV, at 100.4133 ns
+        for side, (sign, name) in SIDES.items():
+            for late, wrong in ((19.5 * NS, 0.0), (21 * NS, 1 * NS)):
+                with self.subTest(side=side, late=late):
+                    step = vid(sign * 0.15, (100 * NS, 0.0))
+                    left = 100 * NS + NS * (150 - 88) / 150
+                    outputs = {side: logic(1, (left + late - 0.05 * NS, 0)), "inband": logic(0, (110 * NS, 1))}
+                    found = judged(record(300 * NS, step, **outputs)).wrong
+                    if wrong:
+                        self.assert_one(found, left + 20 * NS, wrong, f"{name} high outside its region")
+                    else:
+                        self.assertEqual(found, [])
+
+    def test_all_low_while_waking(self):
+        wakes = {"PD release": {"pd": logic(1, (500 * NS, 0))},
+                 "bias return": {"ibias": Pwl((0.0, 0.0), (500 * NS, 0.0), (500.1 * NS, 10e-6))}}
+        for kind, control in wakes.items():
+            for rise, wrong in ((2.9 * US, 0.0), (3.1 * US, 0.1 * US)):
+                with self.subTest(kind=kind, rise=rise):
+                    released = 500.05 * NS
+                    table = record(4 * US, vid(0.0), inband=logic(0, (released + rise - 0.05 * NS, 1)), **control)
+                    judgement = judged(table)
+                    self.assertEqual(judgement.wakes, [(judgement.wakes[0][0], f"{kind} in band")])
+                    self.assertAlmostEqual(judgement.wakes[0][0] / NS, released / NS, delta=0.01)
+                    if wrong:
+                        self.assert_one(judgement.wrong, released + 3 * US, wrong, "INBAND low in its region")
+                    else:
+                        self.assertEqual(judgement.wrong, [])
+
+    def test_high_flag_while_waking_is_judged(self):
+        # ABOVE at +150 mV is required after 20 ns even while waking once INBAND is high
+        table = record(1 * US, vid(0.15), pd=logic(1, (100 * NS, 0)), inband=logic(0, (100 * NS, 1)))
+        wrong = judged(table).wrong
+        self.assertEqual(len(wrong), 1)
+        self.assertEqual(wrong[0].rules, ["INBAND high outside its region", "ABOVE low in its region"])
+
+    def test_inband_outside_the_limit(self):
+        for sign in (+1, -1):
+            with self.subTest(sign=sign):
+                held = record(300 * NS, vid(sign * 0.115), inband=logic(1))
+                self.assert_one(judged(held).wrong, 0.0, 300 * NS, "INBAND high outside its region")
+                self.assertEqual(judged(record(300 * NS, vid(sign * 0.115))).wrong, [])
+
+    def test_high_in_power_down(self):
+        # a justified flag may stay high for 500 ns after PD, not longer
+        for side, (sign, name) in SIDES.items():
+            for fall, wrong in ((450 * NS, 0.0), (650 * NS, 50 * NS)):
+                with self.subTest(side=side, fall=fall):
+                    table = record(1 * US, vid(sign * 0.15), pd=logic(0, (100 * NS, 1)),
+                                   **{side: logic(1, (fall, 0))})
+                    found = judged(table).wrong
+                    if wrong:
+                        self.assert_one(found, 600.05 * NS, wrong, "high in power-down")
+                    else:
+                        self.assertEqual(found, [])
+
+    def test_supply_below_the_judged_level_is_not_judged(self):
+        ramp = Pwl((0.0, 0.0), (1 * US, SUPPLY))
+        times = [index * 10 * NS for index in range(201)]
+        high = [ramp(time) for time in times]
+        judgement = flags.judge(times, [0.15] * len(times), high, [0.0] * len(times), [high, high, [0.0] * len(times)])
+        # ABOVE and BELOW both high from the instant the supply reaches 0.4 V
+        self.assertEqual(len(judgement.wrong), 1)
+        self.assertAlmostEqual(judgement.wrong[0].start / US, 0.4 / SUPPLY, delta=1e-6)
+        self.assertIn("ABOVE and BELOW both high", judgement.wrong[0].rules)
+        self.assertEqual(judgement.wakes[0][1], "supply ramp above")
+
+
+def full_sequence(skip=None, runt=()):
+    """Every case of the function bench with right flags, less the wake named in skip.
+
+    runt adds (start, end) of an INBAND pulse after 7.51 us and before 8.11 us.
+    """
+    input = vid(0.15, (0.8 * US, -0.15), (1.8 * US, 0.15), (2.5 * US, 0.115), (3.5 * US, -0.115),
+                (4.2 * US, 0.0), (7.5 * US, 0.15), (7.8 * US, -0.15), (8.1 * US, 0.0))
+    pd = logic(1, (0.5 * US, 0), (1 * US, 1), (1.5 * US, 0))
+    bias = [(0.0, 10e-6)]
+    for off, on in ((2.2 * US, 3 * US), (3.2 * US, 4 * US)):
+        bias += [(off, 10e-6), (off + 0.1 * NS, 0.0), (on, 0.0), (on + 0.1 * NS, 10e-6)]
+    if skip == "PD release below":
+        pd = logic(1, (0.5 * US, 0))
+    if skip == "bias return below":
+        bias = bias[:5]
+    outputs = {"above": logic(0, (0.52 * US, 1), (0.81 * US, 0), (1.82 * US, 1), (2.2 * US, 0),
+                              (7.51 * US, 1), (7.81 * US, 0)),
+               "below": logic(0, (0.81 * US, 1), (1 * US, 0), (1.52 * US, 1), (1.81 * US, 0),
+                              (7.812 * US, 1), (8.11 * US, 0)),
+               "inband": logic(0, (4.22 * US, 1), (7.51 * US, 0), *zip(runt, (1, 0)), (8.11 * US, 1))}
+    return record(8.5 * US, input, pd=pd, ibias=Pwl(*bias), **outputs)
 
 
 class Function(unittest.TestCase):
-    def run_sequence(self, outputs, vid=SEQUENCE, pd=PD, end=END):
-        return flags.function_errors(function_table(vid, outputs, end, pd=pd))
+    def test_full_sequence_is_right(self):
+        judgement = flags.function_errors(full_sequence())
+        self.assertEqual(judgement.wrong, [])
+        kinds = [kind for _, kind in judgement.wakes]
+        self.assertEqual(kinds, ["PD release above", "PD release below", "bias return above", "bias return below"])
+        # settled off until 0.5 us and for the last 0.3 us of each bias loss; the PD pulse is too short
+        self.assertAlmostEqual(judgement.cases["off"] / US, 0.5 + 0.3 + 0.3, delta=0.001)
+        # in band required and no longer waking from 7 us to 7.5 us and from 8.12 us
+        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.38, delta=0.001)
 
-    def test_good_flags_give_no_error(self):
-        powered = lambda time: time < 1.5e-6
-        counts, wrong = self.run_sequence(comparator(SEQUENCE, 15e-9, mode=powered))
-        self.assertEqual(wrong, [])
-        # 300 ns segments less the 40 ns allowance, 5 ns apart
-        self.assertEqual(counts["above"], 52)
-        self.assertEqual(counts["below"], 52)
-        # power-down from 1.5 us to the end, less its 200 ns allowance
-        self.assertEqual(counts["off"], 460)
+    def test_missing_wake_fails(self):
+        for kind in ("PD release below", "bias return below"):
+            with self.subTest(kind=kind):
+                with self.assertRaises(MeasureError) as caught:
+                    flags.function_errors(full_sequence(skip=kind))
+                self.assertIn(kind, str(caught.exception))
 
-    def test_stuck_output_is_counted_per_instant(self):
-        good = comparator(SEQUENCE, 15e-9, mode=lambda time: time < 1.5e-6)
-        gap = pwl((1.2525e-6, 1.0), (1.2526e-6, 0.0), (1.4525e-6, 0.0), (1.4526e-6, 1.0))
-        stuck = [good[0], good[1], lambda time: good[2](time) * gap(time)]
-        _, wrong = self.run_sequence(stuck)
-        self.assertEqual(len(wrong), 40)
-        self.assertTrue(all(state == "in band" for _, state, _ in wrong))
-
-    def test_swapped_edges_are_wrong(self):
-        above, below, inband = comparator(SEQUENCE, 15e-9, mode=lambda time: time < 1.5e-6)
-        counts, wrong = self.run_sequence([below, above, inband])
-        self.assertEqual(len(wrong), counts["above"] + counts["below"])
-
-    def test_late_flag_beyond_the_allowance(self):
-        late = comparator(SEQUENCE, 60e-9, mode=lambda time: time < 1.5e-6)
-        _, wrong = self.run_sequence(late)
-        # each of the four steps into a checked state is wrong from 40 ns to 60 ns after it
-        self.assertEqual(len(wrong), 4 * 4)
-
-    def test_flags_in_power_down_are_wrong(self):
-        counts, wrong = self.run_sequence(comparator(SEQUENCE, 15e-9))
-        self.assertEqual(len(wrong), counts["off"])
-        self.assertTrue(all(state == "off" for _, state, _ in wrong))
-
-    def test_slow_turn_off_is_wrong_after_the_allowance(self):
-        # flags that follow PD 400 ns late: the instants from 205 ns to 395 ns after PD are wrong
-        late = comparator(SEQUENCE, 15e-9, mode=lambda time: time < 1.5e-6 + 400e-9 - 15e-9)
-        counts, wrong = self.run_sequence(late)
-        off_wrong = [instant for instant, state, _ in wrong if state == "off"]
-        self.assertEqual(len(off_wrong), 39)
-        self.assertAlmostEqual(min(off_wrong), 1.5e-6 + 205e-9, delta=2e-9)
-
-    def test_missing_bias_current_means_off(self):
-        flat = comparator(SEQUENCE, 15e-9)
-        table = function_table(SEQUENCE, flat, END, pd=lambda time: 0.0,
-                               ibias=pwl((1.5e-6, 10e-6), (1.501e-6, 0.0)))
-        counts, wrong = flags.function_errors(table)
-        self.assertEqual(len(wrong), counts["off"])
-
-    def test_a_state_never_checked_fails(self):
-        with self.assertRaises(MeasureError):
-            self.run_sequence(comparator(SEQUENCE, 15e-9), pd=lambda time: 0.0, end=1.4e-6)
+    def test_missing_state_fails(self):
+        table = full_sequence()
+        table.columns["v(vid)"] = [0.0] * len(table)
+        with self.assertRaises(MeasureError) as caught:
+            flags.function_errors(table)
+        self.assertIn("above", str(caught.exception))
 
     def test_missing_column_fails(self):
-        table = sampled(1e-6, time_only=lambda time: 0.0)
+        table = full_sequence()
+        del table.columns["v(inband)"]
         with self.assertRaises(MeasureError):
             flags.function_errors(table)
 
 
-RAMP = pwl((0.0, 0.0), (1e-6, SUPPLY))
-PULSE = pwl((5e-6, 0.0), (5.001e-6, SUPPLY), (5.5e-6, SUPPLY), (5.501e-6, 0.0))
+RAMP = Pwl((0.0, 0.0), (1 * US, SUPPLY))
+PULSE = Pwl((5 * US, 0.0), (5.001 * US, SUPPLY), (5.5 * US, SUPPLY), (5.501 * US, 0.0))
+STARTUP_VID = {"p75": 0.075, "n75": -0.075, "p118": 0.118, "n118": -0.118}
 
 
-def startup_table(right_from, end=8e-6):
-    """Flags that read right from the given instant, by (tag, output); others right from 0.5 us.
+def startup_table(right_from, end=8 * US, supply=RAMP, pd=PULSE, pulse=(5.001 * US, 5.501 * US),
+                  default=((0.5 * US, 5.6 * US),), wrong_low=False):
+    """Flags that read right from the given instant, by (tag, output); others from default.
 
-    Right flags are the present supply or zero, so they follow the ramp.
+    A wrong flag is inverted, or low with wrong_low. Right flags are the
+    present supply or zero, so they follow the ramp.
     """
-    columns = {"v(vdd)": RAMP, "v(pd)": PULSE}
+    columns = {"v(vdd)": supply, "v(pd)": pd}
     for tag, state in flags.STARTUP_CASES.items():
+        columns[f"v(vid_{tag})"] = Pwl((0.0, STARTUP_VID[tag]))
         for name, high in zip(flags.OUTPUTS, flags.EXPECTED[state]):
-            starts = right_from.get((tag, name), [(0.5e-6, 5.6e-6)])
+            starts = right_from.get((tag, name), default)
 
             def value(time, high=high, starts=starts):
-                if 5.001e-6 <= time < 5.501e-6:
+                if pulse[0] <= time < pulse[1]:
                     return 0.0
-                good = any(time >= start and (time < 5.001e-6 or time >= after) for start, after in starts)
-                return RAMP(time) * (high if good else not high)
+                good = any(time >= start and (time < pulse[0] or time >= after) for start, after in starts)
+                return supply(time) * (high if good else not high and not wrong_low)
             columns[f"v({name}_{tag})"] = value
-    return sampled(end, **columns)
+    times = [index * NS for index in range(round(end / NS) + 1)]
+    rows = [[time, *(signal(time) for signal in columns.values())] for time in times]
+    return Table(["time", *columns], rows, "test")
 
 
 class Startup(unittest.TestCase):
     def test_last_wrong_flag_sets_both_times(self):
-        right = {("p118", "above"): [(2.3005e-6, 5.7005e-6)], ("n75", "inband"): [(1.2005e-6, 6.2005e-6)]}
+        right = {("p118", "above"): [(2.3005 * US, 5.7005 * US)], ("n75", "inband"): [(1.2005 * US, 6.2005 * US)]}
         valid, wake = flags.startup_times(startup_table(right))
-        self.assertAlmostEqual(valid * 1e6, 2.3005, places=3)
+        self.assertAlmostEqual(valid / US, 2.3005, places=3)
         # PD crosses half the supply at 5.5005 us
-        self.assertAlmostEqual(wake * 1e6, 6.2005 - 5.5005, places=3)
+        self.assertAlmostEqual(wake / US, 6.2005 - 5.5005, places=3)
 
     def test_worst_flag_in_either_order(self):
-        first = {("p75", "inband"): [(2.0005e-6, 6.0005e-6)], ("n118", "below"): [(1.5005e-6, 5.8005e-6)]}
-        second = {("p75", "inband"): [(1.5005e-6, 5.8005e-6)], ("n118", "below"): [(2.0005e-6, 6.0005e-6)]}
+        first = {("p75", "inband"): [(2.0005 * US, 6.0005 * US)], ("n118", "below"): [(1.5005 * US, 5.8005 * US)]}
+        second = {("p75", "inband"): [(1.5005 * US, 5.8005 * US)], ("n118", "below"): [(2.0005 * US, 6.0005 * US)]}
         for right in (first, second):
             valid, wake = flags.startup_times(startup_table(right))
-            self.assertAlmostEqual(valid * 1e6, 2.0005, places=3)
-            self.assertAlmostEqual(wake * 1e6, 0.5, places=3)
+            self.assertAlmostEqual(valid / US, 2.0005, places=3)
+            self.assertAlmostEqual(wake / US, 0.5, places=3)
 
     def test_flag_wrong_at_the_end_of_the_window(self):
-        right = {("n118", "below"): [(9e-6, 9e-6)]}
+        right = {("n118", "below"): [(9 * US, 9 * US)]}
         valid, wake = flags.startup_times(startup_table(right))
-        self.assertGreater(valid, 4.9e-6)
-        self.assertAlmostEqual(wake, 8e-6 - 5.5005e-6, places=9)
+        self.assertGreater(valid, 4.9 * US)
+        self.assertAlmostEqual(wake, 8 * US - 5.5005 * US, places=9)
 
     def test_level_follows_the_supply(self):
-        times = [0.0, 1e-6, 2e-6, 3e-6]
+        times = [0.0, 1 * US, 2 * US, 3 * US]
         supply = [0.0, 1.8, 2.2, 2.2]
         flag = [1.0, 1.0, 1.0, 1.2]
-        instant = flags.last_wrong(times, supply, [flag], [True], 0.0, 3e-6)
-        self.assertAlmostEqual(instant, 2e-6 + 1e-6 * 0.1 / 0.2)
+        instant = flags.last_wrong(times, supply, [flag], [True], 0.0, 3 * US)
+        self.assertAlmostEqual(instant, 2 * US + 1 * US * 0.1 / 0.2)
 
     def test_no_pd_pulse_fails(self):
         table = startup_table({})
         table.columns["v(pd)"] = [0.0] * len(table)
         with self.assertRaises(MeasureError):
             flags.startup_times(table)
+
+    def test_cold_wake(self):
+        full = Pwl((0.0, SUPPLY))
+        held = Pwl((0.0, SUPPLY), (0.5 * US, SUPPLY), (0.501 * US, 0.0))
+        for late, expected in ((("p75", "inband"), 1.7), (("n118", "below"), 2.2)):
+            with self.subTest(late=late):
+                right = {late: [(0.5005 * US + expected * US, 0.0)]}
+                table = startup_table(right, end=4.5 * US, supply=full, pd=held, pulse=(0.0, 0.5005 * US),
+                                      default=((0.6 * US, 0.0),))
+                self.assertAlmostEqual(flags.cold_wake_time(table) / US, expected, places=3)
+
+    def test_cold_wake_needs_a_record_in_power_down(self):
+        with self.assertRaises(MeasureError):
+            flags.cold_wake_time(startup_table({}))
+
+    def test_false_flags_count_wrong_high_intervals(self):
+        table = startup_table({}, wrong_low=True)
+        self.assertEqual(flags.false_flags(table), [])
+
+        # INBAND of +118 mV high late in the ramp, ABOVE of +75 mV high twice
+        supply = table.columns["v(vdd)"]
+        table.columns["v(inband_p118)"] = [supply[index] if 0.3 * US <= time < 0.45 * US else 0.0
+                                           for index, time in enumerate(table.scale)]
+        table.columns["v(above_p75)"] = [supply[index] if 3 * US <= time < 3.01 * US or 7 * US <= time < 7.2 * US
+                                         else 0.0 for index, time in enumerate(table.scale)]
+        found = [(tag, wrong.rules, round(wrong.length / NS)) for tag, wrong in flags.false_flags(table)]
+        self.assertEqual(found, [("p75", ["ABOVE high outside its region"], 10),
+                                 ("p75", ["ABOVE high outside its region"], 200),
+                                 ("p118", ["INBAND high outside its region"], 150)])
 
 
 if __name__ == "__main__":

@@ -12,14 +12,20 @@ from unittest import mock
 
 from cuadra_window import post
 from cuadra_window.waves import MeasureError, read_table
+from tests import test_flags
 
 ROOT = Path(__file__).resolve().parents[1]
+US = 1e-6
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_table(path, table):
+    write(path, table.names, list(zip(*(table.columns[name] for name in table.names))))
 
 
 def loop_files(folder):
@@ -60,6 +66,49 @@ class Post(unittest.TestCase):
         self.assertAlmostEqual(float(figures["ugf_mhz"]), 1.0, delta=0.01)
         # settles over the last 10 % of a 15 us segment, so the tail mean sits 0.2 % below the final value
         self.assertAlmostEqual(float(figures["settle_us"]), math.log(100), delta=0.1)
+
+    def test_function_figures(self):
+        # one INBAND runt of 0.5 ns at 7.8 us, where the input jumps from +150 mV to -150 mV
+        table = test_flags.full_sequence(runt=(7.8004 * US, 7.8009 * US))
+        write_table(self.folder / "function.txt", table)
+        status, output = self.run_post("function")
+        self.assertEqual(status, 0, status)
+        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        self.assertEqual(figures["flag_errors"], "1")
+        self.assertAlmostEqual(float(figures["wrong_ns"]), 0.5, delta=0.02)
+        self.assertIn("wrong from 7.8005 us for 0.50 ns, vid +15.0 mV, ABOVE:1 BELOW:0 INBAND:1", output)
+        self.assertIn("INBAND high outside its region", output)
+        self.assertEqual(output.count("wake at"), 4)
+
+    def test_function_sequence_without_a_case_fails(self):
+        write_table(self.folder / "function.txt", test_flags.full_sequence(skip="bias return below"))
+        status, _ = self.run_post("function")
+        self.assertIn("lacks bias return below", status)
+
+    def test_startup_figures(self):
+        ramp = test_flags.startup_table({("n118", "below"): [(2.5005 * US, 5.9005 * US)]}, wrong_low=True)
+        ramp.columns["v(inband_p118)"] = [level if 0.3 * US <= time < 0.45 * US else 0.0
+                                          for time, level in zip(ramp.scale, ramp.columns["v(vdd)"])]
+        cold = test_flags.startup_table({("p75", "inband"): [(2.7005 * US, 0.0)]}, end=4.5 * US,
+                                        supply=test_flags.Pwl((0.0, 1.8)),
+                                        pd=test_flags.Pwl((0.0, 1.8), (0.5 * US, 1.8), (0.501 * US, 0.0)),
+                                        pulse=(0.0, 0.5005 * US), default=((0.6 * US, 0.0),), wrong_low=True)
+        write_table(self.folder / "startup.txt", ramp)
+        write_table(self.folder / "startup_cold.txt", cold)
+        status, output = self.run_post("startup")
+        self.assertEqual(status, 0, status)
+        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        self.assertAlmostEqual(float(figures["valid_us"]), 2.5005, delta=1e-3)
+        self.assertAlmostEqual(float(figures["wake_us"]), 0.4, delta=1e-3)
+        self.assertAlmostEqual(float(figures["cold_wake_us"]), 2.2, delta=1e-3)
+        self.assertEqual(figures["false_flags"], "1")
+        self.assertIn("ramp, p118: wrong from 0.2995 us for 150.00 ns", output)
+
+    def test_startup_without_the_long_pd_record_fails(self):
+        write_table(self.folder / "startup.txt", test_flags.startup_table({}))
+        status, _ = self.run_post("startup")
+        self.assertTrue(status.startswith("error: cannot read"), status)
+        self.assertIn("startup_cold.txt", status)
 
     def test_missing_input_fails(self):
         for bench in post.BENCHES:
