@@ -1,11 +1,14 @@
-* cuadra-window startup: supply ramp, four inputs, then a power-down pulse
+* cuadra-window startup: supply ramp, four inputs, a short power-down pulse, then a wake from a long power-down
 .include ../spice/wc_top.spice
 .param vcm=1.1
 
-* supply ramps from zero in 1 us, pd pulses at 6 us
-Vdd vdd 0 dc 0 pwl(0 0 1u {vdd})
+* cold = 0: supply ramps from zero in 1 us, PD pulses at 6 us
+* cold = 1: full supply and PD high from the operating point, PD released at 0.5 us
+.param cold=0
+Vdd vdd 0 dc {cold*vdd} pwl(0 {cold*vdd} 1u {vdd})
 Vbench bench 0 {vdd}
-Vpd pd 0 dc 0 pwl(0 0 6u 0 6.001u {vdd} 6.5u {vdd} 6.501u 0)
+Vpd pd 0 dc {cold*vdd} pwl(0 {cold*vdd} 0.5u {cold*vdd} 0.501u 0 6u 0 6.001u {(1-cold)*vdd}
++ 6.5u {(1-cold)*vdd} 6.501u 0)
 
 * window voltage, shared sources
 Vwp wsp 0 {vcm+0.05}
@@ -23,6 +26,7 @@ xdut_p75 vdd 0 inp_p75 inn_p75 winp_p75 winn_p75 ibias_p75 pd above_p75 below_p7
 Xla_p75 0 above_p75 0 0 vdd vdd qa_p75 sky130_fd_sc_hd__dfxtp_1
 Xlb_p75 0 below_p75 0 0 vdd vdd qb_p75 sky130_fd_sc_hd__dfxtp_1
 Xli_p75 0 inband_p75 0 0 vdd vdd qi_p75 sky130_fd_sc_hd__dfxtp_1
+Evid_p75 vid_p75 0 inp_p75 inn_p75 1
 
 * -75 mV, in band
 Vinp_n75 sp_n75 0 {vcm-0.0375}
@@ -36,6 +40,7 @@ xdut_n75 vdd 0 inp_n75 inn_n75 winp_n75 winn_n75 ibias_n75 pd above_n75 below_n7
 Xla_n75 0 above_n75 0 0 vdd vdd qa_n75 sky130_fd_sc_hd__dfxtp_1
 Xlb_n75 0 below_n75 0 0 vdd vdd qb_n75 sky130_fd_sc_hd__dfxtp_1
 Xli_n75 0 inband_n75 0 0 vdd vdd qi_n75 sky130_fd_sc_hd__dfxtp_1
+Evid_n75 vid_n75 0 inp_n75 inn_n75 1
 
 * +118 mV, above
 Vinp_p118 sp_p118 0 {vcm+0.059}
@@ -49,6 +54,7 @@ xdut_p118 vdd 0 inp_p118 inn_p118 winp_p118 winn_p118 ibias_p118 pd above_p118 b
 Xla_p118 0 above_p118 0 0 vdd vdd qa_p118 sky130_fd_sc_hd__dfxtp_1
 Xlb_p118 0 below_p118 0 0 vdd vdd qb_p118 sky130_fd_sc_hd__dfxtp_1
 Xli_p118 0 inband_p118 0 0 vdd vdd qi_p118 sky130_fd_sc_hd__dfxtp_1
+Evid_p118 vid_p118 0 inp_p118 inn_p118 1
 
 * -118 mV, below
 Vinp_n118 sp_n118 0 {vcm-0.059}
@@ -62,12 +68,21 @@ xdut_n118 vdd 0 inp_n118 inn_n118 winp_n118 winn_n118 ibias_n118 pd above_n118 b
 Xla_n118 0 above_n118 0 0 vdd vdd qa_n118 sky130_fd_sc_hd__dfxtp_1
 Xlb_n118 0 below_n118 0 0 vdd vdd qb_n118 sky130_fd_sc_hd__dfxtp_1
 Xli_n118 0 inband_n118 0 0 vdd vdd qi_n118 sky130_fd_sc_hd__dfxtp_1
+Evid_n118 vid_n118 0 inp_n118 inn_n118 1
+
+* gear with a 1 ns maximum step, since halving it moves no start-up time or false flag
+.options method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pd) v(above_p75) v(below_p75) v(inband_p75) v(above_n75) v(below_n75) v(inband_n75) v(above_p118) v(below_p118) v(inband_p118) v(above_n118) v(below_n118) v(inband_n118)
-tran 1n 10.5u 0 5n
-wrdata startup.txt v(vdd) v(pd) v(above_p75) v(below_p75) v(inband_p75) v(above_n75) v(below_n75) v(inband_n75) v(above_p118) v(below_p118) v(inband_p118) v(above_n118) v(below_n118) v(inband_n118)
+save v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
+tran 1n 10.5u 0 1n
+wrdata startup.txt v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
+alterparam cold=1
+reset
+save v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
+tran 1n 4.5u 0 1n
+wrdata startup_cold.txt v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
 .endc
 .end
