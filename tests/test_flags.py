@@ -44,9 +44,9 @@ def logic(first, *changes):
 LOW = logic(0)
 
 
-def record(end, input, above=LOW, below=LOW, inband=LOW, pd=LOW, ibias=Pwl((0.0, 10e-6))):
+def record(end, difference, above=LOW, below=LOW, inband=LOW, pd=LOW, ibias=Pwl((0.0, 10e-6))):
     """A function-bench table sampled at every breakpoint, so its interpolation is exact."""
-    columns = {"v(vid)": input, "v(vdd)": Pwl((0.0, SUPPLY)), "v(pd)": pd, "i(vibias)": ibias,
+    columns = {"v(vid)": difference, "v(vdd)": Pwl((0.0, SUPPLY)), "v(pd)": pd, "i(vibias)": ibias,
                "v(above)": above, "v(below)": below, "v(inband)": inband}
     times = {0.0, end, *(index * 10 * NS for index in range(round(end / (10 * NS))))}
     for signal in columns.values():
@@ -207,8 +207,8 @@ def full_sequence(skip=None, runt=()):
 
     runt adds (start, end) of an INBAND pulse after 7.51 us and before 8.11 us.
     """
-    input = vid(0.15, (0.8 * US, -0.15), (1.8 * US, 0.15), (2.5 * US, 0.115), (3.5 * US, -0.115),
-                (4.2 * US, 0.0), (7.5 * US, 0.15), (7.8 * US, -0.15), (8.1 * US, 0.0))
+    difference = vid(0.15, (0.8 * US, -0.15), (1.8 * US, 0.15), (2.5 * US, 0.115), (3.5 * US, -0.115),
+                     (4.2 * US, 0.0), (7.5 * US, 0.15), (7.8 * US, -0.15), (8.1 * US, 0.0))
     pd = logic(1, (0.5 * US, 0), (1 * US, 1), (1.5 * US, 0))
     bias = [(0.0, 10e-6)]
     for off, on in ((2.2 * US, 3 * US), (3.2 * US, 4 * US)):
@@ -222,7 +222,7 @@ def full_sequence(skip=None, runt=()):
                "below": logic(0, (0.81 * US, 1), (1 * US, 0), (1.52 * US, 1), (1.81 * US, 0),
                               (7.812 * US, 1), (8.11 * US, 0)),
                "inband": logic(0, (4.22 * US, 1), (7.51 * US, 0), *zip(runt, (1, 0)), (8.11 * US, 1))}
-    return record(8.5 * US, input, pd=pd, ibias=Pwl(*bias), **outputs)
+    return record(8.5 * US, difference, pd=pd, ibias=Pwl(*bias), **outputs)
 
 
 class Function(unittest.TestCase):
@@ -334,6 +334,12 @@ class Startup(unittest.TestCase):
     def test_cold_wake_needs_a_record_in_power_down(self):
         with self.assertRaises(MeasureError):
             flags.cold_wake_time(startup_table({}))
+
+    def test_missing_input_column_fails(self):
+        table = startup_table({}, wrong_low=True)
+        del table.columns["v(vid_n118)"]
+        with self.assertRaises(MeasureError):
+            flags.false_flags(table)
 
     def test_false_flags_count_wrong_high_intervals(self):
         table = startup_table({}, wrong_low=True)
