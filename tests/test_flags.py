@@ -147,6 +147,20 @@ class Rule(unittest.TestCase):
                     else:
                         self.assertEqual(found, [])
 
+    def test_late_entry_into_the_band(self):
+        # the input reaches the definite level 75 mV at 100.5 ns, from either side
+        for side, (sign, name) in SIDES.items():
+            for late, wrong in ((39.5 * NS, 0.0), (41 * NS, 1 * NS)):
+                with self.subTest(side=side, late=late):
+                    step = vid(sign * 0.15, (100 * NS, 0.0))
+                    reached = 100 * NS + NS * 75 / 150
+                    outputs = {side: logic(1, (110 * NS, 0)), "inband": logic(0, (reached + late - 0.05 * NS, 1))}
+                    found = judged(record(300 * NS, step, **outputs)).wrong
+                    if wrong:
+                        self.assert_one(found, reached + 40 * NS, wrong, "INBAND low in its region")
+                    else:
+                        self.assertEqual(found, [])
+
     def test_all_low_while_waking(self):
         wakes = {"PD release": {"pd": logic(1, (500 * NS, 0))},
                  "bias return": {"ibias": Pwl((0.0, 0.0), (500 * NS, 0.0), (500.1 * NS, 10e-6))}}
@@ -233,8 +247,8 @@ class Function(unittest.TestCase):
         self.assertEqual(kinds, ["PD release above", "PD release below", "bias return above", "bias return below"])
         # settled off until 0.5 us and for the last 0.3 us of each bias loss; the PD pulse is too short
         self.assertAlmostEqual(judgement.cases["off"] / US, 0.5 + 0.3 + 0.3, delta=0.001)
-        # in band required and no longer waking from 7 us to 7.5 us and from 8.12 us
-        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.38, delta=0.001)
+        # in band required and no longer waking from 7 us to 7.5 us and from 8.14 us
+        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.36, delta=0.001)
 
     def test_missing_wake_fails(self):
         for kind in ("PD release below", "bias return below"):
