@@ -124,3 +124,11 @@ C {capa.sym} 1680 660 0 0 {name=CW4 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1680 630 0 0 {name=l71 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1680 690 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1720 700 0 0 0.2 0.2 {}
+C {capa.sym} 0 880 0 0 {name=CW5 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 0 910 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 920 0 0 0.2 0.2 {}
+C {capa.sym} 420 880 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 420 850 0 0 {name=l75 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 420 910 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 920 0 0 0.2 0.2 {}

@@ -53,3 +53,11 @@ C {lab_pin.sym} 400.0 220.0 0 0 {name=l26 sig_type=std_logic lab=EM}
 C {lab_pin.sym} 440.0 250.0 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 220.0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {mirror output into vtg} 460 260 0 0 0.2 0.2 {}
+C {capa.sym} 840 220 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 840 190 0 0 {name=l29 sig_type=std_logic lab=ES}
+C {lab_pin.sym} 840 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 260 0 0 0.2 0.2 {}
+C {capa.sym} 1260 220 0 0 {name=CW2 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1260 190 0 0 {name=l31 sig_type=std_logic lab=EM}
+C {lab_pin.sym} 1260 250 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1300 260 0 0 0.2 0.2 {}

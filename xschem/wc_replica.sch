@@ -196,3 +196,19 @@ C {capa.sym} 420 1320 0 0 {name=CW3 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 420 1290 0 0 {name=l119 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 420 1350 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {wire load estimate} 460 1360 0 0 0.2 0.2 {}
+C {capa.sym} 840 1320 0 0 {name=CW4 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 840 1290 0 0 {name=l121 sig_type=std_logic lab=RD1}
+C {lab_pin.sym} 840 1350 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1320 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1260 1290 0 0 {name=l123 sig_type=std_logic lab=RD2}
+C {lab_pin.sym} 1260 1350 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1300 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1320 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1680 1290 0 0 {name=l125 sig_type=std_logic lab=RG5}
+C {lab_pin.sym} 1680 1350 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1720 1360 0 0 0.2 0.2 {}
+C {capa.sym} 0 1540 0 0 {name=CW7 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 0 1510 0 0 {name=l127 sig_type=std_logic lab=RTAIL}
+C {lab_pin.sym} 0 1570 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 1580 0 0 0.2 0.2 {}
