@@ -60,7 +60,7 @@ C {lab_pin.sym} 860.0 250.0 0 0 {name=l29 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 220.0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {i0 unit 1 of 3, floor below the lowest loop-set ib} 880 260 0 0 0.2 0.2 {}
+T {i0 unit 1 of 3, one unit over the amplifier tail sets the start-up floor} 880 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 220 0 0 {name=MI02 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l33 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=PB}
