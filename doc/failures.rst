@@ -59,3 +59,18 @@ READY low at ff_hot
 -------------------
 
 With the ratio of 4, the tail master current at ff_hot is only about 7 uA, and the READY sense device (W = 4 um, L = 2 um on VTG) carried less than its weak pull-up. READY read 3 mV at the operating point, so no output rose. The sense device is now two tail units (W = 6 um, L = 0.75 um), which copy the whole master current.
+
+Error amplifier out of saturation at fs_hot
+-------------------------------------------
+
+At fs, 1.62 V and 125 C the headroom testbench gave an amplifier margin of -14.5 mV (commit 09c1630). X sat 109 mV below VTRIP, so the common source of the W = 32 um, L = 0.5 um pair came down to within a saturation voltage of the diode node EM, and XPX left saturation. The pair is now W = 32 um, L = 1 um and the NMOS load W = 32 um, L = 1 um, which raises the common source and lowers EM. The margin at fs_hot is 55 mV.
+
+Delay of 17.1 ns at fs_hot
+--------------------------
+
+With wire loads on G4 and G5 and gear integration at a 0.1 ns step, the delay testbench gave 17.1 ns at fs_hot and 16.0 ns at ss_hot, against a schematic target of 15 ns that leaves 5 ns for the drawn core. PMOS units of W = 22 um, L = 1.23 um in core and replica (the same area at W/L = 18) brought fs_hot to 15.6 ns, but the threshold sigma rose to 4.40 mV and 4.56 mV over 50 samples at tt, above the design target of 4.3 mV. The lower overdrive raises gm/I and with it the current error of every mirror. The fix was more core current at the same density, paid for by the replica (next note).
+
+Replica at a fifth of the current
+---------------------------------
+
+The replica was run at a fifth of the main tail current, with two replica tail units against ten main ones and the core's gate areas at a fifth of the core W/L, and the core units were set to five times the replica W/L at their old areas. This gave 13.8 ns at fs_hot and 248 uA at tt. With CX kept at 5.6 pF, an I0 of three units and an amplifier tail of two units, the loop's unity-gain frequency fell to 0.70 MHz at ss_cold and the start-up testbench gave 2.14 us there. X sat 187 mV below VTRIP at fs_hot and ff_hot, and the amplifier margin at fs_hot was -74 mV. CX at half that area (2.8 pF) with I0 cut to two and a half units (a floor of 2.5 uA of master current) gave 1.66 us at tt and 1.70 us at ss_cold, because the lower floor charged CX too slowly, and the amplifier margin at fs_hot was still -5 mV. An amplifier pair of W = 16 um, L = 2 um met the headroom rows but left X 268 mV below VTRIP at ff_hot, a drift of 3.8 mV and only 36 mV of amplifier tail margin at ss_cold. The design keeps the three-unit I0 over the two-unit tail (a floor of 5 uA), a CX of 36 um square, and the amplifier of the note above. These figures come from signoff sim runs of the working tree of 2026-12-25.
