@@ -68,7 +68,7 @@ At fs, 1.62 V and 125 C the headroom testbench gave an amplifier margin of -14.5
 Delay of 17.1 ns at fs_hot
 --------------------------
 
-With wire loads on G4 and G5 and gear integration at a 0.1 ns step, the delay testbench gave 17.1 ns at fs_hot and 16.0 ns at ss_hot, against a schematic target of 15 ns that leaves 5 ns for the drawn core. PMOS units of W = 22 um, L = 1.23 um in core and replica (the same area at W/L = 18) brought fs_hot to 15.6 ns, but the threshold sigma rose to 4.40 mV and 4.56 mV over 50 samples at tt, above the design target of 4.3 mV. The lower overdrive raises gm/I and with it the current error of every mirror. The fix was more core current at the same density, paid for by the replica (next note).
+With wire loads on G4 and G5 and gear integration at a 0.1 ns step, the delay testbench gave 17.1 ns at fs_hot and 16.0 ns at ss_hot (commit 15da2f8, with the testbench's integration set in the working tree of 2026-12-25), against a schematic target of 15 ns that leaves 5 ns for the drawn core. PMOS units of W = 22 um, L = 1.23 um in core and replica (the same area at W/L = 18) brought fs_hot to 15.6 ns, but the threshold sigma rose to 4.40 mV and 4.56 mV over 50 samples at tt, above the design target of 4.3 mV. The lower overdrive raises gm/I and with it the current error of every mirror. The fix was more core current at the same density, paid for by the replica (next note).
 
 Replica at a fifth of the current
 ---------------------------------
