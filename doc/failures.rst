@@ -88,7 +88,7 @@ A jump of +/-150 mV across the band raised INBAND full-swing for 6.4 ns at tt an
 Flags before the core has evaluated
 -----------------------------------
 
-After PD was released with the input outside the band, READY rose 32 to 37 ns after the release while UP reached VTRIP only after 43 to 57 ns, so INBAND read in band for 11 to 24 ns. A bias-good detector alone cannot tell when the loop and the core have settled, because the tail floor lies above any threshold that the lowest loop-set master current allows. READY is now a NOR of the reset term RST and a timer. The timer is a 15 um square MIM capacitor charged by a weak PB copy from the moment the supply, the bias and PD are all good, and READY follows about 1.2 to 1.45 us later, when the loop and the core have settled.
+After PD was released with the input outside the band, READY rose 32 to 37 ns after the release while UP reached VTRIP only after 43 to 57 ns, so INBAND read in band for 11 to 24 ns. A bias-good detector alone cannot tell when the loop and the core have settled, because its threshold must lie below the start-up floor, which the master current passes long before the loop settles. READY is now a NOR of the reset term RST and a timer. The timer is a 15 um square MIM capacitor charged by a weak PB copy from the moment the supply, the bias and PD are all good, and READY follows about 1.2 to 1.5 us later, when the loop and the core have settled.
 
 Side flags while the bias decays
 --------------------------------
