@@ -1,13 +1,13 @@
-* cuadra-window threshold: dc sweep of INP - INN
+* cuadra-window threshold: INN and the window at the common mode and INP swept, the static test of "Design of OTA-Based Window Comparator", section 4
 .include ../spice/wc_top.spice
 .include dut.spice
 .param vcm=1.1
 
-* inputs through 1 kohm, differential drive around vcm
+* INN held at vcm with the window, INP moved by the whole difference
 Vcm cm 0 {vcm}
 Vid dif 0 0
-Ep sp cm dif 0 0.5
-En sn cm dif 0 -0.5
+Ep sp cm dif 0 1
+En sn cm dif 0 0
 Rinp sp inp 1k
 Rinn sn inn 1k
 

@@ -1,13 +1,13 @@
-* cuadra-window ramp: INN tied to the common mode and INP swept, the static test of "Design of OTA-Based Window Comparator", section 4
+* cuadra-window symmetric: dc sweep of INP - INN with both inputs moving around the common mode
 .include ../spice/wc_top.spice
 .include dut.spice
 .param vcm=1.1
 
-* INN held at vcm, INP moved by the whole difference
+* inputs through 1 kohm, differential drive around vcm
 Vcm cm 0 {vcm}
 Vid dif 0 0
-Ep sp cm dif 0 1
-En sn cm dif 0 0
+Ep sp cm dif 0 0.5
+En sn cm dif 0 -0.5
 Rinp sp inp 1k
 Rinn sn inn 1k
 
