@@ -1,30 +1,24 @@
-* cuadra-window headroom: operating points at 1.0, 1.1 and 1.3 V common mode
+* cuadra-window headroom: operating points at the trip points, 1.0, 1.1 and 1.3 V common mode
 .include ../spice/wc_top.spice
 .include dut.spice
 .param vcm=1.1
 
-* inputs through 1 kohm, differential drive around vcm
+* INN held at vcm with the window, INP moved by the whole difference
 Vcm cm 0 {vcm}
 Vid dif 0 0
-Ep sp cm dif 0 0.5
-En sn cm dif 0 -0.5
+Ep sp cm dif 0 1
+En sn cm dif 0 0
 Rinp sp inp 1k
 Rinn sn inn 1k
 
+* half the supply, the logic level of the outputs
+Ehalf half 0 vdd 0 0.5
 
 .control
-save v(xdut.vtg) v(xdut.tail) v(xdut.vtrip) v(xdut.x)
+save v(above) v(below) v(half) v(xdut.vtg) v(xdut.tail) v(xdut.vtrip) v(xdut.x)
 
-* 1.1 V: the pair, the error amplifier and the loop-set tail current
+* band centre at 1.1 V: the error amplifier, the loop-set tail current and the trip reference
 op
-let m1 = (@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m2 = (@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let pair_margin_11_mv = 1000*m1
-if m2 lt m1
-  let pair_margin_11_mv = 1000*m2
-end
-print pair_margin_11_mv
-* least margin of the error amplifier
 let ea_xpt1 = (abs(@m.xdut.xea.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xea.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let ea_xpt2 = (abs(@m.xdut.xea.xpt2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xea.xpt2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let ea_xpx = (abs(@m.xdut.xea.xpx.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xea.xpx.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -53,8 +47,6 @@ let vtg_mv = 1000*v(xdut.vtg)
 let ib_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
 print vtg_mv
 print ib_ua
-
-* trip reference and the loop's balance
 let vtrip_mv = 1000*v(xdut.vtrip)
 let x_offset_mv = 1000*(v(xdut.x) - v(xdut.vtrip))
 let ref_ua = 1e6*@m.xdut.xout.xmrn.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -62,30 +54,68 @@ print vtrip_mv
 print x_offset_mv
 print ref_ua
 
-* 1.0 V: the pair and the tail drain
-alterparam vcm=1.0
-reset
-op
-let m1 = (@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m2 = (@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let pair_margin_10_mv = 1000*m1
-if m2 lt m1
-  let pair_margin_10_mv = 1000*m2
-end
-print pair_margin_10_mv
-let tail_margin_mv = 1000*(v(xdut.tail) - 0.15)
-print tail_margin_mv
+* the pair at each trip point, and the tail at 1.0 V
+foreach tag 10 11 13
+  let common = $tag/10
+  alterparam vcm = $&common
+  reset
 
-* 1.3 V: the pair
-alterparam vcm=1.3
-reset
-op
-let m1 = (@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m2 = (@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let pair_margin_13_mv = 1000*m1
-if m2 lt m1
-  let pair_margin_13_mv = 1000*m2
+  * thresholds: coarse sweep, then a fine one around each edge
+  dc Vid -0.25 0.25 5m
+  let points = length(v(above))
+  let upper_coarse = -0.25 + 5m*(points - mean(v(above) gt v(half))*points) - 2.5m
+  let lower_coarse = -0.25 + 5m*mean(v(below) gt v(half))*points - 2.5m
+  let upper_from = upper_coarse - 6m
+  let upper_to = upper_coarse + 6m
+  let lower_from = lower_coarse - 6m
+  let lower_to = lower_coarse + 6m
+  set upper_sweep = "$&upper_from $&upper_to"
+  set lower_sweep = "$&lower_from $&lower_to"
+  dc Vid $upper_sweep 0.2m
+  meas dc trip_upper_{$tag} when v(above)=v(half) rise=1
+  let trip = trip_upper_{$tag}
+  set upper = "$&trip"
+  dc Vid $lower_sweep 0.2m
+  meas dc trip_lower_{$tag} when v(below)=v(half) fall=1
+  let trip = trip_lower_{$tag}
+  set lower = "$&trip"
+
+  * upper edge
+  alter Vid dc = $upper
+  op
+  let m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let least = m1
+  if m2 lt least
+    let least = m2
+  end
+  let tail = v(xdut.tail)
+  set upper_pair = "$&least"
+  set upper_tail = "$&tail"
+
+  * lower edge
+  alter Vid dc = $lower
+  op
+  let m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let least = m1
+  if m2 lt least
+    let least = m2
+  end
+  if $upper_pair lt least
+    let least = $upper_pair
+  end
+  let pair_margin_{$tag}_mv = 1000*least
+  print pair_margin_{$tag}_mv
+
+  let tail = v(xdut.tail)
+  if $upper_tail lt tail
+    let tail = $upper_tail
+  end
+  if $tag eq 10
+    let tail_margin_mv = 1000*(tail - 0.15)
+    print tail_margin_mv
+  end
 end
-print pair_margin_13_mv
 .endc
 .end

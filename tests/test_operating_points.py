@@ -27,7 +27,7 @@ class OperatingPoints(unittest.TestCase):
             self.assertEqual(values["tt"]["ea_margin_mv"], 9.0)
             text = points.document(values, "the test run")
             self.assertIn("Figures from the test run.", text)
-            row = text.split("* - ff_cold")[1].split("* -")[0]
+            row = text.split("* - fs_hot")[1].split("* -")[0]
             cells = [line.strip()[2:] for line in row.splitlines()[1:] if line.strip().startswith("- ")]
             self.assertEqual(cells[0], "30.0")
             self.assertEqual(cells[-1], "39.0")
