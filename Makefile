@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist schematics test check signoff clean
+.PHONY: all netlist schematics test check signoff clean crossings mismatch delay-sweep window-cm
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -44,3 +44,39 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# runs kept outside CI; each writes its table into doc/ from the run folders under RUNS
+RUNS ?= build/runs
+SIM = signoff sim -j 2 --samples 0
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,sf_cold,sf_hot,fs_cold,ss_hot_low_passives,ff_hot_high_passives
+SHORT_BENCHES := threshold symmetric delay loop startup supply headroom
+MISMATCH_SAMPLES ?= 200
+SKEW_SAMPLES ?= 50
+SKEW_CORNER ?= sf_typical
+WINDOW_CM_CORNER ?= ss_cold
+CORNERS := tt,ss_cold,ss_hot,fs_hot,ff_hot
+
+crossings: netlist
+	$(SIM) runs/corners.toml $(SHORT_BENCHES) --corner $(CROSSINGS) --out $(RUNS)/crossings
+	$(PYTHON) scripts/run_tables.py crossings crossings $(RUNS)/crossings
+
+# at most three cores, because the samples run for about 20 minutes
+mismatch: netlist
+	signoff sim -j 3 runs/corners.toml threshold --corner tt --samples $(MISMATCH_SAMPLES) --out $(RUNS)/mismatch_tt
+	signoff sim -j 3 runs/corners.toml threshold --corner $(SKEW_CORNER) --samples $(SKEW_SAMPLES) --out $(RUNS)/mismatch_skew
+	$(PYTHON) scripts/run_tables.py mismatch mismatch $(RUNS)/mismatch_tt $(RUNS)/mismatch_skew
+
+delay-sweep: netlist
+	$(SIM) signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep
+	$(PYTHON) scripts/run_tables.py delay-sweep delay-sweep $(RUNS)/delay_sweep
+
+# the window held at 1.1 V at every locked corner, then its offset from INN swept at the worst one
+window-cm: netlist
+	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.0 --at window_offset=0.1 --out $(RUNS)/window_10
+	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.1 --at window_offset=0 --out $(RUNS)/window_11
+	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.2 --at window_offset=-0.1 --out $(RUNS)/window_12
+	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.3 --at window_offset=-0.2 --out $(RUNS)/window_13
+	$(SIM) signoff/window.toml threshold --corner $(WINDOW_CM_CORNER) --at vcm=1.0,1.1,1.3 \
+	  --at window_offset=-0.3,-0.2,-0.15,-0.1,-0.05,0,0.05,0.1,0.15,0.2,0.3 --out $(RUNS)/window_offset
+	$(PYTHON) scripts/run_tables.py window-cm window-cm $(RUNS)/window_10 $(RUNS)/window_11 $(RUNS)/window_12 \
+	  $(RUNS)/window_13 $(RUNS)/window_offset

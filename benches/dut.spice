@@ -6,9 +6,10 @@ Vbench bench 0 {vdd}
 Ibias bench ibias 10u
 Vpd pd 0 0
 
-* window voltage through 1 kohm
-Vwp wsp 0 {vcm+0.05}
-Vwn wsn 0 {vcm-0.05}
+* window voltage through 1 kohm, at vcm unless moved by window_offset
+.param window_offset=0
+Vwp wsp 0 {vcm+window_offset+0.05}
+Vwn wsn 0 {vcm+window_offset-0.05}
 Rwp wsp winp 1k
 Rwn wsn winn 1k
 

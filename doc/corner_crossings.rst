@@ -1,37 +1,53 @@
 Corner crossings
 ================
 
-The supply range allows two crossings that the sign-off corners leave out: fast devices at the lowest supply and hot, and slow devices at the highest supply and cold. Both were run once outside CI on the schematic of commit 4c207b2, with ``signoff sim signoff/window.toml threshold ramp startup delay --corner ff_hot --at vdd=1.62 --samples 0`` and the same at ``--corner ss_cold --at vdd=1.98``.
+The sign-off corners are tt, ss_cold, ss_hot, fs_hot and ff_hot. The ranges of the specification allow more combinations than these, and each short testbench (threshold, symmetric, delay, loop, startup, supply and headroom) is run once at each of them outside CI:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - thr_upper (mV)
-     - thr_lower (mV)
-     - ramp upper (mV)
-     - ramp lower (mV)
-     - exit_upper (ns)
-     - exit_lower (ns)
-     - valid (us)
-     - wake (us)
-   * - ff, 1.62 V, 125 C
-     - 101.0
-     - -101.0
-     - 101.2
-     - -100.85
-     - 15.14
-     - 15.11
-     - 1.17
-     - 0.080
-   * - ss, 1.98 V, -40 C
-     - 99.8
-     - -99.8
-     - 99.8
-     - -99.6
-     - 6.54
-     - 6.54
-     - 1.69
-     - 0.049
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - ss_cold_high_vdd
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - ff_hot_low_vdd
+     - ff
+     - 1.62
+     - 125
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.62
+     - -40, 125
+     - high
+   * - fs_cold
+     - fs
+     - 1.62
+     - -40
+     - high
+   * - ss_hot_low_passives
+     - ss
+     - 1.62
+     - 125
+     - low
+   * - ff_hot_high_passives
+     - ff
+     - 1.98
+     - 125
+     - high
 
-Both crossings meet the limits of the specification. The passives against the transistors (slow devices with low resistors and capacitors, and the reverse) and the skewed processes sf and fs have not been run yet. They stay on the open-items list.
+fs at 1.62 V and 125 C is the locked corner fs_hot, so CI covers it. The passive crossings differ from ss_hot and ff_hot only in the resistor and capacitor models.
+
+The locked limits file cannot take more corners, and every configuration under signoff/ is run whole by CI. The crossings are therefore [[corner]] entries of runs/corners.toml, which includes signoff/window.toml and with it the locked limits, so the rows and testbenches are exactly those of the sign-off. ``make crossings`` runs them with ``signoff sim runs/corners.toml threshold symmetric delay loop startup supply headroom --corner ...`` and writes the table below. A supply crossing alone can also be run on a locked corner with ``--at vdd=...``.
+
+Each cell is the worst value of the row at that crossing, where a row has several points (the common-mode rows at 1.0 V and 1.3 V). Rows with a single corner in the sign-off (supply current) are run at every crossing here.
+
+.. crossings: written by scripts/run_tables.py
+
+.. end of crossings

@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""Writes the tables of the runs kept outside CI into the documents under doc/.
+
+usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
+TABLE is crossings, mismatch, delay-sweep or window-cm. TARGET is the make target
+that ran the folders, which the document names beside the date and the tree.
+"""
+
+import csv
+import datetime
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
+             "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst"}
+CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
+           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml"}
+CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
+                 "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
+                 "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
+OVERDRIVES_MV = [10, 20, 50, 100, 200]
+FIXED_WINDOW = 1.1
+LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+def values(folder):
+    """[(row, corner, {parameter: value}, value)] of a run's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+        if missing:
+            raise RunError(f"{path} has no column {', '.join(sorted(missing))}")
+        found = []
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path}: {line['row']} at {line['where']} has no number: {line['value']!r}")
+            if not math.isfinite(value):
+                raise RunError(f"{path}: {line['row']} at {line['where']} is {value}")
+            corner, parameters = where(line["where"])
+            found.append((line["row"], corner, parameters, value))
+    if not found:
+        raise RunError(f"{path} holds no figure")
+    return found
+
+
+def where(text):
+    """('ss_cold', {'vcm': 1.0}) from 'ss_cold vcm=1.0'; a sample statistic keeps its words as the corner."""
+    words = text.split()
+    parameters = {}
+    for word in words[1:]:
+        name, _, number = word.partition("=")
+        try:
+            parameters[name] = float(number)
+        except ValueError:
+            return text, {}
+    return (words[0] if words else ""), parameters
+
+
+def printed(log, name):
+    """The number that a run log prints as 'name = number'; exactly one must be there."""
+    if not Path(log).is_file():
+        raise RunError(f"{log} is missing")
+    numbers = {float(match[2]) for line in Path(log).read_text(errors="replace").splitlines()
+               if (match := LINE.match(line.strip())) and match[1] == name}
+    if len(numbers) != 1:
+        raise RunError(f"{log} prints {name} {len(numbers)} different ways" if numbers else f"{log} prints no {name}")
+    return numbers.pop()
+
+
+def rows_of(config):
+    """{name: [[spec]] entry} over the configuration and the files it includes."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = rows_of(data["include"]) if "include" in data else {}
+    rows.update({row["name"]: row for row in data.get("spec", [])})
+    return rows
+
+
+def corners_of(config):
+    data = tomllib.loads((ROOT / config).read_text())
+    corners = corners_of(data["include"]) if "include" in data else {}
+    corners.update({corner["name"]: corner for corner in data.get("corner", [])})
+    return corners
+
+
+def margin(row, value):
+    """Distance inside the row's limits, negative when outside."""
+    sides = ([value - row["min"]] if "min" in row else []) + ([row["max"] - value] if "max" in row else [])
+    if not sides:
+        raise RunError(f"{row['name']} has no limit")
+    return min(sides)
+
+
+def worst(row, numbers):
+    """The value of numbers with the least margin to the row's limits."""
+    if not numbers:
+        raise RunError(f"{row['name']} has no value")
+    return min(numbers, key=lambda value: margin(row, value))
+
+
+def limit_text(row):
+    parts = ([f">= {row['min']:g}"] if "min" in row else []) + ([f"<= {row['max']:g}"] if "max" in row else [])
+    return " and ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
+
+
+def condition(corner):
+    passives = f", passives {corner['res']}" if "res" in corner else ""
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C{passives}"
+
+
+def cell(value, digits=1):
+    return f"{value:.{digits}f}"
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {text}" for text in row[1:]]
+    return lines
+
+
+def crossings(folders):
+    """Every row of the crossing runs at every crossing, the worst where a row has several points."""
+    rows = rows_of(CONFIGS["crossings"])
+    corners = corners_of(CONFIGS["crossings"])
+    found = {}
+    for folder in folders:
+        for name, corner, _, value in values(folder):
+            found.setdefault(corner, {}).setdefault(name, []).append(value)
+    order = [name for name in corners if name in found]
+    unknown = set(found) - set(order)
+    if unknown:
+        raise RunError(f"no corner in {CONFIGS['crossings']} is named {', '.join(sorted(unknown))}")
+    body, misses = [], []
+    for name in CROSSING_ROWS:
+        line = [name, limit_text(rows[name])]
+        for corner in order:
+            if name not in found[corner]:
+                raise RunError(f"{name} has no value at {corner}")
+            value = worst(rows[name], found[corner][name])
+            missed = margin(rows[name], value) < 0
+            line.append(cell(value) + (" (missed)" if missed else ""))
+            if missed:
+                misses.append(f"{name} at {corner}")
+        body.append(line)
+    header = ["Row", "Limit", *(f"{corner} ({condition(corners[corner])})" for corner in order)]
+    return list_table(header, body), misses
+
+
+def samples(folder, bench, figure):
+    """Per-sample figures of one mismatch run, in sample order."""
+    runs = sorted((Path(folder) / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise RunError(f"{folder} holds no sample of {bench}")
+    return [printed(run / "run.log", figure) for run in runs]
+
+
+def mismatch(folders):
+    """Mean, sigma and worst sample of each edge; the sigma must agree with the one signoff reports."""
+    rows = rows_of(CONFIGS["mismatch"])
+    corners = corners_of(CONFIGS["mismatch"])
+    body = []
+    for folder in folders:
+        reported = {name: value for name, _, _, value in values(folder) if name.endswith("_sigma")}
+        for edge, row_name in (("upper", "thr_upper"), ("lower", "thr_lower")):
+            numbers = samples(folder, "threshold", f"thr_{edge}_mv")
+            sigma = statistics.stdev(numbers)
+            if f"{row_name}_sigma" not in reported:
+                raise RunError(f"{folder} reports no {row_name}_sigma")
+            if not math.isclose(sigma, reported[f"{row_name}_sigma"], rel_tol=1e-3):
+                raise RunError(f"{folder}: the samples give a sigma of {sigma:.3f} mV, signoff {reported[f'{row_name}_sigma']:.3f} mV")
+            corner = next(iter((Path(folder) / "spec" / "threshold").glob("*_sample_1"))).name.rsplit("_sample_", 1)[0]
+            far = worst(rows[row_name], numbers)
+            body.append([f"{corner} ({condition(corners[corner])})", edge, str(len(numbers)), cell(statistics.mean(numbers), 2),
+                         cell(sigma, 2), cell(far, 1), limit_text(rows[f"{row_name}_sigma"])])
+    header = ["Corner", "Edge", "Samples", "Mean (mV)", "Sigma (mV)", "Worst sample (mV)", "Sigma limit"]
+    return list_table(header, body), []
+
+
+def delay_sweep(folders):
+    """Exit delays against overdrive at each corner, and the full-jump delays at the 50 mV run."""
+    found = {}
+    for folder in folders:
+        for name, corner, parameters, value in values(folder):
+            if name in ("delay_upper", "delay_lower"):
+                if "overdrive" not in parameters:
+                    raise RunError(f"{folder}: {name} at {corner} has no overdrive")
+                found[(corner, round(1000 * parameters["overdrive"]), name)] = value
+    corners = list(dict.fromkeys(corner for corner, _, _ in found))
+    body = []
+    for overdrive in OVERDRIVES_MV:
+        line = [str(overdrive)]
+        for corner in corners:
+            for name in ("delay_upper", "delay_lower"):
+                if (corner, overdrive, name) not in found:
+                    raise RunError(f"{name} has no value at {corner}, {overdrive} mV")
+                line.append(cell(found[(corner, overdrive, name)], 2))
+        body.append(line)
+    header = ["Overdrive (mV)", *(f"{corner} {edge} (ns)" for corner in corners for edge in ("upper", "lower"))]
+    jumps = []
+    for corner in corners:
+        logs = [Path(folder) / "spec" / "delay" / f"{corner}_overdrive_0.05" / "run.log" for folder in folders]
+        log = next((path for path in logs if path.is_file()), logs[0])
+        for overdrive in OVERDRIVES_MV:
+            applied = [Path(folder) / "spec" / "delay" / f"{corner}_overdrive_{overdrive / 1000:g}" / "run.log" for folder in folders]
+            applied_log = next((path for path in applied if path.is_file()), applied[0])
+            for name in ("overdrive_upper_mv", "overdrive_lower_mv"):
+                if abs(printed(applied_log, name) - overdrive) > 0.5:
+                    raise RunError(f"{applied_log}: {name} is {printed(applied_log, name)}, not {overdrive}")
+        jumps.append([corner, cell(printed(log, "jump_below_ns"), 2), cell(printed(log, "jump_above_ns"), 2)])
+    return (list_table(header, body) + ["", *list_table(["Corner", "BELOW after -151 mV (ns)", "ABOVE after +151 mV (ns)"], jumps)]), []
+
+
+def crossing_offset(points, row):
+    """Offsets (below, above) of the window from INN at which the threshold leaves the row's limits.
+
+    points are (offset, threshold) pairs; the limit is interpolated between the last point
+    inside and the first point outside on each side of zero. An edge is None where no point
+    outside was swept, and the whole answer is None where the threshold misses at zero offset.
+    """
+    points = sorted(points)
+    if not any(offset == 0 for offset, _ in points):
+        raise RunError(f"{row['name']} has no point at zero offset")
+    if margin(row, dict(points)[0]) < 0:
+        return None
+    edges = []
+    for side in (-1, 1):
+        ordered = sorted((point for point in points if side * point[0] >= 0), key=lambda point: abs(point[0]))
+        edge = None
+        for inside, outside in zip(ordered, ordered[1:]):
+            if margin(row, outside[1]) < 0:
+                share = margin(row, inside[1]) / (margin(row, inside[1]) - margin(row, outside[1]))
+                edge = inside[0] + share * (outside[0] - inside[0])
+                break
+        edges.append(edge)
+    return tuple(edges)
+
+
+def window_cm(folders):
+    """Thresholds with the window held at 1.1 V, and the offset limit at the worst corner."""
+    rows = rows_of(CONFIGS["window-cm"])
+    found = {}
+    for folder in folders:
+        for name, corner, parameters, value in values(folder):
+            if name in ("thr_upper", "thr_lower"):
+                if "vcm" not in parameters:
+                    raise RunError(f"{folder}: {name} at {corner} has no vcm")
+                key = (corner, round(parameters["vcm"], 3), round(parameters.get("window_offset", 0.0), 3))
+                found.setdefault(key, {})[name] = value
+
+    fixed = {key: figures for key, figures in found.items() if math.isclose(key[1] + key[2], FIXED_WINDOW, abs_tol=1e-6)}
+    corners = list(dict.fromkeys(corner for corner, _, _ in fixed))
+    levels = sorted({vcm for _, vcm, _ in fixed})
+    errors = {}
+    body, misses = [], []
+    for vcm in levels:
+        line = [f"{vcm:.1f}"]
+        for corner in corners:
+            figures = fixed.get((corner, vcm, round(FIXED_WINDOW - vcm, 3)))
+            if not figures or set(figures) != {"thr_upper", "thr_lower"}:
+                raise RunError(f"the fixed window has no pair of thresholds at {corner}, {vcm} V")
+            for name in ("thr_upper", "thr_lower"):
+                error = -margin(rows[name], figures[name])
+                errors[corner] = max(errors.get(corner, -math.inf), error)
+                line.append(cell(figures[name]) + (" (missed)" if error > 0 else ""))
+                if error > 0:
+                    misses.append(f"{name} with the window at {FIXED_WINDOW} V at {corner}, INN at {vcm:.1f} V")
+        body.append(line)
+    header = ["Input common mode (V)", *(f"{corner} {edge} (mV)" for corner in corners for edge in ("upper", "lower"))]
+    table = list_table(header, body)
+
+    worst_corner = max(errors, key=errors.get)
+    offsets_of = {}
+    for (corner, vcm, offset), figures in found.items():
+        if corner == worst_corner:
+            offsets_of.setdefault(vcm, {})[offset] = figures
+    swept = {vcm: points for vcm, points in offsets_of.items() if len(points) > 2}
+    if not swept:
+        raise RunError(f"no offset sweep at {worst_corner}, the corner with the largest fixed-window error")
+    limits_body, below_all, above_all, missed = [], [], [], []
+    for vcm, points in sorted(swept.items()):
+        edges = []
+        for name in ("thr_upper", "thr_lower"):
+            if any(name not in figures for figures in points.values()):
+                raise RunError(f"the offset sweep at {worst_corner}, {vcm} V misses {name}")
+            edges.append(crossing_offset([(offset, figures[name]) for offset, figures in points.items()], rows[name]))
+        span = f"{min(points):+.2f} to {max(points):+.2f}"
+        if None in edges:
+            missed.append(f"{vcm:.1f} V")
+            limits_body.append([f"{vcm:.1f}", span, "missed with the window at INN", "missed with the window at INN"])
+            continue
+        below = [edge[0] for edge in edges if edge[0] is not None]
+        above = [edge[1] for edge in edges if edge[1] is not None]
+        below_all.append(max(below) if below else -math.inf)
+        above_all.append(min(above) if above else math.inf)
+        limits_body.append([f"{vcm:.1f}", span, f"{1000 * max(below):+.0f}" if below else "beyond the sweep",
+                            f"{1000 * min(above):+.0f}" if above else "beyond the sweep"])
+    limits = list_table(["INN (V)", "Offsets swept (V)", "Lowest window offset (mV)", "Highest window offset (mV)"], limits_body)
+    summary = f"The largest fixed-window error is at {worst_corner}, where the offset sweep below was run."
+    if below_all:
+        low, high = max(below_all), min(above_all)
+        summary += (f" Where the thresholds hold with the window at INN, they stay within their limits while the window's "
+                    f"common mode lies from {'beyond the sweep' if low == -math.inf else f'{-1000 * low:.0f} mV'} below "
+                    f"to {'beyond the sweep' if high == math.inf else f'{1000 * high:.0f} mV'} above INN.")
+    if missed:
+        summary += f" With INN at {', '.join(missed)} a threshold misses its limits even with the window at INN."
+    return table + ["", summary, "", *limits], misses + [f"offset sweep at {worst_corner}, INN at {level}" for level in missed]
+
+
+TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm}
+
+
+def tree():
+    """The commit, and whether the working tree differed from it."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RunError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    return f"the working tree on commit {commit} with uncommitted changes" if changed else f"commit {commit}"
+
+
+def run_name(target, folders):
+    dates = {datetime.datetime.fromtimestamp((Path(folder) / "spec" / "values.csv").stat().st_mtime, datetime.timezone.utc).date()
+             for folder in folders}
+    return f"``make {target}``, run on {', '.join(str(date) for date in sorted(dates))} on {tree()}"
+
+
+def section(text, table, lines):
+    """text with the lines between the markers of table replaced."""
+    start = f".. {table}: written by scripts/run_tables.py"
+    end = f".. end of {table}"
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise RunError(f"the document has no single pair of markers for {table}")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return head + start + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
+
+
+def main(arguments):
+    if len(arguments) < 3 or arguments[0] not in TABLES:
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    table, target, folders = arguments[0], arguments[1], arguments[2:]
+    try:
+        lines, misses = TABLES[table](folders)
+        note = [f"Figures from {run_name(target, folders)}, schematic netlists."]
+        if misses:
+            note.append("Missed: " + ", ".join(misses) + ".")
+        document = ROOT / DOCUMENTS[table]
+        document.write_text(section(document.read_text(), table, [" ".join(note), "", *lines]))
+    except RunError as error:
+        raise SystemExit(f"run_tables.py: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
