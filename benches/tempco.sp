@@ -3,11 +3,11 @@
 .include dut.spice
 .param vcm=1.1
 
-* inputs through 1 kohm, differential drive around vcm
+* INN held at vcm with the window, INP moved by the whole difference, as in the threshold testbench
 Vcm cm 0 {vcm}
 Vid dif 0 0
-Ep sp cm dif 0 0.5
-En sn cm dif 0 -0.5
+Ep sp cm dif 0 1
+En sn cm dif 0 0
 Rinp sp inp 1k
 Rinn sn inn 1k
 
