@@ -56,6 +56,8 @@ print ref_ua
 
 * the pair at each trip point, and the tail at 1.0 V
 foreach tag 10 11 13
+  * a failed measure must not leave the trip point of the last common mode
+  unset upper lower upper_pair upper_tail
   let common = $tag/10
   alterparam vcm = $&common
   reset
