@@ -47,36 +47,48 @@ clean:
 
 # runs kept outside CI; each writes its table into doc/ from the run folders under RUNS
 RUNS ?= build/runs
-SIM = signoff sim -j 2 --samples 0
-CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,sf_cold,sf_hot,fs_cold,ss_hot_low_passives,ff_hot_high_passives
+CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd sf_cold sf_hot fs_cold ss_hot_low_passives ff_hot_high_passives
 SHORT_BENCHES := threshold symmetric delay loop startup supply headroom
 MISMATCH_SAMPLES ?= 200
 SKEW_SAMPLES ?= 50
 SKEW_CORNER ?= sf_typical
 WINDOW_CM_CORNER ?= ss_cold
-CORNERS := tt,ss_cold,ss_hot,fs_hot,ff_hot
+CORNERS := tt ss_cold ss_hot fs_hot ff_hot
+WINDOW_OFFSETS := -0.3 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3
 
+# signoff drops a row from values.csv at every point of a call when one run of it fails, so
+# each crossing and each point of the window sweeps is a call of its own
+POINT = xargs -P 2 -n 4 sh -c 'signoff sim -j 1 --samples 0 signoff/window.toml threshold --corner $$0 \
+  --at vcm=$$1 --at window_offset=$$2 --out $$3 > $$3.log 2>&1; echo "$$0 vcm=$$1 window_offset=$$2: exit $$?"'
+
+# the target fails when a row misses, after the table is written
 crossings: netlist
-	$(SIM) runs/corners.toml $(SHORT_BENCHES) --corner $(CROSSINGS) --out $(RUNS)/crossings
-	$(PYTHON) scripts/run_tables.py crossings crossings $(RUNS)/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim -j 2 --samples 0 runs/corners.toml $(SHORT_BENCHES) --corner $$corner --out $(RUNS)/crossings/$$corner || status=1; \
+	done; \
+	$(PYTHON) scripts/run_tables.py crossings crossings $(CROSSINGS:%=$(RUNS)/crossings/%) && exit $$status
 
 # at most three cores, because the samples run for about 20 minutes
 mismatch: netlist
-	signoff sim -j 3 runs/corners.toml threshold --corner tt --samples $(MISMATCH_SAMPLES) --out $(RUNS)/mismatch_tt
-	signoff sim -j 3 runs/corners.toml threshold --corner $(SKEW_CORNER) --samples $(SKEW_SAMPLES) --out $(RUNS)/mismatch_skew
-	$(PYTHON) scripts/run_tables.py mismatch mismatch $(RUNS)/mismatch_tt $(RUNS)/mismatch_skew
+	@status=0; \
+	signoff sim -j 3 runs/corners.toml threshold --corner tt --samples $(MISMATCH_SAMPLES) --out $(RUNS)/mismatch_tt || status=1; \
+	signoff sim -j 3 runs/corners.toml threshold --corner $(SKEW_CORNER) --samples $(SKEW_SAMPLES) --out $(RUNS)/mismatch_skew || status=1; \
+	$(PYTHON) scripts/run_tables.py mismatch mismatch $(RUNS)/mismatch_tt $(RUNS)/mismatch_skew && exit $$status
 
+# the delay rows hold at 50 mV only, so their verdicts at other overdrives are not the target's
 delay-sweep: netlist
-	$(SIM) signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep
+	-signoff sim -j 2 --samples 0 signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep
 	$(PYTHON) scripts/run_tables.py delay-sweep delay-sweep $(RUNS)/delay_sweep
 
-# the window held at 1.1 V at every locked corner, then its offset from INN swept at the worst one
+# the window held at 1.1 V at every locked corner, then its offset from INN swept at the worst
+# one; thresholds outside their limits are the result here, not a failure of the target
 window-cm: netlist
-	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.0 --at window_offset=0.1 --out $(RUNS)/window_10
-	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.1 --at window_offset=0 --out $(RUNS)/window_11
-	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.2 --at window_offset=-0.1 --out $(RUNS)/window_12
-	$(SIM) signoff/window.toml threshold --corner $(CORNERS) --at vcm=1.3 --at window_offset=-0.2 --out $(RUNS)/window_13
-	$(SIM) signoff/window.toml threshold --corner $(WINDOW_CM_CORNER) --at vcm=1.0,1.1,1.3 \
-	  --at window_offset=-0.3,-0.2,-0.15,-0.1,-0.05,0,0.05,0.1,0.15,0.2,0.3 --out $(RUNS)/window_offset
-	$(PYTHON) scripts/run_tables.py window-cm window-cm $(RUNS)/window_10 $(RUNS)/window_11 $(RUNS)/window_12 \
-	  $(RUNS)/window_13 $(RUNS)/window_offset
+	@rm -rf $(RUNS)/window_cm && mkdir -p $(RUNS)/window_cm
+	@for corner in $(CORNERS); do for vcm in 1.0 1.1 1.2 1.3; do \
+	  offset=$$($(PYTHON) -c "print(round(1.1 - $$vcm, 3))"); echo $$corner $$vcm $$offset $(RUNS)/window_cm/$${corner}_vcm_$${vcm}_offset_$$offset; \
+	done; done | $(POINT)
+	@for vcm in 1.0 1.1 1.3; do for offset in $(WINDOW_OFFSETS); do \
+	  folder=$(RUNS)/window_cm/$(WINDOW_CM_CORNER)_vcm_$${vcm}_offset_$$offset; \
+	  [ -d $$folder ] || echo $(WINDOW_CM_CORNER) $$vcm $$offset $$folder; \
+	done; done | $(POINT)
+	$(PYTHON) scripts/run_tables.py window-cm window-cm $(RUNS)/window_cm/*/

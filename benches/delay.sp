@@ -60,7 +60,7 @@ else
     alterparam lower_edge = $lower
     reset
     * gear with a 100 ps maximum step, because trapezoidal integration with a 1 ns step reads
-    * the exits 0.1 to 0.2 ns early; halving this step moves them by less than 0.02 ns
+    * the exits 0.1 to 0.2 ns early. Halving this step moves them by less than 0.02 ns.
     option method=gear
     tran 100p 3.6u 0 100p
     * the overdrive as applied, read back from the input

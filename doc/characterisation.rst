@@ -8,6 +8,21 @@ Threshold mismatch
 
 ``make mismatch`` runs the threshold testbench with fixed-seed mismatch, 200 samples at tt and 50 samples at the skewed process that gives the largest sigma. Sigma is the sample standard deviation, and it must agree with the one that signoff reports for the sigma rows. The worst sample is the one farthest inside or outside the threshold limits of the specification.
 
+The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT mirrors carry most of the mismatch, and their current error is the threshold voltage error times gm/Id. At sf the loop sets a lower tail current into stronger PMOS devices, so the mirrors run at the lowest overdrive and the highest gm/Id. A trial of eight samples with the same seeds at both skews (``signoff sim -j 3 runs/corners.toml threshold --corner sf_typical,fs_typical --samples 8``, working tree of 2026-12-25 with the threshold testbench and netlists of commit 4f02da2) agreed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper sigma (mV)
+     - Lower sigma (mV)
+   * - sf_typical
+     - 4.58
+     - 4.28
+   * - fs_typical
+     - 3.92
+     - 3.70
+
 .. mismatch: written by scripts/run_tables.py
 
 .. end of mismatch

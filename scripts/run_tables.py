@@ -135,23 +135,27 @@ def list_table(header, rows):
 
 
 def crossings(folders):
-    """Every row of the crossing runs at every crossing, the worst where a row has several points."""
+    """Every row at every crossing, the worst where a row has several points; each folder is one crossing, named as its corner."""
     rows = rows_of(CONFIGS["crossings"])
     corners = corners_of(CONFIGS["crossings"])
-    found = {}
-    for folder in folders:
-        for name, corner, _, value in values(folder):
-            found.setdefault(corner, {}).setdefault(name, []).append(value)
-    order = [name for name in corners if name in found]
-    unknown = set(found) - set(order)
+    order = [Path(folder).name for folder in folders]
+    unknown = [corner for corner in order if corner not in corners]
     if unknown:
-        raise RunError(f"no corner in {CONFIGS['crossings']} is named {', '.join(sorted(unknown))}")
-    body, misses = [], []
+        raise RunError(f"no corner in {CONFIGS['crossings']} is named {', '.join(unknown)}")
+    found = {corner: {} for corner in order}
+    for folder, corner in zip(folders, order):
+        for name, where_corner, _, value in values(folder):
+            if where_corner != corner:
+                raise RunError(f"{folder} holds a figure of {where_corner}")
+            found[corner].setdefault(name, []).append(value)
+    body, misses, absent = [], [], []
     for name in CROSSING_ROWS:
         line = [name, limit_text(rows[name])]
         for corner in order:
             if name not in found[corner]:
-                raise RunError(f"{name} has no value at {corner}")
+                line.append("not measured")
+                absent.append(f"{name} at {corner}")
+                continue
             value = worst(rows[name], found[corner][name])
             missed = margin(rows[name], value) < 0
             line.append(cell(value) + (" (missed)" if missed else ""))
@@ -159,7 +163,7 @@ def crossings(folders):
                 misses.append(f"{name} at {corner}")
         body.append(line)
     header = ["Row", "Limit", *(f"{corner} ({condition(corners[corner])})" for corner in order)]
-    return list_table(header, body), misses
+    return list_table(header, body), misses, absent
 
 
 def samples(folder, bench, figure):
@@ -189,7 +193,7 @@ def mismatch(folders):
             body.append([f"{corner} ({condition(corners[corner])})", edge, str(len(numbers)), cell(statistics.mean(numbers), 2),
                          cell(sigma, 2), cell(far, 1), limit_text(rows[f"{row_name}_sigma"])])
     header = ["Corner", "Edge", "Samples", "Mean (mV)", "Sigma (mV)", "Worst sample (mV)", "Sigma limit"]
-    return list_table(header, body), []
+    return list_table(header, body), [], []
 
 
 def delay_sweep(folders):
@@ -223,65 +227,94 @@ def delay_sweep(folders):
                 if abs(printed(applied_log, name) - overdrive) > 0.5:
                     raise RunError(f"{applied_log}: {name} is {printed(applied_log, name)}, not {overdrive}")
         jumps.append([corner, cell(printed(log, "jump_below_ns"), 2), cell(printed(log, "jump_above_ns"), 2)])
-    return (list_table(header, body) + ["", *list_table(["Corner", "BELOW after -151 mV (ns)", "ABOVE after +151 mV (ns)"], jumps)]), []
+    return (list_table(header, body) + ["", *list_table(["Corner", "BELOW after -151 mV (ns)", "ABOVE after +151 mV (ns)"], jumps)]), [], []
+
+
+def outside_margin(row, value):
+    """margin(), with a point that was not measured taken as outside."""
+    return -math.inf if value is None else margin(row, value)
 
 
 def crossing_offset(points, row):
     """Offsets (below, above) of the window from INN at which the threshold leaves the row's limits.
 
-    points are (offset, threshold) pairs; the limit is interpolated between the last point
-    inside and the first point outside on each side of zero. An edge is None where no point
-    outside was swept, and the whole answer is None where the threshold misses at zero offset.
+    points are (offset, threshold) pairs, with None for a threshold that was not measured, which
+    counts as outside. The limit is interpolated between the last point inside and the first
+    point outside on each side of zero, or taken at the last point inside when the next was not
+    measured. An edge is None where no point outside was swept, and the whole answer is None
+    where the threshold misses at zero offset.
     """
-    points = sorted(points)
+    points = sorted(points, key=lambda point: point[0])
     if not any(offset == 0 for offset, _ in points):
         raise RunError(f"{row['name']} has no point at zero offset")
-    if margin(row, dict(points)[0]) < 0:
+    if outside_margin(row, dict(points)[0]) < 0:
         return None
     edges = []
     for side in (-1, 1):
         ordered = sorted((point for point in points if side * point[0] >= 0), key=lambda point: abs(point[0]))
         edge = None
         for inside, outside in zip(ordered, ordered[1:]):
-            if margin(row, outside[1]) < 0:
-                share = margin(row, inside[1]) / (margin(row, inside[1]) - margin(row, outside[1]))
-                edge = inside[0] + share * (outside[0] - inside[0])
+            if outside_margin(row, outside[1]) < 0:
+                if outside[1] is None:
+                    edge = inside[0]
+                else:
+                    share = margin(row, inside[1]) / (margin(row, inside[1]) - margin(row, outside[1]))
+                    edge = inside[0] + share * (outside[0] - inside[0])
                 break
         edges.append(edge)
     return tuple(edges)
 
 
+POINT = re.compile(r"^(?P<corner>\w+?)_vcm_(?P<vcm>-?[0-9.]+)_offset_(?P<offset>-?[0-9.]+)$")
+
+
+def window_points(folders):
+    """{(corner, vcm, offset): {edge row: value or None}} of one run folder per point, named CORNER_vcm_V_offset_V."""
+    found = {}
+    for folder in folders:
+        match = POINT.match(Path(folder).name)
+        if not match:
+            raise RunError(f"{folder} is not named CORNER_vcm_V_offset_V")
+        key = (match["corner"], round(float(match["vcm"]), 3), round(float(match["offset"]), 3))
+        figures = {"thr_upper": None, "thr_lower": None}
+        for name, corner, parameters, value in values(folder):
+            point = (corner, round(parameters.get("vcm", math.nan), 3), round(parameters.get("window_offset", 0.0), 3))
+            if point != key:
+                raise RunError(f"{folder} holds a figure at {corner} {parameters}")
+            if name in figures:
+                figures[name] = value
+        found[key] = figures
+    return found
+
+
 def window_cm(folders):
     """Thresholds with the window held at 1.1 V, and the offset limit at the worst corner."""
     rows = rows_of(CONFIGS["window-cm"])
-    found = {}
-    for folder in folders:
-        for name, corner, parameters, value in values(folder):
-            if name in ("thr_upper", "thr_lower"):
-                if "vcm" not in parameters:
-                    raise RunError(f"{folder}: {name} at {corner} has no vcm")
-                key = (corner, round(parameters["vcm"], 3), round(parameters.get("window_offset", 0.0), 3))
-                found.setdefault(key, {})[name] = value
+    found = window_points(folders)
 
     fixed = {key: figures for key, figures in found.items() if math.isclose(key[1] + key[2], FIXED_WINDOW, abs_tol=1e-6)}
-    corners = list(dict.fromkeys(corner for corner, _, _ in fixed))
+    corners = list(dict.fromkeys(corner for corner, _, _ in sorted(fixed, key=lambda key: key[1])))
     levels = sorted({vcm for _, vcm, _ in fixed})
     errors = {}
-    body, misses = [], []
+    body, misses, absent = [], [], []
     for vcm in levels:
         line = [f"{vcm:.1f}"]
         for corner in corners:
             figures = fixed.get((corner, vcm, round(FIXED_WINDOW - vcm, 3)))
-            if not figures or set(figures) != {"thr_upper", "thr_lower"}:
-                raise RunError(f"the fixed window has no pair of thresholds at {corner}, {vcm} V")
+            if figures is None:
+                raise RunError(f"the fixed window was not run at {corner}, {vcm} V")
             for name in ("thr_upper", "thr_lower"):
-                error = -margin(rows[name], figures[name])
+                error = -outside_margin(rows[name], figures[name])
                 errors[corner] = max(errors.get(corner, -math.inf), error)
+                if figures[name] is None:
+                    line.append("not measured")
+                    absent.append(f"{name} with the window at {FIXED_WINDOW} V at {corner}, INN at {vcm:.1f} V")
+                    continue
                 line.append(cell(figures[name]) + (" (missed)" if error > 0 else ""))
                 if error > 0:
                     misses.append(f"{name} with the window at {FIXED_WINDOW} V at {corner}, INN at {vcm:.1f} V")
         body.append(line)
-    header = ["Input common mode (V)", *(f"{corner} {edge} (mV)" for corner in corners for edge in ("upper", "lower"))]
+    header = ["INN (V)", *(f"{corner} {edge} (mV)" for corner in corners for edge in ("upper", "lower"))]
     table = list_table(header, body)
 
     worst_corner = max(errors, key=errors.get)
@@ -294,12 +327,11 @@ def window_cm(folders):
         raise RunError(f"no offset sweep at {worst_corner}, the corner with the largest fixed-window error")
     limits_body, below_all, above_all, missed = [], [], [], []
     for vcm, points in sorted(swept.items()):
-        edges = []
-        for name in ("thr_upper", "thr_lower"):
-            if any(name not in figures for figures in points.values()):
-                raise RunError(f"the offset sweep at {worst_corner}, {vcm} V misses {name}")
-            edges.append(crossing_offset([(offset, figures[name]) for offset, figures in points.items()], rows[name]))
-        span = f"{min(points):+.2f} to {max(points):+.2f}"
+        edges = [crossing_offset([(offset, figures[name]) for offset, figures in points.items()], rows[name])
+                 for name in ("thr_upper", "thr_lower")]
+        unmeasured = sorted(offset for offset, figures in points.items() if None in figures.values())
+        span = f"{min(points):+.2f} to {max(points):+.2f}" + (
+            f", not measured at {', '.join(f'{offset:+.2f}' for offset in unmeasured)}" if unmeasured else "")
         if None in edges:
             missed.append(f"{vcm:.1f} V")
             limits_body.append([f"{vcm:.1f}", span, "missed with the window at INN", "missed with the window at INN"])
@@ -311,7 +343,8 @@ def window_cm(folders):
         limits_body.append([f"{vcm:.1f}", span, f"{1000 * max(below):+.0f}" if below else "beyond the sweep",
                             f"{1000 * min(above):+.0f}" if above else "beyond the sweep"])
     limits = list_table(["INN (V)", "Offsets swept (V)", "Lowest window offset (mV)", "Highest window offset (mV)"], limits_body)
-    summary = f"The largest fixed-window error is at {worst_corner}, where the offset sweep below was run."
+    summary = (f"The largest fixed-window error is at {worst_corner}, where the offset sweep below was run. "
+               "A point that was not measured counts as outside the limits.")
     if below_all:
         low, high = max(below_all), min(above_all)
         summary += (f" Where the thresholds hold with the window at INN, they stay within their limits while the window's "
@@ -319,21 +352,22 @@ def window_cm(folders):
                     f"to {'beyond the sweep' if high == math.inf else f'{1000 * high:.0f} mV'} above INN.")
     if missed:
         summary += f" With INN at {', '.join(missed)} a threshold misses its limits even with the window at INN."
-    return table + ["", summary, "", *limits], misses + [f"offset sweep at {worst_corner}, INN at {level}" for level in missed]
+    return (table + ["", summary, "", *limits], misses + [f"offset sweep at {worst_corner}, INN at {level}" for level in missed],
+            absent)
 
 
 TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm}
 
 
 def tree():
-    """The commit, and whether the working tree differed from it."""
+    """The commit, and whether the working tree outside doc/ differed from it; the tables themselves land in doc/."""
     def git(*arguments):
         result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise RunError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
     commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc")
     return f"the working tree on commit {commit} with uncommitted changes" if changed else f"commit {commit}"
 
 
@@ -359,14 +393,18 @@ def main(arguments):
         raise SystemExit(__doc__.strip().splitlines()[2])
     table, target, folders = arguments[0], arguments[1], arguments[2:]
     try:
-        lines, misses = TABLES[table](folders)
+        lines, misses, absent = TABLES[table](folders)
         note = [f"Figures from {run_name(target, folders)}, schematic netlists."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")
+        if absent:
+            note.append("Not measured: " + ", ".join(absent) + ".")
         document = ROOT / DOCUMENTS[table]
         document.write_text(section(document.read_text(), table, [" ".join(note), "", *lines]))
     except RunError as error:
         raise SystemExit(f"run_tables.py: {error}")
+    if absent:
+        raise SystemExit(f"run_tables.py: {len(absent)} figures were not measured; see {DOCUMENTS[table]}")
 
 
 if __name__ == "__main__":

@@ -78,30 +78,47 @@ class Worst(unittest.TestCase):
 
 
 class Crossings(unittest.TestCase):
+    def write_runs(self, name, skip=None):
+        rows = tables.rows_of("runs/corners.toml")
+        folders = []
+        for corner in ("sf_cold", "fs_cold"):
+            lines = []
+            for row in tables.CROSSING_ROWS:
+                limits = rows[row]
+                value = ((limits["min"] + limits["max"]) / 2 if "min" in limits and "max" in limits
+                         else limits["min"] + 1 if "min" in limits else limits["max"] - 1)
+                if row == "thr_upper_cm" and corner == "fs_cold":
+                    lines += [(row, f"{corner} vcm=1.0", 101), (row, f"{corner} vcm=1.3", 154)]
+                elif (row, corner) != skip:
+                    lines.append((row, corner, value))
+            folders.append(str(Path(name) / corner))
+            write_values(folders[-1], lines)
+        return folders
+
     def test_table_marks_misses_and_takes_the_worst_point(self):
         with tempfile.TemporaryDirectory() as name:
-            rows = tables.rows_of("runs/corners.toml")
-            lines = []
-            for corner in ("sf_cold", "fs_cold"):
-                for row in tables.CROSSING_ROWS:
-                    limits = rows[row]
-                    lines.append((row, corner, (limits["min"] + limits["max"]) / 2 if "max" in limits and "min" in limits
-                                  else limits.get("min", 0) + 1 if "min" in limits else limits["max"] - 1))
-            lines = [line for line in lines if not (line[0] == "thr_upper_cm" and line[1] == "fs_cold")]
-            lines += [("thr_upper_cm", "fs_cold vcm=1.0", 101), ("thr_upper_cm", "fs_cold vcm=1.3", 154)]
-            write_values(name, lines)
-            text, misses = tables.crossings([name])
-            self.assertEqual(misses, ["thr_upper_cm at fs_cold"])
+            text, misses, absent = tables.crossings(self.write_runs(name))
+            self.assertEqual((misses, absent), (["thr_upper_cm at fs_cold"], []))
             row = "\n".join(text).split("* - thr_upper_cm")[1].split("* -")[0]
             cells = [line.strip()[2:] for line in row.splitlines()[1:] if line.strip()]
             self.assertEqual(cells[1:], ["100.0", "154.0 (missed)"])
             self.assertIn("sf_cold (sf, 1.62 V, -40 C, passives high)", "\n".join(text))
 
-    def test_missing_row_fails(self):
+    def test_missing_row_is_listed_as_not_measured(self):
         with tempfile.TemporaryDirectory() as name:
-            write_values(name, [("thr_upper", "sf_cold", 100)])
-            with self.assertRaisesRegex(tables.RunError, "thr_lower has no value at sf_cold"):
-                tables.crossings([name])
+            text, misses, absent = tables.crossings(self.write_runs(name, skip=("pair_headroom", "sf_cold")))
+            self.assertEqual(absent, ["pair_headroom at sf_cold"])
+            row = "\n".join(text).split("* - pair_headroom\n")[1].split("* -")[0]
+            self.assertIn("- not measured", row)
+
+    def test_unknown_crossing_and_missing_file_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name) / "ss_lukewarm"
+            write_values(folder, [("thr_upper", "ss_lukewarm", 100)])
+            with self.assertRaisesRegex(tables.RunError, "ss_lukewarm"):
+                tables.crossings([str(folder)])
+            with self.assertRaisesRegex(tables.RunError, "missing"):
+                tables.crossings([str(Path(name) / "sf_cold")])
 
 
 class Mismatch(unittest.TestCase):
@@ -185,38 +202,68 @@ class WindowCommonMode(unittest.TestCase):
 
     def test_no_point_outside_and_a_miss_at_zero(self):
         self.assertEqual(tables.crossing_offset([(-0.1, 101), (0, 100), (0.1, 99)], UPPER), (None, None))
+        self.assertEqual(tables.crossing_offset([(-0.1, 101), (0, 100), (0.1, 99), (0.2, None)], UPPER), (None, 0.1))
+        self.assertIsNone(tables.crossing_offset([(-0.1, 101), (0, None), (0.1, 99)], UPPER))
         self.assertIsNone(tables.crossing_offset([(-0.1, 150), (0, 154), (0.1, 160)], UPPER))
         with self.assertRaisesRegex(tables.RunError, "zero offset"):
             tables.crossing_offset([(-0.1, 101), (0.1, 99)], UPPER)
 
-    def write_runs(self, name, worse, sweep_corner):
-        lines = []
+    def write_runs(self, name, worse, sweep_corner, unmeasured=()):
+        points = {}
         for corner in ("tt", "ss_cold"):
             shift = 11 if corner == worse else 1
             for vcm in (1.0, 1.1, 1.2, 1.3):
-                where = f"{corner} vcm={vcm} window_offset={round(1.1 - vcm, 3):g}"
-                lines += [("thr_upper", where, 100 + shift), ("thr_lower", where, -100 + shift)]
+                points[(corner, vcm, round(1.1 - vcm, 3))] = (100 + shift, -100 + shift)
         for vcm in (1.0, 1.1):
             for offset in (-0.2, -0.1, 0, 0.1, 0.2):
-                where = f"{sweep_corner} vcm={vcm} window_offset={offset:g}"
-                lines += [("thr_upper", where, 100 + 100 * offset), ("thr_lower", where, -100 + 50 * offset)]
-        write_values(name, lines)
+                points[(sweep_corner, vcm, offset)] = (100 + 100 * offset, -100 + 50 * offset)
+        folders = []
+        for (corner, vcm, offset), (upper, lower) in points.items():
+            folder = Path(name) / f"{corner}_vcm_{vcm}_offset_{offset:g}"
+            where = f"{corner} vcm={vcm} window_offset={offset:g}"
+            lines = [("thr_lower", where, lower)]
+            if (corner, vcm, offset) not in unmeasured:
+                lines.append(("thr_upper", where, upper))
+            write_values(folder, lines)
+            folders.append(str(folder))
+        return folders
 
     def test_sweep_at_the_worst_corner_in_both_orders(self):
         for worse in ("tt", "ss_cold"):
             with tempfile.TemporaryDirectory() as name:
-                self.write_runs(name, worse, worse)
-                text, misses = tables.window_cm([name])
+                text, misses, absent = tables.window_cm(self.write_runs(name, worse, worse))
                 text = "\n".join(text)
                 self.assertIn(f"largest fixed-window error is at {worse}", text)
                 self.assertIn("from 120 mV below to 120 mV above INN", text)
-                self.assertEqual(misses, [])
+                self.assertEqual((misses, absent), ([], []))
+
+    def test_unmeasured_point_counts_as_outside(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_runs(name, "ss_cold", "ss_cold", unmeasured=[("ss_cold", 1.0, 0.2)])
+            text = "\n".join(tables.window_cm(folders)[0])
+            self.assertIn("from 120 mV below to 100 mV above INN", text)
+            self.assertIn("not measured at +0.20", text)
+
+    def test_unmeasured_fixed_point_is_listed_and_counts_as_worst(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_runs(name, "ss_cold", "tt", unmeasured=[("tt", 1.2, -0.1)])
+            text, misses, absent = tables.window_cm(folders)
+            self.assertEqual(absent, ["thr_upper with the window at 1.1 V at tt, INN at 1.2 V"])
+            self.assertIn("largest fixed-window error is at tt", "\n".join(text))
 
     def test_sweep_at_another_corner_fails(self):
         with tempfile.TemporaryDirectory() as name:
-            self.write_runs(name, "ss_cold", "tt")
             with self.assertRaisesRegex(tables.RunError, "no offset sweep at ss_cold"):
-                tables.window_cm([name])
+                tables.window_cm(self.write_runs(name, "ss_cold", "tt"))
+
+    def test_folder_and_figures_must_agree(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name) / "tt_vcm_1.0_offset_0.1"
+            write_values(folder, [("thr_upper", "tt vcm=1.3 window_offset=0.1", 100)])
+            with self.assertRaisesRegex(tables.RunError, "holds a figure"):
+                tables.window_points([str(folder)])
+            with self.assertRaisesRegex(tables.RunError, "not named"):
+                tables.window_points([name])
 
 
 class Section(unittest.TestCase):
