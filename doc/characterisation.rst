@@ -34,7 +34,87 @@ Delay against overdrive
 
 .. delay-sweep: written by scripts/run_tables.py
 
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit d0775fb, schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive (mV)
+     - tt upper (ns)
+     - tt lower (ns)
+     - fs_hot upper (ns)
+     - fs_hot lower (ns)
+   * - 10
+     - 17.22
+     - 17.30
+     - 27.91
+     - 28.00
+   * - 20
+     - 13.81
+     - 13.87
+     - 22.31
+     - 22.39
+   * - 50
+     - 10.37
+     - 10.42
+     - 16.66
+     - 16.71
+   * - 100
+     - 8.54
+     - 8.59
+     - 13.66
+     - 13.72
+   * - 200
+     - 7.52
+     - 7.57
+     - 12.00
+     - 12.05
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BELOW after -151 mV (ns)
+     - ABOVE after +151 mV (ns)
+   * - tt
+     - 11.33
+     - 11.33
+   * - fs_hot
+     - 17.96
+     - 17.96
+
 .. end of delay-sweep
+
+The delay testbench integrates with gear and a maximum step of 100 ps. The exits were taken with the tran line of the generated decks of ``signoff sim signoff/window.toml delay --corner tt`` and ``--corner ss_hot`` changed as listed and run directly in ngspice (delay testbench of commit b2d8966, working tree of 2026-12-25). Halving the gear step from 100 ps moves every exit by less than 0.02 ns, while trapezoidal integration with a 1 ns step reads the exits 0.1 to 0.2 ns early and reads the two full jumps 0.16 to 0.18 ns apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - tt upper (ns)
+     - tt lower (ns)
+     - ss_hot upper (ns)
+     - ss_hot lower (ns)
+   * - trapezoidal, 1 ns
+     - 10.333
+     - 10.334
+     - 15.391
+     - 15.394
+   * - gear, 100 ps
+     - 10.372
+     - 10.423
+     - 15.482
+     - 15.566
+   * - gear, 50 ps
+     - 10.382
+     - 10.434
+     - 15.493
+     - 15.572
+   * - gear, 25 ps
+     - 10.385
+     - 10.437
+     - 15.495
+     - 15.573
 
 Window common mode
 ------------------
@@ -43,4 +123,89 @@ The thresholds of the specification are measured with INN and the window voltage
 
 .. window-cm: written by scripts/run_tables.py
 
+Figures from ``make window-cm``, run on 2026-12-25 on commit d0775fb, schematic netlists. Missed: thr_upper with the window at 1.1 V at ss_cold, INN at 1.2 V, offset sweep at ss_cold, INN at 1.3 V. Not measured: thr_upper with the window at 1.1 V at ss_cold, INN at 1.3 V, thr_lower with the window at 1.1 V at ss_cold, INN at 1.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INN (V)
+     - ff_hot upper (mV)
+     - ff_hot lower (mV)
+     - fs_hot upper (mV)
+     - fs_hot lower (mV)
+     - ss_cold upper (mV)
+     - ss_cold lower (mV)
+     - ss_hot upper (mV)
+     - ss_hot lower (mV)
+     - tt upper (mV)
+     - tt lower (mV)
+   * - 1.0
+     - 100.8
+     - -100.6
+     - 100.8
+     - -100.6
+     - 98.6
+     - -97.6
+     - 100.8
+     - -100.4
+     - 100.2
+     - -99.8
+   * - 1.1
+     - 101.2
+     - -100.8
+     - 101.2
+     - -100.8
+     - 102.2
+     - -98.6
+     - 101.2
+     - -100.8
+     - 100.4
+     - -100.2
+   * - 1.2
+     - 101.4
+     - -101.2
+     - 101.6
+     - -101.2
+     - 139.2 (missed)
+     - -102.0
+     - 101.8
+     - -101.2
+     - 100.8
+     - -100.4
+   * - 1.3
+     - 101.6
+     - -101.4
+     - 102.0
+     - -101.6
+     - not measured
+     - not measured
+     - 103.6
+     - -101.8
+     - 101.2
+     - -100.8
+
+The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from 257 mV below to 144 mV above INN. With INN at 1.3 V a threshold misses its limits even with the window at INN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INN (V)
+     - Offsets swept (V)
+     - Lowest window offset (mV)
+     - Highest window offset (mV)
+   * - 1.0
+     - -0.30 to +0.30
+     - -257
+     - +235
+   * - 1.1
+     - -0.30 to +0.30
+     - beyond the sweep
+     - +144
+   * - 1.3
+     - -0.30 to +0.30, not measured at -0.30, -0.20, -0.15, -0.10, +0.30
+     - missed with the window at INN
+     - missed with the window at INN
+
 .. end of window-cm
+
+The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from 257 mV below to 144 mV above INN for INN from 1.0 V to 1.1 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.

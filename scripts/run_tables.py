@@ -33,8 +33,11 @@ class RunError(Exception):
     pass
 
 
-def values(folder):
-    """[(row, corner, {parameter: value}, value)] of a run's spec/values.csv."""
+def values(folder, empty_ok=False):
+    """[(row, corner, {parameter: value}, value)] of a run's spec/values.csv.
+
+    A file with its header alone is allowed with empty_ok, for a run whose every figure failed.
+    """
     path = Path(folder) / "spec" / "values.csv"
     if not path.is_file():
         raise RunError(f"{path} is missing")
@@ -53,7 +56,7 @@ def values(folder):
                 raise RunError(f"{path}: {line['row']} at {line['where']} is {value}")
             corner, parameters = where(line["where"])
             found.append((line["row"], corner, parameters, value))
-    if not found:
+    if not found and not empty_ok:
         raise RunError(f"{path} holds no figure")
     return found
 
@@ -277,7 +280,7 @@ def window_points(folders):
             raise RunError(f"{folder} is not named CORNER_vcm_V_offset_V")
         key = (match["corner"], round(float(match["vcm"]), 3), round(float(match["offset"]), 3))
         figures = {"thr_upper": None, "thr_lower": None}
-        for name, corner, parameters, value in values(folder):
+        for name, corner, parameters, value in values(folder, empty_ok=True):
             point = (corner, round(parameters.get("vcm", math.nan), 3), round(parameters.get("window_offset", 0.0), 3))
             if point != key:
                 raise RunError(f"{folder} holds a figure at {corner} {parameters}")
@@ -360,14 +363,18 @@ TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_swe
 
 
 def tree():
-    """The commit, and whether the working tree outside doc/ differed from it; the tables themselves land in doc/."""
+    """The last commit of the sources that a run uses, and whether the working tree differs from it.
+
+    The documents and this script are left out, because they change when the tables are written.
+    """
     def git(*arguments):
         result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise RunError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
         return result.stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc")
+    sources = ["--", ".", ":!doc", ":!scripts/run_tables.py", ":!tests/test_run_tables.py"]
+    commit = git("log", "-1", "--format=%h", *sources)
+    changed = git("status", "--porcelain", "--untracked-files=no", *sources)
     return f"the working tree on commit {commit} with uncommitted changes" if changed else f"commit {commit}"
 
 

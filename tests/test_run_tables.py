@@ -43,6 +43,14 @@ class Values(unittest.TestCase):
             with self.assertRaisesRegex(tables.RunError, "no column where"):
                 tables.values(name)
 
+    def test_header_alone_fails_unless_allowed(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [])
+            (Path(name) / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+            with self.assertRaisesRegex(tables.RunError, "no figure"):
+                tables.values(name)
+            self.assertEqual(tables.values(name, empty_ok=True), [])
+
     def test_garbled_value_fails(self):
         with tempfile.TemporaryDirectory() as name:
             write_values(name, [("thr_upper", "tt", "nan")])
@@ -243,6 +251,14 @@ class WindowCommonMode(unittest.TestCase):
             text = "\n".join(tables.window_cm(folders)[0])
             self.assertIn("from 120 mV below to 100 mV above INN", text)
             self.assertIn("not measured at +0.20", text)
+
+    def test_point_with_no_figure_is_not_measured(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_runs(name, "ss_cold", "ss_cold")
+            empty = Path(name) / "ss_cold_vcm_1.0_offset_0.2" / "spec" / "values.csv"
+            empty.write_text("row,where,value,unit,netlist\n")
+            text = "\n".join(tables.window_cm(folders)[0])
+            self.assertIn("from 120 mV below to 100 mV above INN", text)
 
     def test_unmeasured_fixed_point_is_listed_and_counts_as_worst(self):
         with tempfile.TemporaryDirectory() as name:
