@@ -1,0 +1,211 @@
+Characterisation
+================
+
+The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. Every figure is a simulation of the schematic with estimated wire loads. The runs are repeated on the final circuit with the same targets.
+
+Threshold mismatch
+------------------
+
+``make mismatch`` runs the threshold testbench with fixed-seed mismatch, 200 samples at tt and 50 samples at the skewed process that gives the largest sigma. Sigma is the sample standard deviation, and it must agree with the one that signoff reports for the sigma rows. The worst sample is the one farthest inside or outside the threshold limits of the specification.
+
+The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT mirrors carry most of the mismatch, and their current error is the threshold voltage error times gm/Id. At sf the loop sets a lower tail current into stronger PMOS devices, so the mirrors run at the lowest overdrive and the highest gm/Id. A trial of eight samples with the same seeds at both skews (``signoff sim -j 3 runs/corners.toml threshold --corner sf_typical,fs_typical --samples 8``, working tree of 2026-12-25 with the threshold testbench and netlists of commit 4f02da2) agreed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper sigma (mV)
+     - Lower sigma (mV)
+   * - sf_typical
+     - 4.58
+     - 4.28
+   * - fs_typical
+     - 3.92
+     - 3.70
+
+.. mismatch: written by scripts/run_tables.py
+
+.. end of mismatch
+
+Delay against overdrive
+-----------------------
+
+``make delay-sweep`` runs the delay testbench with the step taken 10, 20, 50, 100 and 200 mV beyond each threshold, at tt and at fs_hot, the slowest corner. Each delay is the slower of the two starts (from the band centre and from the far side of the band), from the input crossing the threshold to INBAND at VDD/2. The applied overdrive is read back from the input in every run. The second table gives the side-flag delay after a full jump from +151 mV to -151 mV (BELOW rising) and back (ABOVE rising), from the input crossing zero, at 50 mV overdrive.
+
+.. delay-sweep: written by scripts/run_tables.py
+
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit d0775fb, schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive (mV)
+     - tt upper (ns)
+     - tt lower (ns)
+     - fs_hot upper (ns)
+     - fs_hot lower (ns)
+   * - 10
+     - 17.22
+     - 17.30
+     - 27.91
+     - 28.00
+   * - 20
+     - 13.81
+     - 13.87
+     - 22.31
+     - 22.39
+   * - 50
+     - 10.37
+     - 10.42
+     - 16.66
+     - 16.71
+   * - 100
+     - 8.54
+     - 8.59
+     - 13.66
+     - 13.72
+   * - 200
+     - 7.52
+     - 7.57
+     - 12.00
+     - 12.05
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BELOW after -151 mV (ns)
+     - ABOVE after +151 mV (ns)
+   * - tt
+     - 11.33
+     - 11.33
+   * - fs_hot
+     - 17.96
+     - 17.96
+
+.. end of delay-sweep
+
+The delay testbench integrates with gear and a maximum step of 100 ps. The exits were taken with the tran line of the generated decks of ``signoff sim signoff/window.toml delay --corner tt`` and ``--corner ss_hot`` changed as listed and run directly in ngspice (delay testbench of commit b2d8966, working tree of 2026-12-25). Halving the gear step from 100 ps moves every exit by less than 0.02 ns, while trapezoidal integration with a 1 ns step reads the exits 0.1 to 0.2 ns early and reads the two full jumps 0.16 to 0.18 ns apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration
+     - tt upper (ns)
+     - tt lower (ns)
+     - ss_hot upper (ns)
+     - ss_hot lower (ns)
+   * - trapezoidal, 1 ns
+     - 10.333
+     - 10.334
+     - 15.391
+     - 15.394
+   * - gear, 100 ps
+     - 10.372
+     - 10.423
+     - 15.482
+     - 15.566
+   * - gear, 50 ps
+     - 10.382
+     - 10.434
+     - 15.493
+     - 15.572
+   * - gear, 25 ps
+     - 10.385
+     - 10.437
+     - 15.495
+     - 15.573
+
+Window common mode
+------------------
+
+The thresholds of the specification are measured with INN and the window voltage at the same common mode and INP moving. ``make window-cm`` holds the window's common mode at 1.1 V while INN moves from 1.0 V to 1.3 V, at every locked corner. At the corner with the largest threshold error it then sweeps the window's common mode against INN (window_offset, the window's common mode less INN) at 1.0, 1.1 and 1.3 V, and gives the offsets at which a threshold leaves 100 +/- 12 mV, interpolated between the swept points.
+
+.. window-cm: written by scripts/run_tables.py
+
+Figures from ``make window-cm``, run on 2026-12-25 on commit d0775fb, schematic netlists. Missed: thr_upper with the window at 1.1 V at ss_cold, INN at 1.2 V, offset sweep at ss_cold, INN at 1.3 V. Not measured: thr_upper with the window at 1.1 V at ss_cold, INN at 1.3 V, thr_lower with the window at 1.1 V at ss_cold, INN at 1.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INN (V)
+     - ff_hot upper (mV)
+     - ff_hot lower (mV)
+     - fs_hot upper (mV)
+     - fs_hot lower (mV)
+     - ss_cold upper (mV)
+     - ss_cold lower (mV)
+     - ss_hot upper (mV)
+     - ss_hot lower (mV)
+     - tt upper (mV)
+     - tt lower (mV)
+   * - 1.0
+     - 100.8
+     - -100.6
+     - 100.8
+     - -100.6
+     - 98.6
+     - -97.6
+     - 100.8
+     - -100.4
+     - 100.2
+     - -99.8
+   * - 1.1
+     - 101.2
+     - -100.8
+     - 101.2
+     - -100.8
+     - 102.2
+     - -98.6
+     - 101.2
+     - -100.8
+     - 100.4
+     - -100.2
+   * - 1.2
+     - 101.4
+     - -101.2
+     - 101.6
+     - -101.2
+     - 139.2 (missed)
+     - -102.0
+     - 101.8
+     - -101.2
+     - 100.8
+     - -100.4
+   * - 1.3
+     - 101.6
+     - -101.4
+     - 102.0
+     - -101.6
+     - not measured
+     - not measured
+     - 103.6
+     - -101.8
+     - 101.2
+     - -100.8
+
+The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from 257 mV below to 144 mV above INN. With INN at 1.3 V a threshold misses its limits even with the window at INN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INN (V)
+     - Offsets swept (V)
+     - Lowest window offset (mV)
+     - Highest window offset (mV)
+   * - 1.0
+     - -0.30 to +0.30
+     - -257
+     - +235
+   * - 1.1
+     - -0.30 to +0.30
+     - beyond the sweep
+     - +144
+   * - 1.3
+     - -0.30 to +0.30, not measured at -0.30, -0.20, -0.15, -0.10, +0.30
+     - missed with the window at INN
+     - missed with the window at INN
+
+.. end of window-cm
+
+The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from 257 mV below to 144 mV above INN for INN from 1.0 V to 1.1 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.

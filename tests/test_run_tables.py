@@ -1,0 +1,297 @@
+import importlib.util
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("run_tables", ROOT / "scripts/run_tables.py")
+tables = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tables)
+
+UPPER = {"name": "thr_upper", "min": 88, "max": 112, "unit": "mV"}
+LOWER = {"name": "thr_lower", "min": -112, "max": -88, "unit": "mV"}
+
+
+def write_values(folder, lines, header="row,where,value,unit,netlist"):
+    path = Path(folder) / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header + "\n" + "\n".join(f"{row},{where},{value},mV,schematic" for row, where, value in lines) + "\n")
+
+
+def write_log(folder, bench, run, figures):
+    log = Path(folder) / "spec" / bench / run / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text("Circuit: test\n" + "".join(f"{name} = {value:.10e}\n" for name, value in figures.items()))
+
+
+class Values(unittest.TestCase):
+    def test_rows_corners_and_parameters(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [("thr_upper", "ss_cold vcm=1.3 window_offset=-0.2", "154.0"), ("loop_pm", "tt", "70.05")])
+            found = tables.values(name)
+            self.assertEqual(found[0], ("thr_upper", "ss_cold", {"vcm": 1.3, "window_offset": -0.2}, 154.0))
+            self.assertEqual(found[1], ("loop_pm", "tt", {}, 70.05))
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            with self.assertRaisesRegex(tables.RunError, "missing"):
+                tables.values(name)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [("thr_upper", "tt", "100")], header="row,corner,value,unit,netlist")
+            with self.assertRaisesRegex(tables.RunError, "no column where"):
+                tables.values(name)
+
+    def test_header_alone_fails_unless_allowed(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [])
+            (Path(name) / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+            with self.assertRaisesRegex(tables.RunError, "no figure"):
+                tables.values(name)
+            self.assertEqual(tables.values(name, empty_ok=True), [])
+
+    def test_garbled_value_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [("thr_upper", "tt", "nan")])
+            with self.assertRaisesRegex(tables.RunError, "nan"):
+                tables.values(name)
+            write_values(name, [("thr_upper", "tt", "")])
+            with self.assertRaisesRegex(tables.RunError, "no number"):
+                tables.values(name)
+
+    def test_log_figure_printed_once(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_log(name, "delay", "tt", {"jump_below_ns": 11.3})
+            log = Path(name) / "spec" / "delay" / "tt" / "run.log"
+            self.assertEqual(tables.printed(log, "jump_below_ns"), 11.3)
+            with self.assertRaisesRegex(tables.RunError, "no jump_above_ns"):
+                tables.printed(log, "jump_above_ns")
+            log.write_text(log.read_text() + "jump_below_ns = 12\n")
+            with self.assertRaisesRegex(tables.RunError, "2 different"):
+                tables.printed(log, "jump_below_ns")
+
+
+class Worst(unittest.TestCase):
+    def test_least_margin_in_both_orders(self):
+        self.assertEqual(tables.worst(UPPER, [100, 111, 90]), 111)
+        self.assertEqual(tables.worst(UPPER, [90, 111, 100]), 111)
+        self.assertEqual(tables.worst(LOWER, [-89, -100, -110.5]), -89)
+        self.assertEqual(tables.worst(LOWER, [-110.5, -100, -89]), -89)
+        self.assertEqual(tables.worst({"name": "pm", "min": 50}, [72.4, 68.0]), 68.0)
+
+    def test_no_value_fails(self):
+        with self.assertRaises(tables.RunError):
+            tables.worst(UPPER, [])
+
+
+class Crossings(unittest.TestCase):
+    def write_runs(self, name, skip=None):
+        rows = tables.rows_of("runs/corners.toml")
+        folders = []
+        for corner in ("sf_cold", "fs_cold"):
+            lines = []
+            for row in tables.CROSSING_ROWS:
+                limits = rows[row]
+                value = ((limits["min"] + limits["max"]) / 2 if "min" in limits and "max" in limits
+                         else limits["min"] + 1 if "min" in limits else limits["max"] - 1)
+                if row == "thr_upper_cm" and corner == "fs_cold":
+                    lines += [(row, f"{corner} vcm=1.0", 101), (row, f"{corner} vcm=1.3", 154)]
+                elif (row, corner) != skip:
+                    lines.append((row, corner, value))
+            folders.append(str(Path(name) / corner))
+            write_values(folders[-1], lines)
+        return folders
+
+    def test_table_marks_misses_and_takes_the_worst_point(self):
+        with tempfile.TemporaryDirectory() as name:
+            text, misses, absent = tables.crossings(self.write_runs(name))
+            self.assertEqual((misses, absent), (["thr_upper_cm at fs_cold"], []))
+            row = "\n".join(text).split("* - thr_upper_cm")[1].split("* -")[0]
+            cells = [line.strip()[2:] for line in row.splitlines()[1:] if line.strip()]
+            self.assertEqual(cells[1:], ["100.0", "154.0 (missed)"])
+            self.assertIn("sf_cold (sf, 1.62 V, -40 C, passives high)", "\n".join(text))
+
+    def test_missing_row_is_listed_as_not_measured(self):
+        with tempfile.TemporaryDirectory() as name:
+            text, misses, absent = tables.crossings(self.write_runs(name, skip=("pair_headroom", "sf_cold")))
+            self.assertEqual(absent, ["pair_headroom at sf_cold"])
+            row = "\n".join(text).split("* - pair_headroom\n")[1].split("* -")[0]
+            self.assertIn("- not measured", row)
+
+    def test_unknown_crossing_and_missing_file_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name) / "ss_lukewarm"
+            write_values(folder, [("thr_upper", "ss_lukewarm", 100)])
+            with self.assertRaisesRegex(tables.RunError, "ss_lukewarm"):
+                tables.crossings([str(folder)])
+            with self.assertRaisesRegex(tables.RunError, "missing"):
+                tables.crossings([str(Path(name) / "sf_cold")])
+
+
+class Mismatch(unittest.TestCase):
+    def write_run(self, name, upper, lower, sigmas):
+        write_values(name, [("thr_upper_sigma", '"tt, sigma of 3 samples"', sigmas[0]),
+                            ("thr_lower_sigma", '"tt, sigma of 3 samples"', sigmas[1])])
+        for index, (high, low) in enumerate(zip(upper, lower), 1):
+            write_log(name, "threshold", f"tt_sample_{index}", {"thr_upper_mv": high, "thr_lower_mv": low})
+
+    def test_mean_sigma_and_worst(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name, [97, 101, 102], [-104, -99, -97], [7 ** 0.5, 13 ** 0.5])
+            text = "\n".join(tables.mismatch([name])[0])
+            upper = text.split("* - tt (tt, 1.8 V, 27 C)")[1].split("* -")[0]
+            self.assertEqual([line.strip()[2:] for line in upper.splitlines()[1:] if line.strip()], ["upper", "3", "100.00", "2.65", "97.0", "<= 5 mV"])
+            lower = text.split("* - tt (tt, 1.8 V, 27 C)")[2]
+            self.assertEqual([line.strip()[2:] for line in lower.splitlines()[1:] if line.strip()], ["lower", "3", "-100.00", "3.61", "-104.0", "<= 5 mV"])
+
+    def test_worst_in_both_orders(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name, [102, 101, 97], [-97, -99, -104], [7 ** 0.5, 13 ** 0.5])
+            text = "\n".join(tables.mismatch([name])[0])
+            self.assertIn("- 97.0", text)
+            self.assertIn("- -104.0", text)
+
+    def test_sigma_that_disagrees_with_signoff_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name, [97, 101, 102], [-104, -99, -97], [2 * 7 ** 0.5, 13 ** 0.5])
+            with self.assertRaisesRegex(tables.RunError, "sigma"):
+                tables.mismatch([name])
+
+    def test_missing_samples_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [("thr_upper_sigma", "tt", 2.0)])
+            with self.assertRaisesRegex(tables.RunError, "no sample"):
+                tables.mismatch([name])
+
+
+class DelaySweep(unittest.TestCase):
+    def write_run(self, name, applied=None):
+        lines = []
+        for corner, base in (("tt", 10.0), ("fs_hot", 16.0)):
+            for overdrive in tables.OVERDRIVES_MV:
+                where = f"{corner} overdrive={overdrive / 1000:g}"
+                lines += [("delay_upper", where, base + 100 / overdrive), ("delay_lower", where, base + 200 / overdrive)]
+                level = applied if applied is not None else overdrive
+                write_log(name, "delay", f"{corner}_overdrive_{overdrive / 1000:g}",
+                          {"overdrive_upper_mv": level, "overdrive_lower_mv": level, "jump_below_ns": base + 1, "jump_above_ns": base + 2})
+        write_values(name, lines)
+
+    def test_edges_and_corners_land_in_their_columns(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name)
+            text = "\n".join(tables.delay_sweep([name])[0])
+            row = text.split("* - 10\n")[1].split("* -")[0]
+            self.assertEqual([line.strip()[2:] for line in row.splitlines() if line.strip()], ["20.00", "30.00", "26.00", "36.00"])
+            self.assertIn("* - fs_hot\n     - 17.00\n     - 18.00", text)
+
+    def test_overdrive_not_applied_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name, applied=50)
+            with self.assertRaisesRegex(tables.RunError, "overdrive_upper_mv"):
+                tables.delay_sweep([name])
+
+    def test_missing_point_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, [("delay_upper", "tt overdrive=0.01", 20), ("delay_lower", "tt overdrive=0.01", 20)])
+            with self.assertRaisesRegex(tables.RunError, "20 mV"):
+                tables.delay_sweep([name])
+
+
+class WindowCommonMode(unittest.TestCase):
+    def test_offset_limit_is_interpolated_on_each_side(self):
+        points = [(offset, 100 + 60 * offset) for offset in (-0.3, -0.1, 0, 0.1, 0.3)]
+        below, above = tables.crossing_offset(points, UPPER)
+        self.assertAlmostEqual(below, -0.2)
+        self.assertAlmostEqual(above, 0.2)
+        below, above = tables.crossing_offset(list(reversed(points)), UPPER)
+        self.assertAlmostEqual(below, -0.2)
+        self.assertAlmostEqual(above, 0.2)
+
+    def test_no_point_outside_and_a_miss_at_zero(self):
+        self.assertEqual(tables.crossing_offset([(-0.1, 101), (0, 100), (0.1, 99)], UPPER), (None, None))
+        self.assertEqual(tables.crossing_offset([(-0.1, 101), (0, 100), (0.1, 99), (0.2, None)], UPPER), (None, 0.1))
+        self.assertIsNone(tables.crossing_offset([(-0.1, 101), (0, None), (0.1, 99)], UPPER))
+        self.assertIsNone(tables.crossing_offset([(-0.1, 150), (0, 154), (0.1, 160)], UPPER))
+        with self.assertRaisesRegex(tables.RunError, "zero offset"):
+            tables.crossing_offset([(-0.1, 101), (0.1, 99)], UPPER)
+
+    def write_runs(self, name, worse, sweep_corner, unmeasured=()):
+        points = {}
+        for corner in ("tt", "ss_cold"):
+            shift = 11 if corner == worse else 1
+            for vcm in (1.0, 1.1, 1.2, 1.3):
+                points[(corner, vcm, round(1.1 - vcm, 3))] = (100 + shift, -100 + shift)
+        for vcm in (1.0, 1.1):
+            for offset in (-0.2, -0.1, 0, 0.1, 0.2):
+                points[(sweep_corner, vcm, offset)] = (100 + 100 * offset, -100 + 50 * offset)
+        folders = []
+        for (corner, vcm, offset), (upper, lower) in points.items():
+            folder = Path(name) / f"{corner}_vcm_{vcm}_offset_{offset:g}"
+            where = f"{corner} vcm={vcm} window_offset={offset:g}"
+            lines = [("thr_lower", where, lower)]
+            if (corner, vcm, offset) not in unmeasured:
+                lines.append(("thr_upper", where, upper))
+            write_values(folder, lines)
+            folders.append(str(folder))
+        return folders
+
+    def test_sweep_at_the_worst_corner_in_both_orders(self):
+        for worse in ("tt", "ss_cold"):
+            with tempfile.TemporaryDirectory() as name:
+                text, misses, absent = tables.window_cm(self.write_runs(name, worse, worse))
+                text = "\n".join(text)
+                self.assertIn(f"largest fixed-window error is at {worse}", text)
+                self.assertIn("from 120 mV below to 120 mV above INN", text)
+                self.assertEqual((misses, absent), ([], []))
+
+    def test_unmeasured_point_counts_as_outside(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_runs(name, "ss_cold", "ss_cold", unmeasured=[("ss_cold", 1.0, 0.2)])
+            text = "\n".join(tables.window_cm(folders)[0])
+            self.assertIn("from 120 mV below to 100 mV above INN", text)
+            self.assertIn("not measured at +0.20", text)
+
+    def test_point_with_no_figure_is_not_measured(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_runs(name, "ss_cold", "ss_cold")
+            empty = Path(name) / "ss_cold_vcm_1.0_offset_0.2" / "spec" / "values.csv"
+            empty.write_text("row,where,value,unit,netlist\n")
+            text = "\n".join(tables.window_cm(folders)[0])
+            self.assertIn("from 120 mV below to 100 mV above INN", text)
+
+    def test_unmeasured_fixed_point_is_listed_and_counts_as_worst(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_runs(name, "ss_cold", "tt", unmeasured=[("tt", 1.2, -0.1)])
+            text, misses, absent = tables.window_cm(folders)
+            self.assertEqual(absent, ["thr_upper with the window at 1.1 V at tt, INN at 1.2 V"])
+            self.assertIn("largest fixed-window error is at tt", "\n".join(text))
+
+    def test_sweep_at_another_corner_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            with self.assertRaisesRegex(tables.RunError, "no offset sweep at ss_cold"):
+                tables.window_cm(self.write_runs(name, "ss_cold", "tt"))
+
+    def test_folder_and_figures_must_agree(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name) / "tt_vcm_1.0_offset_0.1"
+            write_values(folder, [("thr_upper", "tt vcm=1.3 window_offset=0.1", 100)])
+            with self.assertRaisesRegex(tables.RunError, "holds a figure"):
+                tables.window_points([str(folder)])
+            with self.assertRaisesRegex(tables.RunError, "not named"):
+                tables.window_points([name])
+
+
+class Section(unittest.TestCase):
+    def test_lines_between_markers_are_replaced(self):
+        text = "Intro\n\n.. crossings: written by scripts/run_tables.py\n\nold\n\n.. end of crossings\nAfter\n"
+        result = tables.section(text, "crossings", ["new"])
+        self.assertEqual(result, "Intro\n\n.. crossings: written by scripts/run_tables.py\n\nnew\n\n.. end of crossings\nAfter\n")
+
+    def test_missing_marker_fails(self):
+        with self.assertRaisesRegex(tables.RunError, "markers"):
+            tables.section("Intro\n.. end of crossings\n", "crossings", ["new"])
+
+
+if __name__ == "__main__":
+    unittest.main()
