@@ -29,6 +29,8 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 | wc_out | first inverters, shorted trip reference with its power-down header, power-down pull-downs, output gates |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches |
 
+The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and READY falls within about 20 ns, before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later. INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up. Its falling edge, which is the exit delay, passes through a single NOR gate.
+
 Each leaf is an xschem schematic built from the kit's symbols, so junction areas come from the symbols. The schematic xschem/NAME.sch is typed out by scripts/schematic.py from the device table xschem/NAME.devices, which is a hand-written SPICE subcircuit with the reason for each size beside the device. Matched and ratioed devices are separate unit instances. The top level, spice/wc_top.spice, is hand-written SPICE.
 
 ## Ports
@@ -38,7 +40,7 @@ Each leaf is an xschem schematic built from the kit's symbols, so junction areas
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP, INN | input | signal and reference, common mode 1.1 V |
 | WINP, WINN | input | window voltage, 100 mV, at the input common mode |
-| IBIAS | input | 10 uA pushed into the IP by a bench current |
+| IBIAS | input | 10 uA pushed into the IP by a bench current; all outputs are low while it is absent |
 | PD | input | power-down, active high |
 | ABOVE | output | high while INP - INN > +Ve |
 | BELOW | output | high while INP - INN < -Ve |
@@ -97,6 +99,15 @@ make          # netlists the leaves and runs the threshold, delay and function t
 make check    # the test command: unit tests, then signoff run on each configuration in signoff/
 ```
 
+The runs that take too long for CI are make targets, and each writes its tables into doc/ (Corner crossings, Characterisation).
+
+```
+make crossings     # the short testbenches at the crossings that the locked corners leave out
+make mismatch      # 200 mismatch samples of the thresholds at tt, and 50 at sf
+make delay-sweep   # exit delay against overdrive at tt and fs_hot
+make window-cm     # thresholds against the window's and the inputs' common mode
+```
+
 ## Documents
 
 The documents of the project are in doc/.
@@ -105,7 +116,8 @@ The documents of the project are in doc/.
 |---|---|
 | Design review | findings of the design review, with the fix and the run that covers each |
 | Operating points | headroom margins and loop operating point at every corner |
-| Corner crossings | the supply crossings that the sign-off corners leave out |
+| Corner crossings | the crossings of supply, process, temperature and passives that the sign-off corners leave out |
+| Characterisation | mismatch of 200 samples, delay against overdrive, and the window's common mode |
 | Design failures | design failures met, with cause and fix |
 
 The topology follows "Design of OTA-Based Window Comparator" (section 1 and its equation 1), and the two-sine function test follows its section 4.
