@@ -34,7 +34,7 @@ Delay against overdrive
 
 .. delay-sweep: written by scripts/run_tables.py
 
-Figures from ``make delay-sweep``, run on 2026-12-25 on commit d0775fb, schematic netlists.
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit 71fbac7, schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -45,30 +45,30 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit d0775fb, schemati
      - fs_hot upper (ns)
      - fs_hot lower (ns)
    * - 10
-     - 17.22
-     - 17.30
-     - 27.91
-     - 28.00
+     - 14.50
+     - 14.55
+     - 23.07
+     - 23.14
    * - 20
-     - 13.81
-     - 13.87
-     - 22.31
-     - 22.39
+     - 11.68
+     - 11.72
+     - 18.56
+     - 18.61
    * - 50
-     - 10.37
-     - 10.42
-     - 16.66
-     - 16.71
+     - 8.85
+     - 8.89
+     - 13.97
+     - 14.01
    * - 100
-     - 8.54
-     - 8.59
-     - 13.66
-     - 13.72
+     - 7.34
+     - 7.39
+     - 11.53
+     - 11.57
    * - 200
-     - 7.52
-     - 7.57
-     - 12.00
-     - 12.05
+     - 6.49
+     - 6.54
+     - 10.15
+     - 10.20
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +77,11 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit d0775fb, schemati
      - BELOW after -151 mV (ns)
      - ABOVE after +151 mV (ns)
    * - tt
-     - 11.33
-     - 11.33
+     - 9.20
+     - 9.19
    * - fs_hot
-     - 17.96
-     - 17.96
+     - 14.46
+     - 14.46
 
 .. end of delay-sweep
 

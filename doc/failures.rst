@@ -48,7 +48,7 @@ At ff_hot wc_out drew 368 nA in power-down, from the LVT header of the trip refe
 Threshold at 159 mV with INN tied at ss_cold
 --------------------------------------------
 
-With INN held at 1.1 V and INP ramped, as in the static test of "Design of OTA-Based Window Comparator", section 4, the upper threshold came to 159 mV at ss, 1.62 V and -40 C, and the two-sine sequence of the function testbench gave four flag errors there. The symmetric sweep of the threshold testbench showed 100 mV, because the replica pair sat at the same common mode as the main pair. The PMOS LVT diodes (W/L = 4) dropped about 1.1 V at that corner, so the pair drain fell to 0.47 V and the conducting pair device ran in triode with only 80 mV across it. The triode compression widened the window, and the replica compensated it only while both pairs shared one common mode. The PMOS units are now W = 18 um, L = 1.5 um (W/L = 12), which lowers their source-gate voltage by about 0.15 V, and the ramp testbench holds both thresholds with INN tied at every corner.
+With INN held at 1.1 V and INP ramped, as in the static test of "Design of OTA-Based Window Comparator", section 4, the upper threshold came to 159 mV at ss, 1.62 V and -40 C, and the two-sine sequence of the function testbench gave four flag errors there. The symmetric sweep of the threshold testbench showed 100 mV, because the replica pair sat at the same common mode as the main pair. The PMOS LVT diodes (W/L = 4) dropped about 1.1 V at that corner, so the pair drain fell to 0.47 V and the conducting pair device ran in triode with only 80 mV across it. The triode compression widened the window, and the replica compensated it only while both pairs shared one common mode. The PMOS units are now W = 18 um, L = 1.5 um (W/L = 12), which lowers their source-gate voltage by about 0.15 V. A testbench with INN tied (first the ramp testbench, now the threshold testbench itself) holds both thresholds that way at every corner.
 
 Replica loop out of range at ss_cold
 ------------------------------------
@@ -83,7 +83,7 @@ With I0 and the amplifier tail both at three PB units, the tail floor with X low
 INBAND pulse on a jump across the band
 --------------------------------------
 
-A jump of +/-150 mV across the band raised INBAND full-swing for 6.4 ns at tt and 9.5 ns at ss_hot. The side being left falls through the turn-on of the other side's diodes, while the side being entered must wait for a collapsing PMOS diode and then a collapsing NMOS ratio diode, and with the 3:1 ratio it needs a threefold decay of the stale current. UP and DN are therefore both low for a few nanoseconds. INBAND is now a NOR of the NAND output NB and a held copy HD. HD is recharged at once when NB rises and discharged through two tail units on VTG into a MIM capacitor when NB falls, so the hold follows the tail current and with it the skew over the corners. A 7 um square capacitor left 0.5 to 2 ns of INBAND at jumps to +/-115 mV at tt, ss_hot and ff_hot. A 9 um square one covered jumps down to +/-120 mV on the first-cut core, and on the resized core it covers +/-115 mV at every locked corner, with at least 2 ns to spare at ff_hot. These figures come from a probe testbench of jumps of 115 to 200 mV, run with signoff sim on the working tree of 2026-12-25 and not kept in the project. The price is a slower entry into the band: INBAND rises 21 to 35 ns after the input enters the band from 140 mV to 60 mV, against the 20 ns that an exit takes, so the function check gives INBAND's rise 40 ns.
+A jump of +/-150 mV across the band raised INBAND full-swing for 6.4 ns at tt and 9.5 ns at ss_hot. The side being left falls through the turn-on of the other side's diodes, while the side being entered must wait for a collapsing PMOS diode and then a collapsing NMOS ratio diode, and with the 3:1 ratio it needs a threefold decay of the stale current. UP and DN are therefore both low for a few nanoseconds. INBAND is now a NOR of the NAND output NB and a held copy HD. HD is recharged at once when NB rises and discharged through two tail units on VTG into a MIM capacitor when NB falls, so the hold follows the tail current and with it the skew over the corners. A 7 um square capacitor left 0.5 to 2 ns of INBAND at jumps to +/-115 mV at tt, ss_hot and ff_hot. A 9 um square one covered jumps down to +/-120 mV on the first-cut core, and on the resized core it covers +/-115 mV at every locked corner, with at least 2 ns to spare at ff_hot. These figures come from a probe testbench of jumps of 115 to 200 mV, run with signoff sim on the working tree of 2026-12-25 and not kept in the project. The price is a slower entry into the band: INBAND rises 19 to 35 ns after the input enters the band from 140 mV to 60 mV, against the 20 ns that an exit takes, so the function check gives INBAND's rise 40 ns.
 
 Flags before the core has evaluated
 -----------------------------------
