@@ -2,13 +2,13 @@
 .include ../spice/wc_top.spice
 .param vcm=1.1
 
-* cold = 0: supply ramps from zero in 1 us, PD pulses at 6 us
+* cold = 0: supply ramps from zero in 1 us, PD pulses at 3.5 us, half a microsecond after the start-up limit
 * cold = 1: full supply and PD high from the operating point, PD released at 0.5 us
 .param cold=0
 Vdd vdd 0 dc {cold*vdd} pwl(0 {cold*vdd} 1u {vdd})
 Vbench bench 0 {vdd}
-Vpd pd 0 dc {cold*vdd} pwl(0 {cold*vdd} 0.5u {cold*vdd} 0.501u 0 6u 0 6.001u {(1-cold)*vdd}
-+ 6.5u {(1-cold)*vdd} 6.501u 0)
+Vpd pd 0 dc {cold*vdd} pwl(0 {cold*vdd} 0.5u {cold*vdd} 0.501u 0 3.5u 0 3.501u {(1-cold)*vdd}
++ 4u {(1-cold)*vdd} 4.001u 0)
 
 * window voltage, shared sources
 Vwp wsp 0 {vcm+0.05}
@@ -77,7 +77,7 @@ Evid_n118 vid_n118 0 inp_n118 inn_n118 1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
-tran 1n 10.5u 0 1n
+tran 1n 7.5u 0 1n
 wrdata startup.txt v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
 alterparam cold=1
 reset

@@ -50,7 +50,7 @@ Each cell is the worst value of the row at that crossing, where a row has severa
 
 .. crossings: written by scripts/run_tables.py
 
-Figures from ``make crossings``, run on 2026-12-25 on commit d0775fb, schematic netlists. Missed: thr_upper at sf_cold, supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold, pair_headroom_cm13 at sf_hot. Not measured: thr_upper_cm at sf_cold, thr_lower_cm at sf_cold, pair_headroom_cm10 at sf_cold, pair_headroom at sf_cold, pair_headroom_cm13 at sf_cold, tail_headroom at sf_cold, ea_headroom at sf_cold.
+Figures from ``make crossings``, run on 2026-12-25 on commit c892f74, schematic netlists. Missed: thr_upper_cm at sf_cold, thr_lower_cm at sf_cold, supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold, pair_headroom at sf_cold, pair_headroom_cm13 at sf_cold, pair_headroom_cm13 at sf_hot.
 
 .. list-table::
    :header-rows: 1
@@ -66,148 +66,148 @@ Figures from ``make crossings``, run on 2026-12-25 on commit d0775fb, schematic 
      - ff_hot_high_passives (ff, 1.98 V, 125 C, passives high)
    * - thr_upper
      - >= 88 and <= 112 mV
-     - 99.8
+     - 98.6
      - 101.2
-     - 116.4 (missed)
-     - 101.4
-     - 99.8
-     - 101.2
-     - 101.2
+     - 105.0
+     - 101.0
+     - 98.2
+     - 100.8
+     - 102.1
    * - thr_lower
      - >= -112 and <= -88 mV
-     - -99.6
+     - -98.4
      - -100.8
-     - -95.0
-     - -100.8
-     - -99.4
-     - -100.8
-     - -100.8
+     - -90.6
+     - -100.4
+     - -97.8
+     - -100.4
+     - -101.8
    * - thr_upper_cm
      - >= 88 and <= 112 mV
-     - 99.8
+     - 98.6
      - 101.4
-     - not measured
-     - 108.2
+     - 195.0 (missed)
+     - 106.4
+     - 98.2
      - 101.6
      - 102.2
-     - 101.2
    * - thr_lower_cm
      - >= -112 and <= -88 mV
-     - -99.4
+     - -98.4
      - -100.8
-     - not measured
-     - -99.1
-     - -99.0
-     - -100.8
-     - -100.8
+     - -73.0 (missed)
+     - -98.0
+     - -96.8
+     - -100.4
+     - -101.8
    * - thr_upper_symmetric
      - >= 88 and <= 112 mV
-     - 99.8
+     - 98.4
      - 101.0
-     - 99.8
-     - 101.1
-     - 99.6
-     - 101.0
-     - 101.0
+     - 94.0
+     - 100.6
+     - 98.0
+     - 100.6
+     - 102.0
    * - thr_lower_symmetric
      - >= -112 and <= -88 mV
-     - -99.8
+     - -98.4
      - -101.0
-     - -99.8
-     - -101.1
-     - -99.6
-     - -101.0
-     - -101.0
+     - -94.0
+     - -100.6
+     - -98.0
+     - -100.6
+     - -102.0
    * - delay_upper
      - <= 20 ns
-     - 7.1
-     - 15.3
-     - 7.7
-     - 14.4
-     - 7.7
-     - 15.5
-     - 15.9
+     - 6.2
+     - 12.8
+     - 6.9
+     - 12.3
+     - 6.6
+     - 13.2
+     - 13.1
    * - delay_lower
      - <= 20 ns
-     - 7.1
-     - 15.4
-     - 7.8
-     - 14.5
-     - 7.7
-     - 15.6
-     - 15.9
+     - 6.2
+     - 12.9
+     - 7.0
+     - 12.3
+     - 6.7
+     - 13.3
+     - 13.1
    * - loop_pm
      - >= 50 deg
-     - 76.7
-     - 70.4
-     - 71.7
-     - 73.3
-     - 76.7
-     - 67.3
-     - 72.9
+     - 72.1
+     - 77.9
+     - 62.7
+     - 83.0
+     - 72.7
+     - 77.0
+     - 83.9
    * - startup
      - <= 3 us
-     - 1.7
-     - 1.2
-     - 1.5
-     - 1.7
      - 2.2
-     - 1.7
      - 1.6
+     - 2.0
+     - 1.9
+     - 2.1
+     - 1.7
+     - 2.0
    * - supply_current
      - <= 300 uA
-     - 424.3 (missed)
-     - 202.3
-     - 376.0 (missed)
-     - 201.3
-     - 422.1 (missed)
-     - 197.0
-     - 202.8
+     - 366.7 (missed)
+     - 183.2
+     - 306.7 (missed)
+     - 178.9
+     - 360.8 (missed)
+     - 175.0
+     - 188.5
    * - pair_headroom_cm10
      - >= 0 mV
-     - 456.6
-     - 424.7
-     - not measured
-     - 218.9
-     - 285.4
-     - 310.4
-     - 790.6
+     - 461.6
+     - 423.9
+     - 17.1
+     - 218.7
+     - 294.6
+     - 310.8
+     - 785.4
    * - pair_headroom
      - >= 0 mV
-     - 368.5
-     - 337.8
-     - not measured
-     - 132.8
-     - 197.6
-     - 223.9
-     - 703.6
+     - 373.1
+     - 336.5
+     - -53.7 (missed)
+     - 131.8
+     - 206.4
+     - 223.8
+     - 698.0
    * - pair_headroom_cm13
      - >= 0 mV
-     - 191.5
-     - 163.8
-     - not measured
-     - -35.4 (missed)
-     - 23.1
-     - 51.6
-     - 528.9
+     - 195.6
+     - 161.5
+     - -193.0 (missed)
+     - -33.3 (missed)
+     - 33.9
+     - 51.3
+     - 522.5
    * - tail_headroom
      - >= 0 mV
-     - 83.1
-     - 231.9
-     - not measured
-     - 235.3
-     - 74.8
-     - 197.7
-     - 237.1
+     - 83.7
+     - 230.0
+     - 123.2
+     - 234.3
+     - 76.2
+     - 196.4
+     - 233.1
    * - ea_headroom
      - >= 0 mV
-     - 462.6
-     - 30.2
-     - not measured
-     - 237.9
-     - 315.4
-     - 205.1
-     - 118.8
+     - 395.0
+     - 103.8
+     - 171.1
+     - 304.3
+     - 274.2
+     - 268.3
+     - 175.6
 
 .. end of crossings
 
