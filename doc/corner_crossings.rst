@@ -216,10 +216,8 @@ Findings
 
 The figures in this section come from the run named in the table above.
 
-sf at 1.62 V and -40 C is the worst crossing. With INN and the window at 1.1 V the upper threshold reads 116.4 mV, outside 100 +/- 12 mV, while the symmetric drive still reads 99.8 mV. At 1.3 V common mode the upper edge does not appear within the +/-250 mV sweep of the threshold testbench, so the common-mode rows and the whole headroom testbench have no figure there. At 1.1 V the main pair sits 74 mV below saturation at the upper trip point (printed by the headroom testbench before its 1.3 V measure failed). The symmetric drive, in which the input common mode follows the window's, does not show this failure.
+sf at 1.62 V and -40 C is the worst crossing. With INN and the window at 1.1 V both thresholds hold (105.0 mV and -90.6 mV), but the main pair sits 53.7 mV below saturation at the upper trip point, so the window is already skewed by the triode compression of the conducting device. At 1.3 V common mode the thresholds read 195.0 mV and -73.0 mV. The symmetric drive, in which the input common mode follows the window's, reads +/-94.0 mV there. At sf, 1.62 V and 125 C the pair is 33.3 mV below saturation at the trip point at 1.3 V common mode, although both thresholds hold. Both crossings are on the open-items list, together with the same shortfall at ss_cold and 1.3 V on the locked corners. The fix is a lower PMOS gate drop at the cold corners, which costs either mirror area (delay) or overdrive (mismatch), and it is not made yet.
 
-At sf, 1.62 V and 125 C the pair is 35 mV below saturation at the trip point at 1.3 V common mode (row pair_headroom_cm13), although both thresholds hold there.
+The supply current exceeds 300 uA at the three cold crossings (366.7 uA at ss with 1.98 V, 306.7 uA at sf and 360.8 uA at fs), because the loop raises the tail current where the mobility is high. The specification states the supply current at typical process only, so these are listed and not held to the row.
 
-The supply current exceeds 300 uA at the three cold crossings (424 uA at ss with 1.98 V, 376 uA at sf, 422 uA at fs). The specification states the supply current at typical process only, so these are listed and not held to the row.
-
-Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 67.3 degrees (ss at 125 C with low passives), the slowest exit 15.9 ns (ff at 1.98 V and 125 C with high passives) and the slowest start-up 2.2 us (fs at -40 C).
+Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 62.7 degrees (sf at -40 C), the slowest exit 13.3 ns (ss at 125 C with low passives) and the slowest start-up 2.2 us (ss at 1.98 V and -40 C).
