@@ -171,7 +171,7 @@ The landed first cut was run whole, its leaves and testbenches were read, and it
    * - F7
      - moderate
      - Supply current of 290 uA at tt with a mismatch sigma of 14 uA, so 7 of 50 samples drew more than 300 uA.
-     - The replica runs at a quarter of the core's current with the same gate areas.
+     - The replica runs at a fifth of the main tail current with the old gate areas, at the same current density as the main pair, and the saving buys core current.
      - supply_samples (30 fixed-seed samples at tt)
      - exists
    * - F8
