@@ -25,7 +25,50 @@ The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT 
 
 .. mismatch: written by scripts/run_tables.py
 
+Figures from ``make mismatch``, run on 2026-12-25 on commit 4980fc6, schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Worst sample (mV)
+     - Sigma limit
+   * - tt (tt, 1.8 V, 27 C)
+     - upper
+     - 200
+     - 99.05
+     - 3.73
+     - 89.8
+     - <= 5 mV
+   * - tt (tt, 1.8 V, 27 C)
+     - lower
+     - 200
+     - -99.33
+     - 3.90
+     - -87.4
+     - <= 5 mV
+   * - sf_typical (sf, 1.8 V, 27 C)
+     - upper
+     - 50
+     - 97.58
+     - 3.91
+     - 88.6
+     - <= 5 mV
+   * - sf_typical (sf, 1.8 V, 27 C)
+     - lower
+     - 50
+     - -98.78
+     - 4.12
+     - -88.6
+     - <= 5 mV
+
 .. end of mismatch
+
+Sigma stays under the 5 mV limit at both processes, with the 200-sample estimate near 3.8 mV. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only. With mismatch the worst of the 200 samples at tt reads -87.4 mV on the lower edge, 0.6 mV outside that window, which is about 3.2 sigma from the mean.
 
 Delay against overdrive
 -----------------------
