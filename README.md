@@ -54,41 +54,49 @@ Every figure below is a simulation of the schematic with estimated wire loads, w
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the sign-off run of .ci/run (signoff run signoff/window.toml) on commit 90776a6.
+Figures from .ci/run on a clean clone of commit 6ea8f5f (signoff run signoff/window.toml).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | fs_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | 0 |  |  |  |  | schematic |
 | function | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| thr_upper | >= 88 and <= 112 mV | 100.3 | 99.6 | 101 | 99.8 | 101 | schematic |
-| thr_lower | >= -112 and <= -88 mV | -100.3 | -99.6 | -101 | -99.8 | -101 | schematic |
-| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.86 |  |  |  |  | schematic |
-| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 4.032 |  |  |  |  | schematic |
-| drift_upper | >= -8 and <= 8 mV | 1.396 |  |  |  |  | schematic |
-| drift_lower | >= -8 and <= 8 mV | -1.396 |  |  |  |  | schematic |
-| delay_upper | <= 20 ns | 10.33 | 7.284 | 15.39 | 7.207 | 15.38 | schematic |
-| delay_lower | <= 20 ns | 10.33 | 7.286 | 15.39 | 7.278 | 15.38 | schematic |
-| loop_pm | >= 50 deg | 70.05 | 77.89 | 72.4 | 70.95 | 68.03 | schematic |
-| startup | <= 3 us | 1.822 | 1.726 | 1.975 | 1.597 | 1.341 | schematic |
-| supply_current | <= 300 uA | 290 |  |  |  |  | schematic |
+| thr_upper | >= 88 and <= 112 mV | 99.4 | 98.8 | 100.8 | 101.4 | 102.1 | schematic |
+| thr_lower | >= -112 and <= -88 mV | -99.2 | -95.8 | -100.4 | -101 | -101.8 | schematic |
+| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.621 |  |  |  |  | schematic |
+| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.849 |  |  |  |  | schematic |
+| drift_upper | >= -8 and <= 8 mV | 3.197 |  |  |  |  | schematic |
+| drift_lower | >= -8 and <= 8 mV | -3.192 |  |  |  |  | schematic |
+| delay_upper | <= 20 ns | 8.851 | 6.598 | 13.23 | 13.97 | 13.06 | schematic |
+| delay_lower | <= 20 ns | 8.893 | 6.659 | 13.29 | 14.01 | 13.1 | schematic |
+| loop_pm | >= 50 deg | 65.35 | 73.85 | 80.54 | 81.2 | 81.32 | schematic |
+| startup | <= 3 us | 1.891 | 2.149 | 2.045 | 1.956 | 1.64 | schematic |
+| supply_current | <= 300 uA | 253.2 |  |  |  |  | schematic |
 | model_error | <= 3 mV | not run | not run | not run | not run | not run | none |
-| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 100.4 | 99.4 | 101 | 99.8 | 101 | schematic |
-| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -100.4 | -99.4 | -101 | -99.8 | -101 | schematic |
-| delay_upper_fast (stretch) | <= 10 ns | 10.33 (missed) | 7.284 | 15.39 (missed) | 7.207 | 15.38 (missed) | schematic |
-| delay_lower_fast (stretch) | <= 10 ns | 10.33 (missed) | 7.286 | 15.39 (missed) | 7.278 | 15.38 (missed) | schematic |
-| thr_upper_ramp | >= 88 and <= 112 mV | 100.4 | 102.2 | 101.2 | 99.8 | 101.2 | schematic |
-| thr_lower_ramp | >= -112 and <= -88 mV | -100.2 | -98.6 | -100.8 | -99.6 | -100.8 | schematic |
-| pair_headroom_cm10 | >= 0 mV | 563.2 | 234.9 | 451.4 | 707.7 | 936 | schematic |
-| pair_headroom | >= 0 mV | 476 | 150.6 | 365.2 | 619.7 | 849.4 | schematic |
-| pair_headroom_cm13 | >= 0 mV | 301.3 | 25.7 | 194 | 443 | 675.4 | schematic |
-| tail_headroom | >= 0 mV | 185.8 | 115 | 233.1 | 152.1 | 272.3 | schematic |
-| ea_headroom | >= 0 mV | 375.4 | 203.7 | 205.1 | 453.3 | 118.8 | schematic |
+| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99.4 | 120.6 (missed) | 101.6 | 101.4 | 102.2 | schematic |
+| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -99 | -81.6 (missed) | -100.4 | -101 | -101.8 | schematic |
+| delay_upper_fast (stretch) | <= 10 ns | 8.851 | 6.598 | 13.23 (missed) | 13.97 (missed) | 13.06 (missed) | schematic |
+| delay_lower_fast (stretch) | <= 10 ns | 8.893 | 6.659 | 13.29 (missed) | 14.01 (missed) | 13.1 (missed) | schematic |
+| thr_upper_symmetric | >= 88 and <= 112 mV | 99.2 | 96.6 | 100.6 | 101.2 | 102 | schematic |
+| thr_lower_symmetric | >= -112 and <= -88 mV | -99.2 | -96.6 | -100.6 | -101.2 | -102 | schematic |
+| pair_headroom_cm10 | >= 0 mV | 424.3 | 103.1 | 310.8 | 517.5 | 785.4 | schematic |
+| pair_headroom | >= 0 mV | 336.3 | 18.91 | 223.8 | 430.3 | 698 | schematic |
+| pair_headroom_cm13 | >= 0 mV | 159.9 | -105.8 (missed) | 51.27 | 255.3 | 522.5 | schematic |
+| tail_headroom | >= 0 mV | 150.4 | 82.05 | 196.4 | 192.4 | 233.1 | schematic |
+| ea_headroom | >= 0 mV | 432.4 | 140.3 | 268.3 | 55.06 | 175.6 | schematic |
+| wake | <= 3 us | 1.247 | 1.285 | 1.403 | 1.435 | 1.2 | schematic |
+| cold_wake | <= 3 us | 1.242 | 1.271 | 1.399 | 1.435 | 1.2 | schematic |
+| startup_false | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| supply_samples, worst of 30 samples | <= 300 uA | 270.1 |  |  |  |  | schematic |
+| startup_samples, worst of 30 samples | <= 3 us | 2.153 |  |  |  |  | schematic |
+| cold_wake_samples, worst of 30 samples | <= 3 us | 1.508 |  |  |  |  | schematic |
 
 <!-- end of results -->
 
-In that run every binding row on the transistors is met at every corner it names. The supply current at tt (290 uA) leaves 10 uA under the limit, and the slowest exit (15.4 ns at ss_hot) leaves 4.6 ns for the parasitics of the layout. The stretch delay of 10 ns is missed at tt, ss_hot and ff_hot. The model row has no figure, because the model is not built yet. The ramp rows hold the thresholds with INN tied at 1.1 V and INP ramped, as in the static test of "Design of OTA-Based Window Comparator", section 4, where the input common mode moves away from that of the window voltage. The headroom rows hold the margins of the operating-point table.
+In that run every binding row of the specification on the transistors is met at every corner it names, and the whole run took 14 min 34 s on 8 cores. The supply current at tt is 253 uA, and 270 uA in the worst of 30 mismatch samples. The slowest exit is 14.0 ns at fs_hot, which leaves 6 ns for the parasitics of the layout. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V. The function row judges every instant of its sequence (direct jumps across the band, PD released above and below the band after a short and a long PD, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section): a high flag must be justified by the input within the last 20 ns, ABOVE and BELOW must follow within 20 ns and INBAND within 40 ns, and all three may be low only while the IP wakes. The start-up rows judge the supply ramp and both wakes by the same rule, from a supply of 0.4 V.
 
-Rows that are not met yet, and the parts not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The stretch delay of 10 ns is missed at the three hot corners, and the stretch thresholds at 1.3 V common mode are missed at ss_cold, where the main pair leaves saturation at the upper trip point (row pair_headroom_cm13). The model row has no figure, because the model is not built yet. The headroom rows hold the margins of the operating-point table.
+
+Rows that are not met yet, the cases that miss at the crossings outside the locked corners, and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ## Set-up and use
 
