@@ -92,7 +92,7 @@ Figures from .ci/run on a clean clone of commit 6ea8f5f (signoff run signoff/win
 
 <!-- end of results -->
 
-In that run every binding row of the specification on the transistors is met at every corner it names, and the whole run took 14 min 34 s on 8 cores. The supply current at tt is 253 uA, and 270 uA in the worst of 30 mismatch samples. The slowest exit is 14.0 ns at fs_hot, which leaves 6 ns for the parasitics of the layout. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V. The function row judges every instant of its sequence (direct jumps across the band, PD released above and below the band after a short and a long PD, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section): a high flag must be justified by the input within the last 20 ns, ABOVE and BELOW must follow within 20 ns and INBAND within 40 ns, and all three may be low only while the IP wakes. The start-up rows judge the supply ramp and both wakes by the same rule, from a supply of 0.4 V.
+In that run every binding row of the specification but the model row is met on the transistors at every corner it names, and the whole run took 14 min 34 s on 8 cores. The supply current at tt is 253 uA, and 270 uA in the worst of 30 mismatch samples. The slowest exit is 14.0 ns at fs_hot, which leaves 6 ns for the parasitics of the layout. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V. The function row judges every instant of its sequence (direct jumps across the band, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section): a high flag must be justified by the input within the last 20 ns, ABOVE and BELOW must follow within 20 ns and INBAND within 40 ns, and all three may be low only while the IP wakes. The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
 
 The stretch delay of 10 ns is missed at the three hot corners, and the stretch thresholds at 1.3 V common mode are missed at ss_cold, where the main pair leaves saturation at the upper trip point (row pair_headroom_cm13). The model row has no figure, because the model is not built yet. The headroom rows hold the margins of the operating-point table.
 
