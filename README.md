@@ -127,5 +127,6 @@ The documents of the project are in doc/.
 | Corner crossings | the crossings of supply, process, temperature and passives that the sign-off corners leave out |
 | Characterisation | mismatch of 200 samples, delay against overdrive, and the window's common mode |
 | Design failures | design failures met, with cause and fix |
+| Pair headroom at 1.3 V common mode | the attempts behind the open headroom row (in doc/attempts) |
 
 The topology follows "Design of OTA-Based Window Comparator" (section 1 and its equation 1), and the two-sine function test follows its section 4.
