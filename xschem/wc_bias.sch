@@ -139,7 +139,7 @@ C {lab_pin.sym} 20.0 910.0 0 0 {name=l81 sig_type=std_logic lab=SB}
 C {lab_pin.sym} -20.0 880.0 0 0 {name=l82 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20.0 850.0 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {weak pb copy near 0.3 uA} 40 920 0 0 0.2 0.2 {}
+T {weak pb copy near 0.15 uA} 40 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=MQH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 910.0 0 0 {name=l85 sig_type=std_logic lab=QH}
 C {lab_pin.sym} 400.0 880.0 0 0 {name=l86 sig_type=std_logic lab=PD}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 20.0 1570.0 0 0 {name=l141 sig_type=std_logic lab=CT}
 C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20.0 1510.0 0 0 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VDD}
-T {timer current, a pb copy near 0.6 uA} 40 1580 0 0 0.2 0.2 {}
+T {timer current, a pb copy near 0.3 uA} 40 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 1510.0 0 0 {name=l145 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=RST}
