@@ -78,24 +78,24 @@ The replica was run at a fifth of the main tail current, with two replica tail u
 Start-up floor lost again
 -------------------------
 
-With I0 and the amplifier tail both at three PB units, the tail floor with X low was only their mismatch: 2.5 uA of tail at tt, and 0.22 to 8.2 uA over 50 fixed-seed samples. A one-instance start-up testbench missed 3 us in 5 of 50 samples at tt (3.7 to 6.1 us), and a wake after a long PD was as slow, because X settles near VSS in power-down. The amplifier tail is now two units under a three-unit I0, which leaves a floor of one unit of master current (about 25 uA of main tail) against a lowest loop-set tail current of 37 uA at fs_hot. The rows startup_samples and cold_wake_samples hold every one of 30 samples at tt.
+With I0 and the amplifier tail both at three PB units, the tail floor with X low was only their mismatch: 2.5 uA of tail at tt, and 0.22 to 8.2 uA over 50 fixed-seed samples. A one-instance start-up testbench missed 3 us in 5 of 50 samples at tt (3.7 to 6.1 us), and a wake after a long PD was as slow, because X settles near VSS in power-down. These figures come from the review of the first cut (schematic, commit caa64b2). The amplifier tail is now two units under a three-unit I0, which leaves a floor of one unit of master current (about 25 uA of main tail) against a lowest loop-set tail current of 37 uA at fs_hot. The rows startup_samples and cold_wake_samples hold every one of 30 samples at tt.
 
 INBAND pulse on a jump across the band
 --------------------------------------
 
-A jump of +/-150 mV across the band raised INBAND full-swing for 6.4 ns at tt and 9.5 ns at ss_hot. The side being left falls through the turn-on of the other side's diodes, while the side being entered must wait for a collapsing PMOS diode and then a collapsing NMOS ratio diode, and with the 3:1 ratio it needs a threefold decay of the stale current. UP and DN are therefore both low for a few nanoseconds. INBAND is now a NOR of the NAND output NB and a held copy HD. HD is recharged at once when NB rises and discharged through two tail units on VTG into a MIM capacitor when NB falls, so the hold follows the tail current and with it the skew over the corners. A 7 um square capacitor left 0.5 to 2 ns of INBAND at jumps to +/-115 mV at tt, ss_hot and ff_hot. A 9 um square one covered jumps down to +/-120 mV on the first-cut core, and on the resized core it covers +/-115 mV at every locked corner, with at least 2 ns to spare at ff_hot. These figures come from a probe testbench of jumps of 115 to 200 mV, run with signoff sim on the working tree of 2026-12-25 and not kept in the project. The price is a slower entry into the band: INBAND rises 19 to 35 ns after the input enters the band from 140 mV to 60 mV, against the 20 ns that an exit takes, so the function check gives INBAND's rise 40 ns.
+A jump of +/-150 mV across the band raised INBAND full-swing for 6.4 ns at tt and 9.5 ns at ss_hot (review of the first cut, schematic, commit caa64b2). The side being left falls through the turn-on of the other side's diodes, while the side being entered must wait for a collapsing PMOS diode and then a collapsing NMOS ratio diode, and with the 3:1 ratio it needs a threefold decay of the stale current. UP and DN are therefore both low for a few nanoseconds. INBAND is now a NOR of the NAND output NB and a held copy HD. HD is recharged at once when NB rises and discharged through two tail units on VTG into a MIM capacitor when NB falls, so the hold follows the tail current and with it the skew over the corners. A 7 um square capacitor left 0.5 to 2 ns of INBAND at jumps to +/-115 mV at tt, ss_hot and ff_hot. A 9 um square one covered jumps down to +/-120 mV on the first-cut core, and on the resized core it covers +/-115 mV at every locked corner, with at least 2 ns to spare at ff_hot. These figures come from a probe testbench of jumps of 115 to 200 mV, run with signoff sim on the working tree of 2026-12-25 and not kept in the project. The price is a slower entry into the band: INBAND rises 19 to 35 ns after the input enters the band from 140 mV to 60 mV, against the 20 ns that an exit takes, so the function check gives INBAND's rise 40 ns.
 
 Flags before the core has evaluated
 -----------------------------------
 
-After PD was released with the input outside the band, READY rose 32 to 37 ns after the release while UP reached VTRIP only after 43 to 57 ns, so INBAND read in band for 11 to 24 ns. A bias-good detector alone cannot tell when the loop and the core have settled, because its threshold must lie below the start-up floor, which the master current passes long before the loop settles. READY is now a NOR of the reset term RST and a timer. The timer is a 15 um square MIM capacitor charged by a weak PB copy from the moment the supply, the bias and PD are all good, and READY follows about 1.2 to 1.5 us later, when the loop and the core have settled.
+After PD was released with the input outside the band, READY rose 32 to 37 ns after the release while UP reached VTRIP only after 43 to 57 ns, so INBAND read in band for 11 to 24 ns (review of the first cut, schematic, commit caa64b2). A bias-good detector alone cannot tell when the loop and the core have settled, because its threshold must lie below the start-up floor, which the master current passes long before the loop settles. READY is now a NOR of the reset term RST and a timer. The timer is a 15 um square MIM capacitor charged by a weak PB copy from the moment the supply, the bias and PD are all good, and READY follows about 1.2 to 1.5 us later, when the loop and the core have settled (rows wake, cold_wake and cold_wake_samples in the CI run of commit 6ea8f5f, schematic).
 
 Side flags while the bias decays
 --------------------------------
 
-With the bias-good detector comparing a copy of the master current against a PB copy, READY fell 130 to 300 ns after IBIAS was removed, because both currents decay together. In that time the tail current and with it the window shrank, and ABOVE read high for 6 ns at tt and 260 ns at ss_cold with the input at +75 mV (probe testbench, working tree of 2026-12-25). IBIAS is now sensed at its own diode (a half-size copy against a fixed weak pull-up), which brings READY down 11 to 20 ns after the loss, and RST drops READY directly rather than through the timer.
+With the bias-good detector comparing a copy of the master current against a PB copy, READY fell 130 to 300 ns after IBIAS was removed, because both currents decay together. In that time the tail current and with it the window shrank, and ABOVE read high for 6 ns at tt and 260 ns at ss_cold with the input at +75 mV (probe testbench, working tree of 2026-12-25). IBIAS is now sensed at its own diode (a half-size copy against a fixed weak pull-up), which brings READY down 11 to 20 ns after the loss (the same probe testbench), and RST drops READY directly rather than through the timer.
 
 READY and the outputs during the supply ramp
 --------------------------------------------
 
-READY rose at a supply of 0.55 to 0.99 V, when the master copy beat the weak pull-up before the loop worked, so flags read wrong for up to 0.9 us. A supply-good term now joins the bias-good terms: SA sits one PMOS LVT gate drop below VDD and pulls SB low through an NMOS once VDD exceeds the sum of the two thresholds. Even with READY held low, ABOVE and BELOW read above half the supply from 0.40 to 0.58 V at fs_hot, where the standard PMOS of the READY inverter could not hold READYB high against the leakage of the fast NMOS. The READY and timer inverters now have PMOS LVT pull-ups with weak NMOS, and the output pull-downs on READYB are NMOS LVT of W = 1.26 um, so the outputs stay low from 0.4 V at every locked corner (row startup_false).
+READY rose at a supply of 0.55 to 0.99 V, when the master copy beat the weak pull-up before the loop worked, so flags read wrong for up to 0.9 us (review of the first cut, schematic, commit caa64b2). A supply-good term now joins the bias-good terms: SA sits one PMOS LVT gate drop below VDD and pulls SB low through an NMOS once VDD exceeds the sum of the two thresholds. Even with READY held low, ABOVE and BELOW read above half the supply from 0.40 to 0.58 V at fs_hot (start-up testbench run with signoff sim on the schematic, working tree of 2026-12-25), where the standard PMOS of the READY inverter could not hold READYB high against the leakage of the fast NMOS. The READY and timer inverters now have PMOS LVT pull-ups with weak NMOS, and the output pull-downs on READYB are NMOS LVT of W = 1.26 um, so the outputs stay low from 0.4 V at every locked corner (row startup_false).

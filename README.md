@@ -29,7 +29,7 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 | wc_out | first inverters, shorted trip reference with its power-down header, power-down pull-downs, output gates |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches |
 
-The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and READY falls within about 20 ns, before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later. INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up. Its falling edge, which is the exit delay, passes through a single NOR gate.
+The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and READY falls within about 20 ns of a lost IBIAS (a probe testbench run with signoff sim on the schematic, working tree of 2026-12-25), before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up. Its falling edge, which is the exit delay, passes through a single NOR gate.
 
 Each leaf is an xschem schematic built from the kit's symbols, so junction areas come from the symbols. The schematic xschem/NAME.sch is typed out by scripts/schematic.py from the device table xschem/NAME.devices, which is a hand-written SPICE subcircuit with the reason for each size beside the device. Matched and ratioed devices are separate unit instances. The top level, spice/wc_top.spice, is hand-written SPICE.
 
