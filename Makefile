@@ -1,4 +1,6 @@
 LEAVES := wc_core wc_replica wc_ea wc_out wc_bias
+DRAWN := wc_core wc_replica wc_out
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -7,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist schematics test check signoff clean crossings mismatch delay-sweep window-cm
+.PHONY: all netlist layout schematics test check signoff clean crossings mismatch delay-sweep window-cm
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -31,10 +33,18 @@ build/lvs/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/lvs --tcl '$(XSCHEM_TCL); set lvs_ignore 1' $<
 	@test -s $@
 
+# each script places the kit's devices and draws its own wiring; magic writes into build/gds only
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds && rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/gds/$*.log; exit 1; }
+
 test: netlist
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
