@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout schematics test check signoff clean crossings mismatch delay-sweep window-cm
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -37,9 +37,14 @@ build/lvs/%.spice: xschem/%.sch
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl
-	@mkdir -p build/gds && rm -f $@
+	@mkdir -p build/gds && rm -f $@ build/gds/$*.mag
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 build/gds/$*.log; exit 1; }
+
+# the layout images in doc/ are generated from the built GDS
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layout
+	for block in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$block.gds doc/layout_$$block.png || exit 1; done
 
 test: netlist
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -64,6 +69,8 @@ SKEW_SAMPLES ?= 50
 SKEW_CORNER ?= sf_typical
 WINDOW_CM_CORNER ?= ss_cold
 CORNERS := tt ss_cold ss_hot fs_hot ff_hot
+space := $(empty) $(empty)
+comma := ,
 WINDOW_OFFSETS := -0.3 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.3
 
 # signoff drops a row from values.csv at every point of a call when one run of it fails, so
@@ -102,3 +109,11 @@ window-cm: netlist
 	  [ -d $$folder ] || echo $(WINDOW_CM_CORNER) $$vcm $$offset $$folder; \
 	done; done | $(POINT)
 	$(PYTHON) scripts/run_tables.py window-cm window-cm $(RUNS)/window_cm/*/
+
+# the rows that the drawn blocks move, on the schematic and with the three blocks extracted
+COMPARED := threshold tempco delay loop startup
+extracted-compare: netlist layout
+	@status=0; \
+	signoff sim -j 3 --samples 0 signoff/window.toml $(COMPARED) --corner $(subst $(space),$(comma),$(CORNERS)) --schematic --out $(RUNS)/compare_schematic || status=1; \
+	signoff sim -j 3 --samples 0 signoff/window.toml $(COMPARED) --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RUNS)/compare_extracted || status=1; \
+	$(PYTHON) scripts/run_tables.py extracted extracted-compare $(RUNS)/compare_schematic $(RUNS)/compare_extracted && exit $$status

@@ -2,7 +2,7 @@
 """Writes the tables of the runs kept outside CI into the documents under doc/.
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
-TABLE is crossings, mismatch, delay-sweep or window-cm. TARGET is the make target
+TABLE is crossings, mismatch, delay-sweep, window-cm or extracted (a schematic folder, then an extracted one). TARGET is the make target
 that ran the folders, which the document names beside the date and the tree.
 """
 
@@ -18,13 +18,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
-             "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst"}
+             "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst",
+             "extracted": "doc/extracted.rst"}
 CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
-           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml"}
+           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
                  "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
 OVERDRIVES_MV = [10, 20, 50, 100, 200]
+EXTRACTED_ROWS = ["thr_upper", "thr_lower", "drift_upper", "drift_lower", "delay_upper", "delay_lower", "loop_pm", "startup"]
 FIXED_WINDOW = 1.1
 LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 
@@ -33,8 +35,10 @@ class RunError(Exception):
     pass
 
 
-def values(folder, empty_ok=False):
+def values(folder, empty_ok=False, netlist=None):
     """[(row, corner, {parameter: value}, value)] of a run's spec/values.csv.
+
+    With netlist given, every figure must come from that kind of netlist (schematic or extracted).
 
     A file with its header alone is allowed with empty_ok, for a run whose every figure failed.
     """
@@ -54,6 +58,8 @@ def values(folder, empty_ok=False):
                 raise RunError(f"{path}: {line['row']} at {line['where']} has no number: {line['value']!r}")
             if not math.isfinite(value):
                 raise RunError(f"{path}: {line['row']} at {line['where']} is {value}")
+            if netlist and line.get("netlist") != netlist:
+                raise RunError(f"{path}: {line['row']} at {line['where']} comes from the {line.get('netlist')} netlist, not the {netlist} one")
             corner, parameters = where(line["where"])
             found.append((line["row"], corner, parameters, value))
     if not found and not empty_ok:
@@ -359,7 +365,36 @@ def window_cm(folders):
             absent)
 
 
-TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm}
+def extracted(folders):
+    """Each row at each corner on the schematic and with the drawn blocks extracted, and the difference."""
+    if len(folders) != 2:
+        raise RunError("the extracted table takes a schematic folder and an extracted folder")
+    rows = rows_of(CONFIGS["extracted"])
+    found = [{}, {}]
+    for side, (folder, kind) in enumerate(zip(folders, ("schematic", "extracted"))):
+        for name, corner, parameters, value in values(folder, netlist=kind):
+            if name in EXTRACTED_ROWS and not parameters:
+                found[side][(name, corner)] = value
+    body, misses, absent = [], [], []
+    for name in EXTRACTED_ROWS:
+        corners = list(dict.fromkeys(corner for row, corner in [*found[0], *found[1]] if row == name))
+        if not corners:
+            absent.append(name)
+        for corner in corners:
+            pair = [side.get((name, corner)) for side in found]
+            if None in pair:
+                absent.append(f"{name} at {corner} ({'schematic' if pair[0] is None else 'extracted'})")
+                continue
+            missed = margin(rows[name], pair[1]) < 0
+            if missed:
+                misses.append(f"{name} at {corner}, extracted")
+            body.append([name, corner, limit_text(rows[name]), cell(pair[0], 2), cell(pair[1], 2) + (" (missed)" if missed else ""),
+                         f"{pair[1] - pair[0]:+.2f}"])
+    header = ["Row", "Corner", "Limit", "Schematic", "Extracted", "Extracted - schematic"]
+    return list_table(header, body), misses, absent
+
+
+TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted}
 
 
 def tree():
@@ -401,7 +436,8 @@ def main(arguments):
     table, target, folders = arguments[0], arguments[1], arguments[2:]
     try:
         lines, misses, absent = TABLES[table](folders)
-        note = [f"Figures from {run_name(target, folders)}, schematic netlists."]
+        kind = "the first folder on schematic netlists, the second with the drawn blocks extracted" if table == "extracted" else "schematic netlists"
+        note = [f"Figures from {run_name(target, folders)}, {kind}."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")
         if absent:

@@ -12,10 +12,10 @@ UPPER = {"name": "thr_upper", "min": 88, "max": 112, "unit": "mV"}
 LOWER = {"name": "thr_lower", "min": -112, "max": -88, "unit": "mV"}
 
 
-def write_values(folder, lines, header="row,where,value,unit,netlist"):
+def write_values(folder, lines, header="row,where,value,unit,netlist", netlist="schematic"):
     path = Path(folder) / "spec" / "values.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(header + "\n" + "\n".join(f"{row},{where},{value},mV,schematic" for row, where, value in lines) + "\n")
+    path.write_text(header + "\n" + "\n".join(f"{row},{where},{value},mV,{netlist}" for row, where, value in lines) + "\n")
 
 
 def write_log(folder, bench, run, figures):
@@ -280,6 +280,45 @@ class WindowCommonMode(unittest.TestCase):
                 tables.window_points([str(folder)])
             with self.assertRaisesRegex(tables.RunError, "not named"):
                 tables.window_points([name])
+
+
+class Extracted(unittest.TestCase):
+    def write_pair(self, name, schematic, extracted, kinds=("schematic", "extracted")):
+        folders = [str(Path(name) / "schematic"), str(Path(name) / "extracted")]
+        write_values(folders[0], schematic, netlist=kinds[0])
+        write_values(folders[1], extracted, netlist=kinds[1])
+        return folders
+
+    def cells(self, text, row, corner):
+        block = "\n".join(text).split(f"* - {row}\n     - {corner}\n")[1].split("* -")[0]
+        return [line.strip()[2:] for line in block.splitlines() if line.strip()]
+
+    def test_difference_is_extracted_minus_schematic(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_pair(name, [("delay_upper", "fs_hot", 14.0), ("thr_upper", "tt", 99.5)],
+                                      [("delay_upper", "fs_hot", 21.5), ("thr_upper", "tt", 100.25)])
+            text, misses, absent = tables.extracted(folders)
+            self.assertEqual(self.cells(text, "delay_upper", "fs_hot")[1:], ["14.00", "21.50 (missed)", "+7.50"])
+            self.assertEqual(self.cells(text, "thr_upper", "tt")[1:], ["99.50", "100.25", "+0.75"])
+            self.assertEqual(misses, ["delay_upper at fs_hot, extracted"])
+            self.assertIn("drift_upper", absent)
+
+    def test_folders_in_the_wrong_order_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_pair(name, [("thr_upper", "tt", 99.5)], [("thr_upper", "tt", 100.0)],
+                                      kinds=("extracted", "schematic"))
+            with self.assertRaisesRegex(tables.RunError, "not the schematic one"):
+                tables.extracted(folders)
+
+    def test_figure_on_one_side_only_is_not_measured(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_pair(name, [("loop_pm", "tt", 70.0), ("loop_pm", "ss_hot", 66.0)], [("loop_pm", "tt", 69.0)])
+            _, _, absent = tables.extracted(folders)
+            self.assertIn("loop_pm at ss_hot (extracted)", absent)
+
+    def test_one_folder_fails(self):
+        with self.assertRaisesRegex(tables.RunError, "schematic folder and an extracted folder"):
+            tables.extracted(["only"])
 
 
 class Section(unittest.TestCase):
