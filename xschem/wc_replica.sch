@@ -172,31 +172,3 @@ C {lab_pin.sym} 820.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 860.0 1130.0 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 1100.0 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {replica tail unit 2 of 2} 880 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1100 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1260 1070 0 0 {name=l105 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1260 1130 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1100 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1680 1070 0 0 {name=l107 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1680 1130 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 1140 0 0 0.2 0.2 {}
-C {capa.sym} 0 1320 0 0 {name=CW3 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 0 1290 0 0 {name=l109 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 0 1350 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 1360 0 0 0.2 0.2 {}
-C {capa.sym} 420 1320 0 0 {name=CW4 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 420 1290 0 0 {name=l111 sig_type=std_logic lab=RD1}
-C {lab_pin.sym} 420 1350 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 1360 0 0 0.2 0.2 {}
-C {capa.sym} 840 1320 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 840 1290 0 0 {name=l113 sig_type=std_logic lab=RD2}
-C {lab_pin.sym} 840 1350 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 1360 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1320 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1260 1290 0 0 {name=l115 sig_type=std_logic lab=RG5}
-C {lab_pin.sym} 1260 1350 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 1360 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1320 0 0 {name=CW7 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1680 1290 0 0 {name=l117 sig_type=std_logic lab=RTAIL}
-C {lab_pin.sym} 1680 1350 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 1360 0 0 0.2 0.2 {}
