@@ -365,14 +365,33 @@ def window_cm(folders):
             absent)
 
 
-def extracted(folders):
+def drawn_blocks(config):
+    """Cells that the configuration simulates from a layout."""
+    data = tomllib.loads((ROOT / config).read_text())
+    return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+
+
+def extracted_in(folder):
+    """Cells of a run simulated from their extracted netlists, as its netlists folder names them."""
+    netlists = Path(folder) / "netlists"
+    if not netlists.is_dir():
+        raise RunError(f"{netlists} is missing")
+    return sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
+
+
+def extracted(folders, drawn=None):
     """Each row at each corner on the schematic and with the drawn blocks extracted, and the difference."""
     if len(folders) != 2:
         raise RunError("the extracted table takes a schematic folder and an extracted folder")
+    drawn = drawn_blocks(CONFIGS["extracted"]) if drawn is None else drawn
+    if extracted_in(folders[0]):
+        raise RunError(f"{folders[0]} simulates {', '.join(extracted_in(folders[0]))} extracted, so it is no schematic run")
+    if extracted_in(folders[1]) != sorted(drawn):
+        raise RunError(f"{folders[1]} simulates {', '.join(extracted_in(folders[1])) or 'nothing'} extracted, not {', '.join(sorted(drawn))}")
     rows = rows_of(CONFIGS["extracted"])
     found = [{}, {}]
-    for side, (folder, kind) in enumerate(zip(folders, ("schematic", "extracted"))):
-        for name, corner, parameters, value in values(folder, netlist=kind):
+    for side, folder in enumerate(folders):
+        for name, corner, parameters, value in values(folder):
             if name in EXTRACTED_ROWS and not parameters:
                 found[side][(name, corner)] = value
     body, misses, absent = [], [], []
@@ -436,7 +455,8 @@ def main(arguments):
     table, target, folders = arguments[0], arguments[1], arguments[2:]
     try:
         lines, misses, absent = TABLES[table](folders)
-        kind = "the first folder on schematic netlists, the second with the drawn blocks extracted" if table == "extracted" else "schematic netlists"
+        kind = (f"on the schematic netlists and with {', '.join(drawn_blocks(CONFIGS[table]))} extracted" if table == "extracted"
+                else "schematic netlists")
         note = [f"Figures from {run_name(target, folders)}, {kind}."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")

@@ -283,10 +283,13 @@ class WindowCommonMode(unittest.TestCase):
 
 
 class Extracted(unittest.TestCase):
-    def write_pair(self, name, schematic, extracted, kinds=("schematic", "extracted")):
+    def write_pair(self, name, schematic, extracted, netlists=((), ("wc_core",))):
         folders = [str(Path(name) / "schematic"), str(Path(name) / "extracted")]
-        write_values(folders[0], schematic, netlist=kinds[0])
-        write_values(folders[1], extracted, netlist=kinds[1])
+        for folder, lines, drawn in zip(folders, (schematic, extracted), netlists):
+            write_values(folder, lines)
+            (Path(folder) / "netlists").mkdir()
+            for block in ("wc_core", "wc_out"):
+                (Path(folder) / "netlists" / (f"{block}.spice" if block in drawn else f"{block}.schematic.spice")).touch()
         return folders
 
     def cells(self, text, row, corner):
@@ -297,7 +300,7 @@ class Extracted(unittest.TestCase):
         with tempfile.TemporaryDirectory() as name:
             folders = self.write_pair(name, [("delay_upper", "fs_hot", 14.0), ("thr_upper", "tt", 99.5)],
                                       [("delay_upper", "fs_hot", 21.5), ("thr_upper", "tt", 100.25)])
-            text, misses, absent = tables.extracted(folders)
+            text, misses, absent = tables.extracted(folders, drawn=["wc_core"])
             self.assertEqual(self.cells(text, "delay_upper", "fs_hot")[1:], ["14.00", "21.50 (missed)", "+7.50"])
             self.assertEqual(self.cells(text, "thr_upper", "tt")[1:], ["99.50", "100.25", "+0.75"])
             self.assertEqual(misses, ["delay_upper at fs_hot, extracted"])
@@ -306,14 +309,20 @@ class Extracted(unittest.TestCase):
     def test_folders_in_the_wrong_order_fail(self):
         with tempfile.TemporaryDirectory() as name:
             folders = self.write_pair(name, [("thr_upper", "tt", 99.5)], [("thr_upper", "tt", 100.0)],
-                                      kinds=("extracted", "schematic"))
-            with self.assertRaisesRegex(tables.RunError, "not the schematic one"):
-                tables.extracted(folders)
+                                      netlists=(("wc_core",), ()))
+            with self.assertRaisesRegex(tables.RunError, "no schematic run"):
+                tables.extracted(folders, drawn=["wc_core"])
+
+    def test_a_drawn_block_left_as_schematic_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_pair(name, [("thr_upper", "tt", 99.5)], [("thr_upper", "tt", 100.0)])
+            with self.assertRaisesRegex(tables.RunError, "not wc_core, wc_out"):
+                tables.extracted(folders, drawn=["wc_out", "wc_core"])
 
     def test_figure_on_one_side_only_is_not_measured(self):
         with tempfile.TemporaryDirectory() as name:
             folders = self.write_pair(name, [("loop_pm", "tt", 70.0), ("loop_pm", "ss_hot", 66.0)], [("loop_pm", "tt", 69.0)])
-            _, _, absent = tables.extracted(folders)
+            _, _, absent = tables.extracted(folders, drawn=["wc_core"])
             self.assertIn("loop_pm at ss_hot (extracted)", absent)
 
     def test_one_folder_fails(self):
