@@ -1,0 +1,284 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+# start from an empty cell: load would read the wc_core.mag that the last build saved,
+# whose generated subcells were never saved
+file delete -force wc_core.mag
+start_cell wc_core
+
+# generator geometry of the three sizes used here, taken from a dump of their GDS and
+# relative to the device centre: stripe and pad heights, and the finger pitch l + 0.29
+array set pitch {nfet_01v8_lvt 3.89 pfet_01v8_lvt 1.63 nfet_01v8 2.09}
+array set stripe_top {nfet_01v8_lvt 3.22 pfet_01v8_lvt 4.845 nfet_01v8 0.41}
+array set stripe_bottom {nfet_01v8_lvt -3.53 pfet_01v8_lvt -5.205 nfet_01v8 -0.72}
+array set pad_bottom {nfet_01v8_lvt 3.38 pfet_01v8_lvt 5.05 nfet_01v8 0.57}
+array set pad_top {nfet_01v8_lvt 3.61 pfet_01v8_lvt 5.28 nfet_01v8 0.80}
+array set ring_side {nfet_01v8_lvt 3.98 pfet_01v8_lvt 5.655 nfet_01v8 1.17}
+
+# tap ring outer edge at nf * pitch / 2 + 0.655 from the centre, metal1 of viagl/viagr 0.085 inside it
+proc ring_half {model nf} {
+    return [expr {$nf * $::pitch($model) / 2.0 + 0.655}]
+}
+
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc box_centre {x y width height layer} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    rect $layer [on_grid [expr {$x - $dx}]] [on_grid [expr {$y - $dy}]] [on_grid [expr {$x + $dx}]] [on_grid [expr {$y + $dy}]]
+}
+
+# a device centred on (x, y), gate contacts on top only; sides lists the ring sides that get
+# metal1, because the contacts of two abutting rings would merge into one oversized mcon
+proc place {instance model x y w l nf {sides {}}} {
+    set left [expr {"left" in $sides ? 100 : 0}]
+    set right [expr {"right" in $sides ? 100 : 0}]
+    device $instance $model 0 0 w $w l $l nf $nf topc 1 botc 0 viagl $left viagr $right
+    set bounds [bounds $instance]
+    select cell $instance
+    move e [on_grid [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]]um
+    move n [on_grid [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]um
+    select clear
+}
+
+proc stripe_x {model nf x index} {
+    return [expr {$x + ($index - $nf / 2.0) * $::pitch($model)}]
+}
+
+proc via1 {x y} {
+    box_centre $x $y 0.32 0.44 metal1
+    box_centre $x $y 0.44 0.3 metal2
+    box_centre $x $y 0.26 0.26 via1
+}
+
+proc via2 {x y} {
+    box_centre $x $y 0.5 0.5 metal2
+    box_centre $x $y 0.5 0.5 metal3
+    box_centre $x $y 0.32 0.32 via2
+}
+
+proc track {x1 x2 y} {
+    rect metal2 [on_grid $x1] [on_grid [expr {$y - 0.15}]] [on_grid $x2] [on_grid [expr {$y + 0.15}]]
+}
+
+proc drop {x y1 y2} {
+    rect metal3 [on_grid [expr {$x - 0.2}]] [on_grid [expr {min($y1, $y2)}]] [on_grid [expr {$x + 0.2}]] [on_grid [expr {max($y1, $y2)}]]
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# join each run of fingers on one gate net along the top pads; returns the runs as
+# {net first last} with fingers counted from 1
+proc join_gates {model nf x y nets} {
+    set runs {}
+    set first 1
+    for {set finger 1} {$finger <= $nf} {incr finger} {
+        set net [lindex $nets [expr {$finger - 1}]]
+        if {$finger < $nf && [lindex $nets $finger] eq $net} {
+            continue
+        }
+        set left [expr {[stripe_x $model $nf $x [expr {$first - 1}]] + 0.165}]
+        set right [expr {[stripe_x $model $nf $x $finger] - 0.165}]
+        rect metal1 [on_grid $left] [on_grid [expr {$y + $::pad_bottom($model)}]] [on_grid $right] [on_grid [expr {$y + $::pad_top($model)}]]
+        lappend runs [list $net $first $finger]
+        set first [expr {$finger + 1}]
+    }
+    return $runs
+}
+
+# drain stripe joined to the pads above it
+proc diode {model nf x y index} {
+    set centre [stripe_x $model $nf $x $index]
+    rect metal1 [on_grid [expr {$centre - 0.115}]] [on_grid [expr {$y + $::stripe_top($model) - 0.1}]] \
+        [on_grid [expr {$centre + 0.115}]] [on_grid [expr {$y + $::pad_top($model)}]]
+}
+
+# a metal1 stub from the pads of a run up to a track
+proc stub {model nf x y run track_y} {
+    lassign $run net first last
+    set centre [expr {([stripe_x $model $nf $x [expr {$first - 1}]] + [stripe_x $model $nf $x $last]) / 2.0}]
+    rect metal1 [on_grid [expr {$centre - 0.15}]] [on_grid [expr {$y + $::pad_bottom($model)}]] \
+        [on_grid [expr {$centre + 0.15}]] [on_grid [expr {$track_y + 0.2}]]
+    via1 $centre $track_y
+}
+
+# a two-finger dummy: gates, source and drain on the rail at rail_y
+proc dummy {instance model x y w l rail_y side} {
+    place $instance $model $x $y $w $l 2 $side
+    join_gates $model 2 $x $y {rail rail}
+    diode $model 2 $x $y 1
+    foreach index {0 1 2} {
+        stripe_to $model 2 $x $y $index $rail_y
+    }
+}
+
+# via1 from a stripe to a track; a track below the stripe is reached by extending it
+proc stripe_to {model nf x y index track_y} {
+    set centre [stripe_x $model $nf $x $index]
+    set bottom [expr {$y + $::stripe_bottom($model)}]
+    if {$track_y < $bottom + 0.2} {
+        rect metal1 [on_grid [expr {$centre - 0.115}]] [on_grid [expr {$track_y - 0.2}]] [on_grid [expr {$centre + 0.115}]] [on_grid [expr {$bottom + 0.1}]]
+    }
+    via1 $centre $track_y
+}
+
+# outer ring sides of a row on a rail track, extended down to it where it lies below the ring
+proc ring_to {model half x y track_y} {
+    set half [expr {$half - 0.085}]
+    foreach side [list [expr {$x - $half}] [expr {$x + $half}]] {
+        if {$track_y < $y - $::ring_side($model)} {
+            rect metal1 [on_grid [expr {$side - 0.115}]] [on_grid [expr {$track_y - 0.2}]] [on_grid [expr {$side + 0.115}]] [on_grid [expr {$y - $::ring_side($model) + 0.1}]]
+        }
+        via1 $side $track_y
+    }
+}
+
+# neighbours abut on their tap rings
+proc beside {model nf_left nf_right} {
+    return [expr {[ring_half $model $nf_left] + [ring_half $model $nf_right]}]
+}
+
+# rows, from the bottom: nmos ratio units, pmos mirror units, input pair
+set x 0
+set y_nmos 0
+set y_pmos [expr {$y_nmos + 9.45}]
+set y_pair [expr {$y_pmos + 11.16}]
+
+# nmos ratio row, two fingers per unit so that every unit has its own drain stripe.
+# Each diode sits at the centroid of its three copies (N6 at 1, 3, 8 around N4 at 4, N7
+# at 2, 6, 7 around N5 at 5), which no mirror-symmetric order of eight units achieves.
+set model nfet_01v8
+set nf 16
+set vss_track [expr {$y_nmos - 2.0}]
+set up_track [expr {$y_nmos - 2.8}]
+set dn_track [expr {$y_nmos - 3.6}]
+set g4_track [expr {$y_nmos + 2.0}]
+set g5_track [expr {$y_nmos + 2.8}]
+place xn $model $x $y_nmos 1.125 1.8 $nf
+set shift [beside $model $nf 2]
+dummy xndl $model [expr {$x - $shift}] $y_nmos 1.125 1.8 $vss_track left
+dummy xndr $model [expr {$x + $shift}] $y_nmos 1.125 1.8 $vss_track right
+ring_to $model [expr {$shift + [ring_half $model 2]}] $x $y_nmos $vss_track
+
+set units {N6 N7 N6 N4 N5 N7 N7 N6}
+array set unit_gate {N4 G4 N6 G4 N5 G5 N7 G5}
+array set unit_drain {N4 G4 N6 DN N5 G5 N7 UP}
+set gates {}
+foreach unit $units {
+    lappend gates $unit_gate($unit) $unit_gate($unit)
+}
+foreach run [join_gates $model $nf $x $y_nmos $gates] {
+    stub $model $nf $x $y_nmos $run [expr {[lindex $run 0] eq "G4" ? $g4_track : $g5_track}]
+}
+array set drain_track [list UP $up_track DN $dn_track]
+foreach unit $units index {1 3 5 7 9 11 13 15} {
+    if {$unit eq "N4" || $unit eq "N5"} {
+        diode $model $nf $x $y_nmos $index
+    } else {
+        stripe_to $model $nf $x $y_nmos $index $drain_track($unit_drain($unit))
+    }
+}
+for {set index 0} {$index <= $nf} {incr index 2} {
+    stripe_to $model $nf $x $y_nmos $index $vss_track
+}
+set nmos_half [expr {$shift + [ring_half $model 2]}]
+
+# pmos mirror row P3 P1 P4 P5 P2 P6. Each diode lies between its two copies and the D2
+# group mirrors the D1 group, so a linear gradient shifts P3 and P5 alike (UP compares
+# them) and P4 and P6 alike (DN compares those), and the window stays centred.
+set model pfet_01v8_lvt
+set nf 12
+set vdd_track [expr {$y_pmos - 4.4}]
+set stack_y [expr {$y_pmos - 3.0}]
+place xp $model $x $y_pmos 10.05 1.34 $nf
+set shift [beside $model $nf 2]
+dummy xpdl $model [expr {$x - $shift}] $y_pmos 10.05 1.34 $vdd_track left
+dummy xpdr $model [expr {$x + $shift}] $y_pmos 10.05 1.34 $vdd_track right
+ring_to $model [expr {$shift + [ring_half $model 2]}] $x $y_pmos $vdd_track
+set pmos_half [expr {$shift + [ring_half $model 2]}]
+track [expr {$x - $pmos_half}] [expr {$x + $pmos_half}] $vdd_track
+for {set index 0} {$index <= $nf} {incr index 2} {
+    stripe_to $model $nf $x $y_pmos $index $vdd_track
+}
+
+join_gates $model $nf $x $y_pmos {D1 D1 D1 D1 D1 D1 D2 D2 D2 D2 D2 D2}
+diode $model $nf $x $y_pmos 3
+diode $model $nf $x $y_pmos 9
+set pad_y [expr {$y_pmos + 5.45}]
+foreach index {3 9} {
+    box_centre [stripe_x $model $nf $x $index] $pad_y 0.4 0.6 metal1
+}
+
+# mirror outputs straight down to the nmos row on metal3
+foreach index {1 5 7 11} target [list $up_track $g4_track $g5_track $dn_track] {
+    set centre [stripe_x $model $nf $x $index]
+    via1 $centre $stack_y
+    drop $centre $stack_y $target
+}
+
+# tracks of the nmos row, long enough for the drops
+track [expr {$x - 29.0}] [expr {$x + $nmos_half}] $vss_track
+foreach target [list $up_track $dn_track $g4_track $g5_track] {
+    track [expr {[stripe_x pfet_01v8_lvt 12 $x 1] - 0.3}] [expr {[stripe_x pfet_01v8_lvt 12 $x 11] + 0.3}] $target
+}
+foreach target [list $up_track $dn_track] {
+    track [expr {[stripe_x nfet_01v8 16 $x 1] - 0.3}] [expr {[stripe_x nfet_01v8 16 $x 15] + 0.3}] $target
+}
+foreach target [list $g4_track $g5_track] {
+    track [expr {[stripe_x nfet_01v8 16 $x 1] - 0.3}] [expr {[stripe_x nfet_01v8 16 $x 15] + 0.3}] $target
+}
+
+# input pair, fingers A A B B B B A A with drains D1 TAIL D2 TAIL D2 TAIL D1 between
+# TAIL stripes, so XM1 is split into two equal halves at the ends around XM2
+set model nfet_01v8_lvt
+set nf 8
+set pair_vss [expr {$y_pair - 2.8}]
+set tail_track [expr {$y_pair - 1.6}]
+set d1_track [expr {$y_pair - 0.4}]
+set d2_track [expr {$y_pair + 0.8}]
+set inn_track [expr {$y_pair + 4.6}]
+set inp_track [expr {$y_pair + 5.4}]
+place xm $model $x $y_pair 6.75 3.6 $nf
+set shift [beside $model $nf 2]
+dummy xmdl $model [expr {$x - $shift}] $y_pair 6.75 3.6 $pair_vss left
+dummy xmdr $model [expr {$x + $shift}] $y_pair 6.75 3.6 $pair_vss right
+ring_to $model [expr {$shift + [ring_half $model 2]}] $x $y_pair $pair_vss
+set pair_half [expr {$shift + [ring_half $model 2]}]
+track [expr {$x - 29.0}] [expr {$x + $pair_half}] $pair_vss
+
+set outer [stripe_x $model $nf $x 0]
+track $outer [expr {2 * $x - $outer}] $tail_track
+set drain_left [expr {[stripe_x $model $nf $x 1] - 0.3}]
+set drain_right [expr {[stripe_x $model $nf $x 7] + 0.3}]
+track $drain_left $drain_right $d1_track
+track $drain_left $drain_right $d2_track
+foreach index {0 1 2 3 4 5 6 7 8} net {TAIL D1 TAIL D2 TAIL D2 TAIL D1 TAIL} {
+    stripe_to $model $nf $x $y_pair $index [dict get [list TAIL $tail_track D1 $d1_track D2 $d2_track] $net]
+}
+foreach run [join_gates $model $nf $x $y_pair {INP INP INN INN INN INN INP INP}] {
+    stub $model $nf $x $y_pair $run [expr {[lindex $run 0] eq "INP" ? $inp_track : $inn_track}]
+}
+track $drain_left $drain_right $inp_track
+track [expr {$x - 4.0}] [expr {$x + 4.0}] $inn_track
+
+# pair drains to the mirror diodes, mirrored about the centre
+foreach index {3 9} source [list $d1_track $d2_track] {
+    set centre [stripe_x pfet_01v8_lvt 12 $x $index]
+    via1 $centre $pad_y
+    drop $centre $pad_y $source
+}
+
+# both substrate rails joined at the left edge
+drop [expr {$x - 28.5}] $vss_track $pair_vss
+
+# ports in the schematic's order
+pin VDD metal2 [expr {$x - 1.0}] [expr {$vdd_track - 0.15}] [expr {$x + 1.0}] [expr {$vdd_track + 0.15}] 1
+pin VSS metal2 [expr {$x - 1.0}] [expr {$vss_track - 0.15}] [expr {$x + 1.0}] [expr {$vss_track + 0.15}] 2
+pin INP metal2 [expr {$drain_left}] [expr {$inp_track - 0.15}] [expr {$drain_left + 2.0}] [expr {$inp_track + 0.15}] 3
+pin INN metal2 [expr {$x - 1.0}] [expr {$inn_track - 0.15}] [expr {$x + 1.0}] [expr {$inn_track + 0.15}] 4
+pin TAIL metal2 [expr {$x - 1.0}] [expr {$tail_track - 0.15}] [expr {$x + 1.0}] [expr {$tail_track + 0.15}] 5
+pin UP metal2 [expr {$x - 1.0}] [expr {$up_track - 0.15}] [expr {$x + 1.0}] [expr {$up_track + 0.15}] 6
+pin DN metal2 [expr {$x - 1.0}] [expr {$dn_track - 0.15}] [expr {$x + 1.0}] [expr {$dn_track + 0.15}] 7
+
+finish_cell wc_core
