@@ -108,27 +108,3 @@ C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 20.0 690.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {unit 3 of 3} 40 700 0 0 0.2 0.2 {}
-C {capa.sym} 420 660 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 420 630 0 0 {name=l65 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 420 690 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 700 0 0 0.2 0.2 {}
-C {capa.sym} 840 660 0 0 {name=CW2 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 840 630 0 0 {name=l67 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 840 690 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 700 0 0 0.2 0.2 {}
-C {capa.sym} 1260 660 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1260 630 0 0 {name=l69 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1260 690 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 700 0 0 0.2 0.2 {}
-C {capa.sym} 1680 660 0 0 {name=CW4 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1680 630 0 0 {name=l71 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1680 690 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 700 0 0 0.2 0.2 {}
-C {capa.sym} 0 880 0 0 {name=CW5 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 0 850 0 0 {name=l73 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 0 910 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 920 0 0 0.2 0.2 {}
-C {capa.sym} 420 880 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 420 850 0 0 {name=l75 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 420 910 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 920 0 0 0.2 0.2 {}
