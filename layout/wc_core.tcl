@@ -139,7 +139,8 @@ proc beside {model nf_left nf_right} {
     return [expr {[ring_half $model $nf_left] + [ring_half $model $nf_right]}]
 }
 
-# rows, from the bottom: nmos ratio units, pmos mirror units, input pair
+# rows, from the bottom: nmos ratio units, pmos mirror units, input pair. The gate tracks
+# of the nmos row run below the n-well, which keeps 1 um from the pair's tap ring.
 set x 0
 set y_nmos 0
 set y_pmos [expr {$y_nmos + 9.45}]
@@ -222,10 +223,7 @@ track [expr {$x - 29.0}] [expr {$x + $nmos_half}] $vss_track
 foreach target [list $up_track $dn_track $g4_track $g5_track] {
     track [expr {[stripe_x pfet_01v8_lvt 12 $x 1] - 0.3}] [expr {[stripe_x pfet_01v8_lvt 12 $x 11] + 0.3}] $target
 }
-foreach target [list $up_track $dn_track] {
-    track [expr {[stripe_x nfet_01v8 16 $x 1] - 0.3}] [expr {[stripe_x nfet_01v8 16 $x 15] + 0.3}] $target
-}
-foreach target [list $g4_track $g5_track] {
+foreach target [list $up_track $dn_track $g4_track $g5_track] {
     track [expr {[stripe_x nfet_01v8 16 $x 1] - 0.3}] [expr {[stripe_x nfet_01v8 16 $x 15] + 0.3}] $target
 }
 
