@@ -42,15 +42,25 @@ def figures(log):
     return found
 
 
+def extracted_blocks(folder):
+    """Cells that the run simulated from their extracted netlists, as its netlists folder names them."""
+    netlists = folder / "netlists"
+    if not netlists.is_dir():
+        raise RunError(f"{netlists} is missing")
+    return sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
+
+
 def table(folder):
     return {corner: figures(folder / "spec" / "headroom" / corner / "run.log") for corner in CORNERS}
 
 
-def document(values, run):
+def document(values, run, drawn=()):
     header = ["Corner", *(title for _, title in COLUMNS)]
     rows = [[f"{corner} ({CONDITIONS[corner]})", *(f"{values[corner][name]:.1f}" for name, _ in COLUMNS)] for corner in CORNERS]
     lines = ["Operating points", "================", "",
-             "The headroom testbench takes the operating point of the whole circuit on the schematic with estimated wire loads. "
+             "The headroom testbench takes the operating point of the whole circuit, "
+             + (f"with {', '.join(drawn)} extracted from their layouts and the other blocks as schematics with estimated wire loads. " if drawn
+                else "on the schematic with estimated wire loads. ") +
              "Ib, VTG, VTRIP, X - VTRIP, the reference current and the amplifier margin are taken at the band centre at 1.1 V common mode. "
              "The pair and tail margins are taken at the trip point of each edge, with INN and the window voltage at the common mode named "
              "and INP at the threshold measured in the same run. "
@@ -69,7 +79,7 @@ def main(arguments):
     if len(arguments) != 2:
         raise SystemExit(__doc__.strip().splitlines()[2])
     try:
-        text = document(table(Path(arguments[0])), arguments[1])
+        text = document(table(Path(arguments[0])), arguments[1], extracted_blocks(Path(arguments[0])))
     except RunError as error:
         raise SystemExit(f"operating_points.py: {error}")
     Path("doc/operating_points.rst").write_text(text)

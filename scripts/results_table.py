@@ -55,7 +55,22 @@ def figures(folder):
     return found
 
 
-def table(rows, values):
+def extracted_blocks(folder):
+    """Cells that the run simulated from their extracted netlists, as its netlists folder names them."""
+    netlists = folder / "netlists"
+    if not netlists.is_dir():
+        raise RunError(f"{netlists} is missing")
+    return sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
+
+
+def netlist_text(kind, drawn):
+    """The netlist column: a run with some blocks extracted says which."""
+    if kind == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted"
+    return kind
+
+
+def table(rows, values, drawn=()):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
         name = row["name"] + " (stretch)" * row.get("stretch", False)
@@ -70,7 +85,7 @@ def table(rows, values):
             worst = min(here, key=lambda value: margin(row, value))
             mark = "" if margin(row, worst) >= 0 else " (missed)"
             cells.append(f"{worst:.4g}{mark}")
-        netlists = sorted({netlist for _, _, netlist in found}) or ["none"]
+        netlists = sorted({netlist_text(netlist, drawn) for _, _, netlist in found}) or ["none"]
         statistic = f", {row.get('statistic', 'worst')} of {row['samples']} samples" if row.get("samples") else ""
         lines.append(f"| {name}{statistic} | {limit(row).strip()} | " + " | ".join(cells) + f" | {', '.join(netlists)} |")
     return lines
@@ -80,14 +95,17 @@ def main(arguments):
     if len(arguments) != 2:
         raise SystemExit(__doc__.strip().splitlines()[1])
     try:
-        lines = table(rows_of("signoff/window.toml"), figures(Path(arguments[0])))
+        drawn = extracted_blocks(Path(arguments[0]))
+        lines = table(rows_of("signoff/window.toml"), figures(Path(arguments[0])), drawn)
     except RunError as error:
         raise SystemExit(f"results_table.py: {error}")
     readme = Path("README.md")
     text = readme.read_text()
     if START not in text or END not in text:
         raise SystemExit("results_table.py: README.md has no results markers")
-    block = [START, "", f"Figures from {arguments[1]}.", "", *lines, "", END]
+    simulated = (f"with {', '.join(drawn)} extracted from their layouts and the other blocks as schematics" if drawn
+                 else "on the schematics")
+    block = [START, "", f"Figures from {arguments[1]}, {simulated}.", "", *lines, "", END]
     head, rest = text.split(START, 1)
     readme.write_text(head + "\n".join(block) + rest.split(END, 1)[1])
 

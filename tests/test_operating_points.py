@@ -32,6 +32,17 @@ class OperatingPoints(unittest.TestCase):
             self.assertEqual(cells[0], "30.0")
             self.assertEqual(cells[-1], "39.0")
 
+    def test_extracted_blocks_are_named(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            write_runs(folder)
+            (folder / "netlists").mkdir()
+            for file in ("wc_core.spice", "wc_bias.schematic.spice"):
+                (folder / "netlists" / file).touch()
+            text = points.document(points.table(folder), "the test run", points.extracted_blocks(folder))
+            self.assertIn("with wc_core extracted from their layouts", text)
+            self.assertIn("on the schematic with estimated", points.document(points.table(folder), "the test run"))
+
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as name:
             write_runs(Path(name), skip="vtrip_mv")

@@ -58,6 +58,24 @@ class Results(unittest.TestCase):
                 self.assertIn("worst of 30 samples", line)
                 self.assertIn("| 2.4 |", line)
 
+    def test_extracted_blocks_are_named(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            values_file(folder, ["delay_upper,tt,8.0,ns,schematic"])
+            (folder / "netlists" / "kit").mkdir(parents=True)
+            for file in ("wc_out.spice", "wc_core.spice", "wc_ea.schematic.spice"):
+                (folder / "netlists" / file).touch()
+            drawn = results.extracted_blocks(folder)
+            self.assertEqual(drawn, ["wc_core", "wc_out"])
+            line = results.table(ROWS[:1], results.figures(folder), drawn)[2]
+            self.assertEqual(line.split("|")[-2].strip(), "wc_core, wc_out extracted")
+            self.assertEqual(results.table(ROWS[:1], results.figures(folder))[2].split("|")[-2].strip(), "schematic")
+
+    def test_run_without_netlists_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            with self.assertRaisesRegex(results.RunError, "netlists is missing"):
+                results.extracted_blocks(Path(name))
+
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as name:
             with self.assertRaisesRegex(results.RunError, "missing"):
