@@ -1,0 +1,262 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+# a wc_out.mag left by an earlier run would be loaded under the new devices, so it goes first
+file delete -force wc_out.mag
+start_cell wc_out
+
+# instance, model, total w, l, fingers, then drain, gate, source and body as in the schematic
+set devices {
+    xmuz nfet_01v8     0.42 0.5  1 UP     PD     VSS VSS
+    xmuh pfet_01v8     1    0.5  1 UH     VSS    VDD VDD
+    xmup pfet_01v8_lvt 0.42 2    1 UPB    UP     UH  VDD
+    xmun nfet_01v8_lvt 0.42 1    1 UPB    UP     VSS VSS
+    xmrh pfet_01v8     1    0.5  1 RH     PD     VDD VDD
+    xmrp pfet_01v8_lvt 0.42 2    1 VTRIP  VTRIP  RH  VDD
+    xmrn nfet_01v8_lvt 0.42 1    1 VTRIP  VTRIP  VSS VSS
+    xmdh pfet_01v8     1    0.5  1 DH     VSS    VDD VDD
+    xmdp pfet_01v8_lvt 0.42 2    1 DNB    DN     DH  VDD
+    xmdn nfet_01v8_lvt 0.42 1    1 DNB    DN     VSS VSS
+    xmdz nfet_01v8     0.42 0.5  1 DN     PD     VSS VSS
+    xmbp pfet_01v8_lvt 1    0.35 1 READYB READY  VDD VDD
+    xmbn nfet_01v8     0.42 0.5  1 READYB READY  VSS VSS
+    xma1 pfet_01v8     1.26 0.15 1 A1     PD     VDD VDD
+    xma2 pfet_01v8     1.26 0.15 1 A2     READYB A1  VDD
+    xma3 pfet_01v8     1.26 0.15 1 ABOVE  UPB    A2  VDD
+    xma4 nfet_01v8     0.42 0.15 1 ABOVE  UPB    VSS VSS
+    xma5 nfet_01v8_lvt 1.26 0.15 1 ABOVE  READYB VSS VSS
+    xma6 nfet_01v8     0.42 0.15 1 ABOVE  PD     VSS VSS
+    xmn1 pfet_01v8     0.42 0.15 1 NB     UPB    VDD VDD
+    xmn2 pfet_01v8     0.42 0.15 1 NB     DNB    VDD VDD
+    xmn3 pfet_01v8     0.42 0.15 1 NB     READY  VDD VDD
+    xmn4 pfet_01v8     0.42 0.15 1 NB     PDB    VDD VDD
+    xmn5 nfet_01v8     0.84 0.15 1 NB     UPB    N1  VSS
+    xmn6 nfet_01v8     0.84 0.15 1 N1     DNB    N2  VSS
+    xmn7 nfet_01v8     0.84 0.15 1 N2     READY  N3  VSS
+    xmn8 nfet_01v8     0.84 0.15 1 N3     PDB    VSS VSS
+    xmb1 pfet_01v8     1.26 0.15 1 B1     PD     VDD VDD
+    xmb2 pfet_01v8     1.26 0.15 1 B2     READYB B1  VDD
+    xmb3 pfet_01v8     1.26 0.15 1 BELOW  DNB    B2  VDD
+    xmb4 nfet_01v8     0.42 0.15 1 BELOW  DNB    VSS VSS
+    xmb5 nfet_01v8_lvt 1.26 0.15 1 BELOW  READYB VSS VSS
+    xmb6 nfet_01v8     0.42 0.15 1 BELOW  PD     VSS VSS
+    xmh1 pfet_01v8     0.42 0.15 1 NBB    NB     VDD VDD
+    xmh2 nfet_01v8     0.42 0.15 1 NBB    NB     VSS VSS
+    xmh3 pfet_01v8     1    0.15 1 HD     NBB    VDD VDD
+    xmh4 nfet_01v8     0.42 0.15 1 HD     NBB    HS  VSS
+    xmh5 nfet_01v8     6    0.75 4 HS     VTG    VSS VSS
+    xmh6 nfet_01v8     6    0.75 4 HS     VTG    VSS VSS
+    xmi1 pfet_01v8     1.26 0.25 1 IA     NB     VDD VDD
+    xmi2 pfet_01v8     1.26 0.25 1 INBAND HD     IA  VDD
+    xmi3 nfet_01v8     0.42 0.15 1 INBAND NB     VSS VSS
+    xmi4 nfet_01v8     0.42 0.15 1 INBAND HD     VSS VSS
+}
+
+set ports {VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND}
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc box_at {layer x y half_width half_height} {
+    rect $layer [grid [expr {$x - $half_width}]] [grid [expr {$y - $half_height}]] \
+        [grid [expr {$x + $half_width}]] [grid [expr {$y + $half_height}]]
+}
+
+# every terminal becomes a metal2 stub into a metal3 channel: source and drain
+# stripes go up, gates and body taps go down, and nets in both channels cross
+# the row on metal4
+set top {}
+set bottom {}
+proc terminal {channel net x y} {
+    upvar #0 $channel stubs
+    lappend stubs [list $net $x $y]
+}
+
+# placement in one row, every device in its own tap ring
+set gap 1.4
+set x 0
+set row_top 0
+foreach {instance model width length fingers drain gate source body} $devices {
+    set finger [expr {double($width) / $fingers}]
+    device $instance $model $x 0 w $finger l $length nf $fingers viagb 100
+    lassign [bounds $instance] llx lly urx ury
+    set x [expr {$urx + $gap}]
+    set row_top [expr {max($row_top, $ury)}]
+    set center_x [expr {($llx + $urx) / 2.0}]
+    set center_y [expr {($lly + $ury) / 2.0}]
+
+    # stripes alternate source and drain from the left, at a pitch of l + 0.29
+    set pitch [expr {$length + 0.29}]
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set stripe_x [expr {$center_x + ($stripe - $fingers / 2.0) * $pitch}]
+        box_at metal1 $stripe_x $center_y 0.13 0.16
+        box_at via1 $stripe_x $center_y 0.13 0.13
+        terminal top [expr {$stripe % 2 ? $drain : $source}] $stripe_x $center_y
+    }
+
+    # gate pads 0.66 to 0.89 inside the top and bottom edges, widened to the metal1 minimum area
+    set first_gate [expr {$center_x - ($fingers - 1) / 2.0 * $pitch}]
+    set last_gate [expr {$center_x + ($fingers - 1) / 2.0 * $pitch}]
+    for {set finger_index 0} {$finger_index < $fingers} {incr finger_index} {
+        box_at metal1 [expr {$first_gate + $finger_index * $pitch}] [expr {$ury - 0.775}] 0.2 0.115
+    }
+    if {$fingers > 1} {
+        rect metal1 [grid [expr {$first_gate - 0.15}]] [grid [expr {$lly + 0.66}]] \
+            [grid [expr {$last_gate + 0.15}]] [grid [expr {$lly + 0.89}]]
+    }
+    box_at metal1 $first_gate [expr {$lly + 0.76}] 0.2 0.13
+    box_at via1 $first_gate [expr {$lly + 0.76}] 0.13 0.13
+    terminal bottom $gate $first_gate [expr {$lly + 0.76}]
+
+    # the ring's bottom side carries metal1 at 0.15 to 0.38 (viagb)
+    set tap_x [expr {$llx + 0.42}]
+    box_at metal1 $tap_x [expr {$lly + 0.265}] 0.16 0.13
+    box_at via1 $tap_x [expr {$lly + 0.265}] 0.13 0.13
+    terminal bottom $body $tap_x [expr {$lly + 0.265}]
+}
+set row_end [expr {$x - $gap}]
+
+# spans of every net in each channel, each end 0.3 beyond its outer via
+proc spans {stubs} {
+    set found [dict create]
+    foreach stub $stubs {
+        lassign $stub net x
+        if {[dict exists $found $net]} {
+            lassign [dict get $found $net] low high
+            dict set found $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set found $net [list $x $x]
+        }
+    }
+    return $found
+}
+set top_spans [spans $top]
+set bottom_spans [spans $bottom]
+
+# a metal4 column for each net found in both channels, on a 0.8 um grid
+set crossings [dict create]
+set taken {}
+foreach net [dict keys $top_spans] {
+    if {![dict exists $bottom_spans $net]} continue
+    lassign [dict get $top_spans $net] top_low top_high
+    lassign [dict get $bottom_spans $net] bottom_low bottom_high
+    set target [expr {(max($top_low, $bottom_low) + min($top_high, $bottom_high)) / 2.0}]
+    set best {}
+    for {set slot 0} {$slot * 0.8 <= $row_end} {incr slot} {
+        if {$slot in $taken} continue
+        if {$best eq {} || abs($slot * 0.8 - $target) < abs($best * 0.8 - $target)} {
+            set best $slot
+        }
+    }
+    lappend taken $best
+    dict set crossings $net [expr {$best * 0.8}]
+    terminal top $net [expr {$best * 0.8}] {}
+    terminal bottom $net [expr {$best * 0.8}] {}
+}
+
+# the capacitor sits 2 um past the last device; unrelated metal3 keeps 1.34 um from capm
+set capacitor_x [expr {$row_end + 2.5}]
+terminal top HD [expr {$capacitor_x - 1.6}] {}
+terminal bottom VSS [expr {$capacitor_x + 1.0}] {}
+set top_spans [spans $top]
+set bottom_spans [spans $bottom]
+
+# left-edge packing of the spans into tracks at a 0.9 um pitch
+proc pack {spans} {
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {
+        list $net [lindex [dict get $spans $net] 0]}]]
+    set ends {}
+    set assigned [dict create]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        lassign [dict get $spans $net] low high
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 1.2 > $low} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set assigned $net $track
+    }
+    return $assigned
+}
+set top_tracks [pack $top_spans]
+set bottom_tracks [pack $bottom_spans]
+set top_base [expr {$row_top + 1.0}]
+set bottom_base -1.0
+
+proc track_y {channel track} {
+    global top_base bottom_base
+    if {$channel eq "top"} {
+        return [expr {$top_base + 0.9 * $track}]
+    }
+    return [expr {$bottom_base - 0.9 * $track}]
+}
+
+# tracks, stubs and their vias
+foreach channel {top bottom} {
+    set spans [set ${channel}_spans]
+    set tracks [set ${channel}_tracks]
+    foreach net [dict keys $spans] {
+        lassign [dict get $spans $net] low high
+        set y [track_y $channel [dict get $tracks $net]]
+        rect metal3 [grid [expr {$low - 0.3}]] [grid [expr {$y - 0.25}]] \
+            [grid [expr {$high + 0.3}]] [grid [expr {$y + 0.25}]]
+    }
+    foreach stub [set $channel] {
+        lassign $stub net x from
+        if {$from eq {}} continue
+        set y [track_y $channel [dict get $tracks $net]]
+        if {$channel eq "top"} {
+            rect metal2 [grid [expr {$x - 0.14}]] [grid [expr {$from - 0.16}]] \
+                [grid [expr {$x + 0.14}]] [grid [expr {$y + 0.25}]]
+        } else {
+            rect metal2 [grid [expr {$x - 0.14}]] [grid [expr {$y - 0.25}]] \
+                [grid [expr {$x + 0.14}]] [grid [expr {$from + 0.16}]]
+        }
+        box_at via2 $x $y 0.14 0.14
+    }
+}
+
+# metal4 across the row
+dict for {net x} $crossings {
+    set high [track_y top [dict get $top_tracks $net]]
+    set low [track_y bottom [dict get $bottom_tracks $net]]
+    rect metal4 [grid [expr {$x - 0.2}]] [grid [expr {$low - 0.2}]] \
+        [grid [expr {$x + 0.2}]] [grid [expr {$high + 0.2}]]
+    box_at via3 $x $high 0.16 0.16
+    box_at via3 $x $low 0.16 0.16
+}
+
+# hold capacitor: bottom plate on the VSS track, top plate reached on metal4 from HD
+set vss_y [track_y bottom [dict get $bottom_tracks VSS]]
+device xch cap_mim_m3_1 $capacitor_x [expr {$vss_y - 0.25}] w 9 l 9
+lassign [bounds xch] cap_llx cap_lly cap_urx cap_ury
+set hd_x [expr {$capacitor_x - 1.6}]
+set hd_y [track_y top [dict get $top_tracks HD]]
+set plate_y [expr {min(max($hd_y, $cap_lly + 1.0), $cap_ury - 1.0)}]
+box_at via3 $hd_x $hd_y 0.16 0.16
+rect metal4 [grid [expr {$hd_x - 0.2}]] [grid [expr {min($hd_y, $plate_y) - 0.2}]] \
+    [grid [expr {$hd_x + 0.2}]] [grid [expr {max($hd_y, $plate_y) + 0.2}]]
+rect metal4 [grid [expr {$hd_x - 0.2}]] [grid [expr {$plate_y - 0.2}]] \
+    [grid [expr {$cap_llx + 2.0}]] [grid [expr {$plate_y + 0.2}]]
+
+# port labels on the tracks
+set index 1
+foreach port $ports {
+    if {[dict exists $top_tracks $port]} {
+        set channel top
+    } else {
+        set channel bottom
+    }
+    set low [lindex [dict get [set ${channel}_spans] $port] 0]
+    set y [track_y $channel [dict get [set ${channel}_tracks] $port]]
+    pin $port metal3 [grid [expr {$low - 0.2}]] [grid [expr {$y - 0.2}]] \
+        [grid [expr {$low + 0.2}]] [grid [expr {$y + 0.2}]] $index
+    incr index
+}
+
+finish_cell wc_out
