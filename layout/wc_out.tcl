@@ -43,8 +43,8 @@ set devices {
     xmh2 nfet_01v8     0.42 0.15 1 NBB    NB     VSS VSS
     xmh3 pfet_01v8     1    0.15 1 HD     NBB    VDD VDD
     xmh4 nfet_01v8     0.42 0.15 1 HD     NBB    HS  VSS
-    xmh5 nfet_01v8     6    0.75 4 HS     VTG    VSS VSS
-    xmh6 nfet_01v8     6    0.75 4 HS     VTG    VSS VSS
+    xmh5 nfet_01v8     6    0.75 1 HS     VTG    VSS VSS
+    xmh6 nfet_01v8     6    0.75 1 HS     VTG    VSS VSS
     xmi1 pfet_01v8     1.26 0.25 1 IA     NB     VDD VDD
     xmi2 pfet_01v8     1.26 0.25 1 INBAND HD     IA  VDD
     xmi3 nfet_01v8     0.42 0.15 1 INBAND NB     VSS VSS
