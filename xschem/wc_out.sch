@@ -279,43 +279,3 @@ C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=VSS}
 T {minimum} 1300 1800 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1760 0 0 {name=CW1 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1680 1730 0 0 {name=l175 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} 1680 1790 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 1800 0 0 0.2 0.2 {}
-C {capa.sym} 0 1980 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 0 1950 0 0 {name=l177 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 0 2010 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 2020 0 0 0.2 0.2 {}
-C {capa.sym} 420 1980 0 0 {name=CW3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 420 1950 0 0 {name=l179 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 420 2010 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 2020 0 0 0.2 0.2 {}
-C {capa.sym} 840 1980 0 0 {name=CW4 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 840 1950 0 0 {name=l181 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 840 2010 0 0 {name=l182 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 2020 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1980 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1260 1950 0 0 {name=l183 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 1260 2010 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 2020 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1980 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1680 1950 0 0 {name=l185 sig_type=std_logic lab=ABOVE}
-C {lab_pin.sym} 1680 2010 0 0 {name=l186 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 2020 0 0 0.2 0.2 {}
-C {capa.sym} 0 2200 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 0 2170 0 0 {name=l187 sig_type=std_logic lab=BELOW}
-C {lab_pin.sym} 0 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 2240 0 0 0.2 0.2 {}
-C {capa.sym} 420 2200 0 0 {name=CW8 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 420 2170 0 0 {name=l189 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 420 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 2240 0 0 0.2 0.2 {}
-C {capa.sym} 840 2200 0 0 {name=CW9 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 840 2170 0 0 {name=l191 sig_type=std_logic lab=HD}
-C {lab_pin.sym} 840 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1260 2200 0 0 {name=CW10 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1260 2170 0 0 {name=l193 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1260 2230 0 0 {name=l194 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 2240 0 0 0.2 0.2 {}
