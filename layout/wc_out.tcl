@@ -6,52 +6,55 @@ start_cell wc_out
 
 # instance, model, total w, l, fingers, then drain, gate, source and body as in the schematic
 set devices {
-    xmuz nfet_01v8     0.42 0.5  1 UP     PD     VSS VSS
-    xmuh pfet_01v8     1    0.5  1 UH     VSS    VDD VDD
-    xmup pfet_01v8_lvt 0.42 2    1 UPB    UP     UH  VDD
-    xmun nfet_01v8_lvt 0.42 1    1 UPB    UP     VSS VSS
-    xmrh pfet_01v8     1    0.5  1 RH     PD     VDD VDD
-    xmrp pfet_01v8_lvt 0.42 2    1 VTRIP  VTRIP  RH  VDD
-    xmrn nfet_01v8_lvt 0.42 1    1 VTRIP  VTRIP  VSS VSS
-    xmdh pfet_01v8     1    0.5  1 DH     VSS    VDD VDD
-    xmdp pfet_01v8_lvt 0.42 2    1 DNB    DN     DH  VDD
-    xmdn nfet_01v8_lvt 0.42 1    1 DNB    DN     VSS VSS
-    xmdz nfet_01v8     0.42 0.5  1 DN     PD     VSS VSS
     xmbp pfet_01v8_lvt 1    0.35 1 READYB READY  VDD VDD
     xmbn nfet_01v8     0.42 0.5  1 READYB READY  VSS VSS
     xma1 pfet_01v8     1.26 0.15 1 A1     PD     VDD VDD
     xma2 pfet_01v8     1.26 0.15 1 A2     READYB A1  VDD
-    xma3 pfet_01v8     1.26 0.15 1 ABOVE  UPB    A2  VDD
-    xma4 nfet_01v8     0.42 0.15 1 ABOVE  UPB    VSS VSS
-    xma5 nfet_01v8_lvt 1.26 0.15 1 ABOVE  READYB VSS VSS
     xma6 nfet_01v8     0.42 0.15 1 ABOVE  PD     VSS VSS
-    xmn1 pfet_01v8     0.42 0.15 1 NB     UPB    VDD VDD
-    xmn2 pfet_01v8     0.42 0.15 1 NB     DNB    VDD VDD
-    xmn3 pfet_01v8     0.42 0.15 1 NB     READY  VDD VDD
-    xmn4 pfet_01v8     0.42 0.15 1 NB     PDB    VDD VDD
+    xma5 nfet_01v8_lvt 1.26 0.15 1 ABOVE  READYB VSS VSS
+    xma4 nfet_01v8     0.42 0.15 1 ABOVE  UPB    VSS VSS
+    xma3 pfet_01v8     1.26 0.15 1 ABOVE  UPB    A2  VDD
     xmn5 nfet_01v8     0.84 0.15 1 NB     UPB    N1  VSS
+    xmn1 pfet_01v8     0.42 0.15 1 NB     UPB    VDD VDD
+    xmuz nfet_01v8     0.42 0.5  1 UP     PD     VSS VSS
+    xmun nfet_01v8_lvt 0.42 1    1 UPB    UP     VSS VSS
+    xmup pfet_01v8_lvt 0.42 2    1 UPB    UP     UH  VDD
+    xmuh pfet_01v8     1    0.5  1 UH     VSS    VDD VDD
+    xmrn nfet_01v8_lvt 0.42 1    1 VTRIP  VTRIP  VSS VSS
+    xmrp pfet_01v8_lvt 0.42 2    1 VTRIP  VTRIP  RH  VDD
+    xmrh pfet_01v8     1    0.5  1 RH     PD     VDD VDD
+    xmdz nfet_01v8     0.42 0.5  1 DN     PD     VSS VSS
+    xmdn nfet_01v8_lvt 0.42 1    1 DNB    DN     VSS VSS
+    xmdp pfet_01v8_lvt 0.42 2    1 DNB    DN     DH  VDD
+    xmdh pfet_01v8     1    0.5  1 DH     VSS    VDD VDD
+    xmn2 pfet_01v8     0.42 0.15 1 NB     DNB    VDD VDD
     xmn6 nfet_01v8     0.84 0.15 1 N1     DNB    N2  VSS
-    xmn7 nfet_01v8     0.84 0.15 1 N2     READY  N3  VSS
-    xmn8 nfet_01v8     0.84 0.15 1 N3     PDB    VSS VSS
-    xmb1 pfet_01v8     1.26 0.15 1 B1     PD     VDD VDD
-    xmb2 pfet_01v8     1.26 0.15 1 B2     READYB B1  VDD
-    xmb3 pfet_01v8     1.26 0.15 1 BELOW  DNB    B2  VDD
     xmb4 nfet_01v8     0.42 0.15 1 BELOW  DNB    VSS VSS
+    xmb3 pfet_01v8     1.26 0.15 1 BELOW  DNB    B2  VDD
     xmb5 nfet_01v8_lvt 1.26 0.15 1 BELOW  READYB VSS VSS
     xmb6 nfet_01v8     0.42 0.15 1 BELOW  PD     VSS VSS
+    xmb2 pfet_01v8     1.26 0.15 1 B2     READYB B1  VDD
+    xmb1 pfet_01v8     1.26 0.15 1 B1     PD     VDD VDD
+    xmn7 nfet_01v8     0.84 0.15 1 N2     READY  N3  VSS
+    xmn8 nfet_01v8     0.84 0.15 1 N3     PDB    VSS VSS
+    xmn3 pfet_01v8     0.42 0.15 1 NB     READY  VDD VDD
+    xmn4 pfet_01v8     0.42 0.15 1 NB     PDB    VDD VDD
+    xmi1 pfet_01v8     1.26 0.25 1 IA     NB     VDD VDD
+    xmi3 nfet_01v8     0.42 0.15 1 INBAND NB     VSS VSS
     xmh1 pfet_01v8     0.42 0.15 1 NBB    NB     VDD VDD
     xmh2 nfet_01v8     0.42 0.15 1 NBB    NB     VSS VSS
-    xmh3 pfet_01v8     1    0.15 1 HD     NBB    VDD VDD
-    xmh4 nfet_01v8     0.42 0.15 1 HD     NBB    HS  VSS
     xmh5 nfet_01v8     6    0.75 1 HS     VTG    VSS VSS
     xmh6 nfet_01v8     6    0.75 1 HS     VTG    VSS VSS
-    xmi1 pfet_01v8     1.26 0.25 1 IA     NB     VDD VDD
+    xmh4 nfet_01v8     0.42 0.15 1 HD     NBB    HS  VSS
+    xmh3 pfet_01v8     1    0.15 1 HD     NBB    VDD VDD
     xmi2 pfet_01v8     1.26 0.25 1 INBAND HD     IA  VDD
-    xmi3 nfet_01v8     0.42 0.15 1 INBAND NB     VSS VSS
     xmi4 nfet_01v8     0.42 0.15 1 INBAND HD     VSS VSS
 }
 
 set ports {VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND}
+
+# UP, DN and VTRIP stay in the top channel: these gates are reached at their top pads
+set top_gates {xmun xmup xmrn xmrp xmdn xmdp}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -63,8 +66,8 @@ proc box_at {layer x y half_width half_height} {
 }
 
 # every terminal becomes a metal2 stub into a metal3 channel: source and drain
-# stripes go up, gates and body taps go down, and nets in both channels cross
-# the row on metal4
+# stripes go up, most gates and the body taps go down, and nets in both channels
+# cross the row on metal4
 set top {}
 set bottom {}
 proc terminal {channel net x y} {
@@ -76,12 +79,15 @@ proc terminal {channel net x y} {
 set gap 1.4
 set x 0
 set row_top 0
+set tall 4.0
 foreach {instance model width length fingers drain gate source body} $devices {
     set finger [expr {double($width) / $fingers}]
     device $instance $model $x 0 w $finger l $length nf $fingers viagb 100
     lassign [bounds $instance] llx lly urx ury
     set x [expr {$urx + $gap}]
-    set row_top [expr {max($row_top, $ury)}]
+    if {$ury - $lly < $tall} {
+        set row_top [expr {max($row_top, $ury)}]
+    }
     set center_x [expr {($llx + $urx) / 2.0}]
     set center_y [expr {($lly + $ury) / 2.0}]
 
@@ -104,9 +110,16 @@ foreach {instance model width length fingers drain gate source body} $devices {
         rect metal1 [grid [expr {$first_gate - 0.15}]] [grid [expr {$lly + 0.66}]] \
             [grid [expr {$last_gate + 0.15}]] [grid [expr {$lly + 0.89}]]
     }
-    box_at metal1 $first_gate [expr {$lly + 0.76}] 0.2 0.13
-    box_at via1 $first_gate [expr {$lly + 0.76}] 0.13 0.13
-    terminal bottom $gate $first_gate [expr {$lly + 0.76}]
+    if {$instance in $top_gates} {
+        set gate_y [expr {$ury - 0.76}]
+        set gate_channel top
+    } else {
+        set gate_y [expr {$lly + 0.76}]
+        set gate_channel bottom
+    }
+    box_at metal1 $first_gate $gate_y 0.2 0.13
+    box_at via1 $first_gate $gate_y 0.13 0.13
+    terminal $gate_channel $gate $first_gate $gate_y
 
     # the ring's bottom side carries metal1 at 0.15 to 0.38 (viagb)
     set tap_x [expr {$llx + 0.42}]
@@ -161,10 +174,13 @@ terminal bottom VSS [expr {$capacitor_x + 1.0}] {}
 set top_spans [spans $top]
 set bottom_spans [spans $bottom]
 
-# left-edge packing of the spans into tracks at a 0.9 um pitch
+# left-edge packing of the spans into tracks at a 0.9 um pitch; the nets that
+# set the delays are packed first, so they take the tracks next to the row
+set urgent {UP DN UPB DNB HD NB NBB VTRIP}
 proc pack {spans} {
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] {
-        list $net [lindex [dict get $spans $net] 0]}]]
+    global urgent
+    set order [lsort -integer -index 2 [lsort -real -index 1 [lmap net [dict keys $spans] {
+        list $net [lindex [dict get $spans $net] 0] [expr {$net in $urgent ? 0 : 1}]}]]]
     set ends {}
     set assigned [dict create]
     foreach entry $order {
@@ -185,6 +201,7 @@ proc pack {spans} {
 }
 set top_tracks [pack $top_spans]
 set bottom_tracks [pack $bottom_spans]
+# devices taller than 4 um reach up under the top channel, and their stubs run down to it
 set top_base [expr {$row_top + 1.0}]
 set bottom_base -1.0
 
@@ -203,20 +220,15 @@ foreach channel {top bottom} {
     foreach net [dict keys $spans] {
         lassign [dict get $spans $net] low high
         set y [track_y $channel [dict get $tracks $net]]
-        rect metal3 [grid [expr {$low - 0.3}]] [grid [expr {$y - 0.25}]] \
-            [grid [expr {$high + 0.3}]] [grid [expr {$y + 0.25}]]
+        rect metal3 [grid [expr {$low - 0.3}]] [grid [expr {$y - 0.2}]] \
+            [grid [expr {$high + 0.3}]] [grid [expr {$y + 0.2}]]
     }
     foreach stub [set $channel] {
         lassign $stub net x from
         if {$from eq {}} continue
         set y [track_y $channel [dict get $tracks $net]]
-        if {$channel eq "top"} {
-            rect metal2 [grid [expr {$x - 0.14}]] [grid [expr {$from - 0.16}]] \
-                [grid [expr {$x + 0.14}]] [grid [expr {$y + 0.25}]]
-        } else {
-            rect metal2 [grid [expr {$x - 0.14}]] [grid [expr {$y - 0.25}]] \
-                [grid [expr {$x + 0.14}]] [grid [expr {$from + 0.16}]]
-        }
+        rect metal2 [grid [expr {$x - 0.14}]] [grid [expr {min($from - 0.16, $y - 0.25)}]] \
+            [grid [expr {$x + 0.14}]] [grid [expr {max($from + 0.16, $y + 0.25)}]]
         box_at via2 $x $y 0.14 0.14
     }
 }
@@ -233,7 +245,7 @@ dict for {net x} $crossings {
 
 # hold capacitor: bottom plate on the VSS track, top plate reached on metal4 from HD
 set vss_y [track_y bottom [dict get $bottom_tracks VSS]]
-device xch cap_mim_m3_1 $capacitor_x [expr {$vss_y - 0.25}] w 9 l 9
+device xch cap_mim_m3_1 $capacitor_x [expr {$vss_y - 0.2}] w 9 l 9
 lassign [bounds xch] cap_llx cap_lly cap_urx cap_ury
 set hd_x [expr {$capacitor_x - 1.6}]
 set hd_y [track_y top [dict get $top_tracks HD]]
