@@ -4,51 +4,51 @@ source [file join [file dirname [info script]] draw.tcl]
 file delete -force wc_out.mag
 start_cell wc_out
 
-# instance, model, total w, l, fingers, then drain, gate, source and body as in the schematic
+# instance, model, w, l, then drain, gate, source and body as in the schematic, one finger each
 set devices {
-    xmbp pfet_01v8_lvt 1    0.35 1 READYB READY  VDD VDD
-    xmbn nfet_01v8     0.42 0.5  1 READYB READY  VSS VSS
-    xma1 pfet_01v8     1.26 0.15 1 A1     PD     VDD VDD
-    xma2 pfet_01v8     1.26 0.15 1 A2     READYB A1  VDD
-    xma6 nfet_01v8     0.42 0.15 1 ABOVE  PD     VSS VSS
-    xma5 nfet_01v8_lvt 1.26 0.15 1 ABOVE  READYB VSS VSS
-    xma4 nfet_01v8     0.42 0.15 1 ABOVE  UPB    VSS VSS
-    xma3 pfet_01v8     1.26 0.15 1 ABOVE  UPB    A2  VDD
-    xmn5 nfet_01v8     0.84 0.15 1 NB     UPB    N1  VSS
-    xmn1 pfet_01v8     0.42 0.15 1 NB     UPB    VDD VDD
-    xmuz nfet_01v8     0.42 0.5  1 UP     PD     VSS VSS
-    xmun nfet_01v8_lvt 0.42 1    1 UPB    UP     VSS VSS
-    xmup pfet_01v8_lvt 0.42 2    1 UPB    UP     UH  VDD
-    xmuh pfet_01v8     1    0.5  1 UH     VSS    VDD VDD
-    xmrn nfet_01v8_lvt 0.42 1    1 VTRIP  VTRIP  VSS VSS
-    xmrp pfet_01v8_lvt 0.42 2    1 VTRIP  VTRIP  RH  VDD
-    xmrh pfet_01v8     1    0.5  1 RH     PD     VDD VDD
-    xmdz nfet_01v8     0.42 0.5  1 DN     PD     VSS VSS
-    xmdn nfet_01v8_lvt 0.42 1    1 DNB    DN     VSS VSS
-    xmdp pfet_01v8_lvt 0.42 2    1 DNB    DN     DH  VDD
-    xmdh pfet_01v8     1    0.5  1 DH     VSS    VDD VDD
-    xmn2 pfet_01v8     0.42 0.15 1 NB     DNB    VDD VDD
-    xmn6 nfet_01v8     0.84 0.15 1 N1     DNB    N2  VSS
-    xmb4 nfet_01v8     0.42 0.15 1 BELOW  DNB    VSS VSS
-    xmb3 pfet_01v8     1.26 0.15 1 BELOW  DNB    B2  VDD
-    xmb5 nfet_01v8_lvt 1.26 0.15 1 BELOW  READYB VSS VSS
-    xmb6 nfet_01v8     0.42 0.15 1 BELOW  PD     VSS VSS
-    xmb2 pfet_01v8     1.26 0.15 1 B2     READYB B1  VDD
-    xmb1 pfet_01v8     1.26 0.15 1 B1     PD     VDD VDD
-    xmn7 nfet_01v8     0.84 0.15 1 N2     READY  N3  VSS
-    xmn8 nfet_01v8     0.84 0.15 1 N3     PDB    VSS VSS
-    xmn3 pfet_01v8     0.42 0.15 1 NB     READY  VDD VDD
-    xmn4 pfet_01v8     0.42 0.15 1 NB     PDB    VDD VDD
-    xmi1 pfet_01v8     1.26 0.25 1 IA     NB     VDD VDD
-    xmi3 nfet_01v8     0.42 0.15 1 INBAND NB     VSS VSS
-    xmh1 pfet_01v8     0.42 0.15 1 NBB    NB     VDD VDD
-    xmh2 nfet_01v8     0.42 0.15 1 NBB    NB     VSS VSS
-    xmh5 nfet_01v8     6    0.75 1 HS     VTG    VSS VSS
-    xmh6 nfet_01v8     6    0.75 1 HS     VTG    VSS VSS
-    xmh4 nfet_01v8     0.42 0.15 1 HD     NBB    HS  VSS
-    xmh3 pfet_01v8     1    0.15 1 HD     NBB    VDD VDD
-    xmi2 pfet_01v8     1.26 0.25 1 INBAND HD     IA  VDD
-    xmi4 nfet_01v8     0.42 0.15 1 INBAND HD     VSS VSS
+    xmbp pfet_01v8_lvt 1    0.35 READYB READY  VDD VDD
+    xmbn nfet_01v8     0.42 0.5  READYB READY  VSS VSS
+    xma1 pfet_01v8     1.26 0.15 A1     PD     VDD VDD
+    xma2 pfet_01v8     1.26 0.15 A2     READYB A1  VDD
+    xma6 nfet_01v8     0.42 0.15 ABOVE  PD     VSS VSS
+    xma5 nfet_01v8_lvt 1.26 0.15 ABOVE  READYB VSS VSS
+    xma4 nfet_01v8     0.42 0.15 ABOVE  UPB    VSS VSS
+    xma3 pfet_01v8     1.26 0.15 ABOVE  UPB    A2  VDD
+    xmn5 nfet_01v8     0.84 0.15 NB     UPB    N1  VSS
+    xmn1 pfet_01v8     0.42 0.15 NB     UPB    VDD VDD
+    xmuz nfet_01v8     0.42 0.5  UP     PD     VSS VSS
+    xmun nfet_01v8_lvt 0.42 1    UPB    UP     VSS VSS
+    xmup pfet_01v8_lvt 0.42 2    UPB    UP     UH  VDD
+    xmuh pfet_01v8     1    0.5  UH     VSS    VDD VDD
+    xmrn nfet_01v8_lvt 0.42 1    VTRIP  VTRIP  VSS VSS
+    xmrp pfet_01v8_lvt 0.42 2    VTRIP  VTRIP  RH  VDD
+    xmrh pfet_01v8     1    0.5  RH     PD     VDD VDD
+    xmdz nfet_01v8     0.42 0.5  DN     PD     VSS VSS
+    xmdn nfet_01v8_lvt 0.42 1    DNB    DN     VSS VSS
+    xmdp pfet_01v8_lvt 0.42 2    DNB    DN     DH  VDD
+    xmdh pfet_01v8     1    0.5  DH     VSS    VDD VDD
+    xmn2 pfet_01v8     0.42 0.15 NB     DNB    VDD VDD
+    xmn6 nfet_01v8     0.84 0.15 N1     DNB    N2  VSS
+    xmb4 nfet_01v8     0.42 0.15 BELOW  DNB    VSS VSS
+    xmb3 pfet_01v8     1.26 0.15 BELOW  DNB    B2  VDD
+    xmb5 nfet_01v8_lvt 1.26 0.15 BELOW  READYB VSS VSS
+    xmb6 nfet_01v8     0.42 0.15 BELOW  PD     VSS VSS
+    xmb2 pfet_01v8     1.26 0.15 B2     READYB B1  VDD
+    xmb1 pfet_01v8     1.26 0.15 B1     PD     VDD VDD
+    xmn7 nfet_01v8     0.84 0.15 N2     READY  N3  VSS
+    xmn8 nfet_01v8     0.84 0.15 N3     PDB    VSS VSS
+    xmn3 pfet_01v8     0.42 0.15 NB     READY  VDD VDD
+    xmn4 pfet_01v8     0.42 0.15 NB     PDB    VDD VDD
+    xmi1 pfet_01v8     1.26 0.25 IA     NB     VDD VDD
+    xmi3 nfet_01v8     0.42 0.15 INBAND NB     VSS VSS
+    xmh1 pfet_01v8     0.42 0.15 NBB    NB     VDD VDD
+    xmh2 nfet_01v8     0.42 0.15 NBB    NB     VSS VSS
+    xmh5 nfet_01v8     6    0.75 HS     VTG    VSS VSS
+    xmh6 nfet_01v8     6    0.75 HS     VTG    VSS VSS
+    xmh4 nfet_01v8     0.42 0.15 HD     NBB    HS  VSS
+    xmh3 pfet_01v8     1    0.15 HD     NBB    VDD VDD
+    xmi2 pfet_01v8     1.26 0.25 INBAND HD     IA  VDD
+    xmi4 nfet_01v8     0.42 0.15 INBAND HD     VSS VSS
 }
 
 set ports {VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND}
@@ -80,9 +80,8 @@ set gap 1.4
 set x 0
 set row_top 0
 set tall 4.0
-foreach {instance model width length fingers drain gate source body} $devices {
-    set finger [expr {double($width) / $fingers}]
-    device $instance $model $x 0 w $finger l $length nf $fingers viagb 100
+foreach {instance model width length drain gate source body} $devices {
+    device $instance $model $x 0 w $width l $length nf 1 viagb 100
     lassign [bounds $instance] llx lly urx ury
     set x [expr {$urx + $gap}]
     if {$ury - $lly < $tall} {
@@ -91,25 +90,17 @@ foreach {instance model width length fingers drain gate source body} $devices {
     set center_x [expr {($llx + $urx) / 2.0}]
     set center_y [expr {($lly + $ury) / 2.0}]
 
-    # stripes alternate source and drain from the left, at a pitch of l + 0.29
-    set pitch [expr {$length + 0.29}]
-    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-        set stripe_x [expr {$center_x + ($stripe - $fingers / 2.0) * $pitch}]
+    # source stripe left and drain stripe right of the gate, l + 0.29 apart
+    set offset [expr {($length + 0.29) / 2.0}]
+    foreach stripe_x [list [expr {$center_x - $offset}] [expr {$center_x + $offset}]] \
+            net [list $source $drain] {
         box_at metal1 $stripe_x $center_y 0.13 0.16
         box_at via1 $stripe_x $center_y 0.13 0.13
-        terminal top [expr {$stripe % 2 ? $drain : $source}] $stripe_x $center_y
+        terminal top $net $stripe_x $center_y
     }
 
     # gate pads 0.66 to 0.89 inside the top and bottom edges, widened to the metal1 minimum area
-    set first_gate [expr {$center_x - ($fingers - 1) / 2.0 * $pitch}]
-    set last_gate [expr {$center_x + ($fingers - 1) / 2.0 * $pitch}]
-    for {set finger_index 0} {$finger_index < $fingers} {incr finger_index} {
-        box_at metal1 [expr {$first_gate + $finger_index * $pitch}] [expr {$ury - 0.775}] 0.2 0.115
-    }
-    if {$fingers > 1} {
-        rect metal1 [grid [expr {$first_gate - 0.15}]] [grid [expr {$lly + 0.66}]] \
-            [grid [expr {$last_gate + 0.15}]] [grid [expr {$lly + 0.89}]]
-    }
+    box_at metal1 $center_x [expr {$ury - 0.775}] 0.2 0.115
     if {$instance in $top_gates} {
         set gate_y [expr {$ury - 0.76}]
         set gate_channel top
@@ -117,9 +108,9 @@ foreach {instance model width length fingers drain gate source body} $devices {
         set gate_y [expr {$lly + 0.76}]
         set gate_channel bottom
     }
-    box_at metal1 $first_gate $gate_y 0.2 0.13
-    box_at via1 $first_gate $gate_y 0.13 0.13
-    terminal $gate_channel $gate $first_gate $gate_y
+    box_at metal1 $center_x $gate_y 0.2 0.13
+    box_at via1 $center_x $gate_y 0.13 0.13
+    terminal $gate_channel $gate $center_x $gate_y
 
     # the ring's bottom side carries metal1 at 0.15 to 0.38 (viagb)
     set tap_x [expr {$llx + 0.42}]
