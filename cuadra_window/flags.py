@@ -33,7 +33,7 @@ crossings of every level involved, so a runt of any width is seen.
 
 import bisect
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .waves import MeasureError, crossing, value_at
 
@@ -96,6 +96,7 @@ class Judgement:
     segments: list
     cases: dict
     wakes: list
+    entries: list = field(default_factory=list)
 
     @property
     def wrong(self):
@@ -239,6 +240,20 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
         wakes.append((start, f"{cause} {side}"))
     waking = Intervals((start, start + WAKE) for start, _ in wakes)
 
+    # how long INBAND takes to rise after each entry into its definite region, outside wakes
+    inband = [level - rail for level, rail in zip(outputs[OUTPUTS.index("inband")], half)]
+    rises = [instant for instant in crossings(times, inband, 0.0) if value_at(times, inband, instant + HOLD / 2) > 0]
+    entries = []
+    for start, end in held(DEFINITE["inband"]):
+        if start == -math.inf or start in waking or state(start + COINCIDENT)["off"]:
+            continue
+        if value_at(times, inband, start) > 0:
+            entries.append(0.0)
+            continue
+        rise = next((instant for instant in rises if instant >= start), None)
+        if rise is not None and rise < end:
+            entries.append(rise - start)
+
     # the rules on the finest segments
     derived = settled.edges() + waking.edges()
     for name in OUTPUTS:
@@ -274,7 +289,7 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
         if rules:
             segments.append((start, end, value_at(times, vid, start), high, rules))
 
-    return Judgement(segments, cases, wakes)
+    return Judgement(segments, cases, wakes, entries)
 
 
 def function_errors(table):

@@ -23,6 +23,10 @@ def function(folder):
         print(f"wake at {instant * 1e6:.4f} us, {kind}")
     for interval in wrong[:SHOWN_ERRORS]:
         print(interval.describe())
+    if judgement.entries:
+        print(f"inband_entry_ns = {max(judgement.entries) * 1e9:.6g}")
+    else:
+        print("INBAND never rose after an entry into the band")
     print(f"wrong_ns = {sum(interval.length for interval in wrong) * 1e9:.6g}")
     print(f"flag_errors = {len(wrong)}")
 

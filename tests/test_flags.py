@@ -161,6 +161,25 @@ class Rule(unittest.TestCase):
                     else:
                         self.assertEqual(found, [])
 
+    def test_entry_time_is_the_slowest_rise_after_entering(self):
+        # entries at 100.5 ns (from above, INBAND 30 ns late) and 400.5 ns (from below, 12 ns late), in both orders
+        for first, second in ((30 * NS, 12 * NS), (12 * NS, 30 * NS)):
+            with self.subTest(first=first):
+                step = vid(0.15, (100 * NS, 0.0), (300 * NS, -0.15), (400 * NS, 0.0))
+                inband = logic(0, (100.5 * NS + first, 1), (301 * NS, 0), (400.5 * NS + second, 1))
+                above = logic(1, (110 * NS, 0))
+                below = logic(0, (310 * NS, 1), (410 * NS, 0))
+                judgement = judged(record(600 * NS, step, above=above, below=below, inband=inband))
+                self.assertEqual(judgement.wrong, [])
+                self.assertEqual(len(judgement.entries), 2)
+                self.assertAlmostEqual(max(judgement.entries) / NS, 30, delta=0.1)
+                self.assertAlmostEqual(min(judgement.entries) / NS, 12, delta=0.1)
+
+    def test_entry_with_inband_already_high_takes_no_time(self):
+        step = vid(0.1, (100 * NS, 0.0))
+        judgement = judged(record(300 * NS, step, inband=logic(1)))
+        self.assertEqual(judgement.entries, [0.0])
+
     def test_all_low_while_waking(self):
         wakes = {"PD release": {"pd": logic(1, (500 * NS, 0))},
                  "bias return": {"ibias": Pwl((0.0, 0.0), (500 * NS, 0.0), (500.1 * NS, 10e-6))}}
