@@ -70,19 +70,19 @@ Xlb_n118 0 below_n118 0 0 vdd vdd qb_n118 sky130_fd_sc_hd__dfxtp_1
 Xli_n118 0 inband_n118 0 0 vdd vdd qi_n118 sky130_fd_sc_hd__dfxtp_1
 Evid_n118 vid_n118 0 inp_n118 inn_n118 1
 
-* gear with a 1 ns maximum step, since halving it moves no start-up time or false flag
+* gear with a 2 ns maximum step: halving it moved the start-up times by under 2 ns and flagged nothing new
 .options method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
-tran 1n 7.5u 0 1n
+tran 1n 7.5u 0 2n
 wrdata startup.txt v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
 alterparam cold=1
 reset
 save v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
-tran 1n 4.5u 0 1n
+tran 1n 4.5u 0 2n
 wrdata startup_cold.txt v(vdd) v(pd) v(vid_p75) v(above_p75) v(below_p75) v(inband_p75) v(vid_n75) v(above_n75) v(below_n75) v(inband_n75) v(vid_p118) v(above_p118) v(below_p118) v(inband_p118) v(vid_n118) v(above_n118) v(below_n118) v(inband_n118)
 .endc
 .end
