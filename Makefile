@@ -110,10 +110,17 @@ window-cm: netlist
 	done; done | $(POINT)
 	$(PYTHON) scripts/run_tables.py window-cm window-cm $(RUNS)/window_cm/*/
 
-# the rows that the drawn blocks move, on the schematic and with the three blocks extracted
+# the rows that the drawn blocks move, on the schematic, with the three blocks extracted, and with each alone
 COMPARED := threshold tempco delay loop startup
+ALONE := threshold delay
+ALONE_CORNERS := tt,ss_hot,fs_hot
 extracted-compare: netlist layout
 	@status=0; \
 	signoff sim -j 3 --samples 0 signoff/window.toml $(COMPARED) --corner $(subst $(space),$(comma),$(CORNERS)) --schematic --out $(RUNS)/compare_schematic || status=1; \
 	signoff sim -j 3 --samples 0 signoff/window.toml $(COMPARED) --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RUNS)/compare_extracted || status=1; \
-	$(PYTHON) scripts/run_tables.py extracted extracted-compare $(RUNS)/compare_schematic $(RUNS)/compare_extracted && exit $$status
+	for block in $(DRAWN:wc_%=%); do \
+	  others=$$(for other in $(DRAWN:wc_%=%); do [ $$other = $$block ] || printf -- '-D %s_layout= ' $$other; done); \
+	  signoff sim -j 3 --samples 0 signoff/window.toml $(ALONE) --corner $(ALONE_CORNERS) $$others --out $(RUNS)/compare_$$block || status=1; \
+	done; \
+	$(PYTHON) scripts/run_tables.py extracted extracted-compare $(RUNS)/compare_schematic $(RUNS)/compare_extracted \
+	  $(DRAWN:wc_%=$(RUNS)/compare_%) && exit $$status

@@ -13,6 +13,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "75/20", "89/44", "83/44"}
 WIDTH = 800
+MIN_HEIGHT = 120
 
 
 def render(gds, png):
@@ -24,9 +25,10 @@ def render(gds, png):
     view.max_hier()
     for layer in view.each_layer():
         layer.visible = layer.source_layer >= 0 and f"{layer.source_layer}/{layer.source_datatype}" in SHOWN
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(MIN_HEIGHT, round(WIDTH * box.height() / box.width()))
+    view.resize(WIDTH, height)
     view.zoom_fit()
-    box = view.box()
-    height = max(1, round(WIDTH * box.height() / box.width()))
     view.save_image(str(png), WIDTH, height)
 
 

@@ -380,8 +380,11 @@ def extracted_in(folder):
 
 
 def extracted(folders, drawn=None):
-    """Each row at each corner on the schematic and with the drawn blocks extracted, and the difference."""
-    if len(folders) != 2:
+    """Each row at each corner on the schematic and with the drawn blocks extracted, and the difference.
+
+    Folders after the first two hold one drawn block extracted each; a second table gives what each costs alone.
+    """
+    if len(folders) < 2:
         raise RunError("the extracted table takes a schematic folder and an extracted folder")
     drawn = drawn_blocks(CONFIGS["extracted"]) if drawn is None else drawn
     if extracted_in(folders[0]):
@@ -390,7 +393,7 @@ def extracted(folders, drawn=None):
         raise RunError(f"{folders[1]} simulates {', '.join(extracted_in(folders[1])) or 'nothing'} extracted, not {', '.join(sorted(drawn))}")
     rows = rows_of(CONFIGS["extracted"])
     found = [{}, {}]
-    for side, folder in enumerate(folders):
+    for side, folder in enumerate(folders[:2]):
         for name, corner, parameters, value in values(folder):
             if name in EXTRACTED_ROWS and not parameters:
                 found[side][(name, corner)] = value
@@ -410,7 +413,40 @@ def extracted(folders, drawn=None):
             body.append([name, corner, limit_text(rows[name]), cell(pair[0], 2), cell(pair[1], 2) + (" (missed)" if missed else ""),
                          f"{pair[1] - pair[0]:+.2f}"])
     header = ["Row", "Corner", "Limit", "Schematic", "Extracted", "Extracted - schematic"]
-    return list_table(header, body), misses, absent
+    lines = list_table(header, body)
+    if len(folders) > 2:
+        alone, missing = each_block(folders[2:], found[0])
+        lines += ["", *alone]
+        absent += missing
+    return lines, misses, absent
+
+
+def each_block(folders, schematic):
+    """The change of each row from the schematic with one drawn block extracted at a time."""
+    blocks, found = [], []
+    for folder in folders:
+        single = extracted_in(folder)
+        if len(single) != 1:
+            raise RunError(f"{folder} simulates {', '.join(single) or 'nothing'} extracted, not one block")
+        blocks.append(single[0])
+        found.append({(name, corner): value for name, corner, parameters, value in values(folder)
+                      if name in EXTRACTED_ROWS and not parameters})
+    keys = list(dict.fromkeys(key for one in found for key in one))
+    body, absent = [], []
+    for name, corner in sorted(keys, key=lambda key: (EXTRACTED_ROWS.index(key[0]), key[1])):
+        if (name, corner) not in schematic:
+            absent.append(f"{name} at {corner} (schematic)")
+            continue
+        line = [name, corner, cell(schematic[(name, corner)], 2)]
+        for block, one in zip(blocks, found):
+            if (name, corner) in one:
+                line.append(f"{one[(name, corner)] - schematic[(name, corner)]:+.2f}")
+            else:
+                line.append("not run")
+                absent.append(f"{name} at {corner} ({block} alone)")
+        body.append(line)
+    header = ["Row", "Corner", "Schematic", *(f"{block} alone - schematic" for block in blocks)]
+    return list_table(header, body), absent
 
 
 TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted}

@@ -325,6 +325,31 @@ class Extracted(unittest.TestCase):
             _, _, absent = tables.extracted(folders, drawn=["wc_core"])
             self.assertIn("loop_pm at ss_hot (extracted)", absent)
 
+    def test_each_block_alone(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_pair(name, [("delay_upper", "tt", 9.0), ("thr_upper", "tt", 99.4)],
+                                      [("delay_upper", "tt", 10.5), ("thr_upper", "tt", 99.2)],
+                                      netlists=((), ("wc_core", "wc_out")))
+            for block, lines in (("wc_out", [("delay_upper", "tt", 10.25)]), ("wc_core", [("delay_upper", "tt", 8.75)])):
+                folder = Path(name) / block
+                write_values(folder, lines)
+                (folder / "netlists").mkdir()
+                (folder / "netlists" / f"{block}.spice").touch()
+                folders.append(str(folder))
+            text, _, absent = tables.extracted(folders, drawn=["wc_core", "wc_out"])
+            self.assertIn("     - wc_out alone - schematic", text)
+            self.assertEqual(self.cells(text[text.index("     - wc_core alone - schematic"):], "delay_upper", "tt"),
+                             ["9.00", "+1.25", "-0.25"])
+            self.assertNotIn("thr_upper at tt (wc_core alone)", absent)
+
+    def test_block_folder_with_two_blocks_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            folders = self.write_pair(name, [("thr_upper", "tt", 99.5)], [("thr_upper", "tt", 100.0)],
+                                      netlists=((), ("wc_core", "wc_out")))
+            folders.append(folders[1])
+            with self.assertRaisesRegex(tables.RunError, "not one block"):
+                tables.extracted(folders, drawn=["wc_core", "wc_out"])
+
     def test_one_folder_fails(self):
         with self.assertRaisesRegex(tables.RunError, "schematic folder and an extracted folder"):
             tables.extracted(["only"])
