@@ -99,3 +99,28 @@ READY and the outputs during the supply ramp
 --------------------------------------------
 
 READY rose at a supply of 0.55 to 0.99 V, when the master copy beat the weak pull-up before the loop worked, so flags read wrong for up to 0.9 us (review of the first cut, schematic, commit caa64b2). A supply-good term now joins the bias-good terms: SA sits one PMOS LVT gate drop below VDD and pulls SB low through an NMOS once VDD exceeds the sum of the two thresholds. Even with READY held low, ABOVE and BELOW read above half the supply from 0.40 to 0.58 V at fs_hot (start-up testbench run with signoff sim on the schematic, working tree of 2026-12-25), where the standard PMOS of the READY inverter could not hold READYB high against the leakage of the fast NMOS. The READY and timer inverters now have PMOS LVT pull-ups with weak NMOS, and the output pull-downs on READYB are NMOS LVT of W = 1.26 um, so the outputs stay low from 0.4 V at every locked corner (row startup_false).
+
+Hold capacitor over the MIM generator's limit
+---------------------------------------------
+
+CX was one MIM capacitor of 36 um square, but Magic's generator draws at most 30 um a side. It is now four 18 um units of the same total area in the schematic and the layout, which adds about 1% of capacitance through the perimeter term. The loop testbench gave a phase margin of 65.6 degrees at tt with the four units, against 65.4 with one (signoff sim on the schematic with wire loads, working tree of 2026-12-25).
+
+A drawing built twice
+---------------------
+
+The second build of a block failed to write its GDS, and in wc_out it placed every device twice, because the script's first step loads NAME.mag and the previous build had saved one in build/gds without its generated subcells. The Makefile rule now deletes the old .mag with the old GDS, and each script deletes it before it starts. A procedure named snap in an early wc_core script replaced Magic's own snap command and broke the device generator, so the scripts name none of their procedures after a Magic command.
+
+Tap contacts on abutting rings
+------------------------------
+
+In the first wc_core layout the tap rings of a dummy and its neighbour abut, and contacts drawn on both abutting sides merged into one local-interconnect contact longer than the rules allow. Only the outer sides of each row now carry contacts, and the abutting sides share the ring's local interconnect.
+
+INBAND entry with wc_out drawn
+------------------------------
+
+The first wc_out layout failed the function testbench at ss_hot with two flag errors, where INBAND rose 42.1 ns after the input entered the band against the 40 ns that the check gives it (signoff sim with wc_out extracted, working tree of 2026-12-25). The wiring of UP, UPB, NB and HD had added 15 fF to HD, of which 7.8 fF is the MIM generator's own plate parasitic, and lengthened the hold. The loads now sit beside their drivers and those nets are short, which brought the entry to 38.0 ns at ss_hot with the three blocks extracted (inband_entry_ns of the function testbench, signoff sim on commit 2039a52).
+
+A smaller hold capacitor
+------------------------
+
+With 2 ns left of the entry allowance, XCH was cut from 9 um to 8 um square. The hold in the wc_out testbench fell from 20.1 to 17.1 ns at ss_hot and the entry to 33.4 ns (signoff sim with the three blocks extracted, working tree of 2026-12-25). Jumps across the band to +/-115 mV, added to the function testbench then, gave INBAND runts of 0.4 ns at fs_hot and 1.1 ns at ff_hot, 23 ns after the jump, because at ff_hot the far side has only 13 mV of overdrive and decides late. The 9 um capacitor passes those jumps at ss_hot, fs_hot and ff_hot, so it is kept. Its hold at ff_hot is 16.4 ns, against the 13.4 ns of the 8 um one that fell about 1.1 ns short there, so the hold has about 2 ns to spare on each side: against the far side's decision at ff_hot and against the entry allowance at ss_hot. Shortening the entry further needs a faster detector of the far side, not a smaller capacitor.

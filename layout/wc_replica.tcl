@@ -150,9 +150,10 @@ foreach {instance gate drain} {xdn1 VSS VSS xnr7a RG5 X xnr7b RG5 X xnr5 RG5 RG5
 }
 set y [row $y VSS {VSS RG5 X} $devices]
 
-# pmos mirror, the RD1 pair outside the RD2 pair so both share the centre
+# pmos mirror in the core's order, each copy left of its diode (PR3 PR1 PR5 PR2), so a linear
+# gradient shifts the copy onto X and the copy onto RG5 alike, as it does P3 and P5 in the core
 set devices {}
-foreach {instance gate drain} {xdm1 VDD VDD xpr1 RD1 RD1 xpr2 RD2 RD2 xpr5 RD2 RG5 xpr3 RD1 X xdm2 VDD VDD} {
+foreach {instance gate drain} {xdm1 VDD VDD xpr3 RD1 X xpr1 RD1 RD1 xpr5 RD2 RG5 xpr2 RD2 RD2 xdm2 VDD VDD} {
     lappend devices [list $instance pfet_01v8_lvt 9 3 VDD $gate $drain]
 }
 set pmos_y $y
