@@ -1,0 +1,47 @@
+Layout
+======
+
+wc_core, wc_replica and wc_out are drawn in Magic. Each is typed out by a short Tcl script in layout/ that places the kit's devices from Magic's generator and draws its own wiring, and ``make layout`` runs the scripts in batch into build/gds. layout/draw.tcl holds the few drawing steps that the three scripts share (a device placed by its corner, a box, a port label). Every device sits in its own tap ring, substrate rings tied to VSS and n-well rings to VDD, and every port is labelled on metal in the top cell in the schematic's port order. wc_ea, wc_bias and the top level are not drawn yet.
+
+Each drawn block has its own configuration of kind analog (signoff/wc_core.toml, signoff/wc_replica.toml, signoff/wc_out.toml) with DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen against the schematic without its estimated wire loads, and one function row on the block alone at the five locked corners. The window run simulates the three blocks extracted together (capacitance only, to the substrate and between nets), so every row of the specification holds on them.
+
+wc_core
+-------
+
+.. image:: layout_wc_core.png
+
+Three rows, from the bottom: the NMOS ratio units, the PMOS mirror units and the input pair.
+
+- The input pair is one eight-finger nfet_01v8_lvt of W = 6.75 um a finger and L = 3.6 um, with the fingers in the order A A B B B B A A between TAIL stripes, so XM1 is two equal halves at the ends around XM2, with a dummy at each end. D1 and D2 leave the pair on metal3 at mirrored positions.
+- The six PMOS mirror units (two fingers of 10.05 um each) run P3 P1 P4 P5 P2 P6 with a dummy at each end. Each diode lies between its two copies and the D2 group repeats the D1 group, so a linear gradient shifts P3 and P5 alike, which UP compares, and P4 and P6 alike, which DN compares.
+- The eight NMOS ratio units (two fingers of 1.125 um each, so every unit has its own drain stripe) run N6 N7 N6 N4 N5 N7 N7 N6 with a dummy at each end. Each diode sits exactly at the centroid of its three copies, which no mirror-symmetric order of eight units achieves.
+- UP, DN, G4 and G5 drop straight from the mirror row to the ratio row on metal3, and D1 and D2 are the only long nets.
+
+wc_replica
+----------
+
+.. image:: layout_wc_replica.png
+
+Four rows of single-finger units under the capacitor, with metal2 trunks at the left and a metal3 bus of each row's nets above it.
+
+- The tail row holds the two master diodes (M), the ten main tail units (T) and the two replica tail units (S), all W = 6 um and L = 0.75 um, in the order T T T S T T M M T T S T T T with a dummy at each end, so the three groups share one centroid.
+- The replica pair is drawn as the main pair, A B B A with dummies, each device as two units of W = 6 um at L = 8 um.
+- The ratio units run NR7A NR7B NR5 NR7C between dummies. One diode and three copies cannot share a centroid in one row of four, so the diode lies 0.67 of a pitch from it.
+- The PMOS mirror runs PR3 PR1 PR5 PR2 between dummies, each copy left of its diode as in the core, so a gradient shifts the copy onto X and the copy onto RG5 alike.
+- CX is a 2 x 2 array of 18 um MIM units, bottom plates on VSS (metal3) and top plates joined on metal4 to X.
+
+wc_out
+------
+
+.. image:: layout_wc_out.png
+
+All 44 devices stand in one row, one finger each, with the hold capacitor XCH at the right end. Source and drain stripes rise on metal2 into a metal3 channel above the row, and most gates and the body taps fall into a channel below it. Nets found in both channels cross the row on metal4. The first inverter of UP, the trip reference and the first inverter of DN stand side by side in the same order (NMOS, PMOS, header) and orientation, because VTRIP matches the inverters' trip only if they are drawn alike. Their gates are reached at the top pads, so UP, DN and VTRIP never leave the top channel. Loads sit beside their drivers, and the nets that set the delays (UP, DN, UPB, DNB, NB, HD) take the tracks next to the row.
+
+Size and wiring
+---------------
+
+.. layout: figures of the CI run
+
+.. end of layout
+
+The planted layout fault (tests/faults/core_ratio_unit_misplaced.patch) types the third NMOS ratio unit of wc_core as N7 instead of N6, so UP gets four ratio units and DN two. The LVS check of signoff/wc_core.toml catches it.

@@ -9,29 +9,33 @@ An NMOS LVT pair splits the tail current Ib into I1 and I2. Equal PMOS LVT mirro
 That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A replica pair, identical to the main pair and loaded by the same mirrors, is driven by the window voltage WINP - WINN = 100 mV. Its balance node X is the replica of UP. A five-transistor error amplifier compares X with VTRIP, the trip voltage of the first output inverter, and steers the current of the tail master diode whose gate VTG is shared by the replica and main tails. The main pair thus trips where the replica balances, at the window voltage, whatever the mobility and the device law.
 
 ```
-  INP, INN ----> wc_core ------ UP, DN ------> wc_out ----> ABOVE, BELOW, INBAND
+  INP, INN ----> wc_core* ----- UP, DN ------> wc_out* ---> ABOVE, BELOW, INBAND
                     ^                           |   ^
                     | TAIL                VTRIP |   | READY, PDB
                     |                           v   |
-  WINP, WINN --> wc_replica ------ X -------> wc_ea |
+  WINP, WINN --> wc_replica* ----- X -------> wc_ea |
                     ^                           |   |
                     +---------- VTG <-----------+   |
                     ^                           ^   |
                     | I0 into VTG               | PB|
   IBIAS, PD ----> wc_bias ----------------------+---+
+
+  * drawn in Magic and simulated extracted
 ```
 
-| Leaf | Contents |
-|---|---|
-| wc_core | main pair, PMOS diodes and mirrors, NMOS 3:1 mirrors |
-| wc_replica | replica pair and its mirrors to X, CX on X, tail master diode ND, main and replica tail sinks |
-| wc_ea | five-transistor error amplifier with a PMOS LVT pair, output current into VTG |
-| wc_out | first inverters, shorted trip reference with its power-down header, power-down pull-downs, output gates |
-| wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches |
+| Leaf | Contents | Layout |
+|---|---|---|
+| wc_core | main pair, PMOS diodes and mirrors, NMOS 3:1 mirrors | drawn |
+| wc_replica | replica pair and its mirrors to X, CX on X, tail master diode ND, main and replica tail sinks | drawn |
+| wc_ea | five-transistor error amplifier with a PMOS LVT pair, output current into VTG | not drawn |
+| wc_out | first inverters, shorted trip reference with its power-down header, power-down pull-downs, output gates | drawn |
+| wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches | not drawn |
 
 The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and READY falls within about 20 ns of a lost IBIAS (a probe testbench run with signoff sim on the schematic, working tree of 2026-12-25), before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up. Its falling edge, which is the exit delay, passes through a single NOR gate.
 
 Each leaf is an xschem schematic built from the kit's symbols, so junction areas come from the symbols. The schematic xschem/NAME.sch is typed out by scripts/schematic.py from the device table xschem/NAME.devices, which is a hand-written SPICE subcircuit with the reason for each size beside the device. Matched and ratioed devices are separate unit instances. The top level, spice/wc_top.spice, is hand-written SPICE.
+
+wc_core, wc_replica and wc_out are drawn in Magic, each by a short script in layout/ that places the kit's devices and draws its own wiring (Layout document). The input pairs are common-centroid, the mirror and ratio units stand in rows in a common order with dummies at the ends, and the first inverters and the trip reference are drawn alike side by side. Each drawn block passes DRC and LVS in its own configuration with a function row on the block alone, and the window run simulates the three extracted together, with wc_ea and wc_bias as schematics with estimated wire loads.
 
 ## Ports
 
@@ -100,10 +104,11 @@ Rows that are not met yet, the cases that miss at the crossings outside the lock
 
 ## Set-up and use
 
-The project needs ngspice, xschem, Python 3 and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which holds every figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the open-items list.
+The project needs ngspice, xschem, Magic, Python 3 and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which holds every figure to the specification and runs KLayout, Magic and netgen on the drawn blocks. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the open-items list.
 
 ```
 make          # netlists the leaves and runs the threshold, delay and function testbenches at tt
+make layout   # the GDS of the drawn blocks, from their scripts, into build/gds
 make check    # the test command: unit tests, then signoff run on each configuration in signoff/
 ```
 
@@ -114,6 +119,8 @@ make crossings     # the short testbenches at the crossings that the locked corn
 make mismatch      # 200 mismatch samples of the thresholds at tt, and 50 at sf
 make delay-sweep   # exit delay against overdrive at tt and fs_hot
 make window-cm     # thresholds against the window's and the inputs' common mode
+make extracted-compare  # the rows moved by the drawn blocks, on the schematic and extracted
+make layout-png    # the layout images of doc/, from the built GDS (KLayout's Python module in $PYTHON_EXE)
 ```
 
 ## Documents
@@ -126,6 +133,8 @@ The documents of the project are in doc/.
 | Operating points | headroom margins and loop operating point at every corner |
 | Corner crossings | the crossings of supply, process, temperature and passives that the sign-off corners leave out |
 | Characterisation | mismatch of 200 samples, delay against overdrive, and the window's common mode |
+| Layout | the drawn blocks: floorplans, unit orders, size and wiring capacitance |
+| Extracted against schematic | each row on the schematic and with the drawn blocks extracted |
 | Design failures | design failures met, with cause and fix |
 | Pair headroom at 1.3 V common mode | the attempts behind the open headroom row (in doc/attempts) |
 
