@@ -49,10 +49,17 @@ layout-png: layout
 test: netlist
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# the drawn blocks' configurations are short, so they run on one core each beside the window run
 signoff: netlist layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@status=0; \
+	for config in $(filter-out signoff/window.toml,$(CONFIGS)); do \
+	  signoff run -j 1 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	signoff run signoff/window.toml > build/signoff-window.log 2>&1; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 check: test signoff
