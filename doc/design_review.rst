@@ -56,7 +56,7 @@ Findings on the first plan
      - serious
      - A start-up bench with inputs at the band centre and far outside passes with the loop dead or still slewing.
      - Four instances at +/-75 mV and +/-118 mV, and valid_us is the last instant at which any flag is wrong.
-     - startup; the planted fault that swaps the error amplifier inputs
+     - startup; the planted fault that swaps the error amplifier inputs, which thr_upper catches
      - exists
    * - R8
      - moderate
