@@ -14,6 +14,21 @@ Rinn sn inn 1k
 * half the supply, the logic level of the outputs
 Ehalf half 0 vdd 0 0.5
 
+* A drawn block's devices are renumbered in its extracted netlist, so the operating points
+* are read from twins: each twin has its original's size and sees its original's terminal
+* voltages through ideal sources, so it carries the same current and has the same VDSAT
+* whether the original is drawn or not. The twins load nothing.
+Ed1 twin_d1 0 xdut.xcore.d1 0 1
+Ed2 twin_d2 0 xdut.xcore.d2 0 1
+Etail twin_tail 0 xdut.tail 0 1
+Etrip twin_trip 0 xdut.vtrip 0 1
+XTM1 twin_d1 inp twin_tail 0 sky130_fd_pr__nfet_01v8_lvt W=27 L=3.6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
++ nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+XTM2 twin_d2 inn twin_tail 0 sky130_fd_pr__nfet_01v8_lvt W=27 L=3.6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
++ nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+XTRN twin_trip twin_trip 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 save v(above) v(below) v(half) v(xdut.vtg) v(xdut.tail) v(xdut.vtrip) v(xdut.x)
 
@@ -44,12 +59,12 @@ end
 let ea_margin_mv = 1000*least
 print ea_margin_mv
 let vtg_mv = 1000*v(xdut.vtg)
-let ib_ua = 1e6*(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
+let ib_ua = 1e6*(@m.xtm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xtm2.msky130_fd_pr__nfet_01v8_lvt[id])
 print vtg_mv
 print ib_ua
 let vtrip_mv = 1000*v(xdut.vtrip)
 let x_offset_mv = 1000*(v(xdut.x) - v(xdut.vtrip))
-let ref_ua = 1e6*@m.xdut.xout.xmrn.msky130_fd_pr__nfet_01v8_lvt[id]
+let ref_ua = 1e6*@m.xtrn.msky130_fd_pr__nfet_01v8_lvt[id]
 print vtrip_mv
 print x_offset_mv
 print ref_ua
@@ -85,8 +100,8 @@ foreach tag 10 11 13
   * upper edge
   alter Vid dc = $upper
   op
-  let m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m1 = @m.xtm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xtm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let least = m1
   if m2 lt least
     let least = m2
@@ -98,8 +113,8 @@ foreach tag 10 11 13
   * lower edge
   alter Vid dc = $lower
   op
-  let m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let m2 = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m1 = @m.xtm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xtm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let least = m1
   if m2 lt least
     let least = m2

@@ -124,3 +124,8 @@ A smaller hold capacitor
 ------------------------
 
 With 2 ns left of the entry allowance, XCH was cut from 9 um to 8 um square. The hold in the wc_out testbench fell from 20.1 to 17.1 ns at ss_hot and the entry to 33.4 ns (signoff sim with the three blocks extracted, working tree of 2026-12-25). Jumps across the band to +/-115 mV, added to the function testbench then, gave INBAND runts of 0.4 ns at fs_hot and 1.1 ns at ff_hot, 23 ns after the jump, because at ff_hot the far side has only 13 mV of overdrive and decides late. The 9 um capacitor passes those jumps at ss_hot, fs_hot and ff_hot, so it is kept. Its hold at ff_hot is 16.4 ns, against the 13.4 ns of the 8 um one that fell about 1.1 ns short there, so the hold has about 2 ns to spare on each side: against the far side's decision at ff_hot and against the entry allowance at ss_hot. Shortening the entry further needs a faster detector of the far side, not a smaller capacitor.
+
+Operating points lost with the blocks drawn
+-------------------------------------------
+
+The first CI run with the three blocks extracted (clean clone of commit 866c8fa) voided every run of the headroom testbench, because it read VDS, VDSAT and the drain current of the main pair and of the trip reference from the devices by name, and an extracted netlist renumbers its devices. The testbench now reads them from twins: bench devices of the same size whose terminals copy the originals' node voltages through ideal sources. On the schematic at ss_cold the twins give the same margins as the devices themselves to 0.002 mV and the same tail current to 0.001 uA (signoff sim of the headroom testbench before and after, working tree of 2026-12-25).
