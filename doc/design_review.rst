@@ -120,7 +120,7 @@ A second reading of the plan worked three more cases by hand. Each was run on th
 Review of the first cut
 -----------------------
 
-The landed first cut was run whole, its leaves and testbenches were read, and its waveforms were looked at in four corners. Every binding row was met on the schematic, and the faults below lie in states that no row checked. The figures of the failing cases come from that review, schematic with fixed seeds, on the first cut (commit caa64b2). The covering rows are met in the CI run of commit 6ea8f5f (schematic), as the README results table shows.
+The landed first cut was run whole, its leaves and testbenches were read, and its waveforms were looked at in four corners. Every binding row was met on the schematic, and the faults below lie in states that no row checked. The figures of the failing cases come from that review, schematic with fixed seeds, on the first cut (commit caa64b2). The covering rows are met in the CI run of commit 6ea8f5f (schematic), and again in the CI run of commit 1a5ca32 with wc_core, wc_replica and wc_out extracted, which the README results table shows.
 
 .. list-table::
    :header-rows: 1

@@ -54,51 +54,51 @@ All three outputs are low while PD is high or no tail current flows (READY low),
 
 ## Results
 
-Every figure below is a simulation of the schematic with estimated wire loads, with every analog block as transistors. No block is drawn yet, so nothing here is extracted. The rows are those of the specification and the project's own rows in signoff/window.toml, at the five corners of the sign-off (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C or 125 C, ff at 1.98 V and -40 C or 125 C, with the passives at their matching extremes).
+Every figure below is a simulation of the whole circuit on transistors, with wc_core, wc_replica and wc_out extracted from their layouts (wiring capacitance to the substrate and between nets) and wc_ea and wc_bias as schematics with estimated wire loads. The rows are those of the specification and the project's own rows in signoff/window.toml, at the five corners of the sign-off (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C or 125 C, fs and ff at 1.62 V or 1.98 V and 125 C, with the passives at their matching extremes).
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from .ci/run on a clean clone of commit 6ea8f5f (signoff run signoff/window.toml).
+Figures from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | fs_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | <= 0 | 0 |  |  |  |  | schematic |
-| function | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| thr_upper | >= 88 and <= 112 mV | 99.4 | 98.8 | 100.8 | 101.4 | 102.1 | schematic |
-| thr_lower | >= -112 and <= -88 mV | -99.2 | -95.8 | -100.4 | -101 | -101.8 | schematic |
-| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.621 |  |  |  |  | schematic |
-| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.849 |  |  |  |  | schematic |
-| drift_upper | >= -8 and <= 8 mV | 3.197 |  |  |  |  | schematic |
-| drift_lower | >= -8 and <= 8 mV | -3.192 |  |  |  |  | schematic |
-| delay_upper | <= 20 ns | 8.851 | 6.598 | 13.23 | 13.97 | 13.06 | schematic |
-| delay_lower | <= 20 ns | 8.893 | 6.659 | 13.29 | 14.01 | 13.1 | schematic |
-| loop_pm | >= 50 deg | 65.35 | 73.85 | 80.54 | 81.2 | 81.32 | schematic |
-| startup | <= 3 us | 1.891 | 2.149 | 2.045 | 1.956 | 1.64 | schematic |
-| supply_current | <= 300 uA | 253.2 |  |  |  |  | schematic |
+| function_tt | <= 0 | 0 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| function | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
+| thr_upper | >= 88 and <= 112 mV | 99.2 | 99 | 100 | 100.6 | 101.5 | wc_core, wc_out, wc_replica extracted |
+| thr_lower | >= -112 and <= -88 mV | -99 | -96 | -99.65 | -100.4 | -101.2 | wc_core, wc_out, wc_replica extracted |
+| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 4.033 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.412 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| drift_upper | >= -8 and <= 8 mV | 2.393 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| drift_lower | >= -8 and <= 8 mV | -2.213 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| delay_upper | <= 20 ns | 9.958 | 7.863 | 15.09 | 15.54 | 14.33 | wc_core, wc_out, wc_replica extracted |
+| delay_lower | <= 20 ns | 10.1 | 8.139 | 15.28 | 15.65 | 14.4 | wc_core, wc_out, wc_replica extracted |
+| loop_pm | >= 50 deg | 64.87 | 73.96 | 81.25 | 81.86 | 82.06 | wc_core, wc_out, wc_replica extracted |
+| startup | <= 3 us | 1.895 | 2.155 | 2.052 | 1.963 | 1.644 | wc_core, wc_out, wc_replica extracted |
+| supply_current | <= 300 uA | 252.5 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 | model_error | <= 3 mV | not run | not run | not run | not run | not run | none |
-| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99.4 | 120.6 (missed) | 101.6 | 101.4 | 102.2 | schematic |
-| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -99 | -81.6 (missed) | -100.4 | -101 | -101.8 | schematic |
-| delay_upper_fast (stretch) | <= 10 ns | 8.851 | 6.598 | 13.23 (missed) | 13.97 (missed) | 13.06 (missed) | schematic |
-| delay_lower_fast (stretch) | <= 10 ns | 8.893 | 6.659 | 13.29 (missed) | 14.01 (missed) | 13.1 (missed) | schematic |
-| thr_upper_symmetric | >= 88 and <= 112 mV | 99.2 | 96.6 | 100.6 | 101.2 | 102 | schematic |
-| thr_lower_symmetric | >= -112 and <= -88 mV | -99.2 | -96.6 | -100.6 | -101.2 | -102 | schematic |
-| pair_headroom_cm10 | >= 0 mV | 424.3 | 103.1 | 310.8 | 517.5 | 785.4 | schematic |
-| pair_headroom | >= 0 mV | 336.3 | 18.91 | 223.8 | 430.3 | 698 | schematic |
-| pair_headroom_cm13 | >= 0 mV | 159.9 | -105.8 (missed) | 51.27 | 255.3 | 522.5 | schematic |
-| tail_headroom | >= 0 mV | 150.4 | 82.05 | 196.4 | 192.4 | 233.1 | schematic |
-| ea_headroom | >= 0 mV | 432.4 | 140.3 | 268.3 | 55.06 | 175.6 | schematic |
-| wake | <= 3 us | 1.247 | 1.285 | 1.403 | 1.435 | 1.2 | schematic |
-| cold_wake | <= 3 us | 1.242 | 1.271 | 1.399 | 1.435 | 1.2 | schematic |
-| startup_false | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| supply_samples, worst of 30 samples | <= 300 uA | 270.1 |  |  |  |  | schematic |
-| startup_samples, worst of 30 samples | <= 3 us | 2.153 |  |  |  |  | schematic |
-| cold_wake_samples, worst of 30 samples | <= 3 us | 1.508 |  |  |  |  | schematic |
+| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99.2 | 121.8 (missed) | 100.8 | 100.6 | 101.6 | wc_core, wc_out, wc_replica extracted |
+| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -98.8 | -81.8 (missed) | -99.4 | -100.4 | -101.3 | wc_core, wc_out, wc_replica extracted |
+| delay_upper_fast (stretch) | <= 10 ns | 9.958 | 7.863 | 15.09 (missed) | 15.54 (missed) | 14.33 (missed) | wc_core, wc_out, wc_replica extracted |
+| delay_lower_fast (stretch) | <= 10 ns | 10.1 (missed) | 8.139 | 15.28 (missed) | 15.65 (missed) | 14.4 (missed) | wc_core, wc_out, wc_replica extracted |
+| thr_upper_symmetric | >= 88 and <= 112 mV | 99 | 96.8 | 99.8 | 100.6 | 101.4 | wc_core, wc_out, wc_replica extracted |
+| thr_lower_symmetric | >= -112 and <= -88 mV | -99 | -96.8 | -99.8 | -100.6 | -101.4 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom_cm10 | >= 0 mV | 425.2 | 101.9 | 313.9 | 521.4 | 788.4 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom | >= 0 mV | 337.2 | 17.73 | 226.9 | 434.2 | 701.1 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom_cm13 | >= 0 mV | 160.9 | -108.3 (missed) | 53.87 | 259.2 | 525.5 | wc_core, wc_out, wc_replica extracted |
+| tail_headroom | >= 0 mV | 149.9 | 79.93 | 197 | 193 | 234.3 | wc_core, wc_out, wc_replica extracted |
+| ea_headroom | >= 0 mV | 433 | 139.5 | 262.4 | 49.91 | 171.5 | wc_core, wc_out, wc_replica extracted |
+| wake | <= 3 us | 1.257 | 1.295 | 1.417 | 1.446 | 1.208 | wc_core, wc_out, wc_replica extracted |
+| cold_wake | <= 3 us | 1.251 | 1.282 | 1.409 | 1.443 | 1.207 | wc_core, wc_out, wc_replica extracted |
+| startup_false | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
+| supply_samples, worst of 30 samples | <= 300 uA | 290.1 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| startup_samples, worst of 30 samples | <= 3 us | 2.09 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| cold_wake_samples, worst of 30 samples | <= 3 us | 1.443 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 
 <!-- end of results -->
 
-In that run every binding row of the specification but the model row is met on the transistors at every corner it names, and the whole run took 14 min 34 s on 8 cores. The supply current at tt is 253 uA, and 270 uA in the worst of 30 mismatch samples. The slowest exit is 14.0 ns at fs_hot, which leaves 6 ns for the parasitics of the layout. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V. The function row judges every instant of its sequence (direct jumps across the band, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section): a high flag must be justified by the input within the last 20 ns, ABOVE and BELOW must follow within 20 ns and INBAND within 40 ns, and all three may be low only while the IP wakes. The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
+In that run every binding row of the specification but the model row is met at every corner it names, with the three drawn blocks extracted, and the whole of .ci/run took 13 min 52 s on 8 cores. The slowest exit is 15.7 ns at fs_hot, which leaves 4.3 ns of the 20 ns limit; the wiring of the drawn blocks costs 2.2 to 3.7 ns of it, most of it in wc_out (Extracted against schematic). The thresholds lie between 96.0 and 101.5 mV in magnitude. The supply current at tt is 253 uA, and 290 uA in the worst of 30 mismatch samples. The mismatch samples draw each drawn finger and unit on its own, so the sigmas and the worst samples differ from those of the schematic (3.62 and 3.85 mV, and 270 uA, in the CI run of commit 6ea8f5f). The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V. The function row judges every instant of its sequence (direct jumps across the band to +/-150 mV and +/-115 mV, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section): a high flag must be justified by the input within the last 20 ns, ABOVE and BELOW must follow within 20 ns and INBAND within 40 ns, and all three may be low only while the IP wakes. INBAND rises at most 38.0 ns after an entry into the band, at ss_hot (inband_entry_ns of the function testbench in the same run). The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
 
-The stretch delay of 10 ns is missed at the three hot corners, and the stretch thresholds at 1.3 V common mode are missed at ss_cold, where the main pair leaves saturation at the upper trip point (row pair_headroom_cm13). The model row has no figure, because the model is not built yet. The headroom rows hold the margins of the operating-point table.
+The stretch delay of 10 ns is missed at the three hot corners and, by 0.1 ns, on the lower edge at tt, and the stretch thresholds at 1.3 V common mode are missed at ss_cold, where the main pair leaves saturation at the upper trip point (row pair_headroom_cm13). The model row has no figure, because the model is not built yet. The headroom rows hold the margins of the operating-point table.
 
 Rows that are not met yet, the cases that miss at the crossings outside the locked corners, and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
