@@ -1,14 +1,15 @@
-import io
 import os
 import shutil
 import tempfile
 import unittest
-from contextlib import redirect_stdout
 from pathlib import Path
 from unittest import mock
 
 from cuadra_window import block_core
+
 from cuadra_window.waves import MeasureError
+
+from .printed import run_post
 
 SUPPLY = 1.8
 REFERENCE = 1.1
@@ -61,15 +62,7 @@ class Core(unittest.TestCase):
         write(self.folder / "core_dc.txt", "v-sweep", sweep() if dc is None else dc)
 
     def run_post(self):
-        output = io.StringIO()
-        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(self.folder)}), redirect_stdout(output):
-            status = block_core.main()
-        figures = {}
-        for line in output.getvalue().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                figures[name] = float(value)
-        return status, figures
+        return run_post(block_core.main, self.folder)
 
     def test_right_outputs_give_no_error(self):
         self.files()

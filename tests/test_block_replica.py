@@ -1,13 +1,11 @@
-import io
 import math
-import os
 import tempfile
 import unittest
-from contextlib import redirect_stdout
 from pathlib import Path
-from unittest import mock
 
 from cuadra_window import block_replica
+
+from .printed import run_post
 
 UA = 1e-6
 STEP = 6e-6
@@ -34,15 +32,7 @@ def write(folder, table, names=NAMES):
 
 
 def run(folder):
-    output = io.StringIO()
-    with mock.patch.dict(os.environ, {"SIGNOFF_DIR": str(folder)}), redirect_stdout(output):
-        status = block_replica.main()
-    figures = {}
-    for line in output.getvalue().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return status, figures
+    return run_post(block_replica.main, folder)
 
 
 MASTERS = [2 * UA, 4 * UA, 8 * UA, 16 * UA, 32 * UA]
