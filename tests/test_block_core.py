@@ -6,7 +6,6 @@ from pathlib import Path
 from unittest import mock
 
 from cuadra_window import block_core
-
 from cuadra_window.waves import MeasureError
 
 from .printed import run_post
