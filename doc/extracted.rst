@@ -5,7 +5,7 @@ wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/, and
 
 In the run named below, the wiring costs 2.2 to 3.7 ns of exit delay, and the slowest exit is 15.7 ns at fs_hot, 4.3 ns inside the 20 ns limit. wc_out costs most of it (1.5 to 2.5 ns), through the load on UP, DN and the first inverters' outputs, and wc_core 0.7 to 1.1 ns, through D1, D2, G4 and G5. The replica's wiring costs no delay, and 2.3 degrees of phase margin at tt, where the margin is least.
 
-The threshold and temperature testbenches are DC searches, so capacitance does not move a threshold. Their shifts of up to 0.8 mV come from the extracted devices themselves: the replica pair is drawn as two units of W = 6 um where the schematic has one of 12 um, the main pair as fingers of 6.75 um, and the junction areas are those of the drawn diffusion. The replica's units narrow the window by 0.6 to 0.8 mV at the hot corners, which leaves every threshold between 96.0 and 101.5 mV in magnitude. The drift falls by about 1 mV on each edge.
+The threshold and temperature testbenches are DC searches, so capacitance does not move a threshold. Their shifts of up to 0.8 mV come from the extracted devices themselves: the replica pair is drawn as two units of W = 6 um where the schematic has one of 12 um, the main pair as fingers of 6.75 um, and the junction areas are those of the drawn diffusion. The replica's units narrow the window by 0.6 to 0.8 mV at ss_hot and fs_hot (second table), which leaves every threshold between 96.0 and 101.5 mV in magnitude. The drift falls by about 1 mV on each edge.
 
 .. extracted: written by scripts/run_tables.py
 

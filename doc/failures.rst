@@ -129,3 +129,8 @@ Operating points lost with the blocks drawn
 -------------------------------------------
 
 The first CI run with the three blocks extracted (clean clone of commit 866c8fa) voided every run of the headroom testbench, because it read VDS, VDSAT and the drain current of the main pair and of the trip reference from the devices by name, and an extracted netlist renumbers its devices. The testbench now reads them from twins: bench devices of the same size whose terminals copy the originals' node voltages through ideal sources. On the schematic at ss_cold the twins give the same margins as the devices themselves to 0.002 mV and the same tail current to 0.001 uA (signoff sim of the headroom testbench before and after, working tree of 2026-12-25).
+
+Replica mirror in its own order
+-------------------------------
+
+The first wc_replica layout drew its PMOS mirror as PR1 PR2 PR5 PR3, which puts the copy onto X three pitches from its diode and the copy onto RG5 one pitch from its own, so a linear gradient would have moved the replica's balance without moving the core's trip points by the same amount. No simulation shows this, because the models have no gradient; it was found by reading the script against the core's order. The row is now PR3 PR1 PR5 PR2, each copy left of its diode as P3 and P5 are in the core, and the block passed its configuration again (signoff run of signoff/wc_replica.toml, working tree of 2026-12-25).

@@ -139,6 +139,18 @@ proc beside {model nf_left nf_right} {
     return [expr {[ring_half $model $nf_left] + [ring_half $model $nf_right]}]
 }
 
+# a row device with a two-finger dummy abutting each end, its outer ring sides on the rail;
+# returns the half width of the row
+proc dummied_row {instance model x y w l nf rail_y} {
+    place $instance $model $x $y $w $l $nf
+    set shift [beside $model $nf 2]
+    dummy ${instance}dl $model [expr {$x - $shift}] $y $w $l $rail_y left
+    dummy ${instance}dr $model [expr {$x + $shift}] $y $w $l $rail_y right
+    set half [expr {$shift + [ring_half $model 2]}]
+    ring_to $model $half $x $y $rail_y
+    return $half
+}
+
 # rows, from the bottom: nmos ratio units, pmos mirror units, input pair. The gate tracks
 # of the nmos row run below the n-well, which keeps 1 um from the pair's tap ring.
 set x 0
@@ -156,11 +168,7 @@ set up_track [expr {$y_nmos - 2.8}]
 set dn_track [expr {$y_nmos - 3.6}]
 set g4_track [expr {$y_nmos + 2.0}]
 set g5_track [expr {$y_nmos + 2.8}]
-place xn $model $x $y_nmos 1.125 1.8 $nf
-set shift [beside $model $nf 2]
-dummy xndl $model [expr {$x - $shift}] $y_nmos 1.125 1.8 $vss_track left
-dummy xndr $model [expr {$x + $shift}] $y_nmos 1.125 1.8 $vss_track right
-ring_to $model [expr {$shift + [ring_half $model 2]}] $x $y_nmos $vss_track
+set nmos_half [dummied_row xn $model $x $y_nmos 1.125 1.8 $nf $vss_track]
 
 set units {N6 N7 N6 N4 N5 N7 N7 N6}
 array set unit_gate {N4 G4 N6 G4 N5 G5 N7 G5}
@@ -183,7 +191,6 @@ foreach unit $units index {1 3 5 7 9 11 13 15} {
 for {set index 0} {$index <= $nf} {incr index 2} {
     stripe_to $model $nf $x $y_nmos $index $vss_track
 }
-set nmos_half [expr {$shift + [ring_half $model 2]}]
 
 # pmos mirror row P3 P1 P4 P5 P2 P6. Each diode lies between its two copies and the D2
 # group mirrors the D1 group, so a linear gradient shifts P3 and P5 alike (UP compares
@@ -192,12 +199,7 @@ set model pfet_01v8_lvt
 set nf 12
 set vdd_track [expr {$y_pmos - 4.4}]
 set stack_y [expr {$y_pmos - 3.0}]
-place xp $model $x $y_pmos 10.05 1.34 $nf
-set shift [beside $model $nf 2]
-dummy xpdl $model [expr {$x - $shift}] $y_pmos 10.05 1.34 $vdd_track left
-dummy xpdr $model [expr {$x + $shift}] $y_pmos 10.05 1.34 $vdd_track right
-ring_to $model [expr {$shift + [ring_half $model 2]}] $x $y_pmos $vdd_track
-set pmos_half [expr {$shift + [ring_half $model 2]}]
+set pmos_half [dummied_row xp $model $x $y_pmos 10.05 1.34 $nf $vdd_track]
 track [expr {$x - $pmos_half}] [expr {$x + $pmos_half}] $vdd_track
 for {set index 0} {$index <= $nf} {incr index 2} {
     stripe_to $model $nf $x $y_pmos $index $vdd_track
@@ -237,12 +239,7 @@ set d1_track [expr {$y_pair - 0.4}]
 set d2_track [expr {$y_pair + 0.8}]
 set inn_track [expr {$y_pair + 4.6}]
 set inp_track [expr {$y_pair + 5.4}]
-place xm $model $x $y_pair 6.75 3.6 $nf
-set shift [beside $model $nf 2]
-dummy xmdl $model [expr {$x - $shift}] $y_pair 6.75 3.6 $pair_vss left
-dummy xmdr $model [expr {$x + $shift}] $y_pair 6.75 3.6 $pair_vss right
-ring_to $model [expr {$shift + [ring_half $model 2]}] $x $y_pair $pair_vss
-set pair_half [expr {$shift + [ring_half $model 2]}]
+set pair_half [dummied_row xm $model $x $y_pair 6.75 3.6 $nf $pair_vss]
 track [expr {$x - 29.0}] [expr {$x + $pair_half}] $pair_vss
 
 set outer [stripe_x $model $nf $x 0]
