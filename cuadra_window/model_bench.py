@@ -136,8 +136,12 @@ def groups(netlist_text):
 
 # the whole IP: thresholds and operating points
 
-def ip_deck(header, netlist, window_nodes):
-    """The threshold testbench, with the operating points at plus and minus the window voltage added."""
+def ip_deck(header, netlist, window_nodes, search=True):
+    """The threshold testbench, with the operating points at plus and minus the window voltage added.
+
+    Without the search, only the operating points are simulated, for records
+    that use the model alone.
+    """
     lines = (ROOT / "benches/threshold.sp").read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -145,7 +149,11 @@ def ip_deck(header, netlist, window_nodes):
         if include:
             line = f".include {(ROOT / 'benches' / include[1]).resolve()}"
         body.append(line)
+    start = min(index for index, line in enumerate(body) if line.strip().lower() == ".control")
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".endc")
+    if not search:
+        del body[start + 1:end]
+        end = start + 1
     saved = " ".join(f"v({node})" for node in window_nodes.values())
     # vectors belong to their plot, so the window voltage is carried to the next analyses as variables
     points = [f"save {saved}", "op", "let model_window = v(winp) - v(winn)", "let model_negative = 0 - model_window",
@@ -306,13 +314,13 @@ def edge_model(edge, point, values, fits, found):
     )
 
 
-def run(folder, header, netlist_path, celsius):
+def run(folder, header, netlist_path, celsius, search=True):
     netlist_text = Path(netlist_path).read_text()
     found = groups(netlist_text)
     window_nodes = {**{name: node for nodes in NODES.values() for name, node in nodes.items() if node != "0"}, **EXTRA_NODES}
 
-    ip = printed(ngspice(ip_deck(header, netlist_path, window_nodes), folder, "model_ip"))
-    simulated = {edge: transistor_threshold(ip, edge) for edge in TRIPPING}
+    ip = printed(ngspice(ip_deck(header, netlist_path, window_nodes, search), folder, "model_ip"))
+    simulated = {edge: transistor_threshold(ip, edge) for edge in TRIPPING} if search else {}
     points = operating_points(ip)
 
     deck, twins = device_deck(header, found, points)
@@ -331,7 +339,8 @@ def run(folder, header, netlist_path, celsius):
         magnitude, tail = model.threshold(parameters)
         predicted[edge] = sign * 1e3 * magnitude
         figures[f"thr_{edge}_model_mv"] = predicted[edge]
-        figures[f"thr_{edge}_mv"] = simulated[edge]
+        if search:
+            figures[f"thr_{edge}_mv"] = simulated[edge]
         figures[f"{edge}_tail_model_ua"] = 1e6 * tail
         figures[f"{edge}_tail_ua"] = 1e6 * values[f"{edge}_tail"]
         figures[f"{edge}_ratio"] = parameters.main_ratio
@@ -344,7 +353,8 @@ def run(folder, header, netlist_path, celsius):
             figures[f"{edge}_{name}_mv"] = sign * 1e3 * value
     figures["window_mv"] = 1e3 * (points["upper"]["WINP"] - points["upper"]["WINN"])
     figures["replica_units"] = len(found["nr7"]) / len(found["nr5"])
-    figures["thr_error_mv"] = worst_error(predicted, simulated)
+    if search:
+        figures["thr_error_mv"] = worst_error(predicted, simulated)
     return figures
 
 
@@ -365,7 +375,10 @@ def worst_error(predicted, simulated):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]))
+        search = sys.argv[1:] != ["--model-only"]
+        if sys.argv[1:] not in ([], ["--model-only"]):
+            sys.exit(f"error: unknown arguments {' '.join(sys.argv[1:])}; the only option is --model-only")
+        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), search)
     except KeyError as error:
         sys.exit(f"error: {error.args[0]} is not set; the model testbench runs under signoff")
     except (BenchError, ModelError, MeasureError, OSError) as error:
