@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare model-records
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -131,3 +131,17 @@ extracted-compare: netlist layout
 	done; \
 	$(PYTHON) scripts/run_tables.py extracted extracted-compare $(RUNS)/compare_schematic $(RUNS)/compare_extracted \
 	  $(DRAWN:wc_%=$(RUNS)/compare_%) && exit $$status
+
+# the threshold model alone in fine temperature steps and over the common mode, the model testbench at a
+# few temperatures against the transistors, and the yield that the mismatch run's spread implies
+MODEL_TEMPERATURES := $(shell seq -s, -40 5 125)
+MODEL_CHECKED := -40,0,50,85,125
+MODEL_CM := 1.0,1.05,1.1,1.15,1.2,1.25,1.3
+model-records: netlist layout
+	@status=0; \
+	signoff sim -j 2 --samples 0 runs/model.toml model_only --corner tt --at temp=$(MODEL_TEMPERATURES) --out $(RUNS)/model_temperature || status=1; \
+	signoff sim -j 2 --samples 0 signoff/window.toml model --corner tt --at temp=$(MODEL_CHECKED) --out $(RUNS)/model_temperature_check || status=1; \
+	signoff sim -j 2 --samples 0 runs/model.toml model_only --corner $(subst $(space),$(comma),$(CORNERS)) --at vcm=$(MODEL_CM) --out $(RUNS)/model_cm || status=1; \
+	$(PYTHON) scripts/run_tables.py model-temperature model-records $(RUNS)/model_temperature $(RUNS)/model_temperature_check && \
+	$(PYTHON) scripts/run_tables.py model-cm model-records $(RUNS)/model_cm && \
+	$(PYTHON) scripts/run_tables.py yield mismatch $(RUNS)/mismatch_tt && exit $$status

@@ -1,11 +1,11 @@
 * cuadra-window supply: supply current in band, then in power-down
 .include ../spice/wc_top.spice
-.param vcm=1.1
+.param vcm=1.1 bias_current=10u
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
-Ibias bench ibias 10u
+Ibias bench ibias {bias_current}
 Vpd pd 0 dc 0 pwl(0 0 5u 0 5.001u {vdd})
 
 * inputs through 1 kohm, differential drive around vcm

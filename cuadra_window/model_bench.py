@@ -24,6 +24,8 @@ from .waves import MeasureError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP_MARGIN = 0.08
 SWEEP_STEP = 0.002
+# the testbench's parameters that a record may move
+DECK_PARAMETERS = ("vcm", "window_offset")
 
 # bench nodes of the nets that the model reads, by block
 NODES = {
@@ -136,7 +138,7 @@ def groups(netlist_text):
 
 # the whole IP: thresholds and operating points
 
-def ip_deck(header, netlist, window_nodes, search=True):
+def ip_deck(header, netlist, window_nodes, search=True, parameters=None):
     """The threshold testbench, with the operating points at plus and minus the window voltage added.
 
     Without the search, only the operating points are simulated, for records
@@ -163,6 +165,8 @@ def ip_deck(header, netlist, window_nodes, search=True):
         points += [f"let {edge}_{name.lower()} = v({node})" for name, node in window_nodes.items()]
         points += [f"print {edge}_{name.lower()}" for name in window_nodes]
     body[end:end] = points
+    # the last .param wins, so a point of a record overrides the testbench's own
+    body += [f".param {name}={value}" for name, value in (parameters or {}).items()]
     return "\n".join(["* cuadra-window model: the transistors' thresholds and operating points",
                       f".include {header}", f".include {netlist}", *body])
 
@@ -314,12 +318,12 @@ def edge_model(edge, point, values, fits, found):
     )
 
 
-def run(folder, header, netlist_path, celsius, search=True):
+def run(folder, header, netlist_path, celsius, search=True, parameters=None):
     netlist_text = Path(netlist_path).read_text()
     found = groups(netlist_text)
     window_nodes = {**{name: node for nodes in NODES.values() for name, node in nodes.items() if node != "0"}, **EXTRA_NODES}
 
-    ip = printed(ngspice(ip_deck(header, netlist_path, window_nodes, search), folder, "model_ip"))
+    ip = printed(ngspice(ip_deck(header, netlist_path, window_nodes, search, parameters), folder, "model_ip"))
     simulated = {edge: transistor_threshold(ip, edge) for edge in TRIPPING} if search else {}
     points = operating_points(ip)
 
@@ -378,7 +382,8 @@ def main():
         search = sys.argv[1:] != ["--model-only"]
         if sys.argv[1:] not in ([], ["--model-only"]):
             sys.exit(f"error: unknown arguments {' '.join(sys.argv[1:])}; the only option is --model-only")
-        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), search)
+        parameters = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in DECK_PARAMETERS if f"SIGNOFF_{name.upper()}" in os.environ}
+        figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), search, parameters)
     except KeyError as error:
         sys.exit(f"error: {error.args[0]} is not set; the model testbench runs under signoff")
     except (BenchError, ModelError, MeasureError, OSError) as error:

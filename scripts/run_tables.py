@@ -2,7 +2,8 @@
 """Writes the tables of the runs kept outside CI into the documents under doc/.
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
-TABLE is crossings, mismatch, delay-sweep, window-cm or extracted (a schematic folder, then an extracted one). TARGET is the make target
+TABLE is crossings, mismatch, delay-sweep, window-cm, extracted (a schematic folder, then an extracted one),
+model-temperature (the model's run, then the model testbench's), model-cm or yield (a mismatch run). TARGET is the make target
 that ran the folders, which the document names beside the date and the tree.
 """
 
@@ -19,9 +20,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
              "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst",
-             "extracted": "doc/extracted.rst"}
+             "extracted": "doc/extracted.rst", "model-temperature": "doc/characterisation.rst",
+             "model-cm": "doc/characterisation.rst", "yield": "doc/characterisation.rst"}
 CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
-           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml"}
+           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml",
+           "model-temperature": "runs/model.toml", "model-cm": "runs/model.toml", "yield": "runs/corners.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
                  "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
@@ -379,6 +382,15 @@ def extracted_in(folder):
     return sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
 
 
+def netlists(folders):
+    """The netlists of runs that must agree on them, in words."""
+    kinds = {tuple(extracted_in(folder)) for folder in folders}
+    if len(kinds) != 1:
+        raise RunError("the runs of one table simulate different blocks extracted")
+    cells = kinds.pop()
+    return f"with {', '.join(cells)} extracted and the other blocks as schematics" if cells else "schematic netlists"
+
+
 def extracted(folders, drawn=None):
     """Each row at each corner on the schematic and with the drawn blocks extracted, and the difference.
 
@@ -449,7 +461,101 @@ def each_block(folders, schematic):
     return list_table(header, body), absent
 
 
-TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted}
+def model_points(folder, bench, parameter):
+    """{(corner, parameter value): {figure: value}} of a command testbench's points, from each point's command.log."""
+    found = {}
+    runs = sorted((Path(folder) / "spec" / bench).glob("*"))
+    if not runs:
+        raise RunError(f"{folder} holds no point of {bench}")
+    for run in runs:
+        match = re.fullmatch(rf"(\w+?)_{parameter}_(-?[0-9.]+)", run.name)
+        if not match:
+            raise RunError(f"{run} is not named CORNER_{parameter}_VALUE")
+        log = run / "command.log"
+        if not log.is_file():
+            raise RunError(f"{log} is missing")
+        figures = {}
+        for line in log.read_text(errors="replace").splitlines():
+            if figure := LINE.match(line.strip()):
+                figures[figure[1]] = float(figure[2])
+        found[(match[1], float(match[2]))] = figures
+    return found
+
+
+def figure(points, key, name):
+    if name not in points.get(key, {}):
+        raise RunError(f"the point {key[0]} at {key[1]:g} prints no {name}")
+    return points[key][name]
+
+
+def model_temperature(folders):
+    """The model's thresholds in fine temperature steps, against the transistors at a few of them."""
+    if len(folders) != 2:
+        raise RunError("model-temperature takes the model's run, then the run of the model testbench")
+    model = model_points(folders[0], "model_only", "temp")
+    checked = model_points(folders[1], "model", "temp")
+    body = []
+    for key in sorted(checked):
+        if key not in model:
+            raise RunError(f"the model's run has no point at {key[1]:g} C")
+        line = [f"{key[1]:g}"]
+        for edge in ("upper", "lower"):
+            line += [cell(figure(model, key, f"thr_{edge}_model_mv"), 2), cell(figure(checked, key, f"thr_{edge}_mv"), 2)]
+        line.append(cell(figure(checked, key, "thr_error_mv"), 2))
+        body.append(line)
+    header = ["Temperature (C)", "Upper, model (mV)", "Upper, transistors (mV)", "Lower, model (mV)", "Lower, transistors (mV)",
+              "Model error (mV)"]
+    lines = list_table(header, body)
+    for edge in ("upper", "lower"):
+        record = {key[1]: figure(model, key, f"thr_{edge}_model_mv") for key in model}
+        low, high = min(record, key=record.get), max(record, key=record.get)
+        lines = [f"The model's {edge} threshold over {len(record)} points from {min(record):g} C to {max(record):g} C lies between "
+                 f"{record[low]:.2f} mV ({low:g} C) and {record[high]:.2f} mV ({high:g} C).", "", *lines]
+    return lines, [], []
+
+
+def model_cm(folders):
+    """The model's thresholds against the common mode of the inputs and the window, at each corner."""
+    model = model_points(folders[0], "model_only", "vcm")
+    corners = list(dict.fromkeys(corner for corner, _ in sorted(model, key=lambda key: CORNER_ORDER.index(key[0])
+                                                             if key[0] in CORNER_ORDER else len(CORNER_ORDER))))
+    levels = sorted({level for _, level in model})
+    body = []
+    for level in levels:
+        line = [f"{level:.2f}"]
+        for corner in corners:
+            line += [cell(figure(model, (corner, level), f"thr_{edge}_model_mv"), 1) for edge in ("upper", "lower")]
+        body.append(line)
+    header = ["Common mode (V)", *(f"{corner} {edge} (mV)" for corner in corners for edge in ("upper", "lower"))]
+    return list_table(header, body), [], []
+
+
+def window_yield(folders):
+    """The share of dies with both thresholds inside their limits, from the mean and sigma of a mismatch run.
+
+    Each edge is taken as normal; the two are correlated, so their outside
+    shares are added, which bounds the yield from below.
+    """
+    rows = rows_of(CONFIGS["yield"])
+    body, outside = [], 0.0
+    for edge in ("upper", "lower"):
+        row = rows[f"thr_{edge}"]
+        numbers = samples(folders[0], "threshold", f"thr_{edge}_mv")
+        mean, sigma = statistics.mean(numbers), statistics.stdev(numbers)
+        spread = statistics.NormalDist(mean, sigma)
+        share = spread.cdf(row["min"]) + 1 - spread.cdf(row["max"])
+        outside += share
+        inside = sum(row["min"] <= number <= row["max"] for number in numbers)
+        nearer = min(mean - row["min"], row["max"] - mean) / sigma
+        body.append([edge, str(len(numbers)), str(inside), cell(mean, 2), cell(sigma, 2), cell(nearer, 2), f"{share * 1e6:.1f}"])
+    header = ["Edge", "Samples", "Inside the limits", "Mean (mV)", "Sigma (mV)", "Nearer limit (sigma)", "Outside, normal model (ppm)"]
+    return [f"Both thresholds inside their limits: at least {100 * (1 - outside):.4f} % of dies by the normal model.", "",
+            *list_table(header, body)], [], []
+
+
+TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted,
+          "model-temperature": model_temperature, "model-cm": model_cm, "yield": window_yield}
+CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
 
 
 def tree():
@@ -492,7 +598,7 @@ def main(arguments):
     try:
         lines, misses, absent = TABLES[table](folders)
         kind = (f"on the schematic netlists and with {', '.join(drawn_blocks(CONFIGS[table]))} extracted" if table == "extracted"
-                else "schematic netlists")
+                else netlists(folders))
         note = [f"Figures from {run_name(target, folders)}, {kind}."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")

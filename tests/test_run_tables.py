@@ -368,3 +368,76 @@ class Section(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def write_command_log(folder, bench, run, figures):
+    log = Path(folder) / "spec" / bench / run / "command.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+
+
+class ModelRecords(unittest.TestCase):
+    def test_points_by_corner_and_parameter(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_command_log(name, "model_only", "ss_cold_vcm_1.3", {"thr_upper_model_mv": 101.5})
+            write_command_log(name, "model_only", "tt_vcm_1.0", {"thr_upper_model_mv": 99.0})
+            found = tables.model_points(name, "model_only", "vcm")
+            self.assertEqual(found[("ss_cold", 1.3)], {"thr_upper_model_mv": 101.5})
+            self.assertEqual(found[("tt", 1.0)], {"thr_upper_model_mv": 99.0})
+
+    def test_negative_temperature_point(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_command_log(name, "model_only", "tt_temp_-40.0", {"thr_lower_model_mv": -98.0})
+            self.assertIn(("tt", -40.0), tables.model_points(name, "model_only", "temp"))
+
+    def test_point_without_log_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            (Path(name) / "spec" / "model_only" / "tt_temp_27.0").mkdir(parents=True)
+            with self.assertRaisesRegex(tables.RunError, "missing"):
+                tables.model_points(name, "model_only", "temp")
+
+    def test_missing_figure_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_command_log(name, "model_only", "tt_temp_27.0", {"thr_upper_model_mv": 99.0})
+            points = tables.model_points(name, "model_only", "temp")
+            with self.assertRaisesRegex(tables.RunError, "thr_lower_model_mv"):
+                tables.figure(points, ("tt", 27.0), "thr_lower_model_mv")
+
+    def test_temperature_range_names_extremes(self):
+        with tempfile.TemporaryDirectory() as model, tempfile.TemporaryDirectory() as checked:
+            for celsius, upper in ((-40, 97.0), (27, 99.0), (125, 101.0)):
+                write_command_log(model, "model_only", f"tt_temp_{celsius:.1f}", {"thr_upper_model_mv": upper, "thr_lower_model_mv": -upper})
+            write_command_log(checked, "model", "tt_temp_27.0", {"thr_upper_mv": 99.2, "thr_lower_mv": -98.9, "thr_error_mv": 0.2})
+            lines = tables.model_temperature([model, checked])
+            text = "\n".join(lines[0])
+            self.assertIn("between 97.00 mV (-40 C) and 101.00 mV (125 C)", text)
+            self.assertIn("between -101.00 mV (125 C) and -97.00 mV (-40 C)", text)
+
+
+class Yield(unittest.TestCase):
+    def write(self, folder, uppers, lowers):
+        for index, (upper, lower) in enumerate(zip(uppers, lowers), start=1):
+            write_log(folder, "threshold", f"tt_sample_{index}", {"thr_upper_mv": upper, "thr_lower_mv": lower})
+
+    def test_known_spread(self):
+        # a sample sigma of 4.216 mV puts each limit 2.846 sigma from a mean of 100 mV: 4427 ppm outside an edge
+        with tempfile.TemporaryDirectory() as name:
+            self.write(name, [96.0, 104.0] * 5, [-96.0, -104.0] * 5)
+            lines = tables.window_yield([name])[0]
+            self.assertEqual(lines[0], "Both thresholds inside their limits: at least 99.1147 % of dies by the normal model.")
+            self.assertIn("     - 4426.5", lines)
+            self.assertIn("     - 2.85", lines)
+
+    def test_outside_share_adds_both_edges(self):
+        with tempfile.TemporaryDirectory() as tight, tempfile.TemporaryDirectory() as wide_lower, tempfile.TemporaryDirectory() as wide_upper:
+            self.write(tight, [99.0, 101.0] * 5, [-99.0, -101.0] * 5)
+            self.write(wide_lower, [99.0, 101.0] * 5, [-94.0, -106.0] * 5)
+            self.write(wide_upper, [94.0, 106.0] * 5, [-99.0, -101.0] * 5)
+            first = lambda folder: tables.window_yield([folder])[0][0]
+            self.assertNotEqual(first(tight), first(wide_lower))
+            self.assertEqual(first(wide_lower), first(wide_upper))
+
+    def test_no_samples_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            with self.assertRaisesRegex(tables.RunError, "no sample"):
+                tables.window_yield([name])
