@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare model-records
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare model-records power-down
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -145,3 +145,9 @@ model-records: netlist layout
 	$(PYTHON) scripts/run_tables.py model-temperature model-records $(RUNS)/model_temperature $(RUNS)/model_temperature_check && \
 	$(PYTHON) scripts/run_tables.py model-cm model-records $(RUNS)/model_cm && \
 	$(PYTHON) scripts/run_tables.py yield mismatch $(RUNS)/mismatch_tt && exit $$status
+
+# supply current in band and in power-down, with IBIAS at 10 uA and absent, at every locked corner
+power-down: netlist layout
+	@status=0; \
+	signoff sim -j 2 --samples 0 signoff/window.toml supply --corner $(subst $(space),$(comma),$(CORNERS)) --at bias_current=10u,0 --out $(RUNS)/power_down || status=1; \
+	$(PYTHON) scripts/run_tables.py power-down power-down $(RUNS)/power_down && exit $$status

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the spec figures of one signoff run.
+"""Writes the results table of README.md and the tables of the datasheet from the spec figures of one signoff run.
 
 usage: results_table.py RUN_FOLDER RUN_NAME
-The table replaces the lines between the two results markers of README.md.
-RUN_FOLDER is the run's output folder (build/signoff/window), and RUN_NAME is
-the words that the README gives as the run that made the figures.
+Each table replaces the lines between its two markers, in README.md and in
+doc/datasheet.rst. RUN_FOLDER is the run's output folder
+(build/signoff/window), and RUN_NAME is the words that both documents give
+as the run that made the figures.
 """
 
 import csv
@@ -16,6 +17,25 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
 START = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
+DATASHEET = Path("doc/datasheet.rst")
+# figures of the model testbench in the datasheet's model table, with their words
+MODEL_FIGURES = [
+    ("window_mv", "window voltage (mV)"),
+    ("{edge}_ratio", "{edge} edge: core ratio m at the trip point"),
+    ("{edge}_replica_ratio", "{edge} edge: replica ratio at X"),
+    ("{edge}_n", "{edge} edge: main pair slope factor n"),
+    ("{edge}_replica_n", "{edge} edge: replica pair slope factor n"),
+    ("{edge}_inversion", "{edge} edge: inversion coefficient of the heavy side"),
+    ("{edge}_tail_model_ua", "{edge} edge: tail current, model (uA)"),
+    ("{edge}_tail_ua", "{edge} edge: tail current set by the loop (uA)"),
+    ("{edge}_device_mv", "{edge} edge: pair law, main against replica (mV)"),
+    ("{edge}_ratio_mv", "{edge} edge: mirror ratios, replica against core (mV)"),
+    ("{edge}_amplifier_mv", "{edge} edge: error amplifier gain (mV)"),
+    ("{edge}_common_mode_mv", "{edge} edge: common mode of the pair (mV)"),
+    ("{edge}_tail_mv", "{edge} edge: tail mirror VDS (mV)"),
+    ("thr_{edge}_model_mv", "{edge} threshold, model (mV)"),
+    ("thr_{edge}_mv", "{edge} threshold, transistors (mV)"),
+]
 
 
 class RunError(Exception):
@@ -91,23 +111,97 @@ def table(rows, values, drawn=()):
     return lines
 
 
+def rst_table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *body]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {text}" for text in row[1:]]
+    return lines
+
+
+def source(netlists, drawn, row):
+    kinds = sorted({netlist_text(netlist, drawn) for netlist in netlists})
+    text = ", ".join(kinds) if kinds else "none"
+    return f"model against transistors ({text})" if row["figure"].startswith("model.") else f"transistors ({text})"
+
+
+def characteristics(rows, values, drawn=()):
+    """Minimum, typical (tt) and maximum of each row over the corners, with its limit and the netlist it comes from."""
+    body = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        name = row["name"] + " (stretch)" * row.get("stretch", False)
+        words = row.get("about", "")
+        if row.get("samples"):
+            words += f" ({row.get('statistic', 'worst')} of {row['samples']} samples)"
+        if not found:
+            body.append([name, words, "not run", "not run", "not run", limit(row).strip(), "none"])
+            continue
+        numbers = [value for _, value, _ in found]
+        typical = [value for where, value, _ in found if where == "tt"]
+        typical_text = f"{min(typical, key=lambda value: margin(row, value)):.4g}" if typical else ""
+        if row.get("samples") and not row.get("statistic"):
+            low, high = (f"{min(numbers):.4g}" if "min" in row else ""), (f"{max(numbers):.4g}" if "max" in row else "")
+            typical_text = ""
+        else:
+            low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
+        missed = any(margin(row, value) < 0 for value in numbers)
+        body.append([name + (" (missed)" if missed else ""), words, low, typical_text, high, limit(row).strip(),
+                     source([netlist for _, _, netlist in found], drawn, row)])
+    return rst_table(["Row", "Parameter", "Min", "Typ (tt)", "Max", "Limit", "Source"], body)
+
+
+def model_figures(folder):
+    """{corner: {figure: value}} of the model testbench, from each corner's command.log."""
+    found = {}
+    for corner in CORNERS:
+        log = folder / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise RunError(f"{log} is missing")
+        found[corner] = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", log.read_text())
+                         if re.fullmatch(r"-?[0-9.]+(e[-+]?\d+)?", match[2])}
+    return found
+
+
+def model_table(found):
+    body = []
+    for key, words in MODEL_FIGURES:
+        for edge in (("upper", "lower") if "{edge}" in key else ("",)):
+            name = key.format(edge=edge)
+            missing = [corner for corner in CORNERS if name not in found[corner]]
+            if missing:
+                raise RunError(f"the model testbench printed no {name} at {', '.join(missing)}")
+            body.append([words.format(edge=edge), *(f"{found[corner][name]:.4g}" for corner in CORNERS)])
+    return rst_table(["Model figure", *CORNERS], body)
+
+
+def replace(text, start, end, block, document):
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise RunError(f"{document} has no single pair of markers {start}")
+    head, rest = text.split(start, 1)
+    return head + "\n".join([start, "", *block, "", end]) + rest.split(end, 1)[1]
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit(__doc__.strip().splitlines()[1])
+    folder = Path(arguments[0])
     try:
-        drawn = extracted_blocks(Path(arguments[0]))
-        lines = table(rows_of("signoff/window.toml"), figures(Path(arguments[0])), drawn)
-    except RunError as error:
+        drawn = extracted_blocks(folder)
+        rows, values = rows_of("signoff/window.toml"), figures(folder)
+        simulated = (f"with {', '.join(drawn)} extracted from their layouts and the other blocks as schematics" if drawn
+                     else "on the schematics")
+        note = f"Figures from {arguments[1]}, {simulated}."
+        readme = Path("README.md")
+        readme.write_text(replace(readme.read_text(), START, END, [note, "", *table(rows, values, drawn)], "README.md"))
+        datasheet = DATASHEET.read_text()
+        datasheet = replace(datasheet, ".. characteristics: written by scripts/results_table.py", ".. end of characteristics",
+                            [note, "", *characteristics(rows, values, drawn)], DATASHEET)
+        datasheet = replace(datasheet, ".. model: written by scripts/results_table.py", ".. end of model",
+                            [f"Figures of the model testbench in {arguments[1]}.", "", *model_table(model_figures(folder))], DATASHEET)
+        DATASHEET.write_text(datasheet)
+    except (RunError, OSError) as error:
         raise SystemExit(f"results_table.py: {error}")
-    readme = Path("README.md")
-    text = readme.read_text()
-    if START not in text or END not in text:
-        raise SystemExit("results_table.py: README.md has no results markers")
-    simulated = (f"with {', '.join(drawn)} extracted from their layouts and the other blocks as schematics" if drawn
-                 else "on the schematics")
-    block = [START, "", f"Figures from {arguments[1]}, {simulated}.", "", *lines, "", END]
-    head, rest = text.split(START, 1)
-    readme.write_text(head + "\n".join(block) + rest.split(END, 1)[1])
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
 TABLE is crossings, mismatch, delay-sweep, window-cm, extracted (a schematic folder, then an extracted one),
-model-temperature (the model's run, then the model testbench's), model-cm or yield (a mismatch run). TARGET is the make target
+model-temperature (the model's run, then the model testbench's), model-cm, yield (a mismatch run) or power-down. TARGET is the make target
 that ran the folders, which the document names beside the date and the tree.
 """
 
@@ -21,10 +21,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
              "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst",
              "extracted": "doc/extracted.rst", "model-temperature": "doc/characterisation.rst",
-             "model-cm": "doc/characterisation.rst", "yield": "doc/characterisation.rst"}
+             "model-cm": "doc/characterisation.rst", "yield": "doc/characterisation.rst", "power-down": "doc/datasheet.rst"}
 CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
            "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml",
-           "model-temperature": "runs/model.toml", "model-cm": "runs/model.toml", "yield": "runs/corners.toml"}
+           "model-temperature": "runs/model.toml", "model-cm": "runs/model.toml", "yield": "runs/corners.toml",
+           "power-down": "signoff/window.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
                  "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
@@ -553,8 +554,31 @@ def window_yield(folders):
             *list_table(header, body)], [], []
 
 
+def power_down(folders):
+    """Supply current in band and in power-down, with and without the bias current, at each corner."""
+    found = {}
+    for run in sorted((Path(folders[0]) / "spec" / "supply").glob("*")):
+        match = re.fullmatch(r"(\w+?)_bias_current_(\S+)", run.name)
+        if not match:
+            raise RunError(f"{run} is not named CORNER_bias_current_VALUE")
+        biased = match[2] not in ("0", "0.0")
+        found[(match[1], biased)] = (printed(run / "run.log", "idd_ua"), printed(run / "run.log", "ipd_ua"))
+    corners = [corner for corner in CORNER_ORDER if (corner, True) in found]
+    body = []
+    for biased in (True, False):
+        for index, words in enumerate(("PD low", "PD high")):
+            line = [f"{words}, IBIAS {'10 uA' if biased else 'absent'}"]
+            for corner in corners:
+                if (corner, biased) not in found:
+                    raise RunError(f"{folders[0]} has no supply run at {corner} {'with' if biased else 'without'} IBIAS")
+                line.append(f"{found[(corner, biased)][index]:.3g}")
+            body.append(line)
+    return list_table(["Supply current (uA)", *corners], body), [], []
+
+
 TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted,
-          "model-temperature": model_temperature, "model-cm": model_cm, "yield": window_yield}
+          "model-temperature": model_temperature, "model-cm": model_cm, "yield": window_yield,
+          "power-down": power_down}
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
 
 

@@ -88,5 +88,62 @@ class Results(unittest.TestCase):
                 results.figures(Path(name))
 
 
+class Datasheet(unittest.TestCase):
+    def cells(self, lines, index):
+        rows = [[]]
+        for line in lines[3:]:
+            if line.startswith("   * - "):
+                rows.append([line[7:]])
+            else:
+                rows[-1].append(line[7:])
+        return rows[2:][index]
+
+    def test_minimum_typical_and_maximum_in_either_order(self):
+        for order in ([-90.0, -109.0], [-109.0, -90.0]):
+            with tempfile.TemporaryDirectory() as name:
+                values_file(Path(name), [f"thr_lower,ss_cold,{value},mV,schematic" for value in order]
+                            + ["thr_lower,tt,-99.0,mV,schematic"])
+                row = dict(ROWS[1], figure="threshold.thr_lower_mv", about="lower threshold")
+                cells = self.cells(results.characteristics([row], results.figures(Path(name)), ["wc_core"]), -1)
+                self.assertEqual(cells[:5], ["thr_lower", "lower threshold", "-109", "-99", "-90"])
+                self.assertEqual(cells[6], "transistors (wc_core extracted)")
+
+    def test_every_sample_row_gives_its_worst_on_the_side_of_its_limit(self):
+        with tempfile.TemporaryDirectory() as name:
+            values_file(Path(name), ["supply_samples,tt,290.1,uA,schematic"])
+            row = {"name": "supply_samples", "max": 300, "unit": "uA", "samples": 30, "figure": "supply.idd_ua"}
+            cells = self.cells(results.characteristics([row], results.figures(Path(name))), -1)
+            self.assertEqual(cells[2:5], ["", "", "290.1"])
+
+    def test_miss_is_marked_and_model_rows_named(self):
+        with tempfile.TemporaryDirectory() as name:
+            values_file(Path(name), ["model_error,tt,3.5,mV,schematic"])
+            row = {"name": "model_error", "max": 3, "unit": "mV", "figure": "model.thr_error_mv"}
+            cells = self.cells(results.characteristics([row], results.figures(Path(name))), -1)
+            self.assertEqual(cells[0], "model_error (missed)")
+            self.assertTrue(cells[6].startswith("model against transistors"))
+
+    def test_row_without_figures_is_not_run(self):
+        row = {"name": "model_error", "max": 3, "unit": "mV", "figure": "model.thr_error_mv"}
+        self.assertEqual(self.cells(results.characteristics([row], {}), -1)[2], "not run")
+
+    def test_model_figures_need_every_corner(self):
+        with tempfile.TemporaryDirectory() as name:
+            log = Path(name) / "spec" / "model" / "tt" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("window_mv = 100\n")
+            with self.assertRaisesRegex(results.RunError, "missing"):
+                results.model_figures(Path(name))
+
+    def test_model_table_names_missing_figure(self):
+        found = {corner: {"window_mv": 100.0} for corner in results.CORNERS}
+        with self.assertRaisesRegex(results.RunError, "upper_ratio"):
+            results.model_table(found)
+
+    def test_markers_must_be_single(self):
+        with self.assertRaises(results.RunError):
+            results.replace("a\n.. x\nb\n", ".. x", ".. end of x", ["c"], "doc")
+
+
 if __name__ == "__main__":
     unittest.main()

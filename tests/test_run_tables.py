@@ -441,3 +441,20 @@ class Yield(unittest.TestCase):
         with tempfile.TemporaryDirectory() as name:
             with self.assertRaisesRegex(tables.RunError, "no sample"):
                 tables.window_yield([name])
+
+
+class PowerDown(unittest.TestCase):
+    def test_currents_by_corner_and_bias(self):
+        with tempfile.TemporaryDirectory() as name:
+            for corner in ("tt", "ss_hot"):
+                write_log(name, "supply", f"{corner}_bias_current_10u", {"idd_ua": 250.0, "ipd_ua": 0.07})
+                write_log(name, "supply", f"{corner}_bias_current_0.0", {"idd_ua": 2.4, "ipd_ua": 0.002})
+            lines = tables.power_down([name])[0]
+            self.assertEqual(lines[lines.index("   * - PD high, IBIAS 10 uA") + 1:][:2], ["     - 0.07", "     - 0.07"])
+            self.assertEqual(lines[lines.index("   * - PD low, IBIAS absent") + 1:][:1], ["     - 2.4"])
+
+    def test_missing_unbiased_run_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_log(name, "supply", "tt_bias_current_10u", {"idd_ua": 250.0, "ipd_ua": 0.07})
+            with self.assertRaisesRegex(tables.RunError, "without IBIAS"):
+                tables.power_down([name])
