@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. Every figure is a simulation of the schematic with estimated wire loads. The runs are repeated on the final circuit with the same targets.
+The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. The line above each table names the run and its netlists: the earlier runs simulated the schematics with estimated wire loads, and runs made since the layout simulate wc_core, wc_replica and wc_out extracted.
 
 Threshold mismatch
 ------------------
@@ -252,3 +252,28 @@ The largest fixed-window error is at ss_cold, where the offset sweep below was r
 .. end of window-cm
 
 The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from 257 mV below to 144 mV above INN for INN from 1.0 V to 1.1 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.
+
+Threshold model records
+-----------------------
+
+The threshold model of the datasheet (section "Threshold model") runs in seconds where the transistors' threshold search takes half a minute, so the long records below use it. ``make model-records`` runs the model testbench without its transistor search (runs/model.toml) at 34 temperatures from -40 C to 125 C at tt, and the whole model testbench, transistors included, at five of them. It then runs the model alone at seven common modes from 1.0 V to 1.3 V at every locked corner, with the window's common mode at the inputs'.
+
+.. model-temperature: written by scripts/run_tables.py
+
+.. end of model-temperature
+
+.. model-cm: written by scripts/run_tables.py
+
+.. end of model-cm
+
+The model assumes that every pair device is saturated. Where a pair device leaves saturation (pair_headroom_cm13 at ss_cold), the model's threshold is not the transistors'.
+
+Yield
+-----
+
+The yield below comes from the mean and sigma of the 200-sample mismatch run above, taken as normal. The two edges are correlated through the shared tail and replica, so their shares outside the limits are added, which bounds the yield from below.
+
+.. yield: written by scripts/run_tables.py
+
+.. end of yield
+
