@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare noise
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -131,3 +131,9 @@ extracted-compare: netlist layout
 	done; \
 	$(PYTHON) scripts/run_tables.py extracted extracted-compare $(RUNS)/compare_schematic $(RUNS)/compare_extracted \
 	  $(DRAWN:wc_%=$(RUNS)/compare_%) && exit $$status
+
+# input-referred noise at both thresholds, an estimate from .noise with the drawn blocks extracted
+noise: netlist layout
+	@status=0; \
+	signoff sim -j 2 --samples 0 runs/records.toml noise --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RUNS)/noise || status=1; \
+	$(PYTHON) scripts/run_tables.py noise noise $(RUNS)/noise && exit $$status

@@ -2,7 +2,7 @@
 """Writes the tables of the runs kept outside CI into the documents under doc/.
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
-TABLE is crossings, mismatch, delay-sweep, window-cm or extracted (a schematic folder, then an extracted one). TARGET is the make target
+TABLE is crossings, mismatch, delay-sweep, window-cm, noise or extracted (a schematic folder, then an extracted one). TARGET is the make target
 that ran the folders, which the document names beside the date and the tree.
 """
 
@@ -18,16 +18,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
-             "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst",
+             "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst", "noise": "doc/characterisation.rst",
              "extracted": "doc/extracted.rst"}
 CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
-           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml"}
+           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "noise": "runs/records.toml",
+           "extracted": "signoff/window.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
                  "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
 OVERDRIVES_MV = [10, 20, 50, 100, 200]
 EXTRACTED_ROWS = ["thr_upper", "thr_lower", "drift_upper", "drift_lower", "delay_upper", "delay_lower", "loop_pm", "startup"]
 FIXED_WINDOW = 1.1
+NOISE_SPOTS = [("10khz", "10 kHz"), ("1mhz", "1 MHz"), ("10mhz", "10 MHz")]
+NOISE_GROUPS = [("core", "wc_core"), ("replica", "wc_replica"), ("error_amplifier", "wc_ea"), ("bias", "wc_bias")]
+CONTRIBUTOR = re.compile(r"^(upper|lower) contributor (\d+): (.+), (\d+) devices?, ([0-9.]+) %$")
 LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 
 
@@ -366,9 +370,10 @@ def window_cm(folders):
 
 
 def drawn_blocks(config):
-    """Cells that the configuration simulates from a layout."""
+    """Cells that the configuration and the files it includes simulate from a layout."""
     data = tomllib.loads((ROOT / config).read_text())
-    return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+    included = drawn_blocks(data["include"]) if "include" in data else []
+    return sorted(included + [cell["name"] for cell in data.get("cell", []) if cell.get("layout")])
 
 
 def extracted_in(folder):
@@ -449,7 +454,65 @@ def each_block(folders, schematic):
     return list_table(header, body), absent
 
 
-TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted}
+def contributors(log, edge):
+    """[(place, devices, share in %)] of the largest contributors that a noise run's post log names, largest first."""
+    if not Path(log).is_file():
+        raise RunError(f"{log} is missing")
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = CONTRIBUTOR.match(line.strip())
+        if match and match[1] == edge:
+            if int(match[2]) in found:
+                raise RunError(f"{log} names contributor {match[2]} of the {edge} edge twice")
+            found[int(match[2])] = (match[3], int(match[4]), float(match[5]))
+    if sorted(found) != list(range(1, len(found) + 1)) or len(found) < 3:
+        raise RunError(f"{log} names {len(found)} contributors of the {edge} edge, not the first three")
+    return [found[rank] for rank in sorted(found)]
+
+
+def noise(folders, drawn=None):
+    """Input-referred densities, rms and largest contributors of each edge at every corner of one noise run."""
+    if len(folders) != 1:
+        raise RunError("the noise table takes one run folder")
+    drawn = drawn_blocks(CONFIGS["noise"]) if drawn is None else sorted(drawn)
+    if extracted_in(folders[0]) != drawn:
+        raise RunError(f"{folders[0]} simulates {', '.join(extracted_in(folders[0])) or 'nothing'} extracted, not {', '.join(drawn)}")
+    corners = corners_of(CONFIGS["noise"])
+    runs = Path(folders[0]) / "spec" / "noise"
+    found = sorted((path.name for path in runs.glob("*") if path.is_dir()),
+                   key=lambda name: list(corners).index(name) if name in corners else len(corners))
+    if not found:
+        raise RunError(f"{runs} holds no run")
+    unknown = [name for name in found if name not in corners]
+    if unknown:
+        raise RunError(f"no corner in {CONFIGS['noise']} is named {', '.join(unknown)}")
+
+    densities, shares, absent = [], [], []
+    for corner in found:
+        for edge in ("upper", "lower"):
+            label = [f"{corner} ({condition(corners[corner])})", edge]
+            try:
+                threshold = printed(runs / corner / "run.log", f"thr_{edge}_mv")
+                post = runs / corner / "post.log"
+                figures = [printed(post, f"{edge}_density_{spot}_nv") for spot, _ in NOISE_SPOTS]
+                figures.append(printed(post, f"{edge}_rms_uv"))
+                groups = [printed(post, f"{edge}_share_{name}_pct") for name, _ in NOISE_GROUPS]
+                largest = contributors(post, edge)[:3]
+            except RunError as error:
+                absent.append(f"the {edge} edge at {corner} ({error})")
+                densities.append(label + ["not measured"] * (len(NOISE_SPOTS) + 2))
+                shares.append(label + ["not measured"] * (len(NOISE_GROUPS) + 3))
+                continue
+            densities.append(label + [cell(threshold, 1)] + [cell(value, 1) for value in figures])
+            shares.append(label + [cell(value, 1) for value in groups] +
+                          [f"{place} ({devices} device{'s' * (devices > 1)}), {share:.1f} %" for place, devices, share in largest])
+    header = ["Corner", "Edge", "Threshold (mV)", *(f"At {name} (nV/sqrt(Hz))" for _, name in NOISE_SPOTS), "Rms in the band (uV)"]
+    share_header = ["Corner", "Edge", *(f"{name} (%)" for _, name in NOISE_GROUPS), "Largest", "Second", "Third"]
+    return list_table(header, densities) + ["", *list_table(share_header, shares)], [], absent
+
+
+TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "noise": noise,
+          "extracted": extracted}
 
 
 def tree():
@@ -491,8 +554,9 @@ def main(arguments):
     table, target, folders = arguments[0], arguments[1], arguments[2:]
     try:
         lines, misses, absent = TABLES[table](folders)
-        kind = (f"on the schematic netlists and with {', '.join(drawn_blocks(CONFIGS[table]))} extracted" if table == "extracted"
-                else "schematic netlists")
+        kind = {"extracted": f"on the schematic netlists and with {', '.join(drawn_blocks(CONFIGS[table]))} extracted",
+                "noise": f"with {', '.join(drawn_blocks(CONFIGS[table]))} extracted and the other blocks as schematics"}.get(
+                    table, "schematic netlists")
         note = [f"Figures from {run_name(target, folders)}, {kind}."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")

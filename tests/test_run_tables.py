@@ -355,6 +355,72 @@ class Extracted(unittest.TestCase):
             tables.extracted(["only"])
 
 
+def write_noise(folder, corner, upper_rms=268.9, lower_rms=262.8, contributors=None):
+    """A noise run at one corner: the thresholds in the deck's log, the rest in the post script's."""
+    run = Path(folder) / "spec" / "noise" / corner
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.log").write_text("thr_upper_mv = 9.92e+01\nthr_lower_mv = -9.90e+01\n")
+    lines = []
+    for edge, rms, density in (("upper", upper_rms, 204.4), ("lower", lower_rms, 203.2)):
+        lines += [f"{edge}_density_10khz_nv = {density}", f"{edge}_density_1mhz_nv = 61.4", f"{edge}_density_10mhz_nv = 33.5",
+                  f"{edge}_rms_uv = {rms}", f"{edge}_share_core_pct = 44.9", f"{edge}_share_replica_pct = 23.7",
+                  f"{edge}_share_error_amplifier_pct = 9.9", f"{edge}_share_bias_pct = 15.8"]
+        lines += contributors or [f"{edge} contributor 1: wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss, 2 devices, 11.49 %",
+                                  f"{edge} contributor 2: wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail, 4 devices, 11.11 %",
+                                  f"{edge} contributor 3: wc_bias, nfet_01v8 gate ibias channel mc-vss, 1 device, 8.39 %"]
+    (run / "post.log").write_text("\n".join(lines) + "\n")
+
+
+class Noise(unittest.TestCase):
+    def folder(self, name, drawn=("wc_core",)):
+        write_values(name, [])
+        (Path(name) / "netlists").mkdir()
+        for block in ("wc_core", "wc_out"):
+            (Path(name) / "netlists" / (f"{block}.spice" if block in drawn else f"{block}.schematic.spice")).touch()
+        return name
+
+    def rows(self, text):
+        return [[line.strip() for line in block.split("\n") if line.strip()] for block in "\n".join(text).split("   * - ")[1:]]
+
+    def test_edges_land_in_their_rows(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_noise(self.folder(name), "tt", upper_rms=300.0, lower_rms=200.0)
+            text, misses, absent = tables.noise([name], drawn=["wc_core"])
+            rows = self.rows(text)
+            self.assertEqual(rows[1][1:], ["- upper", "- 99.2", "- 204.4", "- 61.4", "- 33.5", "- 300.0"])
+            self.assertEqual(rows[2][1:7], ["- lower", "- -99.0", "- 203.2", "- 61.4", "- 33.5", "- 200.0"])
+            self.assertIn("- wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 8.4 %", "\n".join(text))
+            self.assertEqual((misses, absent), ([], []))
+
+    def test_missing_post_log_is_not_measured(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_noise(self.folder(name), "tt")
+            write_noise(name, "ss_hot")
+            (Path(name) / "spec" / "noise" / "ss_hot" / "post.log").unlink()
+            text, _, absent = tables.noise([name], drawn=["wc_core"])
+            self.assertEqual(len(absent), 2)
+            self.assertIn("the upper edge at ss_hot", absent[0])
+            self.assertIn("not measured", "\n".join(text))
+
+    def test_contributor_named_twice_is_not_measured(self):
+        with tempfile.TemporaryDirectory() as name:
+            twice = [f"{edge} contributor {rank}: wc_core, 1 device, 10.0 %" for edge in ("upper", "lower") for rank in (1, 2, 2, 3)]
+            write_noise(self.folder(name), "tt", contributors=twice)
+            _, _, absent = tables.noise([name], drawn=["wc_core"])
+            self.assertIn("twice", absent[0])
+
+    def test_schematic_run_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_noise(self.folder(name, drawn=()), "tt")
+            with self.assertRaisesRegex(tables.RunError, "simulates nothing extracted"):
+                tables.noise([name], drawn=["wc_core"])
+
+    def test_unknown_corner_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_noise(self.folder(name), "tt_nowhere")
+            with self.assertRaisesRegex(tables.RunError, "tt_nowhere"):
+                tables.noise([name], drawn=["wc_core"])
+
 class Section(unittest.TestCase):
     def test_lines_between_markers_are_replaced(self):
         text = "Intro\n\n.. crossings: written by scripts/run_tables.py\n\nold\n\n.. end of crossings\nAfter\n"
