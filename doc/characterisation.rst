@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. Every figure is a simulation of the schematic with estimated wire loads. The runs are repeated on the final circuit with the same targets.
+The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. Every figure is a simulation of the schematic with estimated wire loads unless its section names extracted blocks. The runs are repeated on the final circuit with the same targets.
 
 Threshold mismatch
 ------------------
@@ -252,3 +252,206 @@ The largest fixed-window error is at ss_cold, where the offset sweep below was r
 .. end of window-cm
 
 The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from 257 mV below to 144 mV above INN for INN from 1.0 V to 1.1 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.
+
+Input noise
+-----------
+
+``make noise`` runs the noise testbench of runs/records.toml at every locked corner, with wc_core, wc_replica and wc_out extracted. The testbench finds each threshold as the threshold testbench does, with a coarse and a fine DC sweep, sets the input difference to it, and runs .noise from the core output that trips (UP for the upper edge, DN for the lower) referred to the differential input source. The source sits ahead of the two 1 kohm source resistors, so their noise is included. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is a small-signal estimate from .noise at the trip point, not a simulation of a decision.
+
+The analysis runs from 1 kHz to 1 GHz at 10 points a decade. The rms threshold noise is integrated from 1 kHz to 50 MHz. The exit delay at 50 mV overdrive is 9 to 14 ns (see the delay sweep above), and an integration over 10 ns has a noise bandwidth of 1/(2 x 10 ns) = 50 MHz. Noise below 1 kHz is slow against a decision and counts with the offset. Between two analysis points the squared density is integrated as a power law of frequency.
+
+The post script reads each device's own contribution from the noise analysis, referred to the input. It fails when a transistor of wc_core other than a dummy contributes nothing in the band, and when the log names any linear solver other than Sparse 1.3, because KLU returns no noise in ngspice 45. Devices in parallel (fingers and units with one gate, the same channel nets and one model) are counted together, so the extracted and the schematic netlists name the same contributors. Shares are of the input-referred noise power in the band.
+
+.. noise: written by scripts/run_tables.py
+
+Figures from ``make noise``, run on 2026-12-25 on the working tree on commit 5edd917 with uncommitted changes, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Threshold (mV)
+     - At 10 kHz (nV/sqrt(Hz))
+     - At 1 MHz (nV/sqrt(Hz))
+     - At 10 MHz (nV/sqrt(Hz))
+     - Rms in the band (uV)
+   * - tt (tt, 1.8 V, 27 C)
+     - upper
+     - 99.2
+     - 204.4
+     - 61.4
+     - 33.5
+     - 268.9
+   * - tt (tt, 1.8 V, 27 C)
+     - lower
+     - -99.0
+     - 203.2
+     - 61.0
+     - 33.3
+     - 262.8
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - upper
+     - 99.0
+     - 224.3
+     - 53.3
+     - 31.4
+     - 222.9
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - lower
+     - -96.0
+     - 183.1
+     - 42.8
+     - 26.1
+     - 187.5
+   * - ss_hot (ss, 1.62 V, 125 C, passives high)
+     - upper
+     - 100.0
+     - 217.5
+     - 65.5
+     - 46.5
+     - 390.7
+   * - ss_hot (ss, 1.62 V, 125 C, passives high)
+     - lower
+     - -99.6
+     - 214.9
+     - 64.8
+     - 45.9
+     - 373.8
+   * - fs_hot (fs, 1.62 V, 125 C, passives high)
+     - upper
+     - 100.6
+     - 215.2
+     - 62.7
+     - 46.5
+     - 397.3
+   * - fs_hot (fs, 1.62 V, 125 C, passives high)
+     - lower
+     - -100.4
+     - 213.7
+     - 62.3
+     - 45.9
+     - 379.0
+   * - ff_hot (ff, 1.98 V, 125 C, passives low)
+     - upper
+     - 101.5
+     - 212.4
+     - 63.5
+     - 46.3
+     - 392.7
+   * - ff_hot (ff, 1.98 V, 125 C, passives low)
+     - lower
+     - -101.2
+     - 211.2
+     - 63.1
+     - 45.8
+     - 376.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - wc_core (%)
+     - wc_replica (%)
+     - wc_ea (%)
+     - wc_bias (%)
+     - Largest
+     - Second
+     - Third
+   * - tt (tt, 1.8 V, 27 C)
+     - upper
+     - 44.9
+     - 23.7
+     - 9.9
+     - 15.8
+     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 11.5 %
+     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 11.1 %
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 8.4 %
+   * - tt (tt, 1.8 V, 27 C)
+     - lower
+     - 45.2
+     - 23.8
+     - 9.7
+     - 15.6
+     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 11.6 %
+     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 11.1 %
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 8.2 %
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - upper
+     - 36.9
+     - 28.2
+     - 2.9
+     - 25.7
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 11.4 %
+     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 10.7 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 9.9 %
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - lower
+     - 44.7
+     - 23.9
+     - 2.5
+     - 22.3
+     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 12.5 %
+     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 9.9 %
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 9.9 %
+   * - ss_hot (ss, 1.62 V, 125 C, passives high)
+     - upper
+     - 53.8
+     - 12.9
+     - 16.4
+     - 14.2
+     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 13.7 %
+     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 13.5 %
+     - wc_core PMOS mirror, pfet_01v8_lvt gate d2 channel g5-vdd (2 devices), 7.8 %
+   * - ss_hot (ss, 1.62 V, 125 C, passives high)
+     - lower
+     - 54.2
+     - 12.9
+     - 16.2
+     - 14.0
+     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 13.8 %
+     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 13.6 %
+     - wc_core PMOS mirror, pfet_01v8_lvt gate d1 channel g4-vdd (2 devices), 7.8 %
+   * - fs_hot (fs, 1.62 V, 125 C, passives high)
+     - upper
+     - 54.1
+     - 12.1
+     - 17.4
+     - 13.9
+     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 14.6 %
+     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 13.6 %
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.3 %
+   * - fs_hot (fs, 1.62 V, 125 C, passives high)
+     - lower
+     - 54.5
+     - 12.2
+     - 17.2
+     - 13.6
+     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 14.8 %
+     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 13.7 %
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.2 %
+   * - ff_hot (ff, 1.98 V, 125 C, passives low)
+     - upper
+     - 53.2
+     - 12.1
+     - 18.3
+     - 14.4
+     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 14.1 %
+     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 13.5 %
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.6 %
+   * - ff_hot (ff, 1.98 V, 125 C, passives low)
+     - lower
+     - 53.6
+     - 12.2
+     - 18.0
+     - 14.1
+     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 14.3 %
+     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 13.6 %
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.4 %
+
+.. end of noise
+
+The threshold noise stays under 0.4 mV rms at every corner. That is a tenth of the threshold sigma from mismatch and small against the 12 mV tolerance of the thresholds, so noise bears on no row of the specification. Most of the power lies above 1 MHz (88 % to 95 % of the band on the upper edge at tt, ss_cold and fs_hot, integrated from the densities that this run wrote), so the rms grows roughly with the square root of the chosen bandwidth. The largest contributors in wc_core are the NMOS ratio diode and the pair device of the branch that carries a quarter of the tail current at the trip point (N5 and M2 for the upper edge, N4 and M1 for the lower). The replica, the error amplifier and the bias tree reach the threshold through VTG and the main tail, and carry most of the rest.
+
+The same testbench on the schematic netlists at tt (``signoff sim runs/records.toml noise --corner tt --samples 0 -j 2 --schematic``, working tree of 2026-12-25) gave 266.4 uV rms on the upper edge and 262.8 uV on the lower, against 268.9 uV and 262.8 uV with the drawn blocks extracted, with the same three largest contributors.
