@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare model-records power-down
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare model-records power-down noise
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -139,9 +139,9 @@ MODEL_CHECKED := -40,0,50,85,125
 MODEL_CM := 1.0,1.05,1.1,1.15,1.2,1.25,1.3
 model-records: netlist layout
 	@status=0; \
-	signoff sim -j 2 --samples 0 runs/model.toml model_only --corner tt --at temp=$(MODEL_TEMPERATURES) --out $(RUNS)/model_temperature || status=1; \
+	signoff sim -j 2 --samples 0 runs/records.toml model_only --corner tt --at temp=$(MODEL_TEMPERATURES) --out $(RUNS)/model_temperature || status=1; \
 	signoff sim -j 2 --samples 0 signoff/window.toml model --corner tt --at temp=$(MODEL_CHECKED) --out $(RUNS)/model_temperature_check || status=1; \
-	signoff sim -j 2 --samples 0 runs/model.toml model_only --corner $(subst $(space),$(comma),$(CORNERS)) --at vcm=$(MODEL_CM) --out $(RUNS)/model_cm || status=1; \
+	signoff sim -j 2 --samples 0 runs/records.toml model_only --corner $(subst $(space),$(comma),$(CORNERS)) --at vcm=$(MODEL_CM) --out $(RUNS)/model_cm || status=1; \
 	$(PYTHON) scripts/run_tables.py model-temperature model-records $(RUNS)/model_temperature $(RUNS)/model_temperature_check && \
 	$(PYTHON) scripts/run_tables.py model-cm model-records $(RUNS)/model_cm && \
 	$(PYTHON) scripts/run_tables.py yield mismatch $(RUNS)/mismatch_tt && exit $$status
@@ -151,3 +151,9 @@ power-down: netlist layout
 	@status=0; \
 	signoff sim -j 2 --samples 0 signoff/window.toml supply --corner $(subst $(space),$(comma),$(CORNERS)) --at bias_current=10u,0 --out $(RUNS)/power_down || status=1; \
 	$(PYTHON) scripts/run_tables.py power-down power-down $(RUNS)/power_down && exit $$status
+
+# input-referred noise at both thresholds, an estimate from .noise with the drawn blocks extracted
+noise: netlist layout
+	@status=0; \
+	signoff sim -j 2 --samples 0 runs/records.toml noise --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RUNS)/noise || status=1; \
+	$(PYTHON) scripts/run_tables.py noise noise $(RUNS)/noise && exit $$status
