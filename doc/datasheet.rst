@@ -1,0 +1,267 @@
+cuadra-window datasheet
+=======================
+
+cuadra-window is a window comparator for the differential current-sense signal of a motor-drive chip, on the SkyWater SKY130 1.8 V devices. It holds INBAND high while INP - INN lies within +/-100 mV, and raises ABOVE or BELOW within 20 ns of the signal leaving that band. A single OTA forms both edges, and a replica loop holds them at the window voltage WINP - WINN over process and temperature without trim. The outputs are either right or all low at every instant, through power-up, wakes, jumps across the band and loss of bias.
+
+Every figure below names the run that made it. A figure comes from the transistors (wc_core, wc_replica and wc_out extracted from their layouts, wc_ea and wc_bias as schematics with estimated wire loads), from the schematic, or from the threshold model, as its table says.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+     INP, INN ----> wc_core* ----- UP, DN ------> wc_out* ---> ABOVE, BELOW, INBAND
+                       ^                           |   ^
+                       | TAIL                VTRIP |   | READY, PDB
+                       |                           v   |
+     WINP, WINN --> wc_replica* ----- X -------> wc_ea |
+                       ^                           |   |
+                       +---------- VTG <-----------+   |
+                       ^                           ^   |
+                       | I0 into VTG               | PB|
+     IBIAS, PD ----> wc_bias ----------------------+---+
+
+     * drawn in Magic and simulated extracted
+
+An NMOS LVT pair splits the tail current Ib into I1 and I2. PMOS LVT mirrors copy both currents, and 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - wc_core
+     - main pair, PMOS diodes and mirrors, 3:1 NMOS mirrors
+   * - wc_replica
+     - replica pair and its mirrors to X, CX on X, tail master diode, main and replica tail sinks
+   * - wc_ea
+     - five-transistor error amplifier with a PMOS LVT pair, output current into VTG
+   * - wc_out
+     - first inverters, trip reference, power-down pull-downs, output gates
+   * - wc_bias
+     - IBIAS diode, PMOS bias master, start-up current into VTG, READY detector, power-down switches
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - INP, INN
+     - input
+     - signal and reference, common mode 1.1 V
+   * - WINP, WINN
+     - input
+     - window voltage, 100 mV, with its common mode at INN's
+   * - IBIAS
+     - input
+     - 10 uA pushed into the IP by a bias current source
+   * - PD
+     - input
+     - power-down, active high
+   * - ABOVE
+     - output
+     - high while INP - INN is above the upper threshold
+   * - BELOW
+     - output
+     - high while INP - INN is below the lower threshold
+   * - INBAND
+     - output
+     - high while INP - INN lies between the thresholds
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ABOVE
+     - BELOW
+     - INBAND
+   * - in band
+     - 0
+     - 1
+     - 1
+   * - above the band
+     - 1
+     - 0
+     - 0
+   * - below the band
+     - 0
+     - 1
+     - 0
+   * - PD high, IBIAS absent, or waking
+     - 0
+     - 0
+     - 0
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Note
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     -
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+     -
+   * - Input common mode
+     - 1.0 V
+     - 1.1 V
+     - 1.2 V
+     - 1.3 V is a stretch goal, missed at ss_cold
+   * - Window voltage WINP - WINN
+     -
+     - 100 mV
+     -
+     - sets both thresholds
+   * - Window common mode less INN
+     - -300 mV
+     - 0
+     - +110 mV
+     - at ss_cold, the worst corner, with INN at 1.1 V (section "Window common mode")
+   * - IBIAS
+     -
+     - 10 uA
+     -
+     - from a current source at VDD
+   * - Source impedance on each input
+     -
+     - 1 kohm
+     -
+     - the conditions of every row
+   * - Output load
+     -
+     - one D input of sky130_fd_sc_hd__dfxtp_1
+     -
+     -
+
+Electrical characteristics
+--------------------------
+
+The rows are those of the specification and the project's own rows in signoff/window.toml, at the five corners of the sign-off: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), fs_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with the passives at their matching extremes. Min and max are taken over the corners that a row names, and over the common modes or temperatures of its points. A row with samples gives its statistic or its worst sample. The conditions are 1.1 V common mode, a 1 kohm source and 1 ns edges unless the parameter says otherwise.
+
+.. characteristics: written by scripts/results_table.py
+
+.. end of characteristics
+
+Threshold model
+---------------
+
+The model (cuadra_window/model.py) explains each threshold from the devices. A pair device follows the EKV interpolation between weak and strong inversion, at the source and body voltages of its operating point:
+
+.. code-block:: text
+
+   I = IS * ln(1 + exp((VGS - VT) / (2 n UT)))^2 * (1 + lambda VDS)
+
+An edge lies where the heavy side carries m/(m+1) of the tail current, so the threshold is VGS(m Ib/(m+1)) - VGS(Ib/(m+1)). It grows from n UT ln(m) in weak inversion towards a square-root law in strong inversion. The ratio m is not exactly 3: at the trip point the PMOS copy and the NMOS copies sit at other drain voltages than their diodes, and m is the product of the three current ratios there. The replica loop sets the replica tail current at which the replica pair's edge equals the window voltage, with the replica's own ratio at X, and the main tail copies it through the tail mirror at the main tail's drain voltage.
+
+The model testbench (cuadra_window/model_bench.py, the bench model of signoff/window.toml) runs at every corner in CI, on the same extracted netlists as every other row. It simulates the whole IP at plus and minus the window voltage for the operating point, then copies the pair devices and the mirror units out of the netlist under test and simulates them on their own: each pair device swept in VGS at the drain voltages of both sides of the pair, each mirror unit and tail unit at its operating point. It fits IS, VT, n and lambda to each sweep, predicts both thresholds, and compares them with the transistors' thresholds from the threshold testbench's search in the same run. Its figure thr_error_mv is the larger difference of the two edges, held to 3 mV by the row model_error.
+
+The steps from the window voltage to each threshold are switched on one at a time, and add up to the threshold less the window voltage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Cause
+   * - pair law
+     - the main pair's devices (fingers of W 6.75 um, L 3.6 um) against the replica's (W 6 um, L 8 um), at equal ratios and with the tail copied by its unit count
+   * - mirror ratios
+     - the replica's mirror ratio at X against the core's at UP or DN
+   * - error amplifier gain
+     - X away from VTRIP by the error amplifier's finite gain
+   * - common mode
+     - the main pair at its own common mode (1.15 V at the upper trip point, 1.05 V at the lower) instead of the window's
+   * - tail mirror VDS
+     - the main tail's copy at its own drain voltage against the replica tail's
+
+.. model: written by scripts/results_table.py
+
+.. end of model
+
+The slope factor n is the one that fits the operating range from about a fifth to one and a half times the tail current. It absorbs the mobility reduction of the devices there, so it is not the subthreshold slope, and it falls to about 1.0 at 125 C.
+
+Typical characteristics
+-----------------------
+
+.. figures: placed by hand from the runs named in each caption
+
+Power-up, power-down and bias
+-----------------------------
+
+READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, so the loop always starts from its floor. The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake (row startup_false).
+
+In power-down the tail, the replica, the error amplifier and the READY detector carry no current. The IBIAS diode is not switched, so a bias current source that stays on keeps its 10 uA flowing into the IP through that diode to VSS. That current is drawn from the bias source, not from VDD, and is not in the table below. Without IBIAS and with PD low, the IP draws only its leakage and the start-up current, and all three outputs are low.
+
+.. power-down: written by scripts/run_tables.py
+
+.. end of power-down
+
+Layout
+------
+
+wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Layout document). Each passes DRC (Magic and KLayout) and LVS in its own configuration, with a function row on the block alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Wiring (fF)
+   * - wc_core
+     - 1638
+     - 132
+   * - wc_replica
+     - 7281
+     - 400
+   * - wc_out
+     - 2769
+     - 265
+
+The areas and wiring capacitances come from .ci/run on a clean clone of commit 1a5ca32. wc_ea, wc_bias and the top level are not drawn.
+
+.. image:: layout_wc_core.png
+.. image:: layout_wc_replica.png
+.. image:: layout_wc_out.png
+
+Planted faults
+--------------
+
+CI plants each fault in a copy of the project and requires the named check to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tests/faults/ea_inputs_swapped.patch
+     - the error amplifier's inputs swapped, so the replica loop's feedback is positive
+     - thr_upper at every corner (signoff/window.toml)
+   * - tests/faults/replica_ratio_unit_off.patch
+     - the third copy of the replica's 3:1 mirror with its gate on VSS, in the schematic and the layout, so the replica balances at about 2:1 (the model's replica ratio falls from 2.98 to 2.13 at tt) and the window widens to about 137 mV
+     - thr_lower at every corner (signoff/window.toml)
+   * - tests/faults/core_ratio_unit_misplaced.patch
+     - a ratio unit of wc_core's layout drawn on the other side, so UP has four units and DN two
+     - LVS of signoff/wc_core.toml
+
+Open items
+----------
+
+.. open: placed by hand from signoff/pending
