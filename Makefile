@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare plots
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -131,3 +131,16 @@ extracted-compare: netlist layout
 	done; \
 	$(PYTHON) scripts/run_tables.py extracted extracted-compare $(RUNS)/compare_schematic $(RUNS)/compare_extracted \
 	  $(DRAWN:wc_%=$(RUNS)/compare_%) && exit $$status
+
+# the datasheet curves in doc/; a threshold outside its limits is drawn, and a figure that is missing fails the plot
+PLOT_COMMON_MODES := 1.0 1.1 1.2 1.3
+plots: netlist layout
+	@rm -rf $(RUNS)/plots && mkdir -p $(RUNS)/plots/cm
+	-signoff sim -j 2 --samples 0 signoff/window.toml startup --corner tt --out $(RUNS)/plots/startup
+	-signoff sim -j 2 --samples 0 signoff/window.toml threshold --corner $(subst $(space),$(comma),$(CORNERS)) --out $(RUNS)/plots/corners
+	@for corner in $(CORNERS); do for vcm in $(PLOT_COMMON_MODES); do \
+	  echo $$corner $$vcm 0 $(RUNS)/plots/cm/$${corner}_vcm_$${vcm}_offset_0; \
+	done; done | $(POINT)
+	$(PYTHON) scripts/plots.py startup $(RUNS)/plots/startup
+	$(PYTHON) scripts/plots.py corners $(RUNS)/plots/corners
+	$(PYTHON) scripts/plots.py cm $(RUNS)/plots/cm/*/

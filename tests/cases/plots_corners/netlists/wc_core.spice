@@ -1,0 +1,1 @@
+* stands in for an extracted netlist; only its name is read

@@ -1,0 +1,1 @@
+* stands in for a schematic netlist; only its name is read
