@@ -2,8 +2,8 @@
 """Writes the tables of the runs kept outside CI into the documents under doc/.
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
-TABLE is crossings, mismatch, delay-sweep, window-cm or extracted (a schematic folder, then an extracted one). TARGET is the make target
-that ran the folders, which the document names beside the date and the tree.
+TABLE is crossings, mismatch, delay-sweep, delay-model, window-cm or extracted (a schematic folder, then an extracted one). TARGET is the
+make target that ran the folders, which the document names beside the date and the tree.
 """
 
 import csv
@@ -17,18 +17,22 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cuadra_window import delay_model  # noqa: E402
 DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
-             "delay-sweep": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst",
+             "delay-sweep": "doc/characterisation.rst", "delay-model": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst",
              "extracted": "doc/extracted.rst"}
 CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
-           "delay-sweep": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml"}
+           "delay-sweep": "signoff/window.toml", "delay-model": "signoff/window.toml", "window-cm": "signoff/window.toml", "extracted": "signoff/window.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
                  "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
 OVERDRIVES_MV = [10, 20, 50, 100, 200]
 EXTRACTED_ROWS = ["thr_upper", "thr_lower", "drift_upper", "drift_lower", "delay_upper", "delay_lower", "loop_pm", "startup"]
 FIXED_WINDOW = 1.1
-LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
+# printed figures have one space around the sign, and meas results pad the name
+LINE = re.compile(r"^(\w+)\s+=\s+(-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 
 
 class RunError(Exception):
@@ -205,8 +209,14 @@ def mismatch(folders):
     return list_table(header, body), [], []
 
 
-def delay_sweep(folders):
-    """Exit delays against overdrive at each corner, and the full-jump delays at the 50 mV run."""
+def sweep_log(folders, corner, overdrive):
+    """The run log of one point of the delay sweep, from the first folder that holds it."""
+    logs = [Path(folder) / "spec" / "delay" / f"{corner}_overdrive_{overdrive / 1000:g}" / "run.log" for folder in folders]
+    return next((path for path in logs if path.is_file()), logs[0])
+
+
+def sweep_points(folders):
+    """({(corner, overdrive in mV, row): delay}, corners) of the delay sweep, every point present and applied as asked."""
     found = {}
     for folder in folders:
         for name, corner, parameters, value in values(folder):
@@ -215,28 +225,141 @@ def delay_sweep(folders):
                     raise RunError(f"{folder}: {name} at {corner} has no overdrive")
                 found[(corner, round(1000 * parameters["overdrive"]), name)] = value
     corners = list(dict.fromkeys(corner for corner, _, _ in found))
+    for corner in corners:
+        for overdrive in OVERDRIVES_MV:
+            for name in ("delay_upper", "delay_lower"):
+                if (corner, overdrive, name) not in found:
+                    raise RunError(f"{name} has no value at {corner}, {overdrive} mV")
+    for corner in corners:
+        for overdrive in OVERDRIVES_MV:
+            log = sweep_log(folders, corner, overdrive)
+            for name in ("overdrive_upper_mv", "overdrive_lower_mv"):
+                if abs(printed(log, name) - overdrive) > 0.5:
+                    raise RunError(f"{log}: {name} is {printed(log, name)}, not {overdrive}")
+    return found, corners
+
+
+def delay_sweep(folders):
+    """Exit delays against overdrive at each corner, and the full-jump delays at the 50 mV run."""
+    found, corners = sweep_points(folders)
     body = []
     for overdrive in OVERDRIVES_MV:
         line = [str(overdrive)]
         for corner in corners:
             for name in ("delay_upper", "delay_lower"):
-                if (corner, overdrive, name) not in found:
-                    raise RunError(f"{name} has no value at {corner}, {overdrive} mV")
                 line.append(cell(found[(corner, overdrive, name)], 2))
         body.append(line)
     header = ["Overdrive (mV)", *(f"{corner} {edge} (ns)" for corner in corners for edge in ("upper", "lower"))]
     jumps = []
     for corner in corners:
-        logs = [Path(folder) / "spec" / "delay" / f"{corner}_overdrive_0.05" / "run.log" for folder in folders]
-        log = next((path for path in logs if path.is_file()), logs[0])
-        for overdrive in OVERDRIVES_MV:
-            applied = [Path(folder) / "spec" / "delay" / f"{corner}_overdrive_{overdrive / 1000:g}" / "run.log" for folder in folders]
-            applied_log = next((path for path in applied if path.is_file()), applied[0])
-            for name in ("overdrive_upper_mv", "overdrive_lower_mv"):
-                if abs(printed(applied_log, name) - overdrive) > 0.5:
-                    raise RunError(f"{applied_log}: {name} is {printed(applied_log, name)}, not {overdrive}")
+        log = sweep_log(folders, corner, 50)
         jumps.append([corner, cell(printed(log, "jump_below_ns"), 2), cell(printed(log, "jump_above_ns"), 2)])
     return (list_table(header, body) + ["", *list_table(["Corner", "BELOW after -151 mV (ns)", "ABOVE after +151 mV (ns)"], jumps)]), [], []
+
+
+OPERATING_POINTS = "doc/operating_points.rst"
+FITTED_MV = (20, 50, 100)
+PAIR_SLOPE = 1.3
+EDGES = {"upper": ("delay_upper", "vid_upper"), "lower": ("delay_lower", "vid_lower")}
+# the thresholds of the five runs of a corner come from the same dc sweep
+THRESHOLD_SPREAD_MV = 0.5
+
+
+def operating_points(path=None):
+    """({corner: {column heading: value}}, the sentence that names their run) of the Operating points document."""
+    path = ROOT / OPERATING_POINTS if path is None else Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    source = next((line.strip() for line in lines if line.startswith("Figures from ")), None)
+    if source is None:
+        raise RunError(f"{path} does not name the run of its figures")
+    rows, row = [], None
+    for line in lines:
+        if line.startswith("   * - "):
+            row = [line[7:].strip()]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:].strip())
+    if not rows:
+        raise RunError(f"{path} holds no table")
+    header, table = rows[0], {}
+    for row in rows[1:]:
+        if len(row) != len(header):
+            raise RunError(f"{path}: the row of {row[0]} has {len(row)} cells, not {len(header)}")
+        figures = {}
+        for heading, text in zip(header[1:], row[1:]):
+            try:
+                figures[heading] = float(text)
+            except ValueError:
+                raise RunError(f"{path}: {heading} at {row[0]} is {text!r}")
+            if not math.isfinite(figures[heading]):
+                raise RunError(f"{path}: {heading} at {row[0]} is {text!r}")
+        table[row[0].split()[0]] = figures
+    return table, source
+
+
+def threshold_mv(folders, corner, edge):
+    """Magnitude of the edge that the delay runs of a corner measured before their steps."""
+    found = [abs(1000 * printed(sweep_log(folders, corner, overdrive), EDGES[edge][1])) for overdrive in OVERDRIVES_MV]
+    if max(found) - min(found) > THRESHOLD_SPREAD_MV:
+        raise RunError(f"the {edge} threshold at {corner} reads {min(found):.2f} to {max(found):.2f} mV across the sweep")
+    return statistics.fmean(found)
+
+
+def delay_fits(folders, points=None):
+    """[(corner, edge, circuit, parameters, {overdrive: delay})] of the sweep, fitted at FITTED_MV.
+
+    Ib and VTRIP come from the Operating points document, the thresholds from the runs, the
+    temperature from the corner and the slope factor of the pair is PAIR_SLOPE.
+    """
+    found, corners = sweep_points(folders)
+    points = operating_points() if points is None else points
+    table = points[0]
+    temperatures = corners_of(CONFIGS["delay-model"])
+    fits = []
+    for corner in corners:
+        if corner not in table:
+            raise RunError(f"the operating points hold no {corner}")
+        if corner not in temperatures:
+            raise RunError(f"{CONFIGS['delay-model']} has no corner {corner}")
+        for edge, (row, _) in EDGES.items():
+            try:
+                circuit = delay_model.Exit(tail_ua=table[corner]["Ib (uA)"], vtrip_mv=table[corner]["VTRIP (mV)"],
+                                           threshold_mv=threshold_mv(folders, corner, edge),
+                                           temperature_c=float(temperatures[corner]["temp"]), slope=PAIR_SLOPE)
+                measured = {overdrive: found[(corner, overdrive, row)] for overdrive in OVERDRIVES_MV}
+                parameters = delay_model.fit(circuit, {overdrive: measured[overdrive] for overdrive in FITTED_MV})
+            except KeyError as error:
+                raise RunError(f"the operating points of {corner} hold no {error}")
+            except delay_model.DelayModelError as error:
+                raise RunError(f"the delay model at {corner}, {edge} exit: {error}")
+            fits.append((corner, edge, circuit, parameters, measured))
+    return fits
+
+
+def delay_model_table(folders, points=None):
+    """The fitted parameters of each exit at each corner, and the model against the transistors at every overdrive."""
+    points = operating_points() if points is None else points
+    fits = delay_fits(folders, points)
+    parameters_body, compare_body, worst_text = [], [], []
+    for corner, edge, circuit, parameters, measured in fits:
+        parameters_body.append([corner, edge, cell(circuit.tail_ua), cell(circuit.vtrip_mv), cell(circuit.threshold_mv),
+                                cell(parameters.t_fixed_ns, 2), cell(parameters.c_node_ff), cell(parameters.tau_mirror_ns, 2)])
+        errors = delay_model.errors_ns(circuit, parameters, measured)
+        for overdrive in OVERDRIVES_MV:
+            compare_body.append([corner, edge, str(overdrive), "fitted" if overdrive in FITTED_MV else "predicted",
+                                 cell(measured[overdrive], 2), cell(measured[overdrive] + errors[overdrive], 2),
+                                 f"{errors[overdrive]:+.2f}"])
+        overdrive, error = delay_model.worst({key: value for key, value in errors.items() if key not in FITTED_MV})
+        worst_text.append(f"{error:+.2f} ns at {overdrive} mV ({corner}, {edge})")
+    summary = (f"Ib and VTRIP are those of the Operating points document ({points[1].removeprefix('Figures from ').rstrip('.')}), "
+               f"the thresholds are those that each run measured before its steps, and the slope factor n is {PAIR_SLOPE}. "
+               f"The model is fitted at {', '.join(str(overdrive) for overdrive in FITTED_MV)} mV and predicts the other points. "
+               f"The largest error at a predicted point is {', '.join(worst_text)}.")
+    header = ["Corner", "Exit", "Ib (uA)", "VTRIP (mV)", "Ve (mV)", "t_fixed (ns)", "C_node (fF)", "tau_mirror (ns)"]
+    compare_header = ["Corner", "Exit", "Overdrive (mV)", "Point", "Transistors (ns)", "Model (ns)", "Model - transistors (ns)"]
+    return [summary, "", *list_table(header, parameters_body), "", *list_table(compare_header, compare_body)], [], []
 
 
 def outside_margin(row, value):
@@ -379,6 +502,15 @@ def extracted_in(folder):
     return sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
 
 
+def netlist_kind(folders):
+    """The words that name the netlists of runs that must all simulate the same blocks extracted."""
+    kinds = {tuple(extracted_in(folder)) for folder in folders}
+    if len(kinds) != 1:
+        raise RunError("the folders simulate different blocks extracted: " + "; ".join(", ".join(kind) or "none" for kind in sorted(kinds)))
+    blocks = kinds.pop()
+    return f"with {', '.join(blocks)} extracted and the other blocks as schematics" if blocks else "schematic netlists"
+
+
 def extracted(folders, drawn=None):
     """Each row at each corner on the schematic and with the drawn blocks extracted, and the difference.
 
@@ -449,7 +581,8 @@ def each_block(folders, schematic):
     return list_table(header, body), absent
 
 
-TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "window-cm": window_cm, "extracted": extracted}
+TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "delay-model": delay_model_table,
+          "window-cm": window_cm, "extracted": extracted}
 
 
 def tree():
@@ -492,7 +625,7 @@ def main(arguments):
     try:
         lines, misses, absent = TABLES[table](folders)
         kind = (f"on the schematic netlists and with {', '.join(drawn_blocks(CONFIGS[table]))} extracted" if table == "extracted"
-                else "schematic netlists")
+                else netlist_kind(folders))
         note = [f"Figures from {run_name(target, folders)}, {kind}."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")

@@ -3,6 +3,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from cuadra_window import delay_model
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("run_tables", ROOT / "scripts/run_tables.py")
 tables = importlib.util.module_from_spec(spec)
@@ -196,6 +198,88 @@ class DelaySweep(unittest.TestCase):
             write_values(name, [("delay_upper", "tt overdrive=0.01", 20), ("delay_lower", "tt overdrive=0.01", 20)])
             with self.assertRaisesRegex(tables.RunError, "20 mV"):
                 tables.delay_sweep([name])
+
+
+class DelayModelTable(unittest.TestCase):
+    CIRCUIT = {"tt": (60.0, 690.0), "fs_hot": (37.0, 700.0)}
+    THRESHOLDS = {"upper": 99.0, "lower": 101.0}
+    # the lower exit's node capacitance is twice the upper's, so a swap shows
+    KNOWN = {"upper": delay_model.Parameters(4.0, 16.0, 3.0), "lower": delay_model.Parameters(4.5, 32.0, 3.0)}
+    POINTS = ({"tt": {"Ib (uA)": 60.0, "VTRIP (mV)": 690.0}, "fs_hot": {"Ib (uA)": 37.0, "VTRIP (mV)": 700.0}}, "Figures from a test.")
+
+    def circuit(self, corner, edge):
+        temperature = {"tt": 27.0, "fs_hot": 125.0}[corner]
+        tail, vtrip = self.CIRCUIT[corner]
+        return delay_model.Exit(tail, vtrip, self.THRESHOLDS[edge], temperature, tables.PAIR_SLOPE)
+
+    def write_run(self, name, moved_threshold=0.0):
+        lines = []
+        for corner in self.CIRCUIT:
+            for overdrive in tables.OVERDRIVES_MV:
+                where = f"{corner} overdrive={overdrive / 1000:g}"
+                for edge in ("upper", "lower"):
+                    delay = delay_model.delay_ns(self.circuit(corner, edge), self.KNOWN[edge], overdrive)
+                    lines.append((f"delay_{edge}", where, f"{delay:.6f}"))
+                upper = self.THRESHOLDS["upper"] + (moved_threshold if overdrive == 200 else 0.0)
+                write_log(name, "delay", f"{corner}_overdrive_{overdrive / 1000:g}",
+                          {"overdrive_upper_mv": overdrive, "overdrive_lower_mv": overdrive, "jump_below_ns": 1.0,
+                           "jump_above_ns": 1.0, "vid_upper": upper / 1000, "vid_lower": -self.THRESHOLDS["lower"] / 1000})
+        write_values(name, lines)
+
+    def test_known_parameters_land_on_their_exit(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name)
+            fits = tables.delay_fits([name], self.POINTS)
+        self.assertEqual([(corner, edge) for corner, edge, *_ in fits],
+                         [("tt", "upper"), ("tt", "lower"), ("fs_hot", "upper"), ("fs_hot", "lower")])
+        for corner, edge, circuit, parameters, measured in fits:
+            with self.subTest(corner=corner, edge=edge):
+                self.assertEqual(circuit, self.circuit(corner, edge))
+                self.assertAlmostEqual(parameters.c_node_ff, self.KNOWN[edge].c_node_ff, delta=0.2)
+                self.assertAlmostEqual(parameters.t_fixed_ns, self.KNOWN[edge].t_fixed_ns, delta=0.01)
+                self.assertAlmostEqual(parameters.tau_mirror_ns, self.KNOWN[edge].tau_mirror_ns, delta=0.01)
+
+    def test_table_names_fitted_and_predicted_points(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name)
+            lines, misses, absent = tables.delay_model_table([name], self.POINTS)
+        text = "\n".join(lines)
+        self.assertIn("* - tt\n     - lower\n     - 10\n     - predicted", text)
+        self.assertIn("* - fs_hot\n     - upper\n     - 50\n     - fitted", text)
+        self.assertIn("* - tt\n     - lower\n     - 60.0\n     - 690.0\n     - 101.0\n     - 4.50\n     - 32.0", text)
+        self.assertEqual((misses, absent), ([], []))
+
+    def test_threshold_that_moves_across_the_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name, moved_threshold=2.0)
+            with self.assertRaisesRegex(tables.RunError, "upper threshold at tt"):
+                tables.delay_fits([name], self.POINTS)
+
+    def test_corner_without_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(name)
+            with self.assertRaisesRegex(tables.RunError, "no fs_hot"):
+                tables.delay_fits([name], ({"tt": self.POINTS[0]["tt"]}, "Figures from a test."))
+            with self.assertRaisesRegex(tables.RunError, "VTRIP"):
+                tables.delay_fits([name], ({"tt": {"Ib (uA)": 60.0}, "fs_hot": self.POINTS[0]["fs_hot"]}, "Figures from a test."))
+
+    def test_operating_points_are_read_and_garbled_ones_fail(self):
+        document = ("Operating points\n\nFigures from a test run.\n\n.. list-table::\n   :header-rows: 1\n\n"
+                    "   * - Corner\n     - Ib (uA)\n     - VTRIP (mV)\n"
+                    "   * - tt (tt, 1.8 V, 27 C)\n     - 60.1\n     - 693.6\n")
+        with tempfile.TemporaryDirectory() as name:
+            path = Path(name) / "points.rst"
+            path.write_text(document)
+            table, source = tables.operating_points(path)
+            self.assertEqual(table, {"tt": {"Ib (uA)": 60.1, "VTRIP (mV)": 693.6}})
+            self.assertEqual(source, "Figures from a test run.")
+            for broken in (document.replace("693.6", "n/a"), document.replace("693.6", "nan"),
+                           document.replace("     - 693.6\n", ""), document.replace("Figures from a test run.", "")):
+                path.write_text(broken)
+                with self.subTest(broken=broken), self.assertRaises(tables.RunError):
+                    tables.operating_points(path)
+            with self.assertRaises(tables.RunError):
+                tables.operating_points(Path(name) / "missing.rst")
 
 
 class WindowCommonMode(unittest.TestCase):
