@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep window-cm extracted-compare
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep delay-model window-cm extracted-compare
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -103,6 +103,11 @@ mismatch: netlist
 delay-sweep: netlist
 	-signoff sim -j 2 --samples 0 signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep
 	$(PYTHON) scripts/run_tables.py delay-sweep delay-sweep $(RUNS)/delay_sweep
+
+# the delay model fitted to the sweep, with its table and doc/delay_overdrive.png
+delay-model:
+	$(PYTHON) scripts/run_tables.py delay-model delay-sweep $(RUNS)/delay_sweep
+	$(PYTHON) scripts/plot_delay.py $(RUNS)/delay_sweep doc/delay_overdrive.png
 
 # the window held at 1.1 V at every locked corner, then its offset from INN swept at the worst
 # one; thresholds outside their limits are the result here, not a failure of the target
