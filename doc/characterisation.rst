@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. Every figure is a simulation of the schematic with estimated wire loads. The runs are repeated on the final circuit with the same targets.
+The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. Each table names the netlists of its run. The runs are repeated on the final circuit with the same targets.
 
 Threshold mismatch
 ------------------
@@ -158,6 +158,65 @@ The delay testbench integrates with gear and a maximum step of 100 ps. The exits
      - 10.437
      - 15.495
      - 15.573
+
+Delay model
+-----------
+
+The module cuadra_window.delay_model gives the exit delay as a fixed part, the collapse of the far side's mirror and the slewing of the output node. At an overdrive Vod beyond the upper threshold Ve, the main pair steers I1 = Ib s(Ve + Vod) and I2 = Ib - I1, where s is the EKV law of a pair with slope factor n. The replica loop sets Ib so that I1 = 3 I2 at Ve, so the inversion level of the pair, and with it s, follows from Ve, n and the temperature without a free parameter. With the mirrors settled, UP is charged by
+
+.. code-block:: none
+
+   I_net = I1 - 3 I2 = Ib (4 s - 3)
+
+which is zero at the threshold and reaches Ib at large overdrive. The far side's mirror (the P2 and N5 diodes for the upper exit) falls from its rest current I2_rest towards I2 with the time constant tau_mirror, so the three copies that sink UP drop below its source after t_mirror. UP then moves from its rest level near VSS to VTRIP in t_slew, driven by I_net (1 - exp(-t / tau_mirror)):
+
+.. code-block:: none
+
+   t_exit   = t_fixed + t_mirror + t_slew
+   t_mirror = tau_mirror ln(3 (I2_rest - I2) / I_net)
+   I_net (t_slew - tau_mirror (1 - exp(-t_slew / tau_mirror))) = C_node VTRIP
+
+t_fixed holds the input network, the first inverter and the NAND and NOR gates. The testbench starts each exit from the band centre and from 75 mV on the far side of the band and reports the slower. The model takes I2_rest at both starts and keeps the slower as well, which in the model is always the start from the far side. The lower exit is the same with I1 and I2, and UP and DN, swapped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Description
+     - Source
+   * - Ib (uA)
+     - tail current of the main pair
+     - Operating points document, at the corner
+   * - VTRIP (mV)
+     - trip voltage of the first inverters
+     - Operating points document, at the corner
+   * - Ve (mV)
+     - magnitude of the threshold of the exit
+     - measured by each delay run before its steps
+   * - n
+     - slope factor of the main pair
+     - taken as 1.3, not fitted
+   * - T (C)
+     - temperature
+     - the corner
+   * - t_fixed (ns)
+     - input network, first inverter and gates
+     - fitted
+   * - C_node (fF)
+     - effective capacitance of UP or DN
+     - fitted
+   * - tau_mirror (ns)
+     - time constant of the far side's mirror as it collapses
+     - fitted
+
+``make delay-model`` fits the three free parameters of each exit at each corner to the 20, 50 and 100 mV points of the delay sweep above, predicts the 10 and 200 mV points, and writes the table below and the plot doc/delay_overdrive.png from the same run folder ($(RUNS)/delay_sweep). The plot shows the fitted points filled and the predicted ones open.
+
+.. delay-model: written by scripts/run_tables.py
+
+.. end of delay-model
+
+.. image:: delay_overdrive.png
+   :alt: exit delay against overdrive at tt and fs_hot, transistors as markers and the model as lines
 
 Window common mode
 ------------------

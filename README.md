@@ -118,6 +118,7 @@ The runs that take too long for CI are make targets, and each writes its tables 
 make crossings     # the short testbenches at the crossings that the locked corners leave out
 make mismatch      # 200 mismatch samples of the thresholds at tt, and 50 at sf
 make delay-sweep   # exit delay against overdrive at tt and fs_hot
+make delay-model   # the delay model fitted to that sweep, its table and plot
 make window-cm     # thresholds against the window's and the inputs' common mode
 make extracted-compare  # the rows moved by the drawn blocks, on the schematic and extracted
 make layout-png    # the layout images of doc/, from the built GDS (KLayout's Python module in $PYTHON_EXE)
@@ -132,7 +133,7 @@ The documents of the project are in doc/.
 | Design review | findings of the design review, with the fix and the run that covers each |
 | Operating points | headroom margins and loop operating point at every corner |
 | Corner crossings | the crossings of supply, process, temperature and passives that the sign-off corners leave out |
-| Characterisation | mismatch of 200 samples, delay against overdrive, and the window's common mode |
+| Characterisation | mismatch of 200 samples, delay against overdrive and its model, and the window's common mode |
 | Layout | the drawn blocks: floorplans, unit orders, size and wiring capacitance |
 | Extracted against schematic | each row on the schematic and with the drawn blocks extracted |
 | Design failures | design failures met, with cause and fix |
