@@ -271,7 +271,7 @@ def operating_points(path=None):
     if not path.is_file():
         raise RunError(f"{path} is missing")
     lines = path.read_text().splitlines()
-    source = next((line.strip() for line in lines if line.startswith("Figures from ")), None)
+    source = next((line.strip().split(". ")[0].removesuffix(".") for line in lines if line.startswith("Figures from ")), None)
     if source is None:
         raise RunError(f"{path} does not name the run of its figures")
     rows, row = [], None
@@ -353,10 +353,11 @@ def delay_model_table(folders, points=None):
                                  f"{errors[overdrive]:+.2f}"])
         overdrive, error = delay_model.worst({key: value for key, value in errors.items() if key not in FITTED_MV})
         worst_text.append(f"{error:+.2f} ns at {overdrive} mV ({corner}, {edge})")
-    summary = (f"Ib and VTRIP are those of the Operating points document ({points[1].removeprefix('Figures from ').rstrip('.')}), "
-               f"the thresholds are those that each run measured before its steps, and the slope factor n is {PAIR_SLOPE}. "
-               f"The model is fitted at {', '.join(str(overdrive) for overdrive in FITTED_MV)} mV and predicts the other points. "
-               f"The largest error at a predicted point is {', '.join(worst_text)}.")
+    fitted = ", ".join(str(overdrive) for overdrive in FITTED_MV[:-1]) + f" and {FITTED_MV[-1]}"
+    summary = (f"Ib and VTRIP are taken from the Operating points document, whose figures come from "
+               f"{points[1].removeprefix('Figures from ')}. The thresholds are those that each run measured before its steps, "
+               f"and the slope factor n is {PAIR_SLOPE}. The model is fitted at {fitted} mV and predicts the other points. "
+               f"The largest error at a predicted point of each exit is {', '.join(worst_text)}.")
     header = ["Corner", "Exit", "Ib (uA)", "VTRIP (mV)", "Ve (mV)", "t_fixed (ns)", "C_node (fF)", "tau_mirror (ns)"]
     compare_header = ["Corner", "Exit", "Overdrive (mV)", "Point", "Transistors (ns)", "Model (ns)", "Model - transistors (ns)"]
     return [summary, "", *list_table(header, parameters_body), "", *list_table(compare_header, compare_body)], [], []

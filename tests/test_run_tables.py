@@ -264,7 +264,7 @@ class DelayModelTable(unittest.TestCase):
                 tables.delay_fits([name], ({"tt": {"Ib (uA)": 60.0}, "fs_hot": self.POINTS[0]["fs_hot"]}, "Figures from a test."))
 
     def test_operating_points_are_read_and_garbled_ones_fail(self):
-        document = ("Operating points\n\nFigures from a test run.\n\n.. list-table::\n   :header-rows: 1\n\n"
+        document = ("Operating points\n\nFigures from a test run. This file is generated.\n\n.. list-table::\n   :header-rows: 1\n\n"
                     "   * - Corner\n     - Ib (uA)\n     - VTRIP (mV)\n"
                     "   * - tt (tt, 1.8 V, 27 C)\n     - 60.1\n     - 693.6\n")
         with tempfile.TemporaryDirectory() as name:
@@ -272,9 +272,9 @@ class DelayModelTable(unittest.TestCase):
             path.write_text(document)
             table, source = tables.operating_points(path)
             self.assertEqual(table, {"tt": {"Ib (uA)": 60.1, "VTRIP (mV)": 693.6}})
-            self.assertEqual(source, "Figures from a test run.")
+            self.assertEqual(source, "Figures from a test run")
             for broken in (document.replace("693.6", "n/a"), document.replace("693.6", "nan"),
-                           document.replace("     - 693.6\n", ""), document.replace("Figures from a test run.", "")):
+                           document.replace("     - 693.6\n", ""), document.replace("Figures from a test run", "")):
                 path.write_text(broken)
                 with self.subTest(broken=broken), self.assertRaises(tables.RunError):
                     tables.operating_points(path)
