@@ -77,7 +77,7 @@ Delay against overdrive
 
 .. delay-sweep: written by scripts/run_tables.py
 
-Figures from ``make delay-sweep``, run on 2026-12-25 on commit 71fbac7, schematic netlists.
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit b712fc5, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -88,30 +88,30 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit 71fbac7, schemati
      - fs_hot upper (ns)
      - fs_hot lower (ns)
    * - 10
-     - 14.50
-     - 14.55
-     - 23.07
-     - 23.14
+     - 16.56
+     - 16.65
+     - 25.91
+     - 25.95
    * - 20
-     - 11.68
-     - 11.72
-     - 18.56
-     - 18.61
+     - 13.20
+     - 13.32
+     - 20.71
+     - 20.79
    * - 50
-     - 8.85
-     - 8.89
-     - 13.97
-     - 14.01
+     - 9.96
+     - 10.10
+     - 15.54
+     - 15.65
    * - 100
-     - 7.34
-     - 7.39
-     - 11.53
-     - 11.57
+     - 8.28
+     - 8.44
+     - 12.85
+     - 12.97
    * - 200
-     - 6.49
-     - 6.54
-     - 10.15
-     - 10.20
+     - 7.33
+     - 7.49
+     - 11.34
+     - 11.47
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit 71fbac7, schemati
      - BELOW after -151 mV (ns)
      - ABOVE after +151 mV (ns)
    * - tt
-     - 9.20
-     - 9.19
+     - 9.95
+     - 10.03
    * - fs_hot
-     - 14.46
-     - 14.46
+     - 15.45
+     - 15.57
 
 .. end of delay-sweep
 
@@ -213,10 +213,211 @@ t_fixed holds the input network, the first inverter and the NAND and NOR gates. 
 
 .. delay-model: written by scripts/run_tables.py
 
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit b712fc5, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+
+Ib and VTRIP are taken from the Operating points document, whose figures come from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/window.toml). The thresholds are those that each run measured before its steps, and the slope factor n is 1.3. The model is fitted at 20, 50 and 100 mV and predicts the other points. The largest error at a predicted point of each exit is +0.13 ns at 200 mV (tt, upper), +0.13 ns at 200 mV (tt, lower), +0.10 ns at 200 mV (fs_hot, upper), +0.10 ns at 200 mV (fs_hot, lower).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Exit
+     - Ib (uA)
+     - VTRIP (mV)
+     - Ve (mV)
+     - t_fixed (ns)
+     - C_node (fF)
+     - tau_mirror (ns)
+   * - tt
+     - upper
+     - 60.1
+     - 693.6
+     - 99.0
+     - 4.13
+     - 16.8
+     - 2.87
+   * - tt
+     - lower
+     - 60.1
+     - 693.6
+     - 99.0
+     - 4.32
+     - 16.1
+     - 2.87
+   * - fs_hot
+     - upper
+     - 36.9
+     - 701.4
+     - 100.6
+     - 6.06
+     - 15.3
+     - 4.63
+   * - fs_hot
+     - lower
+     - 36.9
+     - 701.4
+     - 100.6
+     - 6.21
+     - 15.1
+     - 4.62
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Exit
+     - Overdrive (mV)
+     - Point
+     - Transistors (ns)
+     - Model (ns)
+     - Model - transistors (ns)
+   * - tt
+     - upper
+     - 10
+     - predicted
+     - 16.56
+     - 16.50
+     - -0.07
+   * - tt
+     - upper
+     - 20
+     - fitted
+     - 13.20
+     - 13.20
+     - +0.00
+   * - tt
+     - upper
+     - 50
+     - fitted
+     - 9.96
+     - 9.96
+     - +0.00
+   * - tt
+     - upper
+     - 100
+     - fitted
+     - 8.28
+     - 8.28
+     - -0.00
+   * - tt
+     - upper
+     - 200
+     - predicted
+     - 7.33
+     - 7.46
+     - +0.13
+   * - tt
+     - lower
+     - 10
+     - predicted
+     - 16.65
+     - 16.57
+     - -0.08
+   * - tt
+     - lower
+     - 20
+     - fitted
+     - 13.32
+     - 13.32
+     - -0.00
+   * - tt
+     - lower
+     - 50
+     - fitted
+     - 10.10
+     - 10.10
+     - +0.00
+   * - tt
+     - lower
+     - 100
+     - fitted
+     - 8.44
+     - 8.44
+     - +0.00
+   * - tt
+     - lower
+     - 200
+     - predicted
+     - 7.49
+     - 7.62
+     - +0.13
+   * - fs_hot
+     - upper
+     - 10
+     - predicted
+     - 25.91
+     - 25.94
+     - +0.03
+   * - fs_hot
+     - upper
+     - 20
+     - fitted
+     - 20.71
+     - 20.71
+     - +0.00
+   * - fs_hot
+     - upper
+     - 50
+     - fitted
+     - 15.54
+     - 15.54
+     - -0.00
+   * - fs_hot
+     - upper
+     - 100
+     - fitted
+     - 12.85
+     - 12.85
+     - +0.00
+   * - fs_hot
+     - upper
+     - 200
+     - predicted
+     - 11.34
+     - 11.44
+     - +0.10
+   * - fs_hot
+     - lower
+     - 10
+     - predicted
+     - 25.95
+     - 25.98
+     - +0.02
+   * - fs_hot
+     - lower
+     - 20
+     - fitted
+     - 20.79
+     - 20.79
+     - +0.00
+   * - fs_hot
+     - lower
+     - 50
+     - fitted
+     - 15.65
+     - 15.65
+     - +0.00
+   * - fs_hot
+     - lower
+     - 100
+     - fitted
+     - 12.97
+     - 12.97
+     - +0.00
+   * - fs_hot
+     - lower
+     - 200
+     - predicted
+     - 11.47
+     - 11.57
+     - +0.10
+
 .. end of delay-model
 
 .. image:: delay_overdrive.png
    :alt: exit delay against overdrive at tt and fs_hot, transistors as markers and the model as lines
+
+In the run above (``make delay-sweep`` on commit b712fc5) the model predicts the 10 and 200 mV points within 0.13 ns at both corners and on both exits. C_node comes out between 15 and 17 fF at both corners, while tau_mirror grows from 2.87 ns at tt to 4.63 ns at fs_hot, a ratio of 1.61, close to the ratio of the tail currents (1.63). Fitting the same run with n of 1.1 or 1.8 instead of 1.3 moves t_fixed by at most 0.23 ns, C_node by at most 0.4 fF and tau_mirror by at most 0.02 ns, and keeps every predicted error within 0.16 ns (the model of the working tree of 2026-12-25 run on that folder).
 
 Window common mode
 ------------------
