@@ -148,6 +148,7 @@ model-records: netlist layout
 	signoff sim -j 2 --samples 0 signoff/window.toml model --corner tt --at temp=$(MODEL_CHECKED) --out $(RUNS)/model_temperature_check || status=1; \
 	signoff sim -j 2 --samples 0 runs/records.toml model_only --corner $(subst $(space),$(comma),$(CORNERS)) --at vcm=$(MODEL_CM) --out $(RUNS)/model_cm || status=1; \
 	$(PYTHON) scripts/run_tables.py model-temperature model-records $(RUNS)/model_temperature $(RUNS)/model_temperature_check && \
+	$(PYTHON) scripts/plots.py temperature $(RUNS)/model_temperature $(RUNS)/model_temperature_check && \
 	$(PYTHON) scripts/run_tables.py model-cm model-records $(RUNS)/model_cm && \
 	$(PYTHON) scripts/run_tables.py yield mismatch $(RUNS)/mismatch_tt && exit $$status
 

@@ -200,7 +200,42 @@ The slope factor n is the one that fits the operating range from about a fifth t
 Typical characteristics
 -----------------------
 
-.. figures: placed by hand from the runs named in each caption
+Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The circuit sources of those runs are the ones of this release.
+
+.. figure:: corners.png
+
+   Thresholds at the five locked corners, from the threshold testbench of ``make plots`` (commit e5c55ef, wc_core, wc_replica and wc_out extracted).
+
+.. figure:: threshold_temperature.png
+
+   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records``.
+
+.. figure:: delay_overdrive.png
+
+   Exit delay against overdrive at tt and fs_hot, the slowest corner: transistors from ``make delay-sweep`` (commit b712fc5, extracted) and the delay model fitted at 20, 50 and 100 mV.
+
+.. figure:: startup.png
+
+   Start-up at tt: the supply ramps from 0 in 1 us, and the flags of three instances (above, inside and below the band) stay low until they are valid, from ``make plots`` (commit e5c55ef, extracted).
+
+.. figure:: cm.png
+
+   Thresholds against the common mode of INN and the window, from ``make plots`` (commit e5c55ef, extracted). At ss_cold and 1.3 V the main pair leaves saturation at the upper trip point.
+
+Delay against overdrive
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.13 ns. At 10 mV overdrive the exit at fs_hot takes about 26 ns, beyond the 20 ns that the specification asks at 50 mV.
+
+Input noise
+~~~~~~~~~~~
+
+The input-referred noise at each threshold is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in transient. ``make noise`` runs the noise testbench (runs/records.toml) at every locked corner with the drawn blocks extracted and integrates the density from 1 kHz to 50 MHz, the noise bandwidth of a 10 ns average, which is about the exit delay. The rms threshold noise is 0.19 to 0.40 mV, a tenth of the threshold sigma from mismatch, and the density is about 200 nV/sqrt(Hz) at 10 kHz and 30 to 47 nV/sqrt(Hz) at 10 MHz. The pair, the NMOS ratio diodes and the replica's devices contribute most. The testbench fails when a transistor of wc_core other than a dummy makes no noise (Characterisation document, section "Input noise").
+
+Mismatch and yield
+~~~~~~~~~~~~~~~~~~
+
+Over 200 fixed-seed mismatch samples at tt (schematic, Characterisation document) the threshold sigma is 3.73 mV on the upper edge and 3.90 mV on the lower. Taken as normal, that spread puts both thresholds inside 100 +/- 12 mV for the share of dies given in the section "Yield" of the Characterisation document. The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
 
 Power-up, power-down and bias
 -----------------------------

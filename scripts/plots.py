@@ -2,7 +2,8 @@
 """Draws the datasheet curves into doc/ from signoff run folders.
 
 The cm plot reads threshold points run one folder each, named CORNER_vcm_V_offset_V
-as under `make window-cm`, and takes those with the window at INN (offset 0).
+as under `make window-cm`, and takes those with the window at INN (offset 0). The
+temperature plot reads the model's records of `make model-records`.
 """
 
 import argparse
@@ -233,6 +234,33 @@ def common_mode(folders, png):
     return absent
 
 
+def temperature(model_folder, checked_folder, png):
+    """The model's thresholds in fine temperature steps, with the transistors' at the checked temperatures."""
+    model = run_tables.model_points(model_folder, "model_only", "temp")
+    checked = run_tables.model_points(checked_folder, "model", "temp")
+    rows = run_tables.rows_of(CONFIG)
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for axis, edge, colour in zip(axes, EDGES, ("tab:red", "tab:blue")):
+        row = rows[EDGES[edge]]
+        band(axis, row)
+        temperatures = sorted(key[1] for key in model)
+        modelled = [run_tables.figure(model, ("tt", celsius), f"thr_{edge}_model_mv") for celsius in temperatures]
+        axis.plot(temperatures, modelled, "-", color=colour, label="model")
+        points = sorted(key[1] for key in checked)
+        simulated = [run_tables.figure(checked, ("tt", celsius), f"thr_{edge}_mv") for celsius in points]
+        axis.plot(points, simulated, "o", color=colour, markersize=4, fillstyle="none", label="transistors")
+        low, high = min(modelled + simulated), max(modelled + simulated)
+        axis.set_ylim(min(low - 2, row["min"] + 6), max(high + 2, row["max"] - 6))
+        axis.set_ylabel(f"{edge.capitalize()} threshold (mV)")
+        axis.legend(loc="lower right" if edge == "upper" else "upper right", frameon=False)
+    axes[-1].set_xlabel("Temperature (C)")
+    axes[0].set_title("Thresholds against temperature at tt, 1.8 V, 1.1 V common mode: threshold model and transistors")
+    figure.tight_layout(rect=(0, 0.05, 1, 1), h_pad=0.3)
+    note = (f"model: model_only testbench at {len(model)} temperatures, transistors: model testbench at {len(checked)}, "
+            f"{netlist_kind([model_folder, checked_folder])}\n{run_tables.tree()}")
+    save(figure, png, f"{model_folder} and {checked_folder}", note)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="plots.py", description=__doc__.strip().splitlines()[0])
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -243,6 +271,10 @@ def main(arguments):
     command = commands.add_parser("corners")
     command.add_argument("run")
     command.add_argument("--out", default=str(ROOT / "doc/corners.png"))
+    command = commands.add_parser("temperature")
+    command.add_argument("model_run")
+    command.add_argument("checked_run")
+    command.add_argument("--out", default=str(ROOT / "doc/threshold_temperature.png"))
     command = commands.add_parser("cm")
     command.add_argument("folders", nargs="+")
     command.add_argument("--out", default=str(ROOT / "doc/cm.png"))
@@ -253,6 +285,8 @@ def main(arguments):
             startup(options.run, options.out, options.corner)
         elif options.plot == "corners":
             corners(options.run, options.out)
+        elif options.plot == "temperature":
+            temperature(options.model_run, options.checked_run, options.out)
         else:
             absent = common_mode(options.folders, options.out)
             if absent:
