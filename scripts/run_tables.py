@@ -789,6 +789,15 @@ def run_name(target, folders):
     return f"``make {target}``, run on {', '.join(str(date) for date in sorted(dates))} on {tree()}"
 
 
+def mismatch_run():
+    """The run that the mismatch section names, since the yield is computed from its samples."""
+    text = (ROOT / DOCUMENTS["mismatch"]).read_text()
+    match = re.search(r"\.\. mismatch: written by scripts/run_tables.py\s+Figures from (.*?), (schematic netlists|with .*? extracted)", text)
+    if not match:
+        raise RunError(f"{DOCUMENTS['mismatch']} names no mismatch run")
+    return match[1] + ", " + match[2]
+
+
 def section(text, table, lines):
     """text with the lines between the markers of table replaced."""
     start = f".. {table}: written by scripts/run_tables.py"
@@ -809,6 +818,8 @@ def main(arguments):
         kind = (f"on the schematic netlists and with {', '.join(drawn_blocks(CONFIGS[table]))} extracted" if table == "extracted"
                 else netlist_kind(folders))
         note = [f"Figures from {run_name(target, folders)}, {kind}."]
+        if table == "yield":
+            note = [f"Samples of the mismatch run above ({mismatch_run()}), with the normal model of scripts/run_tables.py."]
         if misses:
             note.append("Missed: " + ", ".join(misses) + ".")
         if absent:

@@ -33,6 +33,8 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 
 The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and READY falls within about 20 ns of a lost IBIAS (a probe testbench run with signoff sim on the schematic, working tree of 2026-12-25), before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up. Its falling edge, which is the exit delay, passes through a single NOR gate.
 
+A Python model (cuadra_window/model.py) explains each threshold from the devices: an EKV law for the pair devices, the edge where one side carries three quarters of the tail, the replica loop that sets the tail current where the replica pair balances at the window voltage, and the terms that part the main threshold from the window voltage (the pair law of main against replica, the mirror ratios, the error amplifier's gain, the pair's common mode and the tail mirror's VDS). The model testbench fits it at every corner in CI from the devices of the netlist under test and compares its thresholds with the transistors' (row model_error, datasheet section "Threshold model").
+
 Each leaf is an xschem schematic built from the kit's symbols, so junction areas come from the symbols. The schematic xschem/NAME.sch is typed out by scripts/schematic.py from the device table xschem/NAME.devices, which is a hand-written SPICE subcircuit with the reason for each size beside the device. Matched and ratioed devices are separate unit instances. The top level, spice/wc_top.spice, is hand-written SPICE.
 
 wc_core, wc_replica and wc_out are drawn in Magic, each by a short script in layout/ that places the kit's devices and draws its own wiring (Layout document). The input pairs are common-centroid, the mirror and ratio units stand in rows in a common order with dummies at the ends, and the first inverters and the trip reference are drawn alike side by side. Each drawn block passes DRC and LVS in its own configuration with a function row on the block alone, and the window run simulates the three extracted together, with wc_ea and wc_bias as schematics with estimated wire loads.
@@ -123,7 +125,12 @@ make window-cm     # thresholds against the window's and the inputs' common mode
 make noise         # input-referred noise at both thresholds, an estimate from .noise (runs/records.toml)
 make extracted-compare  # the rows moved by the drawn blocks, on the schematic and extracted
 make layout-png    # the layout images of doc/, from the built GDS (KLayout's Python module in $PYTHON_EXE)
+make model-records # the threshold model over temperature and common mode, its check against the transistors, and the yield
+make power-down    # supply current in band and in power-down, with and without IBIAS, at every locked corner
+make plots         # the datasheet curves: start-up, thresholds over the corners and against common mode
 ```
+
+The plot targets need matplotlib in python3 (`python3 -m pip install matplotlib`); CI draws no plot.
 
 ## Documents
 
@@ -131,6 +138,7 @@ The documents of the project are in doc/.
 
 | Document | Contents |
 |---|---|
+| Datasheet | the reference manual: ports, operating conditions, electrical characteristics, threshold model, curves, power-down, faults and open items |
 | Design review | findings of the design review, with the fix and the run that covers each |
 | Operating points | headroom margins and loop operating point at every corner |
 | Corner crossings | the crossings of supply, process, temperature and passives that the sign-off corners leave out |
