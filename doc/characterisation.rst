@@ -511,7 +511,7 @@ The largest fixed-window error is at ss_cold, where the offset sweep below was r
 
 .. end of window-cm
 
-The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from 257 mV below to 144 mV above INN for INN from 1.0 V to 1.1 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.
+The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from at least 300 mV below INN (the end of the sweep) to 110 mV above it for INN at 1.1 V, and to 205 mV above it for INN at 1.0 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.
 
 Threshold model records
 -----------------------
@@ -520,9 +520,149 @@ The threshold model of the datasheet (section "Threshold model") runs in seconds
 
 .. model-temperature: written by scripts/run_tables.py
 
+Figures from ``make model-records``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+
+The model's lower threshold over 34 points from -40 C to 125 C lies between -100.56 mV (125 C) and -98.21 mV (-40 C).
+
+The model's upper threshold over 34 points from -40 C to 125 C lies between 98.50 mV (-40 C) and 100.79 mV (125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Upper, model (mV)
+     - Upper, transistors (mV)
+     - Lower, model (mV)
+     - Lower, transistors (mV)
+     - Model error (mV)
+   * - -40
+     - 98.50
+     - 98.40
+     - -98.21
+     - -98.20
+     - 0.10
+   * - 0
+     - 98.95
+     - 98.80
+     - -98.71
+     - -98.60
+     - 0.15
+   * - 50
+     - 99.52
+     - 99.40
+     - -99.29
+     - -99.20
+     - 0.12
+   * - 85
+     - 100.00
+     - 99.99
+     - -99.77
+     - -99.60
+     - 0.17
+   * - 125
+     - 100.79
+     - 100.79
+     - -100.56
+     - -100.41
+     - 0.15
+
 .. end of model-temperature
 
 .. model-cm: written by scripts/run_tables.py
+
+Figures from ``make model-records``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - tt upper (mV)
+     - tt lower (mV)
+     - ss_cold upper (mV)
+     - ss_cold lower (mV)
+     - ss_hot upper (mV)
+     - ss_hot lower (mV)
+     - fs_hot upper (mV)
+     - fs_hot lower (mV)
+     - ff_hot upper (mV)
+     - ff_hot lower (mV)
+   * - 1.00
+     - 99.3
+     - -99.0
+     - 98.0
+     - -97.0
+     - 100.1
+     - -99.8
+     - 100.8
+     - -100.5
+     - 101.5
+     - -101.3
+   * - 1.05
+     - 99.3
+     - -99.0
+     - 98.4
+     - -96.6
+     - 100.1
+     - -99.8
+     - 100.8
+     - -100.5
+     - 101.5
+     - -101.3
+   * - 1.10
+     - 99.2
+     - -99.0
+     - 99.4
+     - -95.7
+     - 100.2
+     - -99.8
+     - 100.7
+     - -100.5
+     - 101.5
+     - -101.3
+   * - 1.15
+     - 99.2
+     - -99.0
+     - 101.0
+     - -93.7
+     - 100.2
+     - -99.8
+     - 100.7
+     - -100.5
+     - 101.5
+     - -101.3
+   * - 1.20
+     - 99.2
+     - -99.0
+     - 103.1
+     - -90.9
+     - 100.3
+     - -99.7
+     - 100.7
+     - -100.5
+     - 101.5
+     - -101.3
+   * - 1.25
+     - 99.3
+     - -98.9
+     - 105.6
+     - -87.5
+     - 100.6
+     - -99.6
+     - 100.7
+     - -100.5
+     - 101.5
+     - -101.3
+   * - 1.30
+     - 99.3
+     - -98.9
+     - 108.6
+     - -83.9
+     - 101.1
+     - -99.3
+     - 100.8
+     - -100.5
+     - 101.4
+     - -101.3
 
 .. end of model-cm
 
@@ -534,6 +674,35 @@ Yield
 The yield below comes from the mean and sigma of the 200-sample mismatch run above, taken as normal. The two edges are correlated through the shared tail and replica, so their shares outside the limits are added, which bounds the yield from below.
 
 .. yield: written by scripts/run_tables.py
+
+Samples of the mismatch run above (``make mismatch``, run on 2026-12-25 on commit 4980fc6, schematic netlists), with the normal model of scripts/run_tables.py.
+
+Both thresholds inside their limits: at least 99.5774 % of dies by the normal model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Samples
+     - Inside the limits
+     - Mean (mV)
+     - Sigma (mV)
+     - Nearer limit (sigma)
+     - Outside, normal model (ppm)
+   * - upper
+     - 200
+     - 200
+     - 99.05
+     - 3.73
+     - 2.96
+     - 1810.3
+   * - lower
+     - 200
+     - 199
+     - -99.33
+     - 3.90
+     - 2.91
+     - 2415.5
 
 .. end of yield
 
@@ -548,7 +717,7 @@ The post script reads each device's own contribution from the noise analysis, re
 
 .. noise: written by scripts/run_tables.py
 
-Figures from ``make noise``, run on 2026-12-25 on the working tree on commit 5edd917 with uncommitted changes, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make noise``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1

@@ -134,7 +134,7 @@ Operating conditions
      - -300 mV
      - 0
      - +110 mV
-     - at ss_cold, the worst corner, with INN at 1.1 V (section "Window common mode")
+     - at ss_cold, the worst corner, with INN at 1.1 V (Characterisation document, section "Window common mode")
    * - IBIAS
      -
      - 10 uA
@@ -246,6 +246,42 @@ In power-down the tail, the replica, the error amplifier and the READY detector 
 
 .. power-down: written by scripts/run_tables.py
 
+Figures from ``make power-down``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply current (uA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - fs_hot
+     - ff_hot
+   * - PD low, IBIAS 10 uA
+     - 253
+     - 348
+     - 172
+     - 178
+     - 187
+   * - PD high, IBIAS 10 uA
+     - 0.0667
+     - 0.0537
+     - 0.0963
+     - 1.41
+     - 0.597
+   * - PD low, IBIAS absent
+     - 2.36
+     - 0.643
+     - 1.43
+     - 5.7
+     - 6.38
+   * - PD high, IBIAS absent
+     - 0.00203
+     - 0.000524
+     - 0.0488
+     - 1.4
+     - 0.588
+
 .. end of power-down
 
 Layout
@@ -299,4 +335,22 @@ CI plants each fault in a copy of the project and requires the named check to fa
 Open items
 ----------
 
-.. open: placed by hand from signoff/pending
+Every item of signoff/pending, which CI prints, is listed here with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - pair_headroom_cm13
+     - At ss_cold with INN and the window at 1.3 V, the conducting pair device runs in triode at the upper trip point (pair VDS - VDSAT of -108.3 mV in the CI run of commit 1a5ca32), so the stretch thresholds at 1.3 V read +121.8 and -81.8 mV there. Three recorded attempts (document "Pair headroom at 1.3 V common mode") came no nearer than -35.5 mV, each at the cost of another margin. A wider common mode at 1.62 V needs another mirror load, which is a change of the architecture.
+   * - crossing_sf_cold
+     - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (105.0 and -90.6 mV), and at 1.3 V the thresholds read 195.0 and -73.0 mV (``make crossings`` on commit c892f74, schematic). The cause is the one of pair_headroom_cm13.
+   * - crossing_sf_hot
+     - At sf, 1.62 V and 125 C the pair sits 33.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (106.4 and -98.0 mV, same run).
+   * - inband_entry
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. On the drawn wc_out it rises 22.9 to 38.0 ns after the input enters the band, within the 40 ns that the function check gives it but beyond the 20 ns of an exit. The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed.
+   * - layout_wc_ea, layout_wc_bias, layout_top
+     - wc_ea, wc_bias and the top level are not drawn. The specification asks for the core, the replica pair with its tail mirrors and the output stage to be drawn, and those are.
+   * - programmable_width
+     - The window width programmed by switching the mirror ratio is later work of the specification and is not built.
