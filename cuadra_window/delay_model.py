@@ -27,6 +27,8 @@ swapped.
 import math
 from dataclasses import dataclass
 
+from .model import ModelError, solve
+
 BOLTZMANN_EV = 8.617333e-5
 ZERO_CELSIUS = 273.15
 RATIO = 3
@@ -170,25 +172,6 @@ def delay_ns(circuit, parameters, overdrive_mv, inversion=None):
     return parameters.t_fixed_ns + mirror + slew
 
 
-def _solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(line) + [value] for line, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0:
-            raise DelayModelError("the fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for index in range(column, size + 1):
-                rows[row][index] -= factor * rows[column][index]
-    result = [0.0] * size
-    for row in reversed(range(size)):
-        result[row] = (rows[row][size] - sum(rows[row][index] * result[index] for index in range(row + 1, size))) / rows[row][row]
-    return result
-
-
 def check_points(points, needed=3):
     """The points as a sorted list of (overdrive, delay); every one must be a finite positive pair."""
     if len(points) < needed:
@@ -231,7 +214,10 @@ def fit(circuit, points, start=Parameters(2.0, 100.0, 2.0), count=200):
         gradient = [sum(a * b for a, b in zip(jacobian[i], errors)) for i in range(3)]
         while True:
             damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(3)] for i in range(3)]
-            step = _solve(damped, [-value for value in gradient])
+            try:
+                step = solve(damped, [-value for value in gradient])
+            except ModelError:
+                raise DelayModelError("the fit is singular") from None
             trial = [value + change for value, change in zip(vector, step)]
             try:
                 trial_errors = residuals(trial)

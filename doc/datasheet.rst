@@ -84,7 +84,7 @@ Ports
      - INBAND
    * - in band
      - 0
-     - 1
+     - 0
      - 1
    * - above the band
      - 1
@@ -200,7 +200,7 @@ The slope factor n is the one that fits the operating range from about a fifth t
 Typical characteristics
 -----------------------
 
-Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The circuit sources of those runs are the ones of this release.
+Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The circuit has not changed since those runs.
 
 .. figure:: corners.png
 
@@ -208,7 +208,7 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 
 .. figure:: threshold_temperature.png
 
-   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records``.
+   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records`` (commit d8dd64a, extracted). Over -40 C to 125 C the upper threshold moves from 98.5 to 100.8 mV and the lower from -98.2 to -100.6 mV, and the model stays within 0.17 mV of the transistors at the five checked temperatures.
 
 .. figure:: delay_overdrive.png
 
@@ -235,7 +235,7 @@ The input-referred noise at each threshold is an estimate from .noise: ngspice h
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
 
-Over 200 fixed-seed mismatch samples at tt (schematic, Characterisation document) the threshold sigma is 3.73 mV on the upper edge and 3.90 mV on the lower. Taken as normal, that spread puts both thresholds inside 100 +/- 12 mV for the share of dies given in the section "Yield" of the Characterisation document. The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
+Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit 4980fc6, schematic) the threshold sigma is 3.73 mV on the upper edge and 3.90 mV on the lower, and 199 of the 200 samples hold both thresholds inside 100 +/- 12 mV (the one outside reads -87.4 mV). Taken as normal, that spread leaves 1810 ppm of dies outside on the upper edge and 2416 ppm on the lower, so at least 99.58 % of dies hold both (Characterisation document, section "Yield"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
 
 Power-up, power-down and bias
 -----------------------------
@@ -283,6 +283,8 @@ Figures from ``make power-down``, run on 2026-12-25 on commit d8dd64a, with wc_c
      - 0.588
 
 .. end of power-down
+
+In power-down the IP draws 0.05 to 1.4 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 253 uA, and 348 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 0.6 to 6.4 uA, and READY keeps all three outputs low.
 
 Layout
 ------

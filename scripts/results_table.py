@@ -14,6 +14,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_tables import list_table
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
 START = "<!-- results: written by scripts/results_table.py -->"
 END = "<!-- end of results -->"
@@ -111,14 +114,6 @@ def table(rows, values, drawn=()):
     return lines
 
 
-def rst_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *body]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {text}" for text in row[1:]]
-    return lines
-
-
 def source(netlists, drawn, row):
     kinds = sorted({netlist_text(netlist, drawn) for netlist in netlists})
     text = ", ".join(kinds) if kinds else "none"
@@ -148,7 +143,7 @@ def characteristics(rows, values, drawn=()):
         missed = any(margin(row, value) < 0 for value in numbers)
         body.append([name + (" (missed)" if missed else ""), words, low, typical_text, high, limit(row).strip(),
                      source([netlist for _, _, netlist in found], drawn, row)])
-    return rst_table(["Row", "Parameter", "Min", "Typ (tt)", "Max", "Limit", "Source"], body)
+    return list_table(["Row", "Parameter", "Min", "Typ (tt)", "Max", "Limit", "Source"], body)
 
 
 def model_figures(folder):
@@ -172,7 +167,7 @@ def model_table(found):
             if missing:
                 raise RunError(f"the model testbench printed no {name} at {', '.join(missing)}")
             body.append([words.format(edge=edge), *(f"{found[corner][name]:.4g}" for corner in CORNERS)])
-    return rst_table(["Model figure", *CORNERS], body)
+    return list_table(["Model figure", *CORNERS], body)
 
 
 def replace(text, start, end, block, document):

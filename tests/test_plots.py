@@ -60,33 +60,24 @@ class CornerThresholds(unittest.TestCase):
             with self.assertRaisesRegex(RunError, "values.csv is missing"):
                 plots.corner_thresholds(name)
 
-    def test_missing_column_fails(self):
+    def edited_run_fails(self, old, new, message):
         with tempfile.TemporaryDirectory() as name:
             run = copy_case(name)
-            edit_values(run, "row,where,value", "row,corner,value")
-            with self.assertRaisesRegex(RunError, "no column where"):
+            edit_values(run, old, new)
+            with self.assertRaisesRegex(RunError, message):
                 plots.corner_thresholds(run)
+
+    def test_missing_column_fails(self):
+        self.edited_run_fails("row,where,value", "row,corner,value", "no column where")
 
     def test_garbled_value_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            run = copy_case(name)
-            edit_values(run, "thr_lower,fs_hot,-104.8", "thr_lower,fs_hot,-1O4.8")
-            with self.assertRaisesRegex(RunError, "thr_lower at fs_hot has no number"):
-                plots.corner_thresholds(run)
+        self.edited_run_fails("thr_lower,fs_hot,-104.8", "thr_lower,fs_hot,-1O4.8", "thr_lower at fs_hot has no number")
 
     def test_missing_corner_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            run = copy_case(name)
-            edit_values(run, "thr_lower,ff_hot,-91.9,mV,schematic\n", "")
-            with self.assertRaisesRegex(RunError, "no thr_lower at ff_hot"):
-                plots.corner_thresholds(run)
+        self.edited_run_fails("thr_lower,ff_hot,-91.9,mV,schematic\n", "", "no thr_lower at ff_hot")
 
     def test_repeated_row_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            run = copy_case(name)
-            edit_values(run, "loop_pm,tt", "thr_upper,tt")
-            with self.assertRaisesRegex(RunError, "thr_upper has two values at tt"):
-                plots.corner_thresholds(run)
+        self.edited_run_fails("loop_pm,tt", "thr_upper,tt", "thr_upper has two values at tt")
 
 
 class CornersPlot(unittest.TestCase):
