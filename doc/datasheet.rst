@@ -158,6 +158,236 @@ The rows are those of the specification and the project's own rows in signoff/wi
 
 .. characteristics: written by scripts/results_table.py
 
+Figures from .ci/run on a clean clone of commit 86d6260 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Source
+   * - function_tt
+     - flag errors over the step and two-sine sequence, typical corner
+     - 0
+     - 0
+     - 0
+     - <= 0
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - function
+     - flag errors over the step and two-sine sequence
+     - 0
+     - 0
+     - 0
+     - <= 0
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_upper
+     - upper threshold
+     - 99
+     - 99.2
+     - 101.5
+     - >= 88 and <= 112 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_lower
+     - lower threshold
+     - -101.2
+     - -99
+     - -96
+     - >= -112 and <= -88 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_upper_sigma
+     - upper threshold sigma, 50 mismatch samples (sigma of 50 samples)
+     - 4.033
+     - 4.033
+     - 4.033
+     - <= 5 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_lower_sigma
+     - lower threshold sigma, 50 mismatch samples (sigma of 50 samples)
+     - 3.412
+     - 3.412
+     - 3.412
+     - <= 5 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - drift_upper
+     - upper threshold change from -40 C to 125 C
+     - 2.393
+     - 2.393
+     - 2.393
+     - >= -8 and <= 8 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - drift_lower
+     - lower threshold change from -40 C to 125 C
+     - -2.213
+     - -2.213
+     - -2.213
+     - >= -8 and <= 8 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - delay_upper
+     - delay, exit above the band, 50 mV overdrive
+     - 7.863
+     - 9.958
+     - 15.54
+     - <= 20 ns
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - delay_lower
+     - delay, exit below the band, 50 mV overdrive
+     - 8.139
+     - 10.1
+     - 15.65
+     - <= 20 ns
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - loop_pm
+     - replica loop phase margin
+     - 64.87
+     - 64.87
+     - 82.06
+     - >= 50 deg
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - startup
+     - flag valid after the supply ramp
+     - 1.644
+     - 1.895
+     - 2.155
+     - <= 3 us
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - supply_current
+     - supply current, inputs in band
+     - 252.5
+     - 252.5
+     - 252.5
+     - <= 300 uA
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - model_error
+     - model threshold error against the transistors, worst edge
+     - 0.047
+     - 0.047
+     - 0.393
+     - <= 3 mV
+     - model against transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_upper_cm (stretch) (missed)
+     - upper threshold at 1.0 V and 1.3 V common mode
+     - 97.8
+     - 99.2
+     - 121.8
+     - >= 88 and <= 112 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_lower_cm (stretch) (missed)
+     - lower threshold at 1.0 V and 1.3 V common mode
+     - -101.3
+     - -98.8
+     - -81.8
+     - >= -112 and <= -88 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - delay_upper_fast (stretch) (missed)
+     - delay, exit above the band, stretch
+     - 7.863
+     - 9.958
+     - 15.54
+     - <= 10 ns
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - delay_lower_fast (stretch) (missed)
+     - delay, exit below the band, stretch
+     - 8.139
+     - 10.1
+     - 15.65
+     - <= 10 ns
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_upper_symmetric
+     - upper threshold, both inputs moving around 1.1 V
+     - 96.8
+     - 99
+     - 101.4
+     - >= 88 and <= 112 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_lower_symmetric
+     - lower threshold, both inputs moving around 1.1 V
+     - -101.4
+     - -99
+     - -96.8
+     - >= -112 and <= -88 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - pair_headroom_cm10
+     - least main pair VDS - VDSAT at the trip points, 1.0 V common mode
+     - 101.9
+     - 425.2
+     - 788.4
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - pair_headroom
+     - least main pair VDS - VDSAT at the trip points, 1.1 V common mode
+     - 17.73
+     - 337.2
+     - 701.1
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - pair_headroom_cm13 (missed)
+     - least main pair VDS - VDSAT at the trip points, 1.3 V common mode
+     - -108.3
+     - 160.9
+     - 525.5
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - tail_headroom
+     - tail drain above 150 mV at the trip points, 1.0 V common mode
+     - 79.93
+     - 149.9
+     - 234.3
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - ea_headroom
+     - least VDS - VDSAT of the error amplifier devices
+     - 49.91
+     - 433
+     - 433
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - wake
+     - flags valid after a short PD pulse
+     - 1.208
+     - 1.257
+     - 1.446
+     - <= 3 us
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - cold_wake
+     - flags valid after release from a long PD
+     - 1.207
+     - 1.251
+     - 1.443
+     - <= 3 us
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - startup_false
+     - wrong high flags over the supply ramp, the PD pulse and both wakes
+     - 0
+     - 0
+     - 0
+     - <= 0
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - supply_samples
+     - supply current, inputs in band, every one of 30 mismatch samples (worst of 30 samples)
+     - 
+     - 
+     - 290.1
+     - <= 300 uA
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - startup_samples
+     - flags valid after the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
+     - 
+     - 
+     - 2.09
+     - <= 3 us
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - cold_wake_samples
+     - flags valid after release from a long PD, every one of 30 mismatch samples (worst of 30 samples)
+     - 
+     - 
+     - 1.443
+     - <= 3 us
+     - transistors (wc_core, wc_out, wc_replica extracted)
+
 .. end of characteristics
 
 Threshold model
@@ -192,6 +422,192 @@ The steps from the window voltage to each threshold are switched on one at a tim
      - the main tail's copy at its own drain voltage against the replica tail's
 
 .. model: written by scripts/results_table.py
+
+Figures of the model testbench in .ci/run on a clean clone of commit 86d6260 (signoff run signoff/window.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - fs_hot
+     - ff_hot
+   * - window voltage (mV)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+   * - upper edge: core ratio m at the trip point
+     - 2.98
+     - 2.876
+     - 2.983
+     - 3.047
+     - 3.099
+   * - lower edge: core ratio m at the trip point
+     - 2.981
+     - 2.879
+     - 2.985
+     - 3.048
+     - 3.101
+   * - upper edge: replica ratio at X
+     - 2.979
+     - 2.952
+     - 2.949
+     - 2.985
+     - 3.003
+   * - lower edge: replica ratio at X
+     - 2.979
+     - 2.952
+     - 2.949
+     - 2.985
+     - 3.003
+   * - upper edge: main pair slope factor n
+     - 1.145
+     - 1.16
+     - 1.001
+     - 1.012
+     - 1.021
+   * - lower edge: main pair slope factor n
+     - 1.152
+     - 1.265
+     - 1.009
+     - 1.019
+     - 1.027
+   * - upper edge: replica pair slope factor n
+     - 1.156
+     - 1.216
+     - 1.007
+     - 1.017
+     - 1.024
+   * - lower edge: replica pair slope factor n
+     - 1.156
+     - 1.216
+     - 1.007
+     - 1.017
+     - 1.024
+   * - upper edge: inversion coefficient of the heavy side
+     - 14.35
+     - 25.91
+     - 10.04
+     - 9.584
+     - 9.389
+   * - lower edge: inversion coefficient of the heavy side
+     - 14.12
+     - 19.75
+     - 9.774
+     - 9.393
+     - 9.23
+   * - upper edge: tail current, model (uA)
+     - 59.51
+     - 89.42
+     - 36.74
+     - 36.07
+     - 36.6
+   * - lower edge: tail current, model (uA)
+     - 58.8
+     - 88.2
+     - 36.36
+     - 35.69
+     - 36.23
+   * - upper edge: tail current set by the loop (uA)
+     - 59.96
+     - 91.25
+     - 37.34
+     - 36.68
+     - 37.21
+   * - lower edge: tail current set by the loop (uA)
+     - 59.24
+     - 90.01
+     - 36.95
+     - 36.29
+     - 36.83
+   * - upper edge: pair law, main against replica (mV)
+     - -0.8725
+     - -1.215
+     - -0.95
+     - -1.029
+     - -1.136
+   * - lower edge: pair law, main against replica (mV)
+     - 0.961
+     - 1.123
+     - 1.056
+     - 1.117
+     - 1.201
+   * - upper edge: mirror ratios, replica against core (mV)
+     - -0.2309
+     - -1.823
+     - -0.1506
+     - 0.615
+     - 1.479
+   * - lower edge: mirror ratios, replica against core (mV)
+     - 0.1947
+     - 1.715
+     - 0.1098
+     - -0.6393
+     - -1.48
+   * - upper edge: error amplifier gain (mV)
+     - 0.2733
+     - -0.2835
+     - 1.124
+     - 1.077
+     - 1.104
+   * - lower edge: error amplifier gain (mV)
+     - -0.2701
+     - 0.2807
+     - -1.096
+     - -1.05
+     - -1.077
+   * - upper edge: common mode of the pair (mV)
+     - -0.1381
+     - 2.453
+     - -0.02227
+     - -0.09532
+     - -0.1164
+   * - lower edge: common mode of the pair (mV)
+     - -0.1782
+     - 0.8554
+     - -0.1026
+     - -0.15
+     - -0.166
+   * - upper edge: tail mirror VDS (mV)
+     - 0.2146
+     - 0.2608
+     - 0.1744
+     - 0.1747
+     - 0.1721
+   * - lower edge: tail mirror VDS (mV)
+     - 0.2735
+     - 0.3357
+     - 0.2234
+     - 0.2258
+     - 0.2105
+   * - upper threshold, model (mV)
+     - 99.25
+     - 99.39
+     - 100.2
+     - 100.7
+     - 101.5
+   * - lower threshold, model (mV)
+     - -99.02
+     - -95.69
+     - -99.81
+     - -100.5
+     - -101.3
+   * - upper threshold, transistors (mV)
+     - 99.2
+     - 99
+     - 100
+     - 100.6
+     - 101.5
+   * - lower threshold, transistors (mV)
+     - -99
+     - -96
+     - -99.65
+     - -100.4
+     - -101.2
 
 .. end of model
 

@@ -60,7 +60,7 @@ Every figure below is a simulation of the whole circuit on transistors, with wc_
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from .ci/run on a clean clone of commit 86d6260 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | fs_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Figures from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/win
 | loop_pm | >= 50 deg | 64.87 | 73.96 | 81.25 | 81.86 | 82.06 | wc_core, wc_out, wc_replica extracted |
 | startup | <= 3 us | 1.895 | 2.155 | 2.052 | 1.963 | 1.644 | wc_core, wc_out, wc_replica extracted |
 | supply_current | <= 300 uA | 252.5 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| model_error | <= 3 mV | not run | not run | not run | not run | not run | none |
+| model_error | <= 3 mV | 0.047 | 0.393 | 0.1749 | 0.143 | 0.09122 | wc_core, wc_out, wc_replica extracted |
 | thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99.2 | 121.8 (missed) | 100.8 | 100.6 | 101.6 | wc_core, wc_out, wc_replica extracted |
 | thr_lower_cm (stretch) | >= -112 and <= -88 mV | -98.8 | -81.8 (missed) | -99.4 | -100.4 | -101.3 | wc_core, wc_out, wc_replica extracted |
 | delay_upper_fast (stretch) | <= 10 ns | 9.958 | 7.863 | 15.09 (missed) | 15.54 (missed) | 14.33 (missed) | wc_core, wc_out, wc_replica extracted |
