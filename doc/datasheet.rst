@@ -763,9 +763,9 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
    * - pair_headroom_cm13
      - At ss_cold with INN and the window at 1.3 V, the conducting pair device runs in triode at the upper trip point (pair VDS - VDSAT of -108.3 mV in the CI run of commit 1a5ca32), so the stretch thresholds at 1.3 V read +121.8 and -81.8 mV there. Three recorded attempts (document "Pair headroom at 1.3 V common mode") came no nearer than -35.5 mV, each at the cost of another margin. A wider common mode at 1.62 V needs another mirror load, which is a change of the architecture.
    * - crossing_sf_cold
-     - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (105.0 and -90.6 mV), and at 1.3 V the thresholds read 195.0 and -73.0 mV (``make crossings`` on commit c892f74, schematic). The cause is the one of pair_headroom_cm13.
+     - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits 53.7 mV below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (+105.0 and -90.6 mV), and at 1.3 V the thresholds read +195.0 and -73.0 mV (schematic, document "Pair headroom at the sf crossings"). Of three recorded attempts, PMOS mirrors of twice the width bring the pair into saturation at 1.1 V for 2.8 ns more exit delay at fs_hot, and none holds the thresholds at 1.3 V.
    * - crossing_sf_hot
-     - At sf, 1.62 V and 125 C the pair sits 33.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (106.4 and -98.0 mV, same run).
+     - At sf, 1.62 V and 125 C the pair sits 33.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (+106.4 and -98.0 mV). Two of the three attempts bring it into saturation, each at the cost of a margin at a locked corner.
    * - inband_entry
      - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. On the drawn wc_out it rises 22.9 to 38.0 ns after the input enters the band, within the 40 ns that the function check gives it but beyond the 20 ns of an exit. The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed.
    * - layout_wc_ea, layout_wc_bias, layout_top
