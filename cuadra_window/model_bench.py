@@ -1,12 +1,8 @@
-"""The model testbench: the model's thresholds against the transistors' at one corner.
+"""The model testbench: the threshold model against the transistors at one corner.
 
-Run by signoff as a command, with SIGNOFF_DIR, SIGNOFF_NETLIST,
-SIGNOFF_HEADER and SIGNOFF_TEMP set. It runs two ngspice decks: the whole
-IP (the threshold testbench, then the operating points at plus and minus
-the window voltage), and the devices of the netlist under test copied out
-on their own (each pair device swept, each mirror unit at its operating
-point). It fits the pair devices, predicts both thresholds and prints
-figures as name = number.
+Run by signoff as a command, with SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER
+and SIGNOFF_TEMP set; --model-only leaves out the transistors' threshold search.
+Figures are printed as name = number.
 """
 
 import math
@@ -234,7 +230,7 @@ def role_voltages(devices, point):
 
 def device_deck(header, found, points):
     """The mirror units at each edge's operating point, and the pair devices swept at its source voltage."""
-    twins, sweeps = [], []
+    twins = []
     for edge, point in points.items():
         at_trip = dict(point, UP=point["VTRIP"], DN=point["VTRIP"])
         for name in ("p1", "p2", "p3", "p4", "p5", "p6", "n4", "n5", "n6", "n7", "pr1", "pr2", "pr3", "pr5", "nr5", "nr7", "tail", "replica_tail"):
