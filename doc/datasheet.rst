@@ -767,7 +767,7 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
    * - crossing_sf_hot
      - At sf, 1.62 V and 125 C the pair sits 33.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (+106.4 and -98.0 mV). Two of the three attempts bring it into saturation, each at the cost of a margin at a locked corner.
    * - inband_entry
-     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. On the drawn wc_out it rises 22.9 to 38.0 ns after the input enters the band, within the 40 ns that the function check gives it but beyond the 20 ns of an exit. The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed.
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. On the drawn wc_out it rises 22.9 to 38.0 ns after the input enters the band, within the 40 ns that the function check gives it but beyond the 20 ns of an exit. The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed (document "INBAND entry time", with three recorded attempts).
    * - layout_wc_ea, layout_wc_bias, layout_top
      - wc_ea, wc_bias and the top level are not drawn. The specification asks for the core, the replica pair with its tail mirrors and the output stage to be drawn, and those are.
    * - programmable_width

@@ -148,5 +148,6 @@ The documents of the project are in doc/.
 | Design failures | design failures met, with cause and fix |
 | Pair headroom at 1.3 V common mode | the attempts behind the open headroom row (in doc/attempts) |
 | Pair headroom at the sf crossings | the attempts behind the two open crossing cases (in doc/attempts) |
+| INBAND entry time | the analysis and attempts behind the open INBAND entry item (in doc/attempts) |
 
 The topology follows "Design of OTA-Based Window Comparator" (section 1 and its equation 1), and the two-sine function test follows its section 4.
