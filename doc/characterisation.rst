@@ -164,13 +164,13 @@ Delay model
 
 The module cuadra_window.delay_model gives the exit delay as a fixed part, the collapse of the far side's mirror and the slewing of the output node. At an overdrive Vod beyond the upper threshold Ve, the main pair steers I1 = Ib s(Ve + Vod) and I2 = Ib - I1, where s is the EKV law of a pair with slope factor n. The replica loop sets Ib so that I1 = 3 I2 at Ve, so the inversion level of the pair, and with it s, follows from Ve, n and the temperature without a free parameter. With the mirrors settled, UP is charged by
 
-.. code-block:: none
+.. code-block:: text
 
    I_net = I1 - 3 I2 = Ib (4 s - 3)
 
 which is zero at the threshold and reaches Ib at large overdrive. The far side's mirror (the P2 and N5 diodes for the upper exit) falls from its rest current I2_rest towards I2 with the time constant tau_mirror, so the three copies that sink UP drop below its source after t_mirror. UP then moves from its rest level near VSS to VTRIP in t_slew, driven by I_net (1 - exp(-t / tau_mirror)):
 
-.. code-block:: none
+.. code-block:: text
 
    t_exit   = t_fixed + t_mirror + t_slew
    t_mirror = tau_mirror ln(3 (I2_rest - I2) / I_net)
