@@ -10,13 +10,10 @@ low:
   region for at least 2 ns without a break. The possible regions follow
   from the threshold limits, 100 +/- 12 mV: ABOVE vid > +88 mV, BELOW
   vid < -88 mV, INBAND |vid| < 112 mV.
-* ABOVE or BELOW must be high once the input has held its definite region
-  for the whole of the last 20 ns, and INBAND once it has held its own for
-  the last 40 ns. The definite regions lie 25 mV beyond the limits: ABOVE
-  vid >= +125 mV, BELOW vid <= -125 mV, INBAND |vid| <= 75 mV. INBAND's
-  rising edge is held back on purpose for longer than the skew of a jump
-  across the band, so it gets the 40 ns that the earlier check gave every
-  flag.
+* Each flag must be high once the input has held its definite region for
+  the whole of the last 20 ns, the exit allowance. The definite regions lie
+  25 mV beyond the limits: ABOVE vid >= +125 mV, BELOW vid <= -125 mV,
+  INBAND |vid| <= 75 mV.
 * ABOVE and BELOW are never high together.
 * The IP is off while PD is above half the supply or the bench IBIAS
   current is below 5 uA. While off, no flag must be high, a high flag
@@ -43,7 +40,6 @@ JUDGED_SUPPLY = 0.4
 IBIAS_PRESENT = 5e-6
 HOLD = 2e-9
 EXIT_ALLOWANCE = 20e-9
-ENTRY_ALLOWANCE = 40e-9
 OFF_SETTLE = 500e-9
 WAKE = 3e-6
 
@@ -222,8 +218,7 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
     for name in OUTPUTS:
         justified[name] = Intervals((start + HOLD, end + EXIT_ALLOWANCE)
                                     for start, end in held(POSSIBLE[name]) if end - start >= HOLD)
-        allowance = ENTRY_ALLOWANCE if name == "inband" else EXIT_ALLOWANCE
-        required[name] = Intervals((start + allowance, end) for start, end in held(DEFINITE[name]))
+        required[name] = Intervals((start + EXIT_ALLOWANCE, end) for start, end in held(DEFINITE[name]))
 
     # settled power-down and wakes
     off = runs(base, [entry["off"] for entry in states])

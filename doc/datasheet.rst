@@ -134,7 +134,7 @@ Operating conditions
      - -300 mV
      - 0
      - +110 mV
-     - at ss_cold, the worst corner, with INN at 1.1 V (Characterisation document, section "Window common mode")
+     - at ss_cold, the worst corner, with INN at 1.1 V (``make window-cm`` on commit 0857152, schematic, Characterisation document)
    * - IBIAS
      -
      - 10 uA
@@ -611,7 +611,7 @@ Figures of the model testbench in .ci/run on a clean clone of commit 6adfe68 (si
 
 .. end of model
 
-The slope factor n is the one that fits the operating range from about a fifth to one and a half times the tail current. It absorbs the mobility reduction of the devices there, so it is not the subthreshold slope, and it falls to about 1.0 at 125 C.
+The slope factor n is the one that fits the operating range from about a fifth to one and a half times the tail current. It absorbs the mobility reduction of the devices there, so it is not the subthreshold slope, and it falls to about 1.0 at 125 C (model table above).
 
 Typical characteristics
 -----------------------
@@ -641,12 +641,12 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.13 ns. At 10 mV overdrive the exit at fs_hot takes about 26 ns, beyond the 20 ns that the specification asks at 50 mV.
+The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.13 ns of the transistors (``make delay-sweep`` and ``make delay-model`` on commit b712fc5, extracted). At 10 mV overdrive the exit at fs_hot takes about 26 ns in that run, beyond the 20 ns that the specification asks at 50 mV.
 
 Input noise
 ~~~~~~~~~~~
 
-The input-referred noise at each threshold is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in transient. ``make noise`` runs the noise testbench (runs/records.toml) at every locked corner with the drawn blocks extracted and integrates the density from 1 kHz to 50 MHz, the noise bandwidth of a 10 ns average, which is about the exit delay. The rms threshold noise is 0.19 to 0.40 mV, a tenth of the threshold sigma from mismatch, and the density is about 200 nV/sqrt(Hz) at 10 kHz and 30 to 47 nV/sqrt(Hz) at 10 MHz. The pair, the NMOS ratio diodes and the replica's devices contribute most. The testbench fails when a transistor of wc_core other than a dummy makes no noise (Characterisation document, section "Input noise").
+The input-referred noise at each threshold is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in transient. ``make noise`` runs the noise testbench (runs/records.toml) at every locked corner with the drawn blocks extracted and integrates the density from 1 kHz to 50 MHz, the noise bandwidth of a 10 ns average, which is about the exit delay. In that run (commit d8dd64a, extracted) the rms threshold noise is 0.19 to 0.40 mV, a tenth of the threshold sigma from mismatch, and the density is about 200 nV/sqrt(Hz) at 10 kHz and 30 to 47 nV/sqrt(Hz) at 10 MHz. The pair, the NMOS ratio diodes and the replica's devices contribute most. The testbench fails when a transistor of wc_core other than a dummy makes no noise (Characterisation document, section "Input noise").
 
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
@@ -700,7 +700,7 @@ Figures from ``make power-down``, run on 2026-12-25 on commit d8dd64a, with wc_c
 
 .. end of power-down
 
-In power-down the IP draws 0.05 to 1.4 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 253 uA, and 348 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 0.6 to 6.4 uA, and READY keeps all three outputs low.
+In the same run, in power-down, the IP draws 0.05 to 1.4 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 253 uA, and 348 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 0.6 to 6.4 uA, and READY keeps all three outputs low.
 
 Layout
 ------
@@ -744,7 +744,7 @@ CI plants each fault in a copy of the project and requires the named check to fa
      - the error amplifier's inputs swapped, so the replica loop's feedback is positive
      - thr_upper at every corner (signoff/window.toml)
    * - tests/faults/replica_ratio_unit_off.patch
-     - the third copy of the replica's 3:1 mirror with its gate on VSS, in the schematic and the layout, so the replica balances at about 2:1 (the model's replica ratio falls from 2.98 to 2.13 at tt) and the window widens to about 137 mV
+     - the third copy of the replica's 3:1 mirror with its gate on VSS, in the schematic and the layout, so the replica balances at about 2:1: at tt the model's replica ratio falls from 2.98 to 2.13 and the thresholds read +138.0 and -137.0 mV (threshold and model testbenches on a patched copy of commit 21743a7, extracted)
      - thr_lower at every corner (signoff/window.toml)
    * - tests/faults/core_ratio_unit_misplaced.patch
      - a ratio unit of wc_core's layout drawn on the other side, so UP has four units and DN two
@@ -766,8 +766,8 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
      - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits 53.7 mV below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (+105.0 and -90.6 mV), and at 1.3 V the thresholds read +195.0 and -73.0 mV (schematic, document "Pair headroom at the sf crossings"). Of three recorded attempts, PMOS mirrors of twice the width bring the pair into saturation at 1.1 V for 2.8 ns more exit delay at fs_hot, and none holds the thresholds at 1.3 V.
    * - crossing_sf_hot
      - At sf, 1.62 V and 125 C the pair sits 33.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (+106.4 and -98.0 mV). Two of the three attempts bring it into saturation, each at the cost of a margin at a locked corner.
-   * - inband_entry
-     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. On the drawn wc_out it rises 22.9 to 38.0 ns after the input enters the band, within the 40 ns that the function check gives it but beyond the 20 ns of an exit. The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed (document "INBAND entry time", with three recorded attempts).
+   * - function, function_tt
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. It rises 22.9 to 38.0 ns after the input enters the band, beyond the 20 ns exit allowance that the function check gives every flag, so the check counts 5 to 10 errors at every corner, each INBAND low with all three outputs low and none a flag high wrongly (function testbench on the working tree of commit 5533a25, extracted). The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed (document "INBAND entry time", with three recorded attempts).
    * - layout_wc_ea, layout_wc_bias, layout_top
      - wc_ea, wc_bias and the top level are not drawn. The specification asks for the core, the replica pair with its tail mirrors and the output stage to be drawn, and those are.
    * - programmable_width

@@ -134,3 +134,9 @@ Replica mirror in its own order
 -------------------------------
 
 The first wc_replica layout drew its PMOS mirror as PR1 PR2 PR5 PR3, which puts the copy onto X three pitches from its diode and the copy onto RG5 one pitch from its own, so a linear gradient would have moved the replica's balance without moving the core's trip points by the same amount. No simulation shows this, because the models have no gradient; it was found by reading the script against the core's order. The row is now PR3 PR1 PR5 PR2, each copy left of its diode as P3 and P5 are in the core, and the block passed its configuration again (signoff run of signoff/wc_replica.toml, working tree of 2026-12-25).
+
+INBAND entry beyond the exit allowance
+--------------------------------------
+
+The function check had given INBAND's rise 40 ns after an entry into the band, where every other flag gets the 20 ns exit allowance. With the check brought to 20 ns for every flag, the function testbench counts 5 to 10 flag errors at every locked corner (signoff sim on the working tree of commit 5533a25, the three drawn blocks extracted). Each is INBAND low for 2.2 to 18.0 ns after an entry, with all three outputs low. The cause is the hold on INBAND's rising edge, which must outlast the skew of a jump across the band, so that INBAND rises 22.9 to 38.0 ns after an entry. No fix was found within the present core and output stage (document "INBAND entry time"), so the rows function and function_tt are open. A fix needs a detector of the far side that does not wait for the collapsing diodes.
+

@@ -150,20 +150,20 @@ class Rule(unittest.TestCase):
     def test_late_entry_into_the_band(self):
         # the input reaches the definite level 75 mV at 100.5 ns, from either side
         for side, (sign, name) in SIDES.items():
-            for late, wrong in ((39.5 * NS, 0.0), (41 * NS, 1 * NS)):
+            for late, wrong in ((19.5 * NS, 0.0), (21 * NS, 1 * NS)):
                 with self.subTest(side=side, late=late):
                     step = vid(sign * 0.15, (100 * NS, 0.0))
                     reached = 100 * NS + NS * 75 / 150
                     outputs = {side: logic(1, (110 * NS, 0)), "inband": logic(0, (reached + late - 0.05 * NS, 1))}
                     found = judged(record(300 * NS, step, **outputs)).wrong
                     if wrong:
-                        self.assert_one(found, reached + 40 * NS, wrong, "INBAND low in its region")
+                        self.assert_one(found, reached + 20 * NS, wrong, "INBAND low in its region")
                     else:
                         self.assertEqual(found, [])
 
     def test_entry_time_is_the_slowest_rise_after_entering(self):
-        # entries at 100.5 ns (from above, INBAND 30 ns late) and 400.5 ns (from below, 12 ns late), in both orders
-        for first, second in ((30 * NS, 12 * NS), (12 * NS, 30 * NS)):
+        # entries at 100.5 ns (from above, INBAND 18 ns late) and 400.5 ns (from below, 12 ns late), in both orders
+        for first, second in ((18 * NS, 12 * NS), (12 * NS, 18 * NS)):
             with self.subTest(first=first):
                 step = vid(0.15, (100 * NS, 0.0), (300 * NS, -0.15), (400 * NS, 0.0))
                 inband = logic(0, (100.5 * NS + first, 1), (301 * NS, 0), (400.5 * NS + second, 1))
@@ -172,7 +172,7 @@ class Rule(unittest.TestCase):
                 judgement = judged(record(600 * NS, step, above=above, below=below, inband=inband))
                 self.assertEqual(judgement.wrong, [])
                 self.assertEqual(len(judgement.entries), 2)
-                self.assertAlmostEqual(max(judgement.entries) / NS, 30, delta=0.1)
+                self.assertAlmostEqual(max(judgement.entries) / NS, 18, delta=0.1)
                 self.assertAlmostEqual(min(judgement.entries) / NS, 12, delta=0.1)
 
     def test_entry_with_inband_already_high_takes_no_time(self):
@@ -266,8 +266,8 @@ class Function(unittest.TestCase):
         self.assertEqual(kinds, ["PD release above", "PD release below", "bias return above", "bias return below"])
         # settled off until 0.5 us and for the last 0.3 us of each bias loss; the PD pulse is too short
         self.assertAlmostEqual(judgement.cases["off"] / US, 0.5 + 0.3 + 0.3, delta=0.001)
-        # in band required and no longer waking from 7 us to 7.5 us and from 8.14 us
-        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.36, delta=0.001)
+        # in band required and no longer waking from 7 us to 7.5 us and from 8.12 us
+        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.38, delta=0.001)
 
     def test_missing_wake_fails(self):
         for kind in ("PD release below", "bias return below"):
