@@ -27,9 +27,8 @@ swapped.
 import math
 from dataclasses import dataclass
 
-from .model import ModelError, solve
+from .model import ModelError, softplus, solve, thermal_voltage
 
-BOLTZMANN_EV = 8.617333e-5
 ZERO_CELSIUS = 273.15
 RATIO = 3
 
@@ -73,14 +72,12 @@ def check_exit(circuit):
 
 
 def thermal_voltage_mv(temperature_c):
-    return 1000 * BOLTZMANN_EV * (temperature_c + ZERO_CELSIUS)
+    return 1000 * thermal_voltage(temperature_c)
 
 
 def ekv(x):
     """Normalised drain current of one device, ln^2(1 + exp(x / 2))."""
-    half = x / 2
-    softplus = half + math.log1p(math.exp(-half)) if half > 0 else math.log1p(math.exp(half))
-    return softplus * softplus
+    return softplus(x / 2) ** 2
 
 
 def _bisect(function, low, high, count=200):
