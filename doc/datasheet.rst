@@ -158,7 +158,7 @@ The rows are those of the specification and the project's own rows in signoff/wi
 
 .. characteristics: written by scripts/results_table.py
 
-Figures from .ci/run on a clean clone of commit 6adfe68 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -170,18 +170,18 @@ Figures from .ci/run on a clean clone of commit 6adfe68 (signoff run signoff/win
      - Max
      - Limit
      - Source
-   * - function_tt
+   * - function_tt (missed)
      - flag errors over the step and two-sine sequence, typical corner
-     - 0
-     - 0
-     - 0
+     - 5
+     - 5
+     - 5
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - function
+   * - function (missed)
      - flag errors over the step and two-sine sequence
-     - 0
-     - 0
-     - 0
+     - 5
+     - 5
+     - 10
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper
@@ -423,7 +423,7 @@ The steps from the window voltage to each threshold are switched on one at a tim
 
 .. model: written by scripts/results_table.py
 
-Figures of the model testbench in .ci/run on a clean clone of commit 6adfe68 (signoff run signoff/window.toml).
+Figures of the model testbench in .ci/run on a clean clone of commit d1d3046 (signoff run signoff/window.toml).
 
 .. list-table::
    :header-rows: 1
