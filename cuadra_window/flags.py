@@ -13,8 +13,10 @@ low:
 * Each flag must be high once the input has held its definite region for
   the whole of the last 20 ns, the exit allowance. The definite regions lie
   25 mV beyond the limits: ABOVE vid >= +125 mV, BELOW vid <= -125 mV,
-  INBAND |vid| <= 75 mV.
-* ABOVE and BELOW are never high together.
+  INBAND |vid| <= 75 mV. INBAND is given 40 ns here, because the row
+  inband_entry holds its rise after an entry to 20 ns on its own, so a
+  late entry is counted there once and not here at every entry.
+* No two flags are ever high together.
 * The IP is off while PD is above half the supply or the bench IBIAS
   current is below 5 uA. While off, no flag must be high, a high flag
   must still be justified, and from 500 ns after the IP turns off all
@@ -40,6 +42,7 @@ JUDGED_SUPPLY = 0.4
 IBIAS_PRESENT = 5e-6
 HOLD = 2e-9
 EXIT_ALLOWANCE = 20e-9
+ENTRY_ALLOWANCE = 40e-9
 OFF_SETTLE = 500e-9
 WAKE = 3e-6
 
@@ -52,11 +55,14 @@ OUTPUTS = ("above", "below", "inband")
 POSSIBLE = {"above": (0.088, math.inf), "below": (-math.inf, -0.088), "inband": (-0.112, 0.112)}
 DEFINITE = {"above": (0.125, math.inf), "below": (-math.inf, -0.125), "inband": (-0.075, 0.075)}
 
+ALLOWANCE = {"above": EXIT_ALLOWANCE, "below": EXIT_ALLOWANCE, "inband": ENTRY_ALLOWANCE}
+
 EXPECTED = {"in band": (False, False, True), "above": (True, False, False),
             "below": (False, True, False), "off": (False, False, False)}
 CASE_OF_OUTPUT = {"above": "above", "below": "below", "inband": "in band"}
 
-BOTH_SIDES = "ABOVE and BELOW both high"
+TWO_FLAGS = "{} and {} both high"
+PAIRS = [(first, second) for index, first in enumerate(OUTPUTS) for second in OUTPUTS[index + 1:]]
 HIGH_OFF = "high in power-down"
 UNJUSTIFIED = "{} high outside its region"
 MISSING = "{} low in its region"
@@ -84,7 +90,8 @@ class Wrong:
                 f"vid {self.vid * 1e3:+.1f} mV, {levels}: {', '.join(self.rules)}")
 
 
-HIGH_RULES = {BOTH_SIDES, HIGH_OFF} | {UNJUSTIFIED.format(name.upper()) for name in OUTPUTS}
+HIGH_RULES = ({HIGH_OFF} | {UNJUSTIFIED.format(name.upper()) for name in OUTPUTS}
+              | {TWO_FLAGS.format(first.upper(), second.upper()) for first, second in PAIRS})
 
 
 @dataclass
@@ -218,7 +225,7 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
     for name in OUTPUTS:
         justified[name] = Intervals((start + HOLD, end + EXIT_ALLOWANCE)
                                     for start, end in held(POSSIBLE[name]) if end - start >= HOLD)
-        required[name] = Intervals((start + EXIT_ALLOWANCE, end) for start, end in held(DEFINITE[name]))
+        required[name] = Intervals((start + ALLOWANCE[name], end) for start, end in held(DEFINITE[name]))
 
     # settled power-down and wakes
     off = runs(base, [entry["off"] for entry in states])
@@ -235,7 +242,8 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
         wakes.append((start, f"{cause} {side}"))
     waking = Intervals((start, start + WAKE) for start, _ in wakes)
 
-    # how long INBAND takes to rise after each entry into its definite region, outside wakes
+    # how long INBAND takes to rise after each entry into its definite region, outside wakes; a
+    # stay of at least the exit allowance without a rise counts as long as the stay
     inband = [level - rail for level, rail in zip(outputs[OUTPUTS.index("inband")], half)]
     rises = [instant for instant in crossings(times, inband, 0.0) if value_at(times, inband, instant + HOLD / 2) > 0]
     entries = []
@@ -248,6 +256,8 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
         rise = next((instant for instant in rises if instant >= start), None)
         if rise is not None and rise < end:
             entries.append(rise - start)
+        elif end - start >= EXIT_ALLOWANCE:
+            entries.append(end - start)
 
     # the rules on the finest segments
     derived = settled.edges() + waking.edges()
@@ -262,27 +272,26 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
         entry = states[min(bisect.bisect_right(base, middle) - 1, len(states) - 1)]
         if not entry["judged"]:
             continue
-        high = entry["high"]
-        rules = []
-        if high[0] and high[1]:
-            rules.append(BOTH_SIDES)
-        rules += [UNJUSTIFIED.format(name.upper()) for name, flag in zip(OUTPUTS, high)
+        high = dict(zip(OUTPUTS, entry["high"]))
+        rules = [TWO_FLAGS.format(first.upper(), second.upper()) for first, second in PAIRS
+                 if high[first] and high[second]]
+        rules += [UNJUSTIFIED.format(name.upper()) for name, flag in high.items()
                   if flag and middle not in justified[name]]
         if entry["off"]:
-            if any(high) and middle in settled:
+            if any(high.values()) and middle in settled:
                 rules.append(HIGH_OFF)
             if middle in settled:
                 cases["off"] += end - start
         else:
-            excused = not any(high) and middle in waking
-            for name, flag in zip(OUTPUTS, high):
+            excused = not any(high.values()) and middle in waking
+            for name, flag in high.items():
                 if middle in required[name]:
                     if middle not in waking:
                         cases[CASE_OF_OUTPUT[name]] += end - start
                     if not flag and not excused:
                         rules.append(MISSING.format(name.upper()))
         if rules:
-            segments.append((start, end, value_at(times, vid, start), high, rules))
+            segments.append((start, end, value_at(times, vid, start), entry["high"], rules))
 
     return Judgement(segments, cases, wakes, entries)
 

@@ -119,6 +119,51 @@ class Rule(unittest.TestCase):
                 self.assert_one(judged(record(300 * NS, jump, **outputs)).wrong,
                                 105.05 * NS, 1 * NS, "ABOVE and BELOW both high")
 
+    def test_side_flag_with_inband(self):
+        # an exit whose side flag rises 1 ns before INBAND falls, and an entry whose INBAND rises
+        # 1.5 ns before the side flag falls
+        for side, (sign, name) in SIDES.items():
+            with self.subTest(side=side, edge="exit"):
+                step = vid(0.0, (100 * NS, sign * 0.15))
+                outputs = {"inband": logic(1, (112 * NS, 0)), side: logic(0, (111 * NS, 1))}
+                self.assert_one(judged(record(300 * NS, step, **outputs)).wrong,
+                                111.05 * NS, 1 * NS, f"{name} and INBAND both high")
+            with self.subTest(side=side, edge="entry"):
+                step = vid(sign * 0.15, (100 * NS, 0.0))
+                outputs = {side: logic(1, (111.5 * NS, 0)), "inband": logic(0, (110 * NS, 1))}
+                self.assert_one(judged(record(300 * NS, step, **outputs)).wrong,
+                                110.05 * NS, 1.5 * NS, f"{name} and INBAND both high")
+
+    def test_jump_to_just_inside_the_far_limit(self):
+        # from the far side to 106 mV: INBAND may read high while the new side decides, and the
+        # new side flag may rise once INBAND has fallen at 130 ns
+        for side, (sign, name) in SIDES.items():
+            old = "below" if side == "above" else "above"
+            for rise, overlap in ((131 * NS, 0.0), (129 * NS, 1 * NS)):
+                with self.subTest(side=side, rise=rise):
+                    jump = vid(-sign * 0.15, (100 * NS, sign * 0.106))
+                    outputs = {old: logic(1, (108 * NS, 0)), "inband": logic(0, (125 * NS, 1), (130 * NS, 0)),
+                               side: logic(0, (rise, 1))}
+                    found = judged(record(300 * NS, jump, **outputs)).wrong
+                    if overlap:
+                        self.assert_one(found, rise + 0.05 * NS, overlap, f"{name} and INBAND both high")
+                    else:
+                        self.assertEqual(found, [])
+
+    def test_jump_beyond_the_far_limit(self):
+        # from the far side to 113 mV, INBAND has no justification at any instant
+        for side, (sign, _) in SIDES.items():
+            old = "below" if side == "above" else "above"
+            for pulse in ((), (125 * NS, 125.4 * NS)):
+                with self.subTest(side=side, pulse=pulse):
+                    jump = vid(-sign * 0.15, (100 * NS, sign * 0.113))
+                    outputs = {old: logic(1, (108 * NS, 0)), "inband": logic(0, *zip(pulse, (1, 0)))}
+                    found = judged(record(300 * NS, jump, **outputs)).wrong
+                    if pulse:
+                        self.assert_one(found, 125.05 * NS, 0.4 * NS, "INBAND high outside its region")
+                    else:
+                        self.assertEqual(found, [])
+
     def test_late_rise_within_the_allowance(self):
         # the input reaches the definite level 125 mV at 100.8333 ns
         for side, (sign, name) in SIDES.items():
@@ -140,7 +185,7 @@ class Rule(unittest.TestCase):
                 with self.subTest(side=side, late=late):
                     step = vid(sign * 0.15, (100 * NS, 0.0))
                     left = 100 * NS + NS * (150 - 88) / 150
-                    outputs = {side: logic(1, (left + late - 0.05 * NS, 0)), "inband": logic(0, (110 * NS, 1))}
+                    outputs = {side: logic(1, (left + late - 0.05 * NS, 0)), "inband": logic(0, (left + late + 0.5 * NS, 1))}
                     found = judged(record(300 * NS, step, **outputs)).wrong
                     if wrong:
                         self.assert_one(found, left + 20 * NS, wrong, f"{name} high outside its region")
@@ -148,16 +193,17 @@ class Rule(unittest.TestCase):
                         self.assertEqual(found, [])
 
     def test_late_entry_into_the_band(self):
-        # the input reaches the definite level 75 mV at 100.5 ns, from either side
+        # the input reaches the definite level 75 mV at 100.5 ns, from either side; the row
+        # inband_entry holds the rise to 20 ns, so the function check allows 40 ns
         for side, (sign, name) in SIDES.items():
-            for late, wrong in ((19.5 * NS, 0.0), (21 * NS, 1 * NS)):
+            for late, wrong in ((39.5 * NS, 0.0), (41 * NS, 1 * NS)):
                 with self.subTest(side=side, late=late):
                     step = vid(sign * 0.15, (100 * NS, 0.0))
                     reached = 100 * NS + NS * 75 / 150
                     outputs = {side: logic(1, (110 * NS, 0)), "inband": logic(0, (reached + late - 0.05 * NS, 1))}
                     found = judged(record(300 * NS, step, **outputs)).wrong
                     if wrong:
-                        self.assert_one(found, reached + 20 * NS, wrong, "INBAND low in its region")
+                        self.assert_one(found, reached + 40 * NS, wrong, "INBAND low in its region")
                     else:
                         self.assertEqual(found, [])
 
@@ -174,6 +220,13 @@ class Rule(unittest.TestCase):
                 self.assertEqual(len(judgement.entries), 2)
                 self.assertAlmostEqual(max(judgement.entries) / NS, 18, delta=0.1)
                 self.assertAlmostEqual(min(judgement.entries) / NS, 12, delta=0.1)
+
+    def test_stay_without_a_rise_counts_as_its_length(self):
+        # |vid| <= 75 mV from 100.5 ns to 200.5 ns, and for 10 ns from 400.5 ns, which is too short to count
+        step = vid(0.15, (100 * NS, 0.0), (200 * NS, 0.15), (400 * NS, 0.0), (410 * NS, 0.15))
+        judgement = judged(record(600 * NS, step, above=logic(1, (110 * NS, 0), (210 * NS, 1))))
+        self.assertEqual(len(judgement.entries), 1)
+        self.assertAlmostEqual(judgement.entries[0] / NS, 100, delta=0.01)
 
     def test_entry_with_inband_already_high_takes_no_time(self):
         step = vid(0.1, (100 * NS, 0.0))
@@ -266,8 +319,8 @@ class Function(unittest.TestCase):
         self.assertEqual(kinds, ["PD release above", "PD release below", "bias return above", "bias return below"])
         # settled off until 0.5 us and for the last 0.3 us of each bias loss; the PD pulse is too short
         self.assertAlmostEqual(judgement.cases["off"] / US, 0.5 + 0.3 + 0.3, delta=0.001)
-        # in band required and no longer waking from 7 us to 7.5 us and from 8.12 us
-        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.38, delta=0.001)
+        # in band required and no longer waking from 7 us to 7.5 us and from 8.14 us
+        self.assertAlmostEqual(judgement.cases["in band"] / US, 0.5 + 0.36, delta=0.001)
 
     def test_missing_wake_fails(self):
         for kind in ("PD release below", "bias return below"):
@@ -385,8 +438,8 @@ class Startup(unittest.TestCase):
         table.columns["v(above_p75)"] = [supply[index] if 3 * US <= time < 3.01 * US or 7 * US <= time < 7.2 * US
                                          else 0.0 for index, time in enumerate(table.scale)]
         found = [(tag, wrong.rules, round(wrong.length / NS)) for tag, wrong in flags.false_flags(table)]
-        self.assertEqual(found, [("p75", ["ABOVE high outside its region"], 10),
-                                 ("p75", ["ABOVE high outside its region"], 200),
+        both = ["ABOVE and INBAND both high", "ABOVE high outside its region"]
+        self.assertEqual(found, [("p75", both, 10), ("p75", both, 200),
                                  ("p118", ["INBAND high outside its region"], 150)])
 
 

@@ -76,6 +76,8 @@ class Post(unittest.TestCase):
         figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
         self.assertEqual(figures["flag_errors"], "1")
         self.assertAlmostEqual(float(figures["wrong_ns"]), 0.5, delta=0.02)
+        # the input reaches 75 mV at 8.1005 us and INBAND rises at 8.11005 us
+        self.assertAlmostEqual(float(figures["inband_entry_ns"]), 9.55, delta=0.01)
         self.assertIn("wrong from 7.8005 us for 0.50 ns, vid +15.0 mV, ABOVE:1 BELOW:0 INBAND:1", output)
         self.assertIn("INBAND high outside its region", output)
         self.assertEqual(output.count("wake at"), 4)
