@@ -19,6 +19,9 @@ Vpd pd 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 7.6u 0 7.601u {vdd} 8.1u {vdd}
 * steps of 300 ns from 3.5 us, with direct jumps of +/-150 mV from 6.2 us
 * +115 mV at the first bias return and -115 mV at the second
 * jumps across the band to +/-115 mV from 24 us, where the far side rises late
+* from 26.1 us, jumps from a settled +/-150 mV to just inside the far limit (-/+106 mV), where
+* INBAND may read high but never with a side flag, and to just beyond it (-/+113 mV), where
+* INBAND has no justification; then entries from +/-150 mV to +/-50 mV and across the band
 Vid dif 0 dc 0.15 pwl(0 0.15 3.5u 0.15 3.501u 0 3.8u 0 3.801u 0.06 4.1u 0.06
 + 4.101u 0.14 4.4u 0.14 4.401u 0.06 4.7u 0.06 4.701u 0 5u 0 5.001u -0.06
 + 5.3u -0.06 5.301u -0.14 5.6u -0.14 5.601u -0.06 5.9u -0.06 5.901u 0
@@ -26,7 +29,13 @@ Vid dif 0 dc 0.15 pwl(0 0.15 3.5u 0.15 3.501u 0 3.8u 0 3.801u 0.06 4.1u 0.06
 + 7.1u 0.15 7.101u 0 7.4u 0 7.401u -0.15 13.1u -0.15 13.101u 0.115
 + 16.1u 0.115 16.101u -0.115 17.1u -0.115 17.101u 0 24u 0 24.001u 0.15 24.3u 0.15
 + 24.301u -0.115 24.6u -0.115 24.601u 0.115 24.9u 0.115 24.901u -0.15 25.2u -0.15
-+ 25.201u 0.115 25.5u 0.115 25.501u -0.115 25.8u -0.115 25.801u 0)
++ 25.201u 0.115 25.5u 0.115 25.501u -0.115 25.8u -0.115 25.801u 0
++ 26.1u 0 26.101u 0.15 26.4u 0.15 26.401u -0.106 26.7u -0.106 26.701u -0.15
++ 27u -0.15 27.001u 0.106 27.3u 0.106 27.301u 0.15 27.6u 0.15 27.601u -0.113
++ 27.9u -0.113 27.901u -0.15 28.2u -0.15 28.201u 0.113 28.5u 0.113 28.501u 0.15
++ 28.8u 0.15 28.801u 0.05 29.1u 0.05 29.101u -0.15 29.4u -0.15 29.401u -0.05
++ 29.7u -0.05 29.701u 0.15 30u 0.15 30.001u -0.05 30.3u -0.05 30.301u -0.15
++ 30.6u -0.15 30.601u 0.05 30.9u 0.05 30.901u 0)
 Vcm cm 0 {vcm}
 Ep sp0 cm dif 0 0.5
 En sn0 cm dif 0 -0.5
@@ -74,7 +83,7 @@ Evid vid 0 inp inn 1
 set wr_singlescale
 set wr_vecnames
 save v(vid) v(vdd) v(pd) i(Vibias) v(above) v(below) v(inband)
-tran 0.2n 26.1u 0 0.2n
+tran 0.2n 31.2u 0 0.2n
 wrdata function.txt v(vid) v(vdd) v(pd) i(Vibias) v(above) v(below) v(inband)
 .endc
 .end
