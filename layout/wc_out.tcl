@@ -10,10 +10,12 @@ set devices {
     xmbn nfet_01v8     0.42 0.5  READYB READY  VSS VSS
     xma1 pfet_01v8     1.26 0.15 A1     PD     VDD VDD
     xma2 pfet_01v8     1.26 0.15 A2     READYB A1  VDD
+    xma8 nfet_01v8     0.42 0.15 ABOVE  INBAND VSS VSS
     xma6 nfet_01v8     0.42 0.15 ABOVE  PD     VSS VSS
     xma5 nfet_01v8_lvt 1.26 0.15 ABOVE  READYB VSS VSS
     xma4 nfet_01v8     0.42 0.15 ABOVE  UPB    VSS VSS
-    xma3 pfet_01v8     1.26 0.15 ABOVE  UPB    A2  VDD
+    xma7 pfet_01v8     1.26 0.15 ABOVE  INBAND A3  VDD
+    xma3 pfet_01v8     1.26 0.15 A3     UPB    A2  VDD
     xmn5 nfet_01v8     0.84 0.15 NB     UPB    N1  VSS
     xmn1 pfet_01v8     0.42 0.15 NB     UPB    VDD VDD
     xmuz nfet_01v8     0.42 0.5  UP     PD     VSS VSS
@@ -30,16 +32,20 @@ set devices {
     xmn2 pfet_01v8     0.42 0.15 NB     DNB    VDD VDD
     xmn6 nfet_01v8     0.84 0.15 N1     DNB    N2  VSS
     xmb4 nfet_01v8     0.42 0.15 BELOW  DNB    VSS VSS
-    xmb3 pfet_01v8     1.26 0.15 BELOW  DNB    B2  VDD
+    xmb3 pfet_01v8     1.26 0.15 B3     DNB    B2  VDD
+    xmb7 pfet_01v8     1.26 0.15 BELOW  INBAND B3  VDD
     xmb5 nfet_01v8_lvt 1.26 0.15 BELOW  READYB VSS VSS
     xmb6 nfet_01v8     0.42 0.15 BELOW  PD     VSS VSS
+    xmb8 nfet_01v8     0.42 0.15 BELOW  INBAND VSS VSS
     xmb2 pfet_01v8     1.26 0.15 B2     READYB B1  VDD
     xmb1 pfet_01v8     1.26 0.15 B1     PD     VDD VDD
     xmn7 nfet_01v8     0.84 0.15 N2     READY  N3  VSS
     xmn8 nfet_01v8     0.84 0.15 N3     PDB    VSS VSS
     xmn3 pfet_01v8     0.42 0.15 NB     READY  VDD VDD
     xmn4 pfet_01v8     0.42 0.15 NB     PDB    VDD VDD
-    xmi1 pfet_01v8     1.26 0.25 IA     NB     VDD VDD
+    xmi5 pfet_01v8     1.26 0.15 IC     ABOVE  VDD VDD
+    xmi6 pfet_01v8     1.26 0.15 IB     BELOW  IC  VDD
+    xmi1 pfet_01v8     1.26 0.25 IA     NB     IB  VDD
     xmi3 nfet_01v8     0.42 0.15 INBAND NB     VSS VSS
     xmh1 pfet_01v8     0.42 0.15 NBB    NB     VDD VDD
     xmh2 nfet_01v8     0.42 0.15 NBB    NB     VSS VSS
@@ -49,6 +55,8 @@ set devices {
     xmh3 pfet_01v8     1    0.15 HD     NBB    VDD VDD
     xmi2 pfet_01v8     1.26 0.25 INBAND HD     IA  VDD
     xmi4 nfet_01v8     0.42 0.15 INBAND HD     VSS VSS
+    xmi7 nfet_01v8     0.42 0.15 INBAND ABOVE  VSS VSS
+    xmi8 nfet_01v8     0.42 0.15 INBAND BELOW  VSS VSS
 }
 
 set ports {VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND}

@@ -100,182 +100,230 @@ C {lab_pin.sym} 1280.0 470.0 0 0 {name=l53 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1280.0 410.0 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {nor3 stack, three in series} 1300 480 0 0 0.2 0.2 {}
+T {nor4 stack, four in series} 1300 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 440 0 0 {name=MA2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 470.0 0 0 {name=l57 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 1700.0 410.0 0 0 {name=l59 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {nor3 stack, three in series} 1720 480 0 0 0.2 0.2 {}
+T {nor4 stack, four in series} 1720 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MA3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 690.0 0 0 {name=l61 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 20.0 690.0 0 0 {name=l61 sig_type=std_logic lab=A3}
 C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 20.0 630.0 0 0 {name=l63 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {fast input next to output} 40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MA4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=ABOVE}
-C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {minimum} 460 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 660 0 0 {name=MA5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {nor4 stack, four in series} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 660 0 0 {name=MA7 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 690.0 0 0 {name=l65 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 440.0 630.0 0 0 {name=l67 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VDD}
+T {break-before-make, inband falls last on an exit so it sits next to output} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MA4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=ABOVE}
-C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 860.0 690.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 660.0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {lvt holds above low while the supply ramps} 880 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MA6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum} 880 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 660 0 0 {name=MA5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 630.0 0 0 {name=l73 sig_type=std_logic lab=ABOVE}
-C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 1280.0 690.0 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 660.0 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {minimum} 1300 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 660 0 0 {name=MB1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 690.0 0 0 {name=l77 sig_type=std_logic lab=B1}
+T {lvt holds above low while the supply ramps} 1300 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MA6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 630.0 0 0 {name=l77 sig_type=std_logic lab=ABOVE}
 C {lab_pin.sym} 1660.0 660.0 0 0 {name=l78 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1700.0 630.0 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700.0 660.0 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {nor3 stack, three in series} 1720 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 910.0 0 0 {name=l81 sig_type=std_logic lab=B2}
-C {lab_pin.sym} -20.0 880.0 0 0 {name=l82 sig_type=std_logic lab=READYB}
-C {lab_pin.sym} 20.0 850.0 0 0 {name=l83 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 20.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {nor3 stack, three in series} 40 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=MB3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 910.0 0 0 {name=l85 sig_type=std_logic lab=BELOW}
-C {lab_pin.sym} 400.0 880.0 0 0 {name=l86 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 440.0 850.0 0 0 {name=l87 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1700.0 690.0 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 660.0 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {minimum} 1720 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MA8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 850.0 0 0 {name=l81 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} -20.0 880.0 0 0 {name=l82 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 20.0 910.0 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {minimum} 40 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=MB1 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 910.0 0 0 {name=l85 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 400.0 880.0 0 0 {name=l86 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 440.0 850.0 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 880.0 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {fast input next to output} 460 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MB4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 850.0 0 0 {name=l89 sig_type=std_logic lab=BELOW}
-C {lab_pin.sym} 820.0 880.0 0 0 {name=l90 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 860.0 910.0 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 880.0 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {minimum} 880 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 880 0 0 {name=MB5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280.0 850.0 0 0 {name=l93 sig_type=std_logic lab=BELOW}
-C {lab_pin.sym} 1240.0 880.0 0 0 {name=l94 sig_type=std_logic lab=READYB}
-C {lab_pin.sym} 1280.0 910.0 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 880.0 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {lvt holds below low while the supply ramps} 1300 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MB6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 850.0 0 0 {name=l97 sig_type=std_logic lab=BELOW}
-C {lab_pin.sym} 1660.0 880.0 0 0 {name=l98 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1700.0 910.0 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 880.0 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {minimum} 1720 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1130.0 0 0 {name=l101 sig_type=std_logic lab=NB}
-C {lab_pin.sym} -20.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 20.0 1070.0 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 1100.0 0 0 {name=l104 sig_type=std_logic lab=VDD}
+T {nor4 stack, four in series} 460 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MB2 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 910.0 0 0 {name=l89 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 820.0 880.0 0 0 {name=l90 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 860.0 850.0 0 0 {name=l91 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 860.0 880.0 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {nor4 stack, four in series} 880 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 880 0 0 {name=MB3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 910.0 0 0 {name=l93 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 1240.0 880.0 0 0 {name=l94 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1280.0 850.0 0 0 {name=l95 sig_type=std_logic lab=B2}
+C {lab_pin.sym} 1280.0 880.0 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {nor4 stack, four in series} 1300 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 880 0 0 {name=MB7 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 910.0 0 0 {name=l97 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 1660.0 880.0 0 0 {name=l98 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1700.0 850.0 0 0 {name=l99 sig_type=std_logic lab=B3}
+C {lab_pin.sym} 1700.0 880.0 0 0 {name=l100 sig_type=std_logic lab=VDD}
+T {break-before-make, inband falls last on an exit so it sits next to output} 1720 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1070.0 0 0 {name=l101 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} -20.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 20.0 1130.0 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 1100.0 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {minimum} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1130.0 0 0 {name=l105 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 400.0 1100.0 0 0 {name=l106 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 440.0 1070.0 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440.0 1100.0 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {minimum} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1130.0 0 0 {name=l109 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 820.0 1100.0 0 0 {name=l110 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 860.0 1070.0 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860.0 1100.0 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1100 0 0 {name=MB5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440.0 1070.0 0 0 {name=l105 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 400.0 1100.0 0 0 {name=l106 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 440.0 1130.0 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 1100.0 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {lvt holds below low while the supply ramps} 460 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MB6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1070.0 0 0 {name=l109 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 820.0 1100.0 0 0 {name=l110 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 860.0 1130.0 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1100.0 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {minimum} 880 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1100 0 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1130.0 0 0 {name=l113 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1240.0 1100.0 0 0 {name=l114 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1280.0 1070.0 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280.0 1100.0 0 0 {name=l116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MB8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1070.0 0 0 {name=l113 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 1240.0 1100.0 0 0 {name=l114 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1280.0 1130.0 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 1100.0 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {minimum} 1300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MN5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1070.0 0 0 {name=l117 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1130.0 0 0 {name=l117 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1660.0 1100.0 0 0 {name=l118 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 1700.0 1130.0 0 0 {name=l119 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1700.0 1100.0 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {nand4 stack, fast input next to output} 1720 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1290.0 0 0 {name=l121 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1700.0 1070.0 0 0 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 1100.0 0 0 {name=l120 sig_type=std_logic lab=VDD}
+T {minimum} 1720 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1350.0 0 0 {name=l121 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -20.0 1320.0 0 0 {name=l122 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 20.0 1350.0 0 0 {name=l123 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 20.0 1320.0 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {nand4 stack, four in series} 40 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MN7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1290.0 0 0 {name=l125 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 20.0 1290.0 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 1320.0 0 0 {name=l124 sig_type=std_logic lab=VDD}
+T {minimum} 40 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1350.0 0 0 {name=l125 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 400.0 1320.0 0 0 {name=l126 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 440.0 1350.0 0 0 {name=l127 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 440.0 1320.0 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {nand4 stack, four in series} 460 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MN8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1290.0 0 0 {name=l129 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 440.0 1290.0 0 0 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 1320.0 0 0 {name=l128 sig_type=std_logic lab=VDD}
+T {minimum} 460 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1350.0 0 0 {name=l129 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820.0 1320.0 0 0 {name=l130 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 860.0 1350.0 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 1320.0 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {nand4 stack, four in series} 880 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1320 0 0 {name=MH1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l133 sig_type=std_logic lab=NBB}
-C {lab_pin.sym} 1240.0 1320.0 0 0 {name=l134 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1280.0 1290.0 0 0 {name=l135 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VDD}
-T {minimum} 1300 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MH2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=NBB}
-C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1290.0 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860.0 1320.0 0 0 {name=l132 sig_type=std_logic lab=VDD}
+T {minimum} 880 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MN5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1290.0 0 0 {name=l133 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1240.0 1320.0 0 0 {name=l134 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l135 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {nand4 stack, fast input next to output} 1300 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MN6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {minimum} 1720 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MH3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1570.0 0 0 {name=l141 sig_type=std_logic lab=HD}
-C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=NBB}
-C {lab_pin.sym} 20.0 1510.0 0 0 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VDD}
-T {recharges hd at once when nb rises} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MH4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1510.0 0 0 {name=l145 sig_type=std_logic lab=HD}
-C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=NBB}
-C {lab_pin.sym} 440.0 1570.0 0 0 {name=l147 sig_type=std_logic lab=HS}
+T {nand4 stack, four in series} 1720 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MN7 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1510.0 0 0 {name=l141 sig_type=std_logic lab=N2}
+C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 20.0 1570.0 0 0 {name=l143 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {nand4 stack, four in series} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MN8 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1510.0 0 0 {name=l145 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 440.0 1570.0 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 1540.0 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {minimum} 460 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MH5 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1510.0 0 0 {name=l149 sig_type=std_logic lab=HS}
-C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 860.0 1570.0 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {tail unit 1 of 2, hold current tracks ib} 880 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1540 0 0 {name=MH6 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=HS}
-C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=VTG}
+T {nand4 stack, four in series} 460 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MH1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1570.0 0 0 {name=l149 sig_type=std_logic lab=NBB}
+C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 860.0 1510.0 0 0 {name=l151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VDD}
+T {minimum} 880 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1540 0 0 {name=MH2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=NBB}
+C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {tail unit 2 of 2} 1300 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1540 0 0 {name=CH model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=HD}
-C {lab_pin.sym} 1680.0 1570.0 0 0 {name=l158 sig_type=std_logic lab=VSS}
-T {hold longer than the skew of a jump across the band} 1720 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MI1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1790.0 0 0 {name=l159 sig_type=std_logic lab=IA}
-C {lab_pin.sym} -20.0 1760.0 0 0 {name=l160 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 20.0 1730.0 0 0 {name=l161 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VDD}
-T {nor2 stack, longer l cuts hot leakage} 40 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MI2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1790.0 0 0 {name=l163 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 400.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=HD}
-C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=IA}
-C {lab_pin.sym} 440.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VDD}
-T {nor2 stack} 460 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MI3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1730.0 0 0 {name=l167 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 820.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 860.0 1790.0 0 0 {name=l169 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {exit path, drives flop d input} 880 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MI4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l171 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=HD}
-C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {minimum} 1300 1800 0 0 0.2 0.2 {}
+T {minimum} 1300 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1540 0 0 {name=MH3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1570.0 0 0 {name=l157 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 1660.0 1540.0 0 0 {name=l158 sig_type=std_logic lab=NBB}
+C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l159 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l160 sig_type=std_logic lab=VDD}
+T {recharges hd at once when nb rises} 1720 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MH4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1730.0 0 0 {name=l161 sig_type=std_logic lab=HD}
+C {lab_pin.sym} -20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=NBB}
+C {lab_pin.sym} 20.0 1790.0 0 0 {name=l163 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 20.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {minimum} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=MH5 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 400.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 440.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=VSS}
+T {tail unit 1 of 2, hold current tracks ib} 460 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MH6 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 820.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 860.0 1790.0 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=VSS}
+T {tail unit 2 of 2} 880 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1760 0 0 {name=CH model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260.0 1730.0 0 0 {name=l173 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 1260.0 1790.0 0 0 {name=l174 sig_type=std_logic lab=VSS}
+T {hold longer than the skew of a jump across the band} 1300 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1760 0 0 {name=MI5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1790.0 0 0 {name=l175 sig_type=std_logic lab=IC}
+C {lab_pin.sym} 1660.0 1760.0 0 0 {name=l176 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 1700.0 1730.0 0 0 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 1760.0 0 0 {name=l178 sig_type=std_logic lab=VDD}
+T {break-before-make, a side flag falls before nb on an entry} 1720 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MI6 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 2010.0 0 0 {name=l179 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -20.0 1980.0 0 0 {name=l180 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 20.0 1950.0 0 0 {name=l181 sig_type=std_logic lab=IC}
+C {lab_pin.sym} 20.0 1980.0 0 0 {name=l182 sig_type=std_logic lab=VDD}
+T {break-before-make} 40 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1980 0 0 {name=MI1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 2010.0 0 0 {name=l183 sig_type=std_logic lab=IA}
+C {lab_pin.sym} 400.0 1980.0 0 0 {name=l184 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 440.0 1950.0 0 0 {name=l185 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 440.0 1980.0 0 0 {name=l186 sig_type=std_logic lab=VDD}
+T {nor4 stack, longer l cuts hot leakage} 460 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1980 0 0 {name=MI2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 2010.0 0 0 {name=l187 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 820.0 1980.0 0 0 {name=l188 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 860.0 1950.0 0 0 {name=l189 sig_type=std_logic lab=IA}
+C {lab_pin.sym} 860.0 1980.0 0 0 {name=l190 sig_type=std_logic lab=VDD}
+T {hold ends last, next to output} 880 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1980 0 0 {name=MI3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1950.0 0 0 {name=l191 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1240.0 1980.0 0 0 {name=l192 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1280.0 2010.0 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 1980.0 0 0 {name=l194 sig_type=std_logic lab=VSS}
+T {exit path, drives flop d input} 1300 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1980 0 0 {name=MI4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1950.0 0 0 {name=l195 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 1660.0 1980.0 0 0 {name=l196 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 1700.0 2010.0 0 0 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 1980.0 0 0 {name=l198 sig_type=std_logic lab=VSS}
+T {minimum} 1720 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MI7 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 2170.0 0 0 {name=l199 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} -20.0 2200.0 0 0 {name=l200 sig_type=std_logic lab=ABOVE}
+C {lab_pin.sym} 20.0 2230.0 0 0 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 2200.0 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {minimum} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MI8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 2170.0 0 0 {name=l203 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 400.0 2200.0 0 0 {name=l204 sig_type=std_logic lab=BELOW}
+C {lab_pin.sym} 440.0 2230.0 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 2200.0 0 0 {name=l206 sig_type=std_logic lab=VSS}
+T {minimum} 460 2240 0 0 0.2 0.2 {}
