@@ -18,12 +18,14 @@ Ewn wsn cm wdif 0 -0.5
 Rwp wsp winp 1k
 Rwn wsn winn 1k
 
-* the leaves wired as wc_top, with X split into the replica side xr and the amplifier side xa
+* the leaves wired as wc_top, with X split into the replica side xr and the amplifier side xa;
+* the route of X belongs to the replica side, because the break is at the amplifier's pin
 xcore vdd 0 inp inn tail up dn wc_core
 xrep vdd 0 winp winn tail vtg xr wc_replica
 xea vdd 0 xa vtrip pb vtg wc_ea
 xout vdd 0 up dn vtrip vtg pd pdb ready above below inband wc_out
 xbias vdd 0 ibias pd pdb pb vtg xr ready wc_bias
+xroute 0 tail up dn vtrip vtg xr pb pd pdb ready wc_routes
 
 * flop loads, clock held low
 Xla 0 above 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1

@@ -35,7 +35,80 @@ wc_out
 
 .. image:: layout_wc_out.png
 
-All 44 devices stand in one row, one finger each, with the hold capacitor XCH at the right end. Source and drain stripes rise on metal2 into a metal3 channel above the row, and most gates and the body taps fall into a channel below it. Nets found in both channels cross the row on metal4. The first inverter of UP, the trip reference and the first inverter of DN stand side by side in the same order (NMOS, PMOS, header) and orientation, because VTRIP matches the inverters' trip only if they are drawn alike. Their gates are reached at the top pads, so UP, DN and VTRIP never leave the top channel. Loads sit beside their drivers, and the nets that set the delays (UP, DN, UPB, DNB, NB, HD) take the tracks next to the row.
+All 52 devices stand in one row, one finger each, with the hold capacitor XCH at the right end. Source and drain stripes rise on metal2 into a metal3 channel above the row, and most gates and the body taps fall into a channel below it. Nets found in both channels cross the row on metal4. The first inverter of UP, the trip reference and the first inverter of DN stand side by side in the same order (NMOS, PMOS, header) and orientation, because VTRIP matches the inverters' trip only if they are drawn alike. Their gates are reached at the top pads, so UP, DN and VTRIP never leave the top channel. Loads sit beside their drivers, and the nets that set the delays (UP, DN, UPB, DNB, NB, HD) take the tracks next to the row.
+
+Top-level floorplan
+-------------------
+
+The top level is not drawn yet. Until it is, spice/wc_top.spice puts an estimated route load on every net that joins two blocks, and every testbench runs with them (the loop testbench wires the leaves itself and includes the same loads). The estimates come from the floorplan below, with the drawn blocks at their drawn size and wc_ea and wc_bias at the size their devices and rings would take.
+
+.. code-block:: text
+
+    y (um)
+    125  +------------------------------ wc_out 203 x 19 ------------------------------+
+    106  +-------------------------------------------------------------------------------+
+          UP, DN and VTRIP enter near x = 40 to 80          hold units on VTG near x = 170
+     96  +--- wc_replica ---+
+         |     76 x 96      |  +-- wc_core --+   +-- wc_ea --+
+         |  CX on top,      |  |   54 x 30   |   |  30 x 25  |
+         |  tail row at     |  +-------------+   +-----------+
+         |  the bottom      |                    +----- wc_bias -----+
+         |                  |                    |      45 x 45      |
+      0  +------------------+                    +-------------------+
+         0                  76  86         140   150               195   x (um)
+
+wc_core sits between the replica's tail row and the first inverters of wc_out, so UP and DN run straight up into wc_out and TAIL runs down to the tail row. UP and DN are routed alike, so both edges see the same load. wc_ea sits beside the core, where X, VTG and VTRIP meet, and wc_bias below it feeds PB to the amplifier and PDB and READY up to wc_out.
+
+Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 or metal3 wire over the substrate with its neighbours taken as ground, rounded up to the next femtofarad. Wire resistance is left out, because no route exceeds about 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Route (um)
+     - Load (fF)
+   * - TAIL
+     - wc_replica, tail row
+     - wc_core, pair (1 um wide)
+     - 70
+     - 10
+   * - UP, DN
+     - wc_core, top edge
+     - wc_out, first inverter
+     - 75 each
+     - 9 each
+   * - VTRIP
+     - wc_out, trip reference
+     - wc_ea
+     - 110
+     - 13
+   * - VTG
+     - wc_replica, master diodes
+     - wc_ea, wc_bias and the hold units of wc_out
+     - 270
+     - 33
+   * - X
+     - wc_replica, CX
+     - wc_ea and the reset switch of wc_bias
+     - 170
+     - 20
+   * - PB
+     - wc_bias
+     - wc_ea, amplifier tail
+     - 50
+     - 6
+   * - PD
+     - pin
+     - wc_out and wc_bias
+     - 200
+     - 24
+   * - PDB, READY
+     - wc_bias
+     - wc_out
+     - 130 each
+     - 16 each
 
 Size and wiring
 ---------------
