@@ -12,7 +12,9 @@ XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 .PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep delay-model window-cm extracted-compare model-records power-down noise plots
 .DELETE_ON_ERROR:
 
-all: netlist
+# signoff/window.toml and runs/*.toml simulate the drawn blocks extracted from build/gds, so every
+# target that simulates them needs the layout as well as the netlists
+all: netlist layout
 	signoff sim signoff/window.toml threshold delay function --corner tt --samples 0
 
 schematics: $(LEAVES:%=xschem/%.sch)
@@ -86,32 +88,52 @@ POINT = xargs -P 2 -n 4 sh -c 'signoff sim -j 1 --samples 0 signoff/window.toml 
   --at vcm=$$1 --at window_offset=$$2 --out $$3 > $$3.log 2>&1; echo "$$0 vcm=$$1 window_offset=$$2: exit $$?"'
 
 # the target fails when a row misses, after the table is written
-crossings: netlist
+crossings: netlist layout
 	@status=0; for corner in $(CROSSINGS); do \
 	  signoff sim -j 2 --samples 0 runs/corners.toml $(SHORT_BENCHES) --corner $$corner --out $(RUNS)/crossings/$$corner || status=1; \
 	done; \
 	$(PYTHON) scripts/run_tables.py crossings crossings $(CROSSINGS:%=$(RUNS)/crossings/%) && exit $$status
 
+# the run folders that other targets read are file targets too, made by the same command as the target
+# that writes their table, so that a target reading a missing run makes it first instead of reading nothing;
+# a row missed in such a run is the table's business, so only a run that wrote no figure fails here
+# (the netlists and the layout are made only when the run is, so that reading a run made before needs neither)
+RUN_VALUES = spec/values.csv
+define MAKE_RUN
+$(MAKE) --no-print-directory netlist layout
+-$(1)
+@test -s $@ || { echo "$@ was not written: the run failed, see its folder" >&2; exit 1; }
+endef
+
 # at most three cores, because the samples run for about 20 minutes
-mismatch: netlist
+MISMATCH_TT = signoff sim -j 3 runs/corners.toml threshold --corner tt --samples $(MISMATCH_SAMPLES) --out $(RUNS)/mismatch_tt
+mismatch: netlist layout
 	@status=0; \
-	signoff sim -j 3 runs/corners.toml threshold --corner tt --samples $(MISMATCH_SAMPLES) --out $(RUNS)/mismatch_tt || status=1; \
+	$(MISMATCH_TT) || status=1; \
 	signoff sim -j 3 runs/corners.toml threshold --corner $(SKEW_CORNER) --samples $(SKEW_SAMPLES) --out $(RUNS)/mismatch_skew || status=1; \
 	$(PYTHON) scripts/run_tables.py mismatch mismatch $(RUNS)/mismatch_tt $(RUNS)/mismatch_skew && exit $$status
 
 # the delay rows hold at 50 mV only, so their verdicts at other overdrives are not the target's
-delay-sweep: netlist
-	-signoff sim -j 2 --samples 0 signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep
+DELAY_SWEEP = signoff sim -j 2 --samples 0 signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep
+delay-sweep: netlist layout
+	-$(DELAY_SWEEP)
 	$(PYTHON) scripts/run_tables.py delay-sweep delay-sweep $(RUNS)/delay_sweep
 
+# made only where missing, for the targets that read them; the targets above always run again
+$(RUNS)/mismatch_tt/$(RUN_VALUES):
+	$(call MAKE_RUN,$(MISMATCH_TT))
+
+$(RUNS)/delay_sweep/$(RUN_VALUES):
+	$(call MAKE_RUN,$(DELAY_SWEEP))
+
 # the delay model fitted to the sweep, with its table and doc/delay_overdrive.png
-delay-model:
+delay-model: $(RUNS)/delay_sweep/$(RUN_VALUES)
 	$(PYTHON) scripts/run_tables.py delay-model delay-sweep $(RUNS)/delay_sweep
 	$(PYTHON) scripts/plot_delay.py $(RUNS)/delay_sweep doc/delay_overdrive.png
 
 # the window held at 1.1 V at every locked corner, then its offset from INN swept at the worst
 # one; thresholds outside their limits are the result here, not a failure of the target
-window-cm: netlist
+window-cm: netlist layout
 	@rm -rf $(RUNS)/window_cm && mkdir -p $(RUNS)/window_cm
 	@for corner in $(CORNERS); do for vcm in 1.0 1.1 1.2 1.3; do \
 	  offset=$$($(PYTHON) -c "print(round(1.1 - $$vcm, 3))"); echo $$corner $$vcm $$offset $(RUNS)/window_cm/$${corner}_vcm_$${vcm}_offset_$$offset; \
@@ -138,11 +160,12 @@ extracted-compare: netlist layout
 	  $(DRAWN:wc_%=$(RUNS)/compare_%) && exit $$status
 
 # the threshold model alone in fine temperature steps and over the common mode, the model testbench at a
-# few temperatures against the transistors, and the yield that the mismatch run's spread implies
+# few temperatures against the transistors, and the yield that the mismatch run's spread implies (which
+# makes the mismatch run at tt first where it is missing)
 MODEL_TEMPERATURES := $(shell seq -s, -40 5 125)
 MODEL_CHECKED := -40,0,50,85,125
 MODEL_CM := 1.0,1.05,1.1,1.15,1.2,1.25,1.3
-model-records: netlist layout
+model-records: netlist layout $(RUNS)/mismatch_tt/$(RUN_VALUES)
 	@status=0; \
 	signoff sim -j 2 --samples 0 runs/records.toml model_only --corner tt --at temp=$(MODEL_TEMPERATURES) --out $(RUNS)/model_temperature || status=1; \
 	signoff sim -j 2 --samples 0 signoff/window.toml model --corner tt --at temp=$(MODEL_CHECKED) --out $(RUNS)/model_temperature_check || status=1; \
