@@ -43,10 +43,14 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 build/gds/$*.log; exit 1; }
 
-# the layout images in doc/ are generated from the built GDS
+# the layout images in doc/ are generated from the built GDS: KLayout renders each block into build/layout-png,
+# and matplotlib in python3 draws the figure with its title and axes in um
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
-	for block in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$block.gds doc/layout_$$block.png || exit 1; done
+	for block in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/$$block.gds build/layout-png/$$block.png && \
+	  $(PYTHON) scripts/layout_figure.py build/layout-png/$$block.png doc/layout_$$block.png || exit 1; \
+	done
 
 test: netlist
 	$(PYTHON) -m unittest discover -s tests -t . -v
