@@ -106,13 +106,17 @@ Rows that are not met yet, the cases that miss at the crossings outside the lock
 
 ## Set-up and use
 
-The project needs ngspice, xschem, Magic, Python 3 and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which holds every figure to the specification and runs KLayout, Magic and netgen on the drawn blocks. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the open-items list.
+The project needs ngspice, xschem, Magic, Python 3 and the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which holds every figure to the specification and runs KLayout, Magic and netgen on the drawn blocks. The Python packages that the tests, the plots and the layout images import are in requirements.txt (`python3 -m pip install -r requirements.txt`, which .ci/run does itself), and `make layout-png` also needs KLayout's Python module in $PYTHON_EXE. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the open-items list, signoff/pending.
 
 ```
-make          # netlists the leaves and runs the threshold, delay and function testbenches at tt
+make          # netlists the leaves, draws the GDS, and runs the threshold, delay and function testbenches at tt
 make layout   # the GDS of the drawn blocks, from their scripts, into build/gds
 make check    # the test command: unit tests, then signoff run on each configuration in signoff/
 ```
+
+`make` simulates the drawn blocks extracted, so it builds the GDS before it simulates. signoff sim prints a line of figures for each bench and corner (`threshold tt: vid_upper=0.099199, thr_upper_mv=99.199, ...`), then a line for each row, such as `row function_tt, missed on the schematic: 5 (at most 0) at tt` or `row thr_upper, met on the schematic: 99.1994 mV (at least 88, at most 112) at tt` ("on the schematic" because wc_ea and wc_bias are schematics; the drawn blocks are extracted all the same), and last `Not a sign-off.` with the folder of the runs. signoff sim does not read signoff/pending: a missed row that is not a stretch row, or a run that failed, makes it exit 1, and make stops with `make: *** [Makefile:NN: all] Error 1` (exit 2). While the function rows are open, `make` ends so; a missed stretch row (delay_lower_fast at tt) is printed as missed and does not fail it.
+
+`make check` runs the unit tests first, and stops there if one fails. Then it runs every configuration in signoff/ at once (signoff/window.toml on all cores, each drawn block's on one core), each into build/signoff-NAME.log, and prints the logs one after another once all have ended. A log gives each check as `PASS`, `OPEN` or `FAIL` with how many of its items passed, lists each missed item with `[open: REASON]` where signoff/pending covers it, and ends with the verdict: SIGNOFF PASS, SIGNOFF OPEN (every miss is listed in signoff/pending), or SIGNOFF FAIL (a miss that is not listed, a check that could not run, or a row of signoff/pending under which nothing fails any more, which must then be removed). `make check` exits 0 when every log ends in SIGNOFF PASS or SIGNOFF OPEN, so an exit of 0 is not a sign-off: the last line of each log says which it is. .ci/run installs the Python packages, runs `make check`, prints signoff/pending under "open items (signoff/pending):" and exits with the status of `make check`.
 
 The runs that take too long for CI are make targets, and each writes its tables into doc/ (Corner crossings, Characterisation).
 
@@ -124,13 +128,19 @@ make delay-model   # the delay model fitted to that sweep, its table and plot
 make window-cm     # thresholds against the window's and the inputs' common mode
 make noise         # input-referred noise at both thresholds, an estimate from .noise (runs/records.toml)
 make extracted-compare  # the rows moved by the drawn blocks, on the schematic and extracted
-make layout-png    # the layout images of doc/, from the built GDS (KLayout's Python module in $PYTHON_EXE)
+make layout-png    # the layout images of doc/: KLayout in $PYTHON_EXE renders, matplotlib in python3 draws
 make model-records # the threshold model over temperature and common mode, its check against the transistors, and the yield
 make power-down    # supply current in band and in power-down, with and without IBIAS, at every locked corner
 make plots         # the datasheet curves: start-up, thresholds over the corners and against common mode
 ```
 
-The plot targets need matplotlib in python3 (`python3 -m pip install matplotlib`); CI draws no plot.
+Every target that simulates builds the netlists and the GDS first. Outside CI a missed row does not stop a run half way: each target runs all its simulations, prints signoff sim's lines for each (window-cm's points write them into logs, below), and writes its table, with each missed figure marked "(missed)" and named in the table's note. Then:
+
+- crossings, mismatch, extracted-compare, noise and model-records fail (`make: *** [Makefile:NN: TARGET] Error 1`) if any of their runs missed a row that is not a stretch row, or failed.
+- delay-sweep, power-down and plots hold their runs at conditions that the rows are not written for, so they ignore signoff sim's verdict (make prints `make: [Makefile:NN: TARGET] Error 1 (ignored)`) and fail only when a table or a figure cannot be made.
+- window-cm, and the common-mode points of plots, run each point on its own, two at a time, into FOLDER.log beside the point's folder, and print `CORNER vcm=V window_offset=V: exit N` for each (N is 1 where a row missed or the run failed); those exits do not fail the target.
+- delay-model reads $(RUNS)/delay_sweep and the yield of model-records reads $(RUNS)/mismatch_tt (RUNS is build/runs): where that run's spec/values.csv is missing, the target first makes the run as delay-sweep or mismatch would (the mismatch run takes about 20 minutes on three cores), and stops with "... was not written: the run failed, see its folder" if the run wrote no figures.
+- A table that lacks a figure is still written, with the figure under "Not measured", and the target then fails; a run folder that cannot be read stops the target with run_tables.py's message and leaves the document as it was.
 
 ## Documents
 
