@@ -296,6 +296,23 @@ def judge(times, vid, supply, pd, outputs, ibias=None):
     return Judgement(segments, cases, wakes, entries)
 
 
+def bias_losses(times, supply, pd, outputs, ibias):
+    """Seconds from each loss of IBIAS, with PD low, to the last instant at which a flag is high.
+
+    A flag still high when the bias returns, or at the end of the record, gives
+    the whole time up to that instant.
+    """
+    present = [abs(current) - IBIAS_PRESENT for current in ibias]
+    edges = crossings(times, present, 0.0)
+    losses = [instant for instant in edges if value_at(times, present, instant + COINCIDENT) < 0
+              and value_at(times, pd, instant) < value_at(times, supply, instant) / 2]
+    found = []
+    for loss in losses:
+        end = next((instant for instant in edges if instant > loss), times[-1])
+        found.append(last_wrong(times, supply, outputs, [False] * len(outputs), loss, end) - loss)
+    return found
+
+
 def function_errors(table):
     """The judgement of the function bench, which must contain every case."""
     judgement = judge(table.scale, table.column("v(vid)"), table.column("v(vdd)"), table.column("v(pd)"),

@@ -343,6 +343,32 @@ class Function(unittest.TestCase):
             flags.function_errors(table)
 
 
+class BiasLoss(unittest.TestCase):
+    def losses(self, above, below, pd=LOW):
+        # IBIAS leaves at 100 ns and 500 ns and returns at 400 ns and 800 ns, crossing 5 uA 0.05 ns into each edge
+        bias = Pwl((0.0, 10e-6), (100 * NS, 10e-6), (100.1 * NS, 0.0), (400 * NS, 0.0), (400.1 * NS, 10e-6),
+                   (500 * NS, 10e-6), (500.1 * NS, 0.0), (800 * NS, 0.0), (800.1 * NS, 10e-6))
+        table = record(1 * US, vid(0.15, (450 * NS, -0.15)), above=above, below=below, pd=pd, ibias=bias)
+        return flags.bias_losses(table.scale, table.column("v(vdd)"), table.column("v(pd)"),
+                                 [table.column(f"v({name})") for name in flags.OUTPUTS], table.column("i(vibias)"))
+
+    def test_each_loss_in_either_order(self):
+        for first, second in ((15 * NS, 25 * NS), (25 * NS, 15 * NS)):
+            with self.subTest(first=first):
+                found = self.losses(logic(1, (100 * NS + first, 0)), logic(0, (460 * NS, 1), (500 * NS + second, 0)))
+                self.assertEqual(len(found), 2)
+                self.assertAlmostEqual(found[0] / NS, first / NS, delta=0.01)
+                self.assertAlmostEqual(found[1] / NS, second / NS, delta=0.01)
+
+    def test_flag_high_until_the_bias_returns(self):
+        found = self.losses(logic(1), LOW)
+        # to the last sample before the return, at 400 ns
+        self.assertAlmostEqual(found[0] / NS, 299.95, delta=0.01)
+
+    def test_loss_in_power_down_is_not_counted(self):
+        self.assertEqual(self.losses(LOW, LOW, pd=logic(1)), [])
+
+
 RAMP = Pwl((0.0, 0.0), (1 * US, SUPPLY))
 PULSE = Pwl((5 * US, 0.0), (5.001 * US, SUPPLY), (5.5 * US, SUPPLY), (5.501 * US, 0.0))
 STARTUP_VID = {"p75": 0.075, "n75": -0.075, "p118": 0.118, "n118": -0.118}

@@ -78,6 +78,8 @@ class Post(unittest.TestCase):
         self.assertAlmostEqual(float(figures["wrong_ns"]), 0.5, delta=0.02)
         # the input reaches 75 mV at 8.1005 us and INBAND rises at 8.11005 us
         self.assertAlmostEqual(float(figures["inband_entry_ns"]), 9.55, delta=0.01)
+        # ABOVE falls as IBIAS leaves at 2.2 us, and all three are low at the second loss
+        self.assertAlmostEqual(float(figures["bias_loss_ns"]), 0.0, delta=0.01)
         self.assertIn("wrong from 7.8005 us for 0.50 ns, vid +15.0 mV, ABOVE:1 BELOW:0 INBAND:1", output)
         self.assertIn("INBAND high outside its region", output)
         self.assertEqual(output.count("wake at"), 4)
