@@ -25,15 +25,15 @@ Findings on the first plan
    * - R2
      - serious
      - With the kit's mismatch slopes, small PMOS units give about 5.9 mV of threshold sigma, and 50 samples estimate sigma only to 10 %.
-     - Pairs of 96 um2 (W = 24 um, L = 4 um) and PMOS LVT units of 27 um2 (W = 18 um, L = 1.5 um). The NMOS ratio units are small (4 um2) for delay, because the PMOS mirrors dominate the sigma.
-     - thr_upper_sigma and thr_lower_sigma (50 samples); a 200-sample run outside CI
-     - 50 samples exist; 200 samples to come
+     - Pairs of 97 um2 (W = 27 um, L = 3.6 um) and PMOS LVT units of 27 um2 (W = 20.1 um, L = 1.34 um). The NMOS ratio units are small (4 um2, W = 2.25 um, L = 1.8 um) for delay, because the PMOS mirrors dominate the sigma.
+     - thr_upper_sigma and thr_lower_sigma (50 samples); the 200-sample run of make mismatch, recorded in the document "Characterisation"
+     - exists
    * - R3
      - serious
      - At ss, 1.62 V and 125 C the loop-set tail current is about half the estimate, and the falling side of the mirror (I2 collapsing through the P2 and N5 diode nodes) sets the delay, which comes to 21 to 27 ns.
-     - Pair W/L of 6, which sets 48 uA at tt and 30 uA at ss_hot in the operating-point table. The delay is measured on both exits at every corner, from the band centre and from the far side of the band.
-     - delay_upper and delay_lower at every corner; delay against overdrive outside CI
-     - corners exist; the sweep is to come
+     - Pair W/L of 7.5 (W = 27 um, L = 3.6 um), at which the loop sets 60 uA at tt and 37 to 38 uA at the hot corners (document "Operating points"). The delay is measured on both exits at every corner, from the band centre and from the far side of the band.
+     - delay_upper and delay_lower at every corner; delay against overdrive with make delay-sweep, recorded in the document "Characterisation"
+     - exists
    * - R4
      - serious
      - A Miller capacitor between VTG and X closes a local loop through the replica's fast and slow mirror paths, and a right-half-plane zero near 20 MHz makes it ring. A break at the amplifier output would not show this.
@@ -108,8 +108,8 @@ A second reading of the plan worked three more cases by hand. Each was run on th
      - serious
      - Each drawn block would get its own configuration, so parasitics of wc_core, wc_replica and wc_out that add up along one path could each pass alone while the assembled path misses the delay or threshold limit.
      - The rows of the specification stay in one configuration (signoff/window.toml), in which every drawn block is simulated from its extracted netlist in the same run. The per-block configurations hold one row each in addition.
-     - thr_upper, thr_lower, drift and delay rows, once the blocks are drawn
-     - to come
+     - every row of signoff/window.toml, with wc_core, wc_replica and wc_out extracted together
+     - exists
    * - C3
      - moderate
      - A step from the band centre is not the slowest exit. From -75 mV the P2 gate must rise further before UP can move.

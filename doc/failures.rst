@@ -140,3 +140,13 @@ INBAND entry beyond the exit allowance
 
 The function check had given INBAND's rise 40 ns after an entry into the band, where every other flag gets the 20 ns exit allowance. With the check brought to 20 ns for every flag, the function testbench counts 5 to 10 flag errors at every locked corner (signoff sim on the working tree of commit 5533a25, the three drawn blocks extracted). Each is INBAND low for 2.2 to 18.0 ns after an entry, with all three outputs low. The cause is the hold on INBAND's rising edge, which must outlast the skew of a jump across the band, so that INBAND rises 22.9 to 38.0 ns after an entry. No fix was found within the present core and output stage (document "INBAND entry time"), so the rows function and function_tt are open. A fix needs a detector of the far side that does not wait for the collapsing diodes.
 
+
+Side flag before INBAND falls
+-----------------------------
+
+ABOVE and BELOW were a NOR3 of PD, READYB and the first-inverter output, one gate from UP and DN, while INBAND falls two gates from them (NB, then the INBAND NOR). At every exit the side flag rose 0.5 to 1.4 ns before INBAND fell, and after a jump from +/-150 mV to -/+106 mV INBAND, already high after its hold, was still high when the far side flag rose. The function check forbade only ABOVE with BELOW, so neither counted. With the check made to forbid any two flags together, the function testbench with its new jumps counts 24 errors at tt and at ff_hot on commit a6b94b5, every one a side flag high with INBAND for 0.45 to 5.2 ns (signoff sim of the function testbench with the three blocks extracted, commit a6b94b5 with the check and the testbench of this change). The output gates are now break-before-make: each side NOR takes INBAND as a fourth input, next to its output, and the INBAND NOR takes ABOVE and BELOW, so a side flag rises only after INBAND has fallen and INBAND only after both side flags have fallen. The exit delay is taken on INBAND falling, which the gating only loads with two more gates, and the function testbench counts no error at ff_hot (signoff sim of the function testbench with the three blocks extracted, working tree of commit 15a0f02).
+
+Nets between blocks without load
+--------------------------------
+
+Once wc_core, wc_replica and wc_out were drawn, their estimated wire loads were deleted, and with them the loads of the nets that join them to other blocks (UP, DN, TAIL, VTRIP), which no extracted netlist holds because the top level is not drawn. spice/wc_top.spice now carries a route load on every net between blocks, from the floorplan of the document "Layout". Together with the break-before-make gates they cost about 1 ns of exit delay: the slowest exit went from 15.7 ns (CI run of commit d1d3046) to 16.7 ns at fs_hot (signoff sim of the delay testbench with the three blocks extracted, working tree of commit 8b7b692).
