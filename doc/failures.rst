@@ -150,3 +150,8 @@ Nets between blocks without load
 --------------------------------
 
 Once wc_core, wc_replica and wc_out were drawn, their estimated wire loads were deleted, and with them the loads of the nets that join them to other blocks (UP, DN, TAIL, VTRIP), which no extracted netlist holds because the top level is not drawn. spice/wc_top.spice now carries a route load on every net between blocks, from the floorplan of the document "Layout". Together with the break-before-make gates they cost about 1 ns of exit delay: the slowest exit went from 15.7 ns (CI run of commit d1d3046) to 16.7 ns at fs_hot (signoff sim of the delay testbench with the three blocks extracted, working tree of commit 8b7b692).
+
+Break-before-make gates on slow nodes
+-------------------------------------
+
+The first break-before-make cut made INBAND a NOR4 of NB, HD, ABOVE and BELOW and fed INBAND itself to the side gates. At ss_hot INBAND then rose 7.8 ns after HD crossed half the supply, against 3.2 ns before, because the NOR4's four series PMOS and the INBAND wire across the row to the side gates slowed the edge that the slow HD ramp already starts late, and the entry grew from 37.4 to 43.0 ns, beyond the 40 ns that the function check gives INBAND (signoff sim of a one-entry probe testbench and of the function testbench with the three blocks extracted, working tree of commit 8b7b692). INBAND is again a NOR2 of NB and HD. The hold now starts only when both side flags are low, because HD's discharge switch is driven by a NOR3 of NB, ABOVE and BELOW, which keeps INBAND's rise after the side flags' fall by construction. The side gates take a buffered copy of INBAND (INBANDD), which falls after INBAND. The first inverters' outputs, which a weak long-channel PMOS pulls up, now drive one minimum inverter each, and a buffer drives their many gates. The entry at ss_hot came to 38.6 ns and the slowest exit at fs_hot to 16.2 ns (signoff sim, working tree of commit 8b7b692 with these changes).

@@ -35,7 +35,7 @@ wc_out
 
 .. image:: layout_wc_out.png
 
-All 52 devices stand in one row, one finger each, with the hold capacitor XCH at the right end. Source and drain stripes rise on metal2 into a metal3 channel above the row, and most gates and the body taps fall into a channel below it. Nets found in both channels cross the row on metal4. The first inverter of UP, the trip reference and the first inverter of DN stand side by side in the same order (NMOS, PMOS, header) and orientation, because VTRIP matches the inverters' trip only if they are drawn alike. Their gates are reached at the top pads, so UP, DN and VTRIP never leave the top channel. Loads sit beside their drivers, and the nets that set the delays (UP, DN, UPB, DNB, NB, HD) take the tracks next to the row.
+All 63 transistors stand in one row, one finger each, with the hold capacitor XCH at the right end. Source and drain stripes rise on metal2 into a metal3 channel above the row, and most gates and the body taps fall into a channel below it. Nets found in both channels cross the row on metal4. The first inverter of UP, the trip reference and the first inverter of DN stand side by side in the same order (NMOS, PMOS, header) and orientation, because VTRIP matches the inverters' trip only if they are drawn alike. Their gates are reached at the top pads, so UP, DN and VTRIP never leave the top channel. Loads sit beside their drivers, and the nets that set the delays (UP, DN, UPB, DNB, their buffered copies, NB, NBB and HD) take the tracks next to the row. INBAND reaches the side gates only through its buffered copy INBANDD, because the wire across the row would otherwise load the NOR that holds INBAND's rise.
 
 Top-level floorplan
 -------------------

@@ -8,16 +8,20 @@ start_cell wc_out
 set devices {
     xmbp pfet_01v8_lvt 1    0.35 READYB READY  VDD VDD
     xmbn nfet_01v8     0.42 0.5  READYB READY  VSS VSS
-    xma1 pfet_01v8     1.26 0.15 A1     PD     VDD VDD
-    xma2 pfet_01v8     1.26 0.15 A2     READYB A1  VDD
-    xma8 nfet_01v8     0.42 0.15 ABOVE  INBAND VSS VSS
+    xma1 pfet_01v8     1.68 0.15 A1     PD     VDD VDD
+    xma2 pfet_01v8     1.68 0.15 A2     READYB A1  VDD
+    xma8 nfet_01v8     0.42 0.15 ABOVE  INBANDD VSS VSS
     xma6 nfet_01v8     0.42 0.15 ABOVE  PD     VSS VSS
     xma5 nfet_01v8_lvt 1.26 0.15 ABOVE  READYB VSS VSS
-    xma4 nfet_01v8     0.42 0.15 ABOVE  UPB    VSS VSS
-    xma7 pfet_01v8     1.26 0.15 ABOVE  INBAND A3  VDD
-    xma3 pfet_01v8     1.26 0.15 A3     UPB    A2  VDD
-    xmn5 nfet_01v8     0.84 0.15 NB     UPB    N1  VSS
-    xmn1 pfet_01v8     0.42 0.15 NB     UPB    VDD VDD
+    xma4 nfet_01v8     0.42 0.15 ABOVE  UPBS   VSS VSS
+    xma7 pfet_01v8     1.68 0.15 ABOVE  INBANDD A3  VDD
+    xma3 pfet_01v8     1.68 0.15 A3     UPBS   A2  VDD
+    xmn5 nfet_01v8     0.84 0.15 NB     UPBS   N1  VSS
+    xmn1 pfet_01v8     0.42 0.15 NB     UPBS   VDD VDD
+    xmut2 nfet_01v8    0.84 0.15 UPBS   UPS    VSS VSS
+    xmut1 pfet_01v8    1.26 0.15 UPBS   UPS    VDD VDD
+    xmus1 pfet_01v8    0.42 0.15 UPS    UPB    VDD VDD
+    xmus2 nfet_01v8    0.42 0.15 UPS    UPB    VSS VSS
     xmuz nfet_01v8     0.42 0.5  UP     PD     VSS VSS
     xmun nfet_01v8_lvt 0.42 1    UPB    UP     VSS VSS
     xmup pfet_01v8_lvt 0.42 2    UPB    UP     UH  VDD
@@ -29,34 +33,42 @@ set devices {
     xmdn nfet_01v8_lvt 0.42 1    DNB    DN     VSS VSS
     xmdp pfet_01v8_lvt 0.42 2    DNB    DN     DH  VDD
     xmdh pfet_01v8     1    0.5  DH     VSS    VDD VDD
-    xmn2 pfet_01v8     0.42 0.15 NB     DNB    VDD VDD
-    xmn6 nfet_01v8     0.84 0.15 N1     DNB    N2  VSS
-    xmb4 nfet_01v8     0.42 0.15 BELOW  DNB    VSS VSS
-    xmb3 pfet_01v8     1.26 0.15 B3     DNB    B2  VDD
-    xmb7 pfet_01v8     1.26 0.15 BELOW  INBAND B3  VDD
+    xmds2 nfet_01v8    0.42 0.15 DNS    DNB    VSS VSS
+    xmds1 pfet_01v8    0.42 0.15 DNS    DNB    VDD VDD
+    xmdt1 pfet_01v8    1.26 0.15 DNBS   DNS    VDD VDD
+    xmdt2 nfet_01v8    0.84 0.15 DNBS   DNS    VSS VSS
+    xmn2 pfet_01v8     0.42 0.15 NB     DNBS   VDD VDD
+    xmn6 nfet_01v8     0.84 0.15 N1     DNBS   N2  VSS
+    xmb4 nfet_01v8     0.42 0.15 BELOW  DNBS   VSS VSS
+    xmb3 pfet_01v8     1.68 0.15 B3     DNBS   B2  VDD
+    xmb7 pfet_01v8     1.68 0.15 BELOW  INBANDD B3  VDD
     xmb5 nfet_01v8_lvt 1.26 0.15 BELOW  READYB VSS VSS
     xmb6 nfet_01v8     0.42 0.15 BELOW  PD     VSS VSS
-    xmb8 nfet_01v8     0.42 0.15 BELOW  INBAND VSS VSS
-    xmb2 pfet_01v8     1.26 0.15 B2     READYB B1  VDD
-    xmb1 pfet_01v8     1.26 0.15 B1     PD     VDD VDD
+    xmb8 nfet_01v8     0.42 0.15 BELOW  INBANDD VSS VSS
+    xmb2 pfet_01v8     1.68 0.15 B2     READYB B1  VDD
+    xmb1 pfet_01v8     1.68 0.15 B1     PD     VDD VDD
     xmn7 nfet_01v8     0.84 0.15 N2     READY  N3  VSS
     xmn8 nfet_01v8     0.84 0.15 N3     PDB    VSS VSS
     xmn3 pfet_01v8     0.42 0.15 NB     READY  VDD VDD
     xmn4 pfet_01v8     0.42 0.15 NB     PDB    VDD VDD
-    xmi5 pfet_01v8     1.26 0.15 IC     ABOVE  VDD VDD
-    xmi6 pfet_01v8     1.26 0.15 IB     BELOW  IC  VDD
-    xmi1 pfet_01v8     1.26 0.25 IA     NB     IB  VDD
+    xmi1 pfet_01v8     1.26 0.25 IA     NB     VDD VDD
     xmi3 nfet_01v8     0.42 0.15 INBAND NB     VSS VSS
-    xmh1 pfet_01v8     0.42 0.15 NBB    NB     VDD VDD
+    xmh1 pfet_01v8     0.84 0.15 H1     ABOVE  VDD VDD
+    xmh7 pfet_01v8     0.84 0.15 H2     BELOW  H1  VDD
+    xmh8 pfet_01v8     0.84 0.15 NBB    NB     H2  VDD
     xmh2 nfet_01v8     0.42 0.15 NBB    NB     VSS VSS
+    xmh9 nfet_01v8     0.42 0.15 NBB    ABOVE  VSS VSS
+    xmh10 nfet_01v8    0.42 0.15 NBB    BELOW  VSS VSS
     xmh5 nfet_01v8     6    0.75 HS     VTG    VSS VSS
     xmh6 nfet_01v8     6    0.75 HS     VTG    VSS VSS
     xmh4 nfet_01v8     0.42 0.15 HD     NBB    HS  VSS
     xmh3 pfet_01v8     1    0.15 HD     NBB    VDD VDD
     xmi2 pfet_01v8     1.26 0.25 INBAND HD     IA  VDD
     xmi4 nfet_01v8     0.42 0.15 INBAND HD     VSS VSS
-    xmi7 nfet_01v8     0.42 0.15 INBAND ABOVE  VSS VSS
-    xmi8 nfet_01v8     0.42 0.15 INBAND BELOW  VSS VSS
+    xmj2 nfet_01v8     0.42 0.15 INBANDB INBAND VSS VSS
+    xmj1 pfet_01v8     0.84 0.15 INBANDB INBAND VDD VDD
+    xmj3 pfet_01v8     1.26 0.15 INBANDD INBANDB VDD VDD
+    xmj4 nfet_01v8     1.68 0.15 INBANDD INBANDB VSS VSS
 }
 
 set ports {VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND}
@@ -175,7 +187,7 @@ set bottom_spans [spans $bottom]
 
 # left-edge packing of the spans into tracks at a 0.9 um pitch; the nets that
 # set the delays are packed first, so they take the tracks next to the row
-set urgent {UP DN UPB DNB HD NB NBB VTRIP}
+set urgent {UP DN UPB DNB UPS DNS UPBS DNBS HD NB NBB VTRIP}
 proc pack {spans} {
     global urgent
     set order [lsort -integer -index 2 [lsort -real -index 1 [lmap net [dict keys $spans] {
