@@ -25,7 +25,7 @@ The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT 
 
 .. mismatch: written by scripts/run_tables.py
 
-Figures from ``make mismatch``, run on 2026-12-25 on commit 4980fc6, schematic netlists.
+Figures from ``make mismatch``, run on 2026-12-25 on the working tree of commit 8b7b692, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics (its output gates differ from those of commit 39e3265, its trip reference and first inverters do not).
 
 .. list-table::
    :header-rows: 1
@@ -40,30 +40,30 @@ Figures from ``make mismatch``, run on 2026-12-25 on commit 4980fc6, schematic n
    * - tt (tt, 1.8 V, 27 C)
      - upper
      - 200
-     - 99.05
-     - 3.73
-     - 89.8
+     - 98.81
+     - 3.74
+     - 88.2
      - <= 5 mV
    * - tt (tt, 1.8 V, 27 C)
      - lower
      - 200
-     - -99.33
-     - 3.90
-     - -87.4
+     - -99.18
+     - 3.68
+     - -88.6
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - upper
      - 50
-     - 97.58
-     - 3.91
+     - 98.97
+     - 4.31
      - 88.6
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - lower
      - 50
-     - -98.78
-     - 4.12
-     - -88.6
+     - -99.16
+     - 3.62
+     - -90.8
      - <= 5 mV
 
 .. end of mismatch
@@ -675,9 +675,9 @@ The yield below comes from the mean and sigma of the 200-sample mismatch run abo
 
 .. yield: written by scripts/run_tables.py
 
-Samples of the mismatch run above (``make mismatch``, run on 2026-12-25 on commit 4980fc6, schematic netlists), with the normal model of scripts/run_tables.py.
+Samples of the mismatch run above (``make mismatch``, run on 2026-12-25 on the working tree of commit 8b7b692, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
 
-Both thresholds inside their limits: at least 99.5774 % of dies by the normal model.
+Both thresholds inside their limits: at least 99.6466 % of dies by the normal model.
 
 .. list-table::
    :header-rows: 1
@@ -692,17 +692,17 @@ Both thresholds inside their limits: at least 99.5774 % of dies by the normal mo
    * - upper
      - 200
      - 200
-     - 99.05
-     - 3.73
-     - 2.96
-     - 1810.3
+     - 98.81
+     - 3.74
+     - 2.89
+     - 2112.7
    * - lower
      - 200
-     - 199
-     - -99.33
-     - 3.90
-     - 2.91
-     - 2415.5
+     - 200
+     - -99.18
+     - 3.68
+     - 3.04
+     - 1421.7
 
 .. end of yield
 
