@@ -12,8 +12,7 @@ XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 .PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep delay-model window-cm extracted-compare model-records power-down noise plots
 .DELETE_ON_ERROR:
 
-# signoff/window.toml and runs/*.toml simulate the drawn blocks extracted from build/gds, so every
-# target that simulates them needs the layout as well as the netlists
+# every configuration simulates the drawn blocks extracted from build/gds
 all: netlist layout
 	signoff sim signoff/window.toml threshold delay function --corner tt --samples 0
 
@@ -43,8 +42,7 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 build/gds/$*.log; exit 1; }
 
-# the layout images in doc/ are generated from the built GDS: KLayout renders each block into build/layout-png,
-# and matplotlib in python3 draws the figure with its title and axes in um
+# the layout images in doc/: KLayout renders the built GDS, matplotlib draws title and axes
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
 	for block in $(DRAWN); do \
@@ -98,10 +96,8 @@ crossings: netlist layout
 	done; \
 	$(PYTHON) scripts/run_tables.py crossings crossings $(CROSSINGS:%=$(RUNS)/crossings/%) && exit $$status
 
-# the run folders that other targets read are file targets too, made by the same command as the target
-# that writes their table, so that a target reading a missing run makes it first instead of reading nothing;
-# a row missed in such a run is the table's business, so only a run that wrote no figure fails here
-# (the netlists and the layout are made only when the run is, so that reading a run made before needs neither)
+# runs that other targets read, made where missing; a missed row is the table's business, so only a
+# run that wrote no figure fails here
 RUN_VALUES = spec/values.csv
 define MAKE_RUN
 $(MAKE) --no-print-directory netlist layout
