@@ -155,3 +155,8 @@ Break-before-make gates on slow nodes
 -------------------------------------
 
 The first break-before-make cut made INBAND a NOR4 of NB, HD, ABOVE and BELOW and fed INBAND itself to the side gates. At ss_hot INBAND then rose 7.8 ns after HD crossed half the supply, against 3.2 ns before, because the NOR4's four series PMOS and the INBAND wire across the row to the side gates slowed the edge that the slow HD ramp already starts late, and the entry grew from 37.4 to 43.0 ns, beyond the 40 ns that the function check gives INBAND (signoff sim of a one-entry probe testbench and of the function testbench with the three blocks extracted, working tree of commit 8b7b692). INBAND is again a NOR2 of NB and HD. The hold now starts only when both side flags are low, because HD's discharge switch is driven by a NOR3 of NB, ABOVE and BELOW, which keeps INBAND's rise after the side flags' fall by construction. The side gates take a buffered copy of INBAND (INBANDD), which falls after INBAND. The first inverters' outputs, which a weak long-channel PMOS pulls up, now drive one minimum inverter each, and a buffer drives their many gates. The entry at ss_hot came to 38.6 ns and the slowest exit at fs_hot to 16.2 ns (signoff sim, working tree of commit 8b7b692 with these changes).
+
+INBAND during the supply ramp
+-----------------------------
+
+With the first inverters buffered by standard-threshold inverters, their copies sat near half the supply while the supply ramped through 0.4 to 0.6 V, and so did NB, which held INBAND low through one standard-threshold NMOS. INBAND of the +/-118 mV instances of the start-up testbench read high for 80 to 92 ns about 0.25 us into the ramp at tt, ss_cold, ss_hot and fs_hot (signoff sim of the start-up testbench with the three blocks extracted, working tree of commit 39e3265). An LVT NMOS on READYB now holds INBAND low while READY is low, as the side flags already had. NB is high whenever READY is low, so the NOR's pull-up is off then and needs no PMOS in series. The start-up testbench gives no false flag at the five locked corners (signoff sim, same working tree with the fix).

@@ -65,6 +65,7 @@ set devices {
     xmh3 pfet_01v8     1    0.15 HD     NBB    VDD VDD
     xmi2 pfet_01v8     1.26 0.25 INBAND HD     IA  VDD
     xmi4 nfet_01v8     0.42 0.15 INBAND HD     VSS VSS
+    xmi5 nfet_01v8_lvt 0.84 0.15 INBAND READYB VSS VSS
     xmj2 nfet_01v8     0.42 0.15 INBANDB INBAND VSS VSS
     xmj1 pfet_01v8     0.84 0.15 INBANDB INBAND VDD VDD
     xmj3 pfet_01v8     1.26 0.15 INBANDD INBANDB VDD VDD

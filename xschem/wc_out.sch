@@ -375,27 +375,33 @@ C {lab_pin.sym} 1660.0 2420.0 0 0 {name=l236 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1700.0 2450.0 0 0 {name=l237 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 2420.0 0 0 {name=l238 sig_type=std_logic lab=VSS}
 T {minimum} 1720 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MJ1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 2670.0 0 0 {name=l239 sig_type=std_logic lab=INBANDB}
-C {lab_pin.sym} -20.0 2640.0 0 0 {name=l240 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 20.0 2610.0 0 0 {name=l241 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 2640.0 0 0 {name=l242 sig_type=std_logic lab=VDD}
-T {small, the only gate on inband besides the flop} 40 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2640 0 0 {name=MJ2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 2610.0 0 0 {name=l243 sig_type=std_logic lab=INBANDB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MI5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20.0 2610.0 0 0 {name=l239 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} -20.0 2640.0 0 0 {name=l240 sig_type=std_logic lab=READYB}
+C {lab_pin.sym} 20.0 2670.0 0 0 {name=l241 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 2640.0 0 0 {name=l242 sig_type=std_logic lab=VSS}
+T {lvt holds inband low while the supply ramps, nb is high then so no pmos in series is needed} 40 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=MJ1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 2670.0 0 0 {name=l243 sig_type=std_logic lab=INBANDB}
 C {lab_pin.sym} 400.0 2640.0 0 0 {name=l244 sig_type=std_logic lab=INBAND}
-C {lab_pin.sym} 440.0 2670.0 0 0 {name=l245 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440.0 2640.0 0 0 {name=l246 sig_type=std_logic lab=VSS}
-T {minimum} 460 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=MJ3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 2670.0 0 0 {name=l247 sig_type=std_logic lab=INBANDD}
-C {lab_pin.sym} 820.0 2640.0 0 0 {name=l248 sig_type=std_logic lab=INBANDB}
-C {lab_pin.sym} 860.0 2610.0 0 0 {name=l249 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860.0 2640.0 0 0 {name=l250 sig_type=std_logic lab=VDD}
-T {drives the side gates across the row, a copy that falls after inband} 880 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=MJ4 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 2610.0 0 0 {name=l251 sig_type=std_logic lab=INBANDD}
+C {lab_pin.sym} 440.0 2610.0 0 0 {name=l245 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 2640.0 0 0 {name=l246 sig_type=std_logic lab=VDD}
+T {small, the only gate on inband besides the flop} 460 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2640 0 0 {name=MJ2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 2610.0 0 0 {name=l247 sig_type=std_logic lab=INBANDB}
+C {lab_pin.sym} 820.0 2640.0 0 0 {name=l248 sig_type=std_logic lab=INBAND}
+C {lab_pin.sym} 860.0 2670.0 0 0 {name=l249 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 2640.0 0 0 {name=l250 sig_type=std_logic lab=VSS}
+T {minimum} 880 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2640 0 0 {name=MJ3 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 2670.0 0 0 {name=l251 sig_type=std_logic lab=INBANDD}
 C {lab_pin.sym} 1240.0 2640.0 0 0 {name=l252 sig_type=std_logic lab=INBANDB}
-C {lab_pin.sym} 1280.0 2670.0 0 0 {name=l253 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 2640.0 0 0 {name=l254 sig_type=std_logic lab=VSS}
-T {falls fast on an exit, the side flag waits for it} 1300 2680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280.0 2610.0 0 0 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 2640.0 0 0 {name=l254 sig_type=std_logic lab=VDD}
+T {drives the side gates across the row, a copy that falls after inband} 1300 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2640 0 0 {name=MJ4 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 2610.0 0 0 {name=l255 sig_type=std_logic lab=INBANDD}
+C {lab_pin.sym} 1660.0 2640.0 0 0 {name=l256 sig_type=std_logic lab=INBANDB}
+C {lab_pin.sym} 1700.0 2670.0 0 0 {name=l257 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 2640.0 0 0 {name=l258 sig_type=std_logic lab=VSS}
+T {falls fast on an exit, the side flag waits for it} 1720 2680 0 0 0.2 0.2 {}
