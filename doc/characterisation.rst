@@ -426,7 +426,7 @@ The thresholds of the specification are measured with INN and the window voltage
 
 .. window-cm: written by scripts/run_tables.py
 
-Figures from ``make window-cm``, run on 2026-12-25 on commit 0857152, schematic netlists. Missed: thr_upper with the window at 1.1 V at ss_cold, INN at 1.2 V, offset sweep at ss_cold, INN at 1.3 V. Not measured: thr_upper with the window at 1.1 V at ss_cold, INN at 1.3 V, thr_lower with the window at 1.1 V at ss_cold, INN at 1.3 V.
+Figures from ``make window-cm``, run on 2026-12-25 on the working tree of commit 91eea94, whose uncommitted changes touched only the output gates of wc_out, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: thr_upper with the window at 1.1 V at ss_cold, INN at 1.2 V, offset sweep at ss_cold, INN at 1.3 V. Not measured: thr_upper with the window at 1.1 V at ss_cold, INN at 1.3 V, thr_lower with the window at 1.1 V at ss_cold, INN at 1.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -443,51 +443,51 @@ Figures from ``make window-cm``, run on 2026-12-25 on commit 0857152, schematic 
      - tt upper (mV)
      - tt lower (mV)
    * - 1.0
+     - 101.2
+     - -101.0
+     - 100.4
+     - -100.2
+     - 96.0
+     - -95.2
+     - 99.8
+     - -99.4
+     - 99.0
+     - -98.6
+   * - 1.1
+     - 101.6
+     - -101.2
+     - 100.6
+     - -100.4
+     - 99.0
+     - -96.0
+     - 100.0
+     - -99.8
+     - 99.2
+     - -99.0
+   * - 1.2
      - 101.8
      - -101.6
      - 101.0
-     - -100.8
-     - 95.8
-     - -95.0
-     - 100.4
-     - -100.0
-     - 99.2
+     - -100.6
+     - 128.0 (missed)
      - -99.0
-   * - 1.1
-     - 102.1
-     - -101.8
-     - 101.4
-     - -101.0
-     - 98.8
-     - -95.8
-     - 100.8
-     - -100.4
+     - 100.6
+     - -100.0
      - 99.4
      - -99.2
-   * - 1.2
-     - 102.4
-     - -102.1
-     - 101.6
-     - -101.4
-     - 127.6 (missed)
-     - -98.8
-     - 101.4
-     - -100.8
-     - 99.6
-     - -99.4
    * - 1.3
-     - 102.6
-     - -102.4
      - 102.0
-     - -101.6
+     - -101.8
+     - 101.2
+     - -101.0
      - not measured
      - not measured
-     - 103.2
-     - -101.4
-     - 100.0
-     - -99.6
+     - 102.4
+     - -100.6
+     - 99.8
+     - -99.4
 
-The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from beyond the sweep below to 110 mV above INN. With INN at 1.3 V a threshold misses its limits even with the window at INN.
+The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from beyond the sweep below to 111 mV above INN. With INN at 1.3 V a threshold misses its limits even with the window at INN.
 
 .. list-table::
    :header-rows: 1
@@ -499,11 +499,11 @@ The largest fixed-window error is at ss_cold, where the offset sweep below was r
    * - 1.0
      - -0.30 to +0.30
      - beyond the sweep
-     - +205
+     - +207
    * - 1.1
      - -0.30 to +0.30
      - beyond the sweep
-     - +110
+     - +111
    * - 1.3
      - -0.30 to +0.30, not measured at -0.30, -0.20, -0.15, -0.10
      - missed with the window at INN

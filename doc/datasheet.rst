@@ -133,8 +133,8 @@ Operating conditions
    * - Window common mode less INN
      - -300 mV
      - 0
-     - +110 mV
-     - at ss_cold, the worst corner, with INN at 1.1 V (``make window-cm`` on commit 0857152, schematic, Characterisation document)
+     - +111 mV
+     - at ss_cold, the worst corner, with INN at 1.1 V (``make window-cm`` on the working tree of commit 91eea94, wc_core, wc_out and wc_replica extracted, Characterisation document)
    * - IBIAS
      -
      - 10 uA
