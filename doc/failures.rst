@@ -160,3 +160,17 @@ INBAND during the supply ramp
 -----------------------------
 
 With the first inverters buffered by standard-threshold inverters, their copies sat near half the supply while the supply ramped through 0.4 to 0.6 V, and so did NB, which held INBAND low through one standard-threshold NMOS. INBAND of the +/-118 mV instances of the start-up testbench read high for 80 to 92 ns about 0.25 us into the ramp at tt, ss_cold, ss_hot and fs_hot (signoff sim of the start-up testbench with the three blocks extracted, working tree of commit 39e3265). An LVT NMOS on READYB now holds INBAND low while READY is low, as the side flags already had. NB is high whenever READY is low, so the NOR's pull-up is off then and needs no PMOS in series. The start-up testbench gives no false flag at the five locked corners (signoff sim, same working tree with the fix).
+Floor detectors on UP and DN
+----------------------------
+
+A low-trip detector on each of UP and DN was tried, so that the hold would end when the far side leaves its floor rather than when it trips. Each was an NMOS LVT of W = 4 um, L = 0.5 um loaded by a copy of XMRP at W = 0.42 um, L = 4 um behind an always-on header, and its output took the place of UPB or DNB in the NAND that drives INBAND, with XCH cut to 6.5 um square. A DC sweep of the detector alone puts its trip at 0.39 to 0.50 V over the locked corners, well above the floor of a node held by a large net sink (0.14 V at +/-50 mV and 0.20 V at +/-74 mV). So far below the NMOS threshold the detector carries only a fraction of a microampere, so its output rose 2 to 8 ns after the near side had reached its floor, and its 2 um² gate slowed the near side of an entry by about 1 ns. INBAND rose 18.6, 27.7, 29.0, 26.3 and 24.0 ns after an entry to +/-50 mV at tt, ss_cold, ss_hot, fs_hot and ff_hot, and at ff_hot it reached 1.00 V after a jump from +150 mV to -113 mV, because the hold ran out before the far detector fired. These figures come from a probe testbench of entries and jumps from a settled +/-150 mV (to +/-50, +/-74, +/-106, +/-113, +/-115 and -/+150 mV, 1 ns edges, the function testbench's source, loads and integration), run with signoff sim on the schematic of wc_out with wc_core and wc_replica extracted, working tree of commit a6b94b5, and not kept in the project. The detectors were dropped. Even a detector without delay would leave the entry near 19 ns at the hot corners, since the far side of such a jump leaves its floor (0.25 V) only 11.6 to 12.8 ns after the jump.
+
+Feedforward across the ratio mirrors
+------------------------------------
+
+MIM capacitors from each pair drain to the opposite ratio diode (D2 to G4, D1 to G5) let the rising side pull the collapsing ratio diode down before its PMOS diode has collapsed. In a jump from +150 mV to -113 mV the far side reached VTRIP 2.6 ns sooner at tt and 4.3 to 4.6 ns sooner at ss_hot and ff_hot with 8 um square capacitors. A 12 um square pair gave another 0.5 to 1.2 ns and a 16 um pair only 0.2 ns more. The near side of an entry to +/-50 mV slows by 0.5 to 0.9 ns, and no side flag rose during any entry. With the 12 um capacitors the hold can be cut to XCH of 7.5 um square. INBAND then rose 16.9, 14.3, 25.8, 24.6 and 24.6 ns after an entry to +/-50 mV at tt, ss_cold, ss_hot, fs_hot and ff_hot, against 20.3, 31.1 and 30.1 ns at tt, ss_hot and ff_hot without the change, and it stayed below 0.10 V after every jump to +/-113 and +/-115 mV. With XCH of 7 um square it reached 1.08 V at fs_hot. These figures come from the probe testbench of the note above, with the capacitors added to the extracted wc_core netlist, working tree of commit a6b94b5. In the same set-up the function testbench counts no flag error at tt against 2 without the change (inband_entry_ns 17.1 against 20.5), and 4 against 5 at ff_hot (24.9 against 30.3), each INBAND low for 1.6 to 4.9 ns after an entry, with no flag high wrongly. The thresholds do not move, the supply current at tt stays at 252.5 uA, and the exit delays of the delay testbench grow by 0.3 to 0.8 ns (14.2 ns at fs_hot with wc_out as a schematic). The capacitors and the 7.5 um hold are kept in the schematics of wc_core and wc_out, which the drawn blocks do not follow yet. The entry still takes more than 20 ns at the hot corners, because the hold must cover the far side's decision in a jump to +/-113 mV, 10 to 12 ns after the near side's, and the near side of an entry to +/-50 mV falls only 10 to 11 ns after the input.
+
+Floor detectors behind a direction latch
+----------------------------------------
+
+To let the near side pass on its first inverter and stop only a node that rises from its floor, each node got a floor detector (NMOS LVT of W = 4 um, L = 0.5 um against a copy of XMRP at W = 0.42 um, L = 16 um, with a trip of 0.33 to 0.46 V) and a NAND latch, set while the node sits at its floor and reset while it is above VTRIP. A node above the detector trip with its latch set held HD charged, and the feedforward capacitors of the note above were kept. With XCH of 7 um square INBAND rose 16.8, 14.2, 25.5, 24.4 and 24.3 ns after an entry to +/-50 mV at tt, ss_cold, ss_hot, fs_hot and ff_hot and stayed below 0.05 V after every jump to +/-113 mV. With 6 um square it rose in 19.9 to 20.9 ns at the hot corners but reached 1.6 to 2.0 V after those jumps. The detector gates slow UP and DN by 1.3 to 1.5 ns, which takes back most of the 3 ns by which the latch holds HD ahead of NB, so the 37 added devices gain less than 1 ns over the feedforward alone. The run was the probe testbench of the note "Floor detectors on UP and DN", working tree of commit a6b94b5. The latch was dropped.

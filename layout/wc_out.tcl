@@ -257,7 +257,7 @@ dict for {net x} $crossings {
 
 # hold capacitor: bottom plate on the VSS track, top plate reached on metal4 from HD
 set vss_y [track_y bottom [dict get $bottom_tracks VSS]]
-device xch cap_mim_m3_1 $capacitor_x [expr {$vss_y - 0.2}] w 9 l 9
+device xch cap_mim_m3_1 $capacitor_x [expr {$vss_y - 0.2}] w 7.5 l 7.5
 lassign [bounds xch] cap_llx cap_lly cap_urx cap_ury
 set hd_x [expr {$capacitor_x - 1.6}]
 set hd_y [track_y top [dict get $top_tracks HD]]

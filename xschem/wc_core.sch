@@ -108,3 +108,11 @@ C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 20.0 690.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {unit 3 of 3} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 660 0 0 {name=FF1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420.0 630.0 0 0 {name=l65 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 420.0 690.0 0 0 {name=l66 sig_type=std_logic lab=D2}
+T {feedforward, d2 falling pulls g4 down before d1 collapses, bottom plate on the low-impedance diode node, 16 um gained only 0.2 ns more} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 660 0 0 {name=FF2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840.0 630.0 0 0 {name=l67 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 840.0 690.0 0 0 {name=l68 sig_type=std_logic lab=D1}
+T {twin of xff1, d1 falling pulls g5 down} 880 700 0 0 0.2 0.2 {}

@@ -347,10 +347,10 @@ C {lab_pin.sym} 1660.0 2200.0 0 0 {name=l218 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1700.0 2230.0 0 0 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 2200.0 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {tail unit 2 of 2} 1720 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=CH model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2420 0 0 {name=CH model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0.0 2390.0 0 0 {name=l221 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 0.0 2450.0 0 0 {name=l222 sig_type=std_logic lab=VSS}
-T {hold longer than the skew of a jump across the band} 40 2460 0 0 0.2 0.2 {}
+T {hold longer than the skew of a jump across the band with the core feedforward, 7 um falls short at fs_hot} 40 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2420 0 0 {name=MI1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 2450.0 0 0 {name=l223 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 400.0 2420.0 0 0 {name=l224 sig_type=std_logic lab=NB}
