@@ -10,12 +10,13 @@ wc_core
 
 .. image:: layout_wc_core.png
 
-Three rows, from the bottom: the NMOS ratio units, the PMOS mirror units and the input pair.
+The block holds three rows of transistors above two feedforward capacitors. The rows hold, from the bottom, the NMOS ratio units, the PMOS mirror units and the input pair.
 
 - The input pair is one eight-finger nfet_01v8_lvt of W = 6.75 um a finger and L = 3.6 um, with the fingers in the order A A B B B B A A between TAIL stripes, so XM1 is two equal halves at the ends around XM2, with a dummy at each end. D1 and D2 leave the pair on metal3 at mirrored positions.
 - The six PMOS mirror units (two fingers of 10.05 um each) run P3 P1 P4 P5 P2 P6 with a dummy at each end. Each diode lies between its two copies and the D2 group repeats the D1 group, so a linear gradient shifts P3 and P5 alike, which UP compares, and P4 and P6 alike, which DN compares.
 - The eight NMOS ratio units (two fingers of 1.125 um each, so every unit has its own drain stripe) run N6 N7 N6 N4 N5 N7 N7 N6 with a dummy at each end. Each diode sits exactly at the centroid of its three copies, which no mirror-symmetric order of eight units achieves.
 - UP, DN, G4 and G5 drop straight from the mirror row to the ratio row on metal3, and D1 and D2 are the only long nets.
+- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their diode stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring. The capacitors make the block 54 um x 44 um instead of 54 um x 30 um.
 
 wc_replica
 ----------

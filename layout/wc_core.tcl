@@ -267,6 +267,51 @@ foreach index {3 9} source [list $d1_track $d2_track] {
 # both substrate rails joined at the left edge
 drop [expr {$x - 28.5}] $vss_track $pair_vss
 
+# a 12 um mim unit hung from top, its inner edge gap from the centre line at x; the left
+# unit is flipped so that both bottom-plate contact strips face outwards
+proc capacitor {instance x top gap side} {
+    device $instance cap_mim_m3_1 0 0 w 12 l 12
+    if {$side eq "left"} {
+        select cell $instance
+        sideways
+        select clear
+    }
+    lassign [bounds $instance] llx lly urx ury
+    if {$side eq "left"} {
+        set shift [expr {$x - $gap - $urx}]
+    } else {
+        set shift [expr {$x + $gap - $llx}]
+    }
+    select cell $instance
+    move e [on_grid $shift]um
+    move n [on_grid [expr {$top - $ury}]]um
+    select clear
+}
+
+# feedforward capacitors below the nmos row, mirrored about the centre with xff2 (G5 over D1)
+# on the left. capm keeps 1.34 um from the via boxes of the UP and DN drops, and the plates
+# stand 1.4 um apart, so each capm keeps 1.6 um from the other plate.
+set cap_top [expr {$dn_track - 1.45}]
+capacitor xff2 $x $cap_top 0.7 left
+capacitor xff1 $x $cap_top 0.7 right
+
+# D1 and D2 drop from their diode stripes onto the bottom plates like the mirror outputs
+foreach index {3 9} {
+    set centre [stripe_x pfet_01v8_lvt 12 $x $index]
+    via1 $centre $stack_y
+    via2 $centre $stack_y
+    rect metal3 [on_grid [expr {$centre - 0.2}]] [on_grid [expr {$cap_top - 0.2}]] [on_grid [expr {$centre + 0.2}]] [on_grid $stack_y]
+}
+
+# G4 and G5 leave their tracks on metal4 midway between the G and D drops. Both columns
+# start on the upper track, so each crosses the other net's track once and the two stay alike.
+foreach index {8 4} target [list $g4_track $g5_track] {
+    set centre [stripe_x pfet_01v8_lvt 12 $x $index]
+    via2 $centre $target
+    box_centre $centre $target 0.32 0.32 via3
+    rect metal4 [on_grid [expr {$centre - 0.2}]] [on_grid [expr {$cap_top - 1.0}]] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$g5_track + 0.25}]]
+}
+
 # ports in the schematic's order
 pin VDD metal2 [expr {$x - 1.0}] [expr {$vdd_track - 0.15}] [expr {$x + 1.0}] [expr {$vdd_track + 0.15}] 1
 pin VSS metal2 [expr {$x - 1.0}] [expr {$vss_track - 0.15}] [expr {$x + 1.0}] [expr {$vss_track + 0.15}] 2
