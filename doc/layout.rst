@@ -49,9 +49,9 @@ The top level is not drawn yet. Until it is, spice/wc_top.spice puts an estimate
     125  +------------------------------ wc_out 203 x 19 ------------------------------+
     106  +-------------------------------------------------------------------------------+
           UP, DN and VTRIP enter near x = 40 to 80          hold units on VTG near x = 170
-     96  +--- wc_replica ---+
-         |     76 x 96      |  +-- wc_core --+   +-- wc_ea --+
-         |  CX on top,      |  |   54 x 30   |   |  30 x 25  |
+     96  +--- wc_replica ---+  +-- wc_core --+
+         |     76 x 96      |  |   54 x 44   |   +-- wc_ea --+
+         |  CX on top,      |  |             |   |  30 x 25  |
          |  tail row at     |  +-------------+   +-----------+
          |  the bottom      |                    +----- wc_bias -----+
          |                  |                    |      45 x 45      |
