@@ -68,7 +68,7 @@ Figures from ``make mismatch``, run on 2026-12-25 on the working tree of commit 
 
 .. end of mismatch
 
-Sigma stays under the 5 mV limit at both processes, with the 200-sample estimate near 3.8 mV. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only. With mismatch the worst of the 200 samples at tt reads -87.4 mV on the lower edge, 0.6 mV outside that window, which is about 3.1 sigma from the mean.
+Sigma stays under the 5 mV limit at both processes, with the 200-sample estimate near 3.7 mV. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only. With mismatch the worst of the 200 samples at tt reads +88.2 mV on the upper edge, 0.2 mV inside that window, about 2.8 sigma from the mean.
 
 Delay against overdrive
 -----------------------

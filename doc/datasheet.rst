@@ -31,13 +31,13 @@ An NMOS LVT pair splits the tail current Ib into I1 and I2. PMOS LVT mirrors cop
    * - Block
      - Contents
    * - wc_core
-     - main pair, PMOS diodes and mirrors, 3:1 NMOS mirrors
+     - main pair, PMOS diodes and mirrors, 3:1 NMOS mirrors, feedforward capacitors from each pair drain to the opposite ratio diode
    * - wc_replica
      - replica pair and its mirrors to X, CX on X, tail master diode, main and replica tail sinks
    * - wc_ea
      - five-transistor error amplifier with a PMOS LVT pair, output current into VTG
    * - wc_out
-     - first inverters, trip reference, power-down pull-downs, output gates
+     - first inverters and their buffers, trip reference, power-down pull-downs, INBAND hold, break-before-make output gates
    * - wc_bias
      - IBIAS diode, PMOS bias master, start-up current into VTG, READY detector, power-down switches
 
@@ -651,7 +651,7 @@ The input-referred noise at each threshold is an estimate from .noise: ngspice h
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
 
-Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit 4980fc6, schematic) the threshold sigma is 3.73 mV on the upper edge and 3.90 mV on the lower, and 199 of the 200 samples hold both thresholds inside 100 +/- 12 mV (the one outside reads -87.4 mV). Taken as normal, that spread leaves 1810 ppm of dies outside on the upper edge and 2416 ppm on the lower, so at least 99.58 % of dies hold both (Characterisation document, section "Yield"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
+Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on the working tree of commit 8b7b692, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.74 mV on the upper edge and 3.68 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, that spread leaves 2113 ppm of dies outside on the upper edge and 1422 ppm on the lower, so at least 99.65 % of dies hold both (Characterisation document, section "Yield"). At sf_typical, the skewed process, 50 samples give 4.31 and 3.62 mV. The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
 
 Power-up, power-down and bias
 -----------------------------

@@ -25,19 +25,19 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 
 | Leaf | Contents | Layout |
 |---|---|---|
-| wc_core | main pair, PMOS diodes and mirrors, NMOS 3:1 mirrors | drawn |
+| wc_core | main pair, PMOS diodes and mirrors, NMOS 3:1 mirrors, feedforward capacitors from each pair drain to the opposite ratio diode | drawn |
 | wc_replica | replica pair and its mirrors to X, CX on X, tail master diode ND, main and replica tail sinks | drawn |
 | wc_ea | five-transistor error amplifier with a PMOS LVT pair, output current into VTG | not drawn |
-| wc_out | first inverters, shorted trip reference with its power-down header, power-down pull-downs, output gates | drawn |
+| wc_out | first inverters and their buffers, shorted trip reference with its power-down header, power-down pull-downs, INBAND hold, break-before-make output gates | drawn |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches | not drawn |
 
-The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and READY falls within about 20 ns of a lost IBIAS (a probe testbench run with signoff sim on the schematic, working tree of 2026-12-25), before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up. Its falling edge, which is the exit delay, passes through a single NOR gate.
+The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, and all three outputs are low within 8.7 to 20.5 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, RUN_NAME), before the window can move. A wake therefore always starts the loop from its floor, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
 
 A Python model (cuadra_window/model.py) explains each threshold from the devices: an EKV law for the pair devices, the edge where one side carries three quarters of the tail, the replica loop that sets the tail current where the replica pair balances at the window voltage, and the terms that part the main threshold from the window voltage (the pair law of main against replica, the mirror ratios, the error amplifier's gain, the pair's common mode and the tail mirror's VDS). The model testbench fits it at every corner in CI from the devices of the netlist under test and compares its thresholds with the transistors' (row model_error, datasheet section "Threshold model").
 
 Each leaf is an xschem schematic built from the kit's symbols, so junction areas come from the symbols. The schematic xschem/NAME.sch is typed out by scripts/schematic.py from the device table xschem/NAME.devices, which is a hand-written SPICE subcircuit with the reason for each size beside the device. Matched and ratioed devices are separate unit instances. The top level, spice/wc_top.spice, is hand-written SPICE.
 
-wc_core, wc_replica and wc_out are drawn in Magic, each by a short script in layout/ that places the kit's devices and draws its own wiring (Layout document). The input pairs are common-centroid, the mirror and ratio units stand in rows in a common order with dummies at the ends, and the first inverters and the trip reference are drawn alike side by side. Each drawn block passes DRC and LVS in its own configuration with a function row on the block alone, and the window run simulates the three extracted together, with wc_ea and wc_bias as schematics with estimated wire loads.
+wc_core, wc_replica and wc_out are drawn in Magic, each by a short script in layout/ that places the kit's devices and draws its own wiring (Layout document). The input pairs are common-centroid, the mirror and ratio units stand in rows in a common order with dummies at the ends, and the first inverters and the trip reference are drawn alike side by side. Each drawn block passes DRC and LVS in its own configuration with a function row on the block alone, and the window run simulates the three extracted together, with wc_ea and wc_bias as schematics with estimated wire loads. The nets between blocks carry route loads estimated from a floorplan of the top level (Layout document) until it is drawn.
 
 ## Ports
 
@@ -114,7 +114,7 @@ make layout   # the GDS of the drawn blocks, from their scripts, into build/gds
 make check    # the test command: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make` simulates the drawn blocks extracted, so it builds the GDS before it simulates. signoff sim prints a line of figures for each bench and corner (`threshold tt: vid_upper=0.099199, thr_upper_mv=99.199, ...`), then a line for each row, such as `row function_tt, missed on the schematic: 5 (at most 0) at tt` or `row thr_upper, met on the schematic: 99.1994 mV (at least 88, at most 112) at tt` ("on the schematic" because wc_ea and wc_bias are schematics; the drawn blocks are extracted all the same), and last `Not a sign-off.` with the folder of the runs. signoff sim does not read signoff/pending: a missed row that is not a stretch row, or a run that failed, makes it exit 1, and make stops with `make: *** [Makefile:NN: all] Error 1` (exit 2). While the function rows are open, `make` ends so; a missed stretch row (delay_lower_fast at tt) is printed as missed and does not fail it.
+`make` simulates the drawn blocks extracted, so it builds the GDS before it simulates. signoff sim prints a line of figures for each bench and corner (`threshold tt: vid_upper=0.099199, thr_upper_mv=99.199, ...`), then a line for each row, such as `row inband_entry, missed on the schematic: 22.3344 ns (at most 20) at tt` or `row thr_upper, met on the schematic: 99.1994 mV (at least 88, at most 112) at tt` ("on the schematic" because wc_ea and wc_bias are schematics; the drawn blocks are extracted all the same), and last `Not a sign-off.` with the folder of the runs. signoff sim does not read signoff/pending: a missed row that is not a stretch row, or a run that failed, makes it exit 1, and make stops with `make: *** [Makefile:NN: all] Error 1` (exit 2). While the row inband_entry is open, `make` ends so; a missed stretch row (delay_upper_fast and delay_lower_fast at tt) is printed as missed and does not fail it.
 
 `make check` runs the unit tests first, and stops there if one fails. Then it runs every configuration in signoff/ at once (signoff/window.toml on all cores, each drawn block's on one core), each into build/signoff-NAME.log, and prints the logs one after another once all have ended. A log gives each check as `PASS`, `OPEN` or `FAIL` with how many of its items passed, lists each missed item with `[open: REASON]` where signoff/pending covers it, and ends with the verdict: SIGNOFF PASS, SIGNOFF OPEN (every miss is listed in signoff/pending), or SIGNOFF FAIL (a miss that is not listed, a check that could not run, or a row of signoff/pending under which nothing fails any more, which must then be removed). `make check` exits 0 when every log ends in SIGNOFF PASS or SIGNOFF OPEN, so an exit of 0 is not a sign-off: the last line of each log says which it is. .ci/run installs the Python packages, runs `make check`, prints signoff/pending under "open items (signoff/pending):" and exits with the status of `make check`.
 
