@@ -77,7 +77,7 @@ Delay against overdrive
 
 .. delay-sweep: written by scripts/run_tables.py
 
-Figures from ``make delay-sweep``, run on 2026-12-25 on commit b712fc5, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit 36711f9, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -88,30 +88,30 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit b712fc5, with wc_
      - fs_hot upper (ns)
      - fs_hot lower (ns)
    * - 10
-     - 16.56
-     - 16.65
-     - 25.91
-     - 25.95
+     - 17.97
+     - 18.07
+     - 28.25
+     - 28.25
    * - 20
-     - 13.20
-     - 13.32
-     - 20.71
-     - 20.79
+     - 14.29
+     - 14.47
+     - 22.40
+     - 22.50
    * - 50
-     - 9.96
-     - 10.10
-     - 15.54
-     - 15.65
+     - 10.99
+     - 11.21
+     - 17.18
+     - 17.34
    * - 100
-     - 8.28
-     - 8.44
-     - 12.85
-     - 12.97
+     - 9.38
+     - 9.61
+     - 14.53
+     - 14.70
    * - 200
-     - 7.33
-     - 7.49
-     - 11.34
-     - 11.47
+     - 8.27
+     - 8.51
+     - 12.75
+     - 12.92
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit b712fc5, with wc_
      - BELOW after -151 mV (ns)
      - ABOVE after +151 mV (ns)
    * - tt
-     - 9.95
-     - 10.03
+     - 10.58
+     - 10.89
    * - fs_hot
-     - 15.45
-     - 15.57
+     - 16.27
+     - 16.59
 
 .. end of delay-sweep
 
@@ -213,9 +213,9 @@ t_fixed holds the input network, the first inverter and the NAND and NOR gates. 
 
 .. delay-model: written by scripts/run_tables.py
 
-Figures from ``make delay-sweep``, run on 2026-12-25 on commit b712fc5, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make delay-sweep``, run on 2026-12-25 on commit 36711f9, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
-Ib and VTRIP are taken from the Operating points document, whose figures come from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/window.toml). The thresholds are those that each run measured before its steps, and the slope factor n is 1.3. The model is fitted at 20, 50 and 100 mV and predicts the other points. The largest error at a predicted point of each exit is +0.13 ns at 200 mV (tt, upper), +0.13 ns at 200 mV (tt, lower), +0.10 ns at 200 mV (fs_hot, upper), +0.10 ns at 200 mV (fs_hot, lower).
+Ib and VTRIP are taken from the Operating points document, whose figures come from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/window.toml). The thresholds are those that each run measured before its steps, and the slope factor n is 1.3. The model is fitted at 20, 50 and 100 mV and predicts the other points. The largest error at a predicted point of each exit is +0.34 ns at 200 mV (tt, upper), +0.33 ns at 200 mV (tt, lower), +0.41 ns at 200 mV (fs_hot, upper), +0.41 ns at 200 mV (fs_hot, lower).
 
 .. list-table::
    :header-rows: 1
@@ -233,33 +233,33 @@ Ib and VTRIP are taken from the Operating points document, whose figures come fr
      - 60.1
      - 693.6
      - 99.0
-     - 4.13
-     - 16.8
-     - 2.87
+     - 5.40
+     - 31.5
+     - 2.31
    * - tt
      - lower
      - 60.1
      - 693.6
      - 99.0
-     - 4.32
-     - 16.1
-     - 2.87
+     - 5.63
+     - 28.4
+     - 2.39
    * - fs_hot
      - upper
      - 36.9
      - 701.4
      - 100.6
-     - 6.06
-     - 15.3
-     - 4.63
+     - 7.83
+     - 20.8
+     - 4.25
    * - fs_hot
      - lower
      - 36.9
      - 701.4
      - 100.6
-     - 6.21
-     - 15.1
-     - 4.62
+     - 8.04
+     - 19.3
+     - 4.30
 
 .. list-table::
    :header-rows: 1
@@ -275,149 +275,149 @@ Ib and VTRIP are taken from the Operating points document, whose figures come fr
      - upper
      - 10
      - predicted
-     - 16.56
-     - 16.50
-     - -0.07
-   * - tt
-     - upper
-     - 20
-     - fitted
-     - 13.20
-     - 13.20
-     - +0.00
-   * - tt
-     - upper
-     - 50
-     - fitted
-     - 9.96
-     - 9.96
-     - +0.00
-   * - tt
-     - upper
-     - 100
-     - fitted
-     - 8.28
-     - 8.28
-     - -0.00
-   * - tt
-     - upper
-     - 200
-     - predicted
-     - 7.33
-     - 7.46
-     - +0.13
-   * - tt
-     - lower
-     - 10
-     - predicted
-     - 16.65
-     - 16.57
-     - -0.08
-   * - tt
-     - lower
-     - 20
-     - fitted
-     - 13.32
-     - 13.32
-     - -0.00
-   * - tt
-     - lower
-     - 50
-     - fitted
-     - 10.10
-     - 10.10
-     - +0.00
-   * - tt
-     - lower
-     - 100
-     - fitted
-     - 8.44
-     - 8.44
-     - +0.00
-   * - tt
-     - lower
-     - 200
-     - predicted
-     - 7.49
-     - 7.62
-     - +0.13
-   * - fs_hot
-     - upper
-     - 10
-     - predicted
-     - 25.91
-     - 25.94
+     - 17.97
+     - 18.00
      - +0.03
+   * - tt
+     - upper
+     - 20
+     - fitted
+     - 14.29
+     - 14.29
+     - +0.00
+   * - tt
+     - upper
+     - 50
+     - fitted
+     - 10.99
+     - 10.99
+     - +0.00
+   * - tt
+     - upper
+     - 100
+     - fitted
+     - 9.38
+     - 9.38
+     - -0.00
+   * - tt
+     - upper
+     - 200
+     - predicted
+     - 8.27
+     - 8.61
+     - +0.34
+   * - tt
+     - lower
+     - 10
+     - predicted
+     - 18.07
+     - 18.07
+     - -0.00
+   * - tt
+     - lower
+     - 20
+     - fitted
+     - 14.47
+     - 14.47
+     - +0.00
+   * - tt
+     - lower
+     - 50
+     - fitted
+     - 11.21
+     - 11.21
+     - -0.00
+   * - tt
+     - lower
+     - 100
+     - fitted
+     - 9.61
+     - 9.61
+     - +0.00
+   * - tt
+     - lower
+     - 200
+     - predicted
+     - 8.51
+     - 8.84
+     - +0.33
+   * - fs_hot
+     - upper
+     - 10
+     - predicted
+     - 28.25
+     - 27.89
+     - -0.36
    * - fs_hot
      - upper
      - 20
      - fitted
-     - 20.71
-     - 20.71
+     - 22.40
+     - 22.40
      - +0.00
    * - fs_hot
      - upper
      - 50
      - fitted
-     - 15.54
-     - 15.54
-     - -0.00
+     - 17.18
+     - 17.18
+     - +0.00
    * - fs_hot
      - upper
      - 100
      - fitted
-     - 12.85
-     - 12.85
+     - 14.53
+     - 14.53
      - +0.00
    * - fs_hot
      - upper
      - 200
      - predicted
-     - 11.34
-     - 11.44
-     - +0.10
+     - 12.75
+     - 13.16
+     - +0.41
    * - fs_hot
      - lower
      - 10
      - predicted
-     - 25.95
-     - 25.98
-     - +0.02
+     - 28.25
+     - 27.88
+     - -0.37
    * - fs_hot
      - lower
      - 20
      - fitted
-     - 20.79
-     - 20.79
+     - 22.50
+     - 22.50
      - +0.00
    * - fs_hot
      - lower
      - 50
      - fitted
-     - 15.65
-     - 15.65
+     - 17.34
+     - 17.34
      - +0.00
    * - fs_hot
      - lower
      - 100
      - fitted
-     - 12.97
-     - 12.97
+     - 14.70
+     - 14.70
      - +0.00
    * - fs_hot
      - lower
      - 200
      - predicted
-     - 11.47
-     - 11.57
-     - +0.10
+     - 12.92
+     - 13.33
+     - +0.41
 
 .. end of delay-model
 
 .. image:: delay_overdrive.png
    :alt: exit delay against overdrive at tt and fs_hot, transistors as markers and the model as lines
 
-In the run above (``make delay-sweep`` on commit b712fc5) the model predicts the 10 and 200 mV points within 0.13 ns at both corners and on both exits. C_node comes out between 15 and 17 fF at both corners, while tau_mirror grows from 2.87 ns at tt to 4.63 ns at fs_hot, a ratio of 1.61, close to the ratio of the tail currents (1.63). Fitting the same run with n of 1.1 or 1.8 instead of 1.3 moves t_fixed by at most 0.23 ns, C_node by at most 0.4 fF and tau_mirror by at most 0.02 ns, and keeps every predicted error within 0.16 ns (the model of the working tree of 2026-12-25 run on that folder).
+In the run above (``make delay-sweep`` on commit 36711f9) the model predicts the 10 and 200 mV points within 0.41 ns at both corners and on both exits, the largest error at 200 mV, where the gates set most of the delay. C_node comes out between 28 and 32 fF at tt and 19 and 21 fF at fs_hot, more than the 15 to 17 fF of the earlier run on commit b712fc5, which had neither the route loads on UP and DN nor the feedforward capacitors. tau_mirror grows from 2.31 to 2.39 ns at tt to 4.25 to 4.30 ns at fs_hot. In that earlier run, fitting with n of 1.1 or 1.8 instead of 1.3 moved t_fixed by at most 0.23 ns, C_node by at most 0.4 fF and tau_mirror by at most 0.02 ns (the model of the working tree of 2026-12-25 run on that folder); this was not repeated on the present run.
 
 Window common mode
 ------------------

@@ -616,32 +616,32 @@ The slope factor n is the one that fits the operating range from about a fifth t
 Typical characteristics
 -----------------------
 
-Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The circuit has not changed since those runs.
+Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py).
 
 .. figure:: corners.png
 
-   Thresholds at the five locked corners, from the threshold testbench of ``make plots`` (commit e5c55ef, wc_core, wc_replica and wc_out extracted).
+   Thresholds at the five locked corners, from the threshold testbench of ``make plots`` (commit 36711f9, wc_core, wc_replica and wc_out extracted).
 
 .. figure:: threshold_temperature.png
 
-   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records`` (commit d8dd64a, extracted). Over -40 C to 125 C the upper threshold moves from 98.5 to 100.8 mV and the lower from -98.2 to -100.6 mV, and the model stays within 0.17 mV of the transistors at the five checked temperatures.
+   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records`` (commit d8dd64a, extracted). The output stage, the feedforward capacitors and the route loads added since hardly move a threshold: at the five locked corners the thresholds moved by at most 0.15 mV from the CI run of commit d1d3046 to the signoff run of commit 6a168ff. Over -40 C to 125 C the upper threshold moves from 98.5 to 100.8 mV and the lower from -98.2 to -100.6 mV, and the model stays within 0.17 mV of the transistors at the five checked temperatures.
 
 .. figure:: delay_overdrive.png
 
-   Exit delay against overdrive at tt and fs_hot, the slowest corner: transistors from ``make delay-sweep`` (commit b712fc5, extracted) and the delay model fitted at 20, 50 and 100 mV.
+   Exit delay against overdrive at tt and fs_hot, the slowest corner: transistors from ``make delay-sweep`` (commit 36711f9, extracted) and the delay model fitted at 20, 50 and 100 mV.
 
 .. figure:: startup.png
 
-   Start-up at tt: the supply ramps from 0 in 1 us, and the flags of three instances (above, inside and below the band) stay low until they are valid, from ``make plots`` (commit e5c55ef, extracted).
+   Start-up at tt: the supply ramps from 0 in 1 us, and the flags of three instances (above, inside and below the band) stay low until they are valid, from ``make plots`` (commit 36711f9, extracted).
 
 .. figure:: cm.png
 
-   Thresholds against the common mode of INN and the window, from ``make plots`` (commit e5c55ef, extracted). At ss_cold and 1.3 V the main pair leaves saturation at the upper trip point.
+   Thresholds against the common mode of INN and the window, from ``make plots`` (commit 36711f9, extracted). At ss_cold and 1.3 V the main pair leaves saturation at the upper trip point.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.13 ns of the transistors (``make delay-sweep`` and ``make delay-model`` on commit b712fc5, extracted). At 10 mV overdrive the exit at fs_hot takes about 26 ns in that run, beyond the 20 ns that the specification asks at 50 mV.
+The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.41 ns of the transistors (``make delay-sweep`` and ``make delay-model`` on commit 36711f9, extracted). At 10 mV overdrive the exit at fs_hot takes about 28 ns in that run, beyond the 20 ns that the specification asks at 50 mV.
 
 Input noise
 ~~~~~~~~~~~

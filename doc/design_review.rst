@@ -201,31 +201,31 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
      - On a machine without matplotlib, .ci/run stopped in the unit tests 10 s after the start, and the README's first command, ``make``, stopped at once on a fresh clone because the rows simulate build/gds, which only ``make layout`` built.
      - .ci/run installs requirements.txt into the python3 on PATH. Every target that simulates builds the layout as well as the netlists, and the runs that delay-model and model-records read are file targets made where missing.
      - .ci/run on a clean clone in a fresh venv with an empty HOME
-     - CI_RUN
+     - exists
    * - F10
      - serious
      - ABOVE or BELOW rose 0.7 to 1.1 ns before INBAND fell at every exit, and after a jump from +150 to -106 mV at ff_hot INBAND and BELOW were both high for about 1 ns. The check forbade only ABOVE with BELOW.
      - The check forbids any two flags together. The output gates are break-before-make: each side NOR takes a buffered copy of INBAND, which falls after INBAND, and HD's discharge starts only when NB, ABOVE and BELOW are all low, so INBAND rises only after both side flags have fallen.
      - function and function_tt at every corner; the flag check's unit tests for each pair in both orders
-     - CI_RUN
+     - exists
    * - F11
      - serious
      - After a jump from +150 to -106 mV at ff_hot INBAND went high for 10 ns and overlapped BELOW, and after a jump to -113 mV it reached 0.41 V at fs, 1.62 V and 125 C. The function testbench jumped only to +/-115 and +/-150 mV.
      - The function testbench jumps from a settled +/-150 mV to -/+106 mV and to -/+113 mV in both directions, and enters the band from +/-150 mV to +/-50 mV and across it to -/+50 mV. Break-before-make as in F10.
      - function and function_tt at every corner
-     - CI_RUN
+     - exists
    * - F12
      - serious
      - INBAND rose 22.9 to 38.0 ns after an entry, against the 20 ns that every flag has. No hold capacitor reaches 20 ns, and five levers tried on the schematic did not get far enough.
-     - INBAND's entry is judged by a row of its own, inband_entry, over every entry into the band outside a wake, and the function row gives INBAND 40 ns. ENTRY_FIX
+     - INBAND's entry is judged by a row of its own, inband_entry, over every entry into the band outside a wake, and the function row gives INBAND 40 ns. Feedforward capacitors from each pair drain to the opposite ratio diode make the far side of a jump decide 2.6 to 4.6 ns sooner, so the hold capacitor is cut from 9 to 7.5 um square, and the first inverters are buffered. The entry still takes 20.8 to 34.1 ns, and the row stays open with three recorded attempts of new levers (document "INBAND entry time").
      - inband_entry at every corner
-     - CI_RUN
+     - exists
    * - F13
      - serious
      - The nets between blocks lost their wire loads when the blocks were drawn (UP, DN, TAIL and VTRIP), and the route from wc_core to wc_out was in no netlist.
      - spice/wc_top.spice carries a route load on every net between blocks, from the floorplan of the document "Layout", and the loop testbench includes the same loads.
      - every row of signoff/window.toml
-     - CI_RUN
+     - exists
    * - F14
      - serious
      - At sf, 1.62 V and -40 C the pair is 55.8 mV below saturation at the upper trip point with INN at 1.1 V, and the upper sigma of 50 samples is 7.68 mV. At 1.3 V the pair is 108 mV below saturation at ss_cold.
@@ -249,4 +249,4 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
      - Records out of date: the sizes of R2 and R3, C2 marked "to come", the pending list's figures, the mismatch and common-mode records from schematic runs before the layout, crossing figures without a run, and missed stretch rows not listed.
      - R2, R3 and C2 give the design as built. The 200-sample mismatch, its yield, the window common mode and the crossings were run again from their make targets with the drawn blocks extracted, and signoff/pending lists every missed figure, the stretch rows among them, with its run.
      - the records themselves
-     - CI_RUN
+     - exists

@@ -98,9 +98,11 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
 
 <!-- end of results -->
 
-In that run every binding row of the specification is met at every corner it names, with the three drawn blocks extracted, except the function rows (below), and the whole of .ci/run took 11 min 18 s on 8 cores. The threshold model agrees with the transistors within 0.39 mV at every corner (row model_error, worst at ss_cold). The slowest exit is 15.7 ns at fs_hot, which leaves 4.3 ns of the 20 ns limit; the wiring of the drawn blocks costs 2.2 to 3.7 ns of it, most of it in wc_out (Extracted against schematic). The thresholds lie between 96.0 and 101.5 mV in magnitude. The supply current at tt is 253 uA, and 290 uA in the worst of 30 mismatch samples. The mismatch samples draw each drawn finger and unit on its own, so the sigmas and the worst samples differ from those of the schematic (3.62 and 3.85 mV, and 270 uA, in the CI run of commit 6ea8f5f). The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V. The function row judges every instant of its sequence (direct jumps across the band to +/-150 mV and +/-115 mV, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section): a high flag must be justified by the input within the last 20 ns, every flag must follow within 20 ns, and all three may be low only while the IP wakes. The function rows are missed at every corner for one cause: INBAND rises 22.9 to 38.0 ns after an entry into the band (inband_entry_ns of the function testbench in the same run), so the check counts 5 to 10 instants at which all three outputs are low after an entry. No flag is high wrongly. INBAND's rise is held for longer than the skew of a jump across the band, and the analysis and three attempts behind that are in the document "INBAND entry time". The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
+In that run every binding row of the specification is met at every corner it names, with the three drawn blocks extracted, and so are the function rows and every project row but inband_entry (below); the whole of .ci/run took CI_TIME on 8 cores. The threshold model agrees with the transistors within 0.39 mV at every corner (row model_error, worst at ss_cold). The slowest exit is 17.3 ns at fs_hot, which leaves 2.7 ns of the 20 ns limit. The route loads between the blocks, the buffered first inverters and the feedforward capacitors cost about 1.6 ns of it against the 15.7 ns of the CI run of commit d1d3046. The thresholds lie between 96.0 and 101.6 mV in magnitude. The supply current at tt is 253 uA, and 274 uA in the worst of 30 mismatch samples. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V.
 
-The stretch delay of 10 ns is missed at the three hot corners and, by 0.1 ns, on the lower edge at tt, and the stretch thresholds at 1.3 V common mode are missed at ss_cold, where the main pair leaves saturation at the upper trip point (row pair_headroom_cm13). The headroom rows hold the margins of the operating-point table.
+The function row judges every instant of its sequence: direct jumps across the band to +/-150 mV and +/-115 mV, jumps from a settled +/-150 mV to just inside the far limit (-/+106 mV) and just beyond it (-/+113 mV), entries from +/-150 mV to +/-50 mV and across the band to -/+50 mV, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV, and the two-sine segments of the same section. A high flag must be justified by the input within the last 20 ns, every side flag must follow within 20 ns, no two flags may ever be high together, and all three may be low only while the IP wakes. It counts no error at any corner. INBAND is given 40 ns there, because the row inband_entry holds its rise after every entry to 20 ns on its own. That row is missed: INBAND rises 20.8 to 34.1 ns after an entry over the locked corners, because its rise is held until the far side of a jump across the band has decided. The analysis and the attempts behind it are in the document "INBAND entry time". The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
+
+The stretch delay of 10 ns is missed at every corner but ss_cold, and the stretch thresholds at 1.3 V common mode are missed at ss_cold, where the main pair leaves saturation at the upper trip point (row pair_headroom_cm13). The headroom rows hold the margins of the operating-point table.
 
 Rows that are not met yet, the cases that miss at the crossings outside the locked corners, and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
