@@ -50,7 +50,7 @@ Each cell is the worst value of the row at that crossing, where a row has severa
 
 .. crossings: written by scripts/run_tables.py
 
-Figures from ``make crossings``, run on 2026-12-25 on commit c892f74, schematic netlists. Missed: thr_upper_cm at sf_cold, thr_lower_cm at sf_cold, supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold, pair_headroom at sf_cold, pair_headroom_cm13 at sf_cold, pair_headroom_cm13 at sf_hot.
+Figures from ``make crossings``, run on 2026-12-25 on commit eda66d4, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: thr_upper_cm at sf_cold, thr_lower_cm at sf_cold, supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold, pair_headroom at sf_cold, pair_headroom_cm13 at sf_cold, pair_headroom_cm13 at sf_hot.
 
 .. list-table::
    :header-rows: 1
@@ -66,85 +66,85 @@ Figures from ``make crossings``, run on 2026-12-25 on commit c892f74, schematic 
      - ff_hot_high_passives (ff, 1.98 V, 125 C, passives high)
    * - thr_upper
      - >= 88 and <= 112 mV
-     - 98.6
-     - 101.2
-     - 105.0
-     - 101.0
+     - 98.8
+     - 100.6
+     - 105.8
+     - 100.4
      - 98.2
-     - 100.8
-     - 102.1
+     - 100.0
+     - 101.6
    * - thr_lower
      - >= -112 and <= -88 mV
-     - -98.4
-     - -100.8
-     - -90.6
-     - -100.4
+     - -98.6
+     - -100.2
+     - -90.8
+     - -99.8
      - -97.8
-     - -100.4
-     - -101.8
+     - -99.8
+     - -101.2
    * - thr_upper_cm
      - >= 88 and <= 112 mV
-     - 98.6
-     - 101.4
-     - 195.0 (missed)
-     - 106.4
+     - 98.8
+     - 100.6
+     - 201.8 (missed)
+     - 106.0
      - 98.2
+     - 100.8
      - 101.6
-     - 102.2
    * - thr_lower_cm
      - >= -112 and <= -88 mV
      - -98.4
-     - -100.8
-     - -73.0 (missed)
-     - -98.0
+     - -100.2
+     - -73.2 (missed)
+     - -97.6
      - -96.8
-     - -100.4
-     - -101.8
+     - -99.4
+     - -101.4
    * - thr_upper_symmetric
      - >= 88 and <= 112 mV
-     - 98.4
-     - 101.0
-     - 94.0
-     - 100.6
+     - 98.6
+     - 100.4
+     - 94.2
+     - 100.0
      - 98.0
-     - 100.6
-     - 102.0
+     - 99.8
+     - 101.4
    * - thr_lower_symmetric
      - >= -112 and <= -88 mV
-     - -98.4
-     - -101.0
-     - -94.0
-     - -100.6
+     - -98.6
+     - -100.4
+     - -94.2
+     - -100.0
      - -98.0
-     - -100.6
-     - -102.0
+     - -99.8
+     - -101.4
    * - delay_upper
      - <= 20 ns
-     - 6.2
-     - 12.8
-     - 6.9
-     - 12.3
-     - 6.6
-     - 13.2
-     - 13.1
+     - 7.9
+     - 15.5
+     - 9.6
+     - 15.4
+     - 8.7
+     - 16.6
+     - 15.7
    * - delay_lower
      - <= 20 ns
-     - 6.2
-     - 12.9
-     - 7.0
-     - 12.3
-     - 6.7
-     - 13.3
-     - 13.1
+     - 8.2
+     - 15.7
+     - 10.1
+     - 15.7
+     - 8.9
+     - 16.8
+     - 15.8
    * - loop_pm
      - >= 50 deg
      - 72.1
-     - 77.9
+     - 78.4
      - 62.7
-     - 83.0
-     - 72.7
-     - 77.0
-     - 83.9
+     - 83.6
+     - 72.9
+     - 78.0
+     - 84.6
    * - startup
      - <= 3 us
      - 2.2
@@ -152,62 +152,62 @@ Figures from ``make crossings``, run on 2026-12-25 on commit c892f74, schematic 
      - 2.0
      - 1.9
      - 2.1
-     - 1.7
+     - 1.8
      - 2.0
    * - supply_current
      - <= 300 uA
-     - 366.7 (missed)
-     - 183.2
-     - 306.7 (missed)
-     - 178.9
-     - 360.8 (missed)
-     - 175.0
-     - 188.5
+     - 368.4 (missed)
+     - 181.5
+     - 309.3 (missed)
+     - 176.9
+     - 363.3 (missed)
+     - 172.4
+     - 186.6
    * - pair_headroom_cm10
      - >= 0 mV
-     - 461.6
-     - 423.9
-     - 17.1
-     - 218.7
-     - 294.6
-     - 310.8
-     - 785.4
+     - 460.5
+     - 426.8
+     - 15.3
+     - 220.8
+     - 294.3
+     - 313.9
+     - 788.4
    * - pair_headroom
      - >= 0 mV
-     - 373.1
-     - 336.5
-     - -53.7 (missed)
-     - 131.8
-     - 206.4
-     - 223.8
-     - 698.0
+     - 372.1
+     - 339.5
+     - -55.8 (missed)
+     - 133.8
+     - 206.2
+     - 226.9
+     - 700.9
    * - pair_headroom_cm13
      - >= 0 mV
-     - 195.6
-     - 161.5
-     - -193.0 (missed)
-     - -33.3 (missed)
-     - 33.9
-     - 51.3
-     - 522.5
+     - 194.8
+     - 164.6
+     - -199.8 (missed)
+     - -32.3 (missed)
+     - 33.8
+     - 53.9
+     - 525.5
    * - tail_headroom
      - >= 0 mV
-     - 83.7
-     - 230.0
-     - 123.2
+     - 81.8
+     - 231.2
+     - 121.8
+     - 235.4
+     - 74.4
+     - 196.9
      - 234.3
-     - 76.2
-     - 196.4
-     - 233.1
    * - ea_headroom
      - >= 0 mV
-     - 395.0
-     - 103.8
-     - 171.1
-     - 304.3
-     - 274.2
-     - 268.3
-     - 175.6
+     - 393.9
+     - 100.5
+     - 170.0
+     - 300.1
+     - 273.2
+     - 262.4
+     - 171.5
 
 .. end of crossings
 
@@ -216,8 +216,8 @@ Findings
 
 The figures in this section come from the run named in the table above.
 
-sf at 1.62 V and -40 C is the worst crossing. With INN and the window at 1.1 V both thresholds hold (105.0 mV and -90.6 mV), but the main pair sits 53.7 mV below saturation at the upper trip point, so the window is already skewed by the triode compression of the conducting device. At 1.3 V common mode the thresholds read 195.0 mV and -73.0 mV. The symmetric drive, in which the input common mode follows the window's, reads +/-94.0 mV there. At sf, 1.62 V and 125 C the pair is 33.3 mV below saturation at the trip point at 1.3 V common mode, although both thresholds hold. Both crossings are on the open-items list, together with the same shortfall at ss_cold and 1.3 V on the locked corners. The fix is a lower PMOS gate drop at the cold corners, which costs either mirror area (delay) or overdrive (mismatch), and it is not made yet.
+sf at 1.62 V and -40 C is the worst crossing. With INN and the window at 1.1 V both thresholds hold (105.8 mV and -90.8 mV), but the main pair sits 55.8 mV below saturation at the upper trip point, so the window is already skewed by the triode compression of the conducting device. At 1.3 V common mode the thresholds read 201.8 mV and -73.2 mV. The symmetric drive, in which the input common mode follows the window's, reads +/-94.2 mV there. At sf, 1.62 V and 125 C the pair is 32.3 mV below saturation at the trip point at 1.3 V common mode, although both thresholds hold (106.0 mV and -97.6 mV there). Both crossings are on the open-items list, together with the same shortfall at ss_cold and 1.3 V on the locked corners. The fix is a mirror load that leaves the pair's drain higher, in core and replica alike, and it is not made yet.
 
-The supply current exceeds 300 uA at the three cold crossings (366.7 uA at ss with 1.98 V, 306.7 uA at sf and 360.8 uA at fs), because the loop raises the tail current where the mobility is high. The specification states the supply current at typical process only, so these are listed and not held to the row.
+The supply current exceeds 300 uA at the three cold crossings (368.4 uA at ss with 1.98 V, 309.3 uA at sf and 363.3 uA at fs), because the loop raises the tail current where the mobility is high. The specification states the supply current at typical process only, so these are listed and not held to the row.
 
-Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 62.7 degrees (sf at -40 C), the slowest exit 13.3 ns (ss at 125 C with low passives) and the slowest start-up 2.2 us (ss at 1.98 V and -40 C).
+Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 62.7 degrees (sf at -40 C), the slowest exit 16.8 ns (ss at 125 C with low passives) and the slowest start-up 2.2 us (ss at 1.98 V and -40 C).
