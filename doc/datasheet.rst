@@ -158,7 +158,7 @@ The rows are those of the specification and the project's own rows in signoff/wi
 
 .. characteristics: written by scripts/results_table.py
 
-Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from .ci/run on a clean clone of commit 73c8fc7 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -170,25 +170,25 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - Max
      - Limit
      - Source
-   * - function_tt (missed)
+   * - function_tt
      - flag errors over the step and two-sine sequence, typical corner
-     - 5
-     - 5
-     - 5
+     - 0
+     - 0
+     - 0
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - function (missed)
+   * - function
      - flag errors over the step and two-sine sequence
-     - 5
-     - 5
-     - 10
+     - 0
+     - 0
+     - 0
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper
      - upper threshold
      - 99
      - 99.2
-     - 101.5
+     - 101.6
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower
@@ -200,57 +200,57 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_sigma
      - upper threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 4.033
-     - 4.033
-     - 4.033
+     - 3.327
+     - 3.327
+     - 3.327
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_sigma
      - lower threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.412
-     - 3.412
-     - 3.412
+     - 3.806
+     - 3.806
+     - 3.806
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_upper
      - upper threshold change from -40 C to 125 C
-     - 2.393
-     - 2.393
-     - 2.393
+     - 2.4
+     - 2.4
+     - 2.4
      - >= -8 and <= 8 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_lower
      - lower threshold change from -40 C to 125 C
-     - -2.213
-     - -2.213
-     - -2.213
+     - -2.2
+     - -2.2
+     - -2.2
      - >= -8 and <= 8 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_upper
      - delay, exit above the band, 50 mV overdrive
-     - 7.863
-     - 9.958
-     - 15.54
+     - 9.216
+     - 10.99
+     - 17.18
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower
      - delay, exit below the band, 50 mV overdrive
-     - 8.139
-     - 10.1
-     - 15.65
+     - 9.598
+     - 11.21
+     - 17.34
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - loop_pm
      - replica loop phase margin
-     - 64.87
-     - 64.87
-     - 82.06
+     - 65
+     - 65
+     - 82.11
      - >= 50 deg
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup
      - flag valid after the supply ramp
-     - 1.644
-     - 1.895
+     - 1.637
+     - 1.894
      - 2.155
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
@@ -263,9 +263,9 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - model_error
      - model threshold error against the transistors, worst edge
-     - 0.047
-     - 0.047
-     - 0.393
+     - 0.0464
+     - 0.0464
+     - 0.3921
      - <= 3 mV
      - model against transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_cm (stretch) (missed)
@@ -277,23 +277,23 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_cm (stretch) (missed)
      - lower threshold at 1.0 V and 1.3 V common mode
-     - -101.3
+     - -101.4
      - -98.8
      - -81.8
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_upper_fast (stretch) (missed)
      - delay, exit above the band, stretch
-     - 7.863
-     - 9.958
-     - 15.54
+     - 9.216
+     - 10.99
+     - 17.18
      - <= 10 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower_fast (stretch) (missed)
      - delay, exit below the band, stretch
-     - 8.139
-     - 10.1
-     - 15.65
+     - 9.598
+     - 11.21
+     - 17.34
      - <= 10 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_symmetric
@@ -319,9 +319,9 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom
      - least main pair VDS - VDSAT at the trip points, 1.1 V common mode
-     - 17.73
+     - 17.72
      - 337.2
-     - 701.1
+     - 700.9
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom_cm13 (missed)
@@ -345,17 +345,24 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - 433
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
+   * - inband_entry (missed)
+     - slowest INBAND rise after the input enters |vid| <= 75 mV
+     - 20.78
+     - 22.33
+     - 34.14
+     - <= 20 ns
+     - transistors (wc_core, wc_out, wc_replica extracted)
    * - wake
      - flags valid after a short PD pulse
-     - 1.208
-     - 1.257
-     - 1.446
+     - 1.214
+     - 1.271
+     - 1.455
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake
      - flags valid after release from a long PD
-     - 1.207
-     - 1.251
+     - 1.205
+     - 1.255
      - 1.443
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
@@ -370,21 +377,21 @@ Figures from .ci/run on a clean clone of commit d1d3046 (signoff run signoff/win
      - supply current, inputs in band, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 290.1
+     - 273.8
      - <= 300 uA
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_samples
      - flags valid after the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 2.09
+     - 2.106
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake_samples
      - flags valid after release from a long PD, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 1.443
+     - 1.464
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
 
@@ -423,7 +430,7 @@ The steps from the window voltage to each threshold are switched on one at a tim
 
 .. model: written by scripts/results_table.py
 
-Figures of the model testbench in .ci/run on a clean clone of commit d1d3046 (signoff run signoff/window.toml).
+Figures of the model testbench in .ci/run on a clean clone of commit 73c8fc7 (signoff run signoff/window.toml).
 
 .. list-table::
    :header-rows: 1
@@ -601,11 +608,11 @@ Figures of the model testbench in .ci/run on a clean clone of commit d1d3046 (si
      - 99
      - 100
      - 100.6
-     - 101.5
+     - 101.6
    * - lower threshold, transistors (mV)
      - -99
      - -96
-     - -99.65
+     - -99.8
      - -100.4
      - -101.2
 
@@ -656,13 +663,13 @@ Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on the working tre
 Power-up, power-down and bias
 -----------------------------
 
-READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, so the loop always starts from its floor. The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake (row startup_false).
+READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, so the loop always starts from its floor. The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake (row startup_false). After a loss of IBIAS with PD low, all three outputs are low within 8.7 to 20.5 ns over the locked corners (bias_loss_ns of the function testbench, .ci/run on a clean clone of commit 73c8fc7).
 
 In power-down the tail, the replica, the error amplifier and the READY detector carry no current. The IBIAS diode is not switched, so a bias current source that stays on keeps its 10 uA flowing into the IP through that diode to VSS. That current is drawn from the bias source, not from VDD, and is not in the table below. Without IBIAS and with PD low, the IP draws only its leakage and the start-up current, and all three outputs are low.
 
 .. power-down: written by scripts/run_tables.py
 
-Figures from ``make power-down``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make power-down``, run on 2026-12-25 on commit 73c8fc7, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -680,27 +687,27 @@ Figures from ``make power-down``, run on 2026-12-25 on commit d8dd64a, with wc_c
      - 178
      - 187
    * - PD high, IBIAS 10 uA
-     - 0.0667
-     - 0.0537
-     - 0.0963
-     - 1.41
-     - 0.597
+     - 0.162
+     - 0.14
+     - 0.229
+     - 1.57
+     - 1.04
    * - PD low, IBIAS absent
      - 2.36
      - 0.643
-     - 1.43
-     - 5.7
-     - 6.38
+     - 1.44
+     - 5.85
+     - 6.79
    * - PD high, IBIAS absent
-     - 0.00203
-     - 0.000524
-     - 0.0488
-     - 1.4
-     - 0.588
+     - 0.0026
+     - 0.000517
+     - 0.0615
+     - 1.56
+     - 1.02
 
 .. end of power-down
 
-In the same run, in power-down, the IP draws 0.05 to 1.4 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 253 uA, and 348 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 0.6 to 6.4 uA, and READY keeps all three outputs low.
+In the same run, in power-down, the IP draws 0.14 to 1.6 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 253 uA, and 348 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 0.6 to 6.8 uA, and READY keeps all three outputs low.
 
 Layout
 ------
@@ -714,16 +721,16 @@ wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Lay
      - Area (um2)
      - Wiring (fF)
    * - wc_core
-     - 1638
-     - 132
+     - 2378
+     - 174
    * - wc_replica
      - 7281
      - 400
    * - wc_out
-     - 2769
-     - 265
+     - 4906
+     - 453
 
-The areas and wiring capacitances come from .ci/run on a clean clone of commit 1a5ca32. wc_ea, wc_bias and the top level are not drawn.
+The areas and wiring capacitances come from .ci/run on a clean clone of commit 73c8fc7. wc_ea, wc_bias and the top level are not drawn.
 
 .. image:: layout_wc_core.png
 .. image:: layout_wc_replica.png
@@ -760,14 +767,18 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
 
    * - Item
      - Reason
+   * - inband_entry
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.8 to 34.1 ns after the input enters the band over the locked corners (row inband_entry, .ci/run on a clean clone of commit 73c8fc7), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner, and no flag is ever high wrongly.
    * - pair_headroom_cm13
-     - At ss_cold with INN and the window at 1.3 V, the conducting pair device runs in triode at the upper trip point (pair VDS - VDSAT of -108.3 mV in the CI run of commit 1a5ca32), so the stretch thresholds at 1.3 V read +121.8 and -81.8 mV there. Three recorded attempts (document "Pair headroom at 1.3 V common mode") came no nearer than -35.5 mV, each at the cost of another margin. A wider common mode at 1.62 V needs another mirror load, which is a change of the architecture.
+     - At ss_cold with INN and the window at 1.3 V, the conducting pair device runs in triode at the upper trip point (pair VDS - VDSAT of -108.3 mV, .ci/run on a clean clone of commit 73c8fc7), so the stretch thresholds at 1.3 V read +121.8 and -81.8 mV there. Three recorded attempts (document "Pair headroom at 1.3 V common mode") came no nearer than -35.5 mV, each at the cost of another margin. A wider common mode at 1.62 V needs another mirror load, which is a change of the architecture.
    * - crossing_sf_cold
-     - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits 53.7 mV below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (+105.0 and -90.6 mV), and at 1.3 V the thresholds read +195.0 and -73.0 mV (schematic, document "Pair headroom at the sf crossings"). Of three recorded attempts, PMOS mirrors of twice the width bring the pair into saturation at 1.1 V for 2.8 ns more exit delay at fs_hot, and none holds the thresholds at 1.3 V.
+     - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits 55.8 mV below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (+105.8 and -90.8 mV), and at 1.3 V the thresholds read +201.8 and -73.2 mV (``make crossings`` on commit eda66d4, extracted, Corner crossings document). Of three recorded attempts (document "Pair headroom at the sf crossings", schematic), PMOS mirrors of twice the width bring the pair into saturation at 1.1 V for 2.8 ns more exit delay at fs_hot, and none holds the thresholds at 1.3 V.
    * - crossing_sf_hot
-     - At sf, 1.62 V and 125 C the pair sits 33.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (+106.4 and -98.0 mV). Two of the three attempts bring it into saturation, each at the cost of a margin at a locked corner.
-   * - function, function_tt
-     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse. It rises 22.9 to 38.0 ns after the input enters the band, beyond the 20 ns exit allowance that the function check gives every flag, so the check counts 5 to 10 errors at every corner, each INBAND low with all three outputs low and none a flag high wrongly (function testbench on the working tree of commit 5533a25, extracted). The hold cannot shrink, because a jump to -115 mV at ff_hot needs about 14.5 ns of it. A faster detector of the far side would be needed (document "INBAND entry time", with three recorded attempts).
+     - At sf, 1.62 V and 125 C the pair sits 32.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (+106.0 and -97.6 mV, same run). Two of the three attempts bring it into saturation, each at the cost of a margin at a locked corner.
+   * - stretch rows
+     - The stretch delay of 10 ns is missed at every locked corner but ss_cold (17.2 and 17.3 ns at fs_hot), and the stretch thresholds at 1.3 V common mode at ss_cold (+121.8 and -81.8 mV), where the pair leaves saturation (.ci/run on a clean clone of commit 73c8fc7).
+   * - review faults F14 to F16
+     - The pair's headroom at sf and at 1.3 V, the error amplifier's range over the IBIAS range of 7 to 13 uA, and a loss of IBIAS with the input near an edge come next in the plan and are not built (document "Design review").
    * - layout_wc_ea, layout_wc_bias, layout_top
      - wc_ea, wc_bias and the top level are not drawn. The specification asks for the core, the replica pair with its tail mirrors and the output stage to be drawn, and those are.
    * - programmable_width

@@ -184,7 +184,7 @@ The landed first cut was run whole, its leaves and testbenches were read, and it
 Review of the drawn IP
 ----------------------
 
-The IP with three blocks drawn (commit a6b94b5) was built from a clean clone with an empty HOME, followed as a new user would, read leaf by leaf, and simulated extracted on cases of the review's own. Every binding row was met extracted and the function rows were open. The figures of the failing cases come from that review. F14 to F16 are the pair's headroom and the bias range, which come next in the plan.
+The IP with three blocks drawn (commit a6b94b5) was built from a clean clone with an empty HOME, followed as a new user would, read leaf by leaf, and simulated extracted on cases of the review's own. Every binding row was met extracted and the function rows were open. The figures of the failing cases come from that review. The covering rows are met in .ci/run on a clean clone of commit 73c8fc7 with the three blocks extracted, except inband_entry, which stays open with three recorded attempts. F14 to F16 are the pair's headroom and the bias range, which come next in the plan and stand in the open-items list.
 
 .. list-table::
    :header-rows: 1

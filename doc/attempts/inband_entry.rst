@@ -47,6 +47,6 @@ Each attempt is recorded in the document "Design failures" with its run.
      - none, INBAND below 0.05 V
      - the same probe testbench (note "Floor detectors behind a direction latch")
 
-The fifth is the design as built, with the output stage of the note "Break-before-make gates on slow nodes" of the document "Design failures" and the route loads between the blocks. In the signoff run of signoff/window.toml on commit 6a168ff, with the three blocks extracted, INBAND rises 22.3, 20.8, 34.1, 31.9 and 30.3 ns after an entry at tt, ss_cold, ss_hot, fs_hot and ff_hot (row inband_entry), and 22.0, 20.5, 33.6, 31.5 and 29.8 ns after the entries from +/-150 mV to +/-50 mV. The probe testbench of attempt 5 ran wc_out as a schematic on commit a6b94b5, without the route loads and the output stage as built, and its figures are 5 to 8 ns shorter. The row stays open with that best figure. The function rows hold at every corner, with at least 5.9 ns left of the 40 ns that they give INBAND.
+The fifth is the design as built, with the output stage of the note "Break-before-make gates on slow nodes" of the document "Design failures" and the route loads between the blocks. In .ci/run on a clean clone of commit 73c8fc7, with the three blocks extracted, INBAND rises 22.3, 20.8, 34.1, 31.9 and 30.3 ns after an entry at tt, ss_cold, ss_hot, fs_hot and ff_hot (row inband_entry), and 22.0, 20.5, 33.6, 31.5 and 29.8 ns after the entries from +/-150 mV to +/-50 mV. The probe testbench of attempt 5 ran wc_out as a schematic on commit a6b94b5, without the route loads and the output stage as built, and its figures are 5 to 8 ns shorter. The row stays open with that best figure. The function rows hold at every corner, with at least 5.9 ns left of the 40 ns that they give INBAND.
 
 The next lever is the speed of the near side's fall. Between VDD - 0.5 V and the trip point the near side of a jump falls 2.7 to 3 times faster than that of an entry to +/-50 mV, so a hold whose length follows that speed could keep the jumps covered and still release an entry much sooner. An entry from the far side (+150 mV to -50 mV) falls almost as fast as a jump, but its near side reaches the trip point 4 to 5 ns sooner. No such circuit has been tried.
