@@ -70,13 +70,13 @@ C {lab_pin.sym} 1280.0 250.0 0 0 {name=l33 sig_type=std_logic lab=UPBS}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=UPS}
 C {lab_pin.sym} 1280.0 190.0 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {drives the gates of upb} 1300 260 0 0 0.2 0.2 {}
+T {drives the nand and nor inputs of up} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MUT2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=UPBS}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=UPS}
 C {lab_pin.sym} 1700.0 250.0 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 220.0 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {drives the gates of upb} 1720 260 0 0 0.2 0.2 {}
+T {drives the nand and nor inputs of up} 1720 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MDH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 470.0 0 0 {name=l41 sig_type=std_logic lab=DH}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=VSS}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 20.0 690.0 0 0 {name=l61 sig_type=std_logic lab=DNBS}
 C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=DNS}
 C {lab_pin.sym} 20.0 630.0 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {drives the gates of dnb} 40 700 0 0 0.2 0.2 {}
+T {drives the nand and nor inputs of dn} 40 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MDT2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=DNBS}
 C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=DNS}
 C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {drives the gates of dnb} 460 700 0 0 0.2 0.2 {}
+T {drives the nand and nor inputs of dn} 460 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MUZ W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=PD}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 440.0 2230.0 0 0 {name=l205 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 400.0 2200.0 0 0 {name=l206 sig_type=std_logic lab=NBB}
 C {lab_pin.sym} 440.0 2170.0 0 0 {name=l207 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 2200.0 0 0 {name=l208 sig_type=std_logic lab=VDD}
-T {recharges hd at once when nb rises} 460 2240 0 0 0.2 0.2 {}
+T {recharges hd at once when nb or a side flag rises} 460 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=MH4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 2170.0 0 0 {name=l209 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 820.0 2200.0 0 0 {name=l210 sig_type=std_logic lab=NBB}
