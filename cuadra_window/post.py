@@ -17,6 +17,10 @@ SHOWN_ERRORS = 10
 def function(folder):
     table = read_table(folder / "function.txt")
     judgement = flags.function_errors(table)
+    losses = flags.bias_losses(table.scale, table.column("v(vdd)"), table.column("v(pd)"),
+                               [table.column(f"v({name})") for name in flags.OUTPUTS], table.column("i(vibias)"))
+    if not losses:
+        raise MeasureError(f"{table.source}: IBIAS is never lost with PD low")
     wrong = judgement.wrong
     for case, time in judgement.cases.items():
         print(f"checked_{case.replace(' ', '_')}_us = {time * 1e6:.6g}")
@@ -28,10 +32,6 @@ def function(folder):
         print(f"inband_entry_ns = {max(judgement.entries) * 1e9:.6g}")
     else:
         print("INBAND never rose after an entry into the band")
-    losses = flags.bias_losses(table.scale, table.column("v(vdd)"), table.column("v(pd)"),
-                               [table.column(f"v({name})") for name in flags.OUTPUTS], table.column("i(vibias)"))
-    if not losses:
-        raise MeasureError(f"{table.source}: IBIAS is never lost with PD low")
     print(f"bias_loss_ns = {max(losses) * 1e9:.6g}")
     print(f"wrong_ns = {sum(interval.length for interval in wrong) * 1e9:.6g}")
     print(f"flag_errors = {len(wrong)}")

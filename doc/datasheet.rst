@@ -648,7 +648,7 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.41 ns of the transistors (``make delay-sweep`` and ``make delay-model`` on commit 36711f9, extracted). At 10 mV overdrive the exit at fs_hot takes about 28 ns in that run, beyond the 20 ns that the specification asks at 50 mV.
+The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.41 ns of the transistors (``make delay-sweep`` and ``make delay-model`` on commit 36711f9, extracted). At 10 mV overdrive the exit at fs_hot takes about 28 ns in that run, beyond the 20 ns that the specification asks at 50 mV. A slow input near an edge therefore moves a flag late: in the two-sine segments of the function testbench (.ci/run on a clean clone of commit 73c8fc7, extracted) a flag stays high for up to 24 ns beyond the 20 ns allowance after the input has crossed back over the edge that the threshold testbench measured in the same run (ABOVE at ss_cold), while the function row, which judges against the threshold limits of 100 +/- 12 mV, counts no error. This was found by judging the same records against the measured edges with a script that is not kept.
 
 Input noise
 ~~~~~~~~~~~

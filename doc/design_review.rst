@@ -217,7 +217,7 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
    * - F12
      - serious
      - INBAND rose 22.9 to 38.0 ns after an entry, against the 20 ns that every flag has. No hold capacitor reaches 20 ns, and five levers tried on the schematic did not get far enough.
-     - INBAND's entry is judged by a row of its own, inband_entry, over every entry into the band outside a wake, and the function row gives INBAND 40 ns. Feedforward capacitors from each pair drain to the opposite ratio diode make the far side of a jump decide 2.6 to 4.6 ns sooner, so the hold capacitor is cut from 9 to 7.5 um square, and the first inverters are buffered. The entry still takes 20.8 to 34.1 ns, and the row stays open with three recorded attempts of new levers (document "INBAND entry time").
+     - INBAND's entry is judged by a row of its own, inband_entry, over every entry into the band outside a wake, and the function row gives INBAND 40 ns. Feedforward capacitors from each pair drain to the opposite ratio diode make the far side of a jump decide 2.6 to 4.6 ns sooner (probe testbench with wc_out as a schematic, note "Feedforward across the ratio mirrors"), so the hold capacitor is cut from 9 to 7.5 um square, and the first inverters are buffered. The entry still takes 20.8 to 34.1 ns (.ci/run on a clean clone of commit 73c8fc7, extracted), and the row stays open with three recorded attempts of new levers (document "INBAND entry time").
      - inband_entry at every corner
      - exists
    * - F13

@@ -174,3 +174,8 @@ Floor detectors behind a direction latch
 ----------------------------------------
 
 To let the near side pass on its first inverter and stop only a node that rises from its floor, each node got a floor detector (NMOS LVT of W = 4 um, L = 0.5 um against a copy of XMRP at W = 0.42 um, L = 16 um, with a trip of 0.33 to 0.46 V) and a NAND latch, set while the node sits at its floor and reset while it is above VTRIP. A node above the detector trip with its latch set held HD charged, and the feedforward capacitors of the note above were kept. With XCH of 7 um square INBAND rose 16.8, 14.2, 25.5, 24.4 and 24.3 ns after an entry to +/-50 mV at tt, ss_cold, ss_hot, fs_hot and ff_hot and stayed below 0.05 V after every jump to +/-113 mV. With 6 um square it rose in 19.9 to 20.9 ns at the hot corners but reached 1.6 to 2.0 V after those jumps. The detector gates slow UP and DN by 1.3 to 1.5 ns, which takes back most of the 3 ns by which the latch holds HD ahead of NB, so the 37 added devices gain less than 1 ns over the feedforward alone. The run was the probe testbench of the note "Floor detectors on UP and DN", working tree of commit a6b94b5. The latch was dropped.
+
+Side flag late in the wc_out testbench
+--------------------------------------
+
+With the side flags waiting for the buffered copy of INBAND, ABOVE rose 5.18 ns after UP in the wc_out block testbench at ss_cold, against the 5 ns that it allows a side flag, so the row out_function counted one error there (signoff run of signoff/wc_out.toml, working tree of commit 8b7b692 with the buffered first inverters). The side flag now follows seven gates from UP instead of two. The NOR4 stacks of ABOVE and BELOW were widened from 1.26 to 1.68 um, the inverter on INBAND from 0.42 to 0.84 um and the NMOS that drives INBANDD from 0.84 to 1.68 um, which brought the rise to 4.47 ns at ss_cold (signoff sim of the wc_out testbench at ss_cold and tt, same working tree with the change), and the configuration passed at the five corners.
