@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch delay-sweep delay-model window-cm extracted-compare model-records power-down noise plots
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch corner-yield delay-sweep delay-model window-cm extracted-compare model-records power-down noise plots
 .DELETE_ON_ERROR:
 
 # every configuration simulates the drawn blocks extracted from build/gds
@@ -112,6 +112,17 @@ mismatch: netlist layout
 	$(MISMATCH_TT) || status=1; \
 	signoff sim -j 3 runs/corners.toml threshold --corner $(SKEW_CORNER) --samples $(SKEW_SAMPLES) --out $(RUNS)/mismatch_skew || status=1; \
 	$(PYTHON) scripts/run_tables.py mismatch mismatch $(RUNS)/mismatch_tt $(RUNS)/mismatch_skew && exit $$status
+
+# the nominal thresholds at each corner spread by the largest sigma of the skewed mismatch runs; a
+# sample outside the limits is the result here, and a run that wrote no sample fails the table
+YIELD_SKEWS := sf_cold sf_hot fs_cold fs_hot
+YIELD_CORNERS := $(CORNERS) sf_cold sf_hot fs_cold
+corner-yield: netlist layout
+	-signoff sim -j 3 --samples 0 runs/corners.toml threshold --corner $(subst $(space),$(comma),$(YIELD_CORNERS)) --out $(RUNS)/yield_nominal
+	-for corner in $(YIELD_SKEWS); do \
+	  signoff sim -j 3 runs/corners.toml threshold --corner $$corner --samples $(SKEW_SAMPLES) --out $(RUNS)/yield_$$corner; \
+	done
+	$(PYTHON) scripts/run_tables.py corner-yield corner-yield $(RUNS)/yield_nominal $(YIELD_SKEWS:%=$(RUNS)/yield_%)
 
 # the delay rows hold at 50 mV only, so their verdicts at other overdrives are not the target's
 DELAY_SWEEP = signoff sim -j 2 --samples 0 signoff/window.toml delay --corner tt,fs_hot --at overdrive=0.01,0.02,0.05,0.1,0.2 --out $(RUNS)/delay_sweep

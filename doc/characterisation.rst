@@ -706,6 +706,15 @@ Both thresholds inside their limits: at least 99.6466 % of dies by the normal mo
 
 .. end of yield
 
+Yield per corner
+----------------
+
+The mismatch spread grows where a device runs with little headroom, so the sigma of the 200 samples at tt does not hold at every corner. The table below spreads the nominal thresholds of each corner by the largest sigma that 50 fixed-seed samples give at the skewed corners, taken as normal, with the edges added as in the section above.
+
+.. corner-yield: written by scripts/run_tables.py
+
+.. end of corner-yield
+
 Input noise
 -----------
 

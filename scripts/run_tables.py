@@ -3,7 +3,8 @@
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
 TABLE is crossings, mismatch, delay-sweep, delay-model, window-cm, noise, extracted (a schematic folder, then an extracted one),
-model-temperature (the model's run, then the model testbench's), model-cm, yield (a mismatch run) or power-down. TARGET is the make target
+model-temperature (the model's run, then the model testbench's), model-cm, yield (a mismatch run), corner-yield (a nominal
+threshold run, then skewed mismatch runs) or power-down. TARGET is the make target
 that ran the folders, which the document names beside the date and the tree.
 """
 
@@ -24,10 +25,10 @@ from cuadra_window import delay_model  # noqa: E402
 DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
              "delay-sweep": "doc/characterisation.rst", "delay-model": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst", "noise": "doc/characterisation.rst",
              "extracted": "doc/extracted.rst", "model-temperature": "doc/characterisation.rst",
-             "model-cm": "doc/characterisation.rst", "yield": "doc/characterisation.rst", "power-down": "doc/datasheet.rst"}
+             "model-cm": "doc/characterisation.rst", "yield": "doc/characterisation.rst", "corner-yield": "doc/characterisation.rst", "power-down": "doc/datasheet.rst"}
 CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
            "delay-sweep": "signoff/window.toml", "delay-model": "signoff/window.toml", "window-cm": "signoff/window.toml", "noise": "runs/records.toml", "extracted": "signoff/window.toml",
-           "model-temperature": "runs/records.toml", "model-cm": "runs/records.toml", "yield": "runs/corners.toml",
+           "model-temperature": "runs/records.toml", "model-cm": "runs/records.toml", "yield": "runs/corners.toml", "corner-yield": "runs/corners.toml",
            "power-down": "signoff/window.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
@@ -682,6 +683,67 @@ def window_yield(folders):
             *list_table(header, body)], [], []
 
 
+def skew_sigmas(folders):
+    """{corner: {edge: (sigma, samples)}} of the skewed mismatch runs, a folder holding one corner or several."""
+    found = {}
+    for folder in folders:
+        runs = sorted((Path(folder) / "spec" / "threshold").glob("*_sample_*"))
+        corners = sorted({run.name.rsplit("_sample_", 1)[0] for run in runs})
+        if not corners:
+            raise RunError(f"{folder} holds no sample of threshold")
+        for corner in corners:
+            if corner in found:
+                raise RunError(f"{corner} is sampled in more than one folder")
+            picked = sorted((run for run in runs if run.name.rsplit("_sample_", 1)[0] == corner),
+                            key=lambda path: int(path.name.rsplit("_", 1)[1]))
+            if len(picked) < 2:
+                raise RunError(f"{folder} holds fewer than two samples at {corner}")
+            found[corner] = {edge: (statistics.stdev(printed(run / "run.log", f"thr_{edge}_mv") for run in picked), len(picked))
+                             for edge in ("upper", "lower")}
+    return found
+
+
+def corner_yield(folders):
+    """The share of dies inside the threshold limits at each corner: the nominal thresholds of the first
+    folder, each spread by the largest sigma that the skewed mismatch runs of the other folders give."""
+    if len(folders) < 2:
+        raise RunError("corner-yield needs a nominal run and at least one skewed mismatch run")
+    rows = rows_of(CONFIGS["corner-yield"])
+    corners = corners_of(CONFIGS["corner-yield"])
+    sigmas = skew_sigmas(folders[1:])
+    largest = {edge: max(sigmas.items(), key=lambda item: item[1][edge][0]) for edge in ("upper", "lower")}
+
+    nominal = {}
+    for name, corner, parameters, value in values(folders[0]):
+        if name in ("thr_upper", "thr_lower") and not parameters:
+            nominal.setdefault(corner, {})[name] = value
+    order = [corner for corner in CORNER_ORDER if corner in nominal] + sorted(set(nominal) - set(CORNER_ORDER))
+    if not order:
+        raise RunError(f"{folders[0]} holds no nominal threshold")
+
+    spread_body = [[f"{corner} ({condition(corners[corner])})", str(figures['upper'][1]), cell(figures["upper"][0], 2),
+                    cell(figures["lower"][0], 2)] for corner, figures in sorted(sigmas.items())]
+    body = []
+    for corner in order:
+        missing = [name for name in ("thr_upper", "thr_lower") if name not in nominal[corner]]
+        if missing:
+            raise RunError(f"{folders[0]} has no {', '.join(missing)} at {corner}")
+        line, outside = [corner], 0.0
+        for edge in ("upper", "lower"):
+            row = rows[f"thr_{edge}"]
+            mean = nominal[corner][f"thr_{edge}"]
+            spread = statistics.NormalDist(mean, largest[edge][1][edge][0])
+            share = spread.cdf(row["min"]) + 1 - spread.cdf(row["max"])
+            outside += share
+            line += [cell(mean, 1), f"{share * 1e6:.1f}"]
+        body.append(line + [f"{100 * (1 - outside):.3f}"])
+    header = ["Corner", "Upper (mV)", "Outside upper (ppm)", "Lower (mV)", "Outside lower (ppm)", "Both inside, at least (%)"]
+    taken = (f"Sigma taken at every corner: {largest['upper'][1]['upper'][0]:.2f} mV on the upper edge ({largest['upper'][0]}) "
+             f"and {largest['lower'][1]['lower'][0]:.2f} mV on the lower ({largest['lower'][0]}), the largest of the skewed runs.")
+    return [*list_table(["Skewed corner", "Samples", "Upper sigma (mV)", "Lower sigma (mV)"], spread_body), "", taken, "",
+            *list_table(header, body)], [], []
+
+
 def power_down(folders):
     """Supply current in band and in power-down, with and without the bias current, at each corner."""
     found = {}
@@ -762,7 +824,7 @@ def noise(folders, drawn=None):
 
 
 TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "delay-model": delay_model_table, "window-cm": window_cm, "noise": noise, "extracted": extracted,
-          "model-temperature": model_temperature, "model-cm": model_cm, "yield": window_yield,
+          "model-temperature": model_temperature, "model-cm": model_cm, "yield": window_yield, "corner-yield": corner_yield,
           "power-down": power_down}
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
 

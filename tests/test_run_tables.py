@@ -593,6 +593,48 @@ class Yield(unittest.TestCase):
                 tables.window_yield([name])
 
 
+class CornerYield(unittest.TestCase):
+    def skew(self, folder, corner, uppers, lowers):
+        for index, (upper, lower) in enumerate(zip(uppers, lowers), start=1):
+            write_log(folder, "threshold", f"{corner}_sample_{index}", {"thr_upper_mv": upper, "thr_lower_mv": lower})
+
+    def test_largest_sigma_spreads_every_corner(self):
+        # 4.216 mV puts both limits 2.846 sigma from 100 mV: 4427 ppm outside the upper edge
+        with tempfile.TemporaryDirectory() as nominal, tempfile.TemporaryDirectory() as narrow, tempfile.TemporaryDirectory() as wide:
+            write_values(nominal, [("thr_upper", "tt", "100.0"), ("thr_lower", "tt", "-100.0"),
+                                   ("thr_upper", "sf_cold", "112.0"), ("thr_lower", "sf_cold", "-100.0"),
+                                   ("thr_upper", "tt vcm=1.3", "150.0")])
+            self.skew(narrow, "fs_cold", [99.0, 101.0] * 5, [-94.0, -106.0] * 5)
+            self.skew(wide, "sf_cold", [96.0, 104.0] * 5, [-99.0, -101.0] * 5)
+            lines = tables.corner_yield([nominal, wide, narrow])[0]
+            text = "\n".join(lines)
+            self.assertIn("4.22 mV on the upper edge (sf_cold) and 6.32 mV on the lower (fs_cold)", text)
+            tt = lines.index("   * - tt")
+            self.assertEqual(lines[tt + 2], "     - 4426.5")
+            cold = lines.index("   * - sf_cold")
+            self.assertEqual(lines[cold + 2], "     - 500000.0")
+            self.assertNotIn("150.0", text)
+
+    def test_corner_sampled_twice_fails(self):
+        with tempfile.TemporaryDirectory() as nominal, tempfile.TemporaryDirectory() as first, tempfile.TemporaryDirectory() as second:
+            write_values(nominal, [("thr_upper", "tt", "100.0"), ("thr_lower", "tt", "-100.0")])
+            self.skew(first, "sf_cold", [99.0, 101.0], [-99.0, -101.0])
+            self.skew(second, "sf_cold", [99.0, 101.0], [-99.0, -101.0])
+            with self.assertRaisesRegex(tables.RunError, "more than one folder"):
+                tables.corner_yield([nominal, first, second])
+
+    def test_missing_edge_or_samples_fail(self):
+        with tempfile.TemporaryDirectory() as nominal, tempfile.TemporaryDirectory() as skewed, tempfile.TemporaryDirectory() as empty:
+            write_values(nominal, [("thr_upper", "tt", "100.0")])
+            self.skew(skewed, "sf_cold", [99.0, 101.0], [-99.0, -101.0])
+            with self.assertRaisesRegex(tables.RunError, "no thr_lower at tt"):
+                tables.corner_yield([nominal, skewed])
+            with self.assertRaisesRegex(tables.RunError, "no sample"):
+                tables.corner_yield([nominal, empty])
+            with self.assertRaisesRegex(tables.RunError, "needs a nominal run"):
+                tables.corner_yield([nominal])
+
+
 class PowerDown(unittest.TestCase):
     def test_currents_by_corner_and_bias(self):
         with tempfile.TemporaryDirectory() as name:
