@@ -12,7 +12,7 @@ set devices {
     xma2 pfet_01v8     1.68 0.15 A2     READYB A1  VDD
     xma8 nfet_01v8     0.42 0.15 ABOVE  INBANDD VSS VSS
     xma6 nfet_01v8     0.42 0.15 ABOVE  PD     VSS VSS
-    xma5 nfet_01v8_lvt 1.26 0.15 ABOVE  READYB VSS VSS
+    xma5 nfet_01v8_lvt 3.36 0.15 ABOVE  READYB VSS VSS
     xma4 nfet_01v8     0.42 0.15 ABOVE  UPBS   VSS VSS
     xma7 pfet_01v8     1.68 0.15 ABOVE  INBANDD A3  VDD
     xma3 pfet_01v8     1.68 0.15 A3     UPBS   A2  VDD
@@ -42,7 +42,7 @@ set devices {
     xmb4 nfet_01v8     0.42 0.15 BELOW  DNBS   VSS VSS
     xmb3 pfet_01v8     1.68 0.15 B3     DNBS   B2  VDD
     xmb7 pfet_01v8     1.68 0.15 BELOW  INBANDD B3  VDD
-    xmb5 nfet_01v8_lvt 1.26 0.15 BELOW  READYB VSS VSS
+    xmb5 nfet_01v8_lvt 3.36 0.15 BELOW  READYB VSS VSS
     xmb6 nfet_01v8     0.42 0.15 BELOW  PD     VSS VSS
     xmb8 nfet_01v8     0.42 0.15 BELOW  INBANDD VSS VSS
     xmb2 pfet_01v8     1.68 0.15 B2     READYB B1  VDD
@@ -65,7 +65,7 @@ set devices {
     xmh3 pfet_01v8     1    0.15 HD     NBB    VDD VDD
     xmi2 pfet_01v8     1.26 0.25 INBAND HD     IA  VDD
     xmi4 nfet_01v8     0.42 0.15 INBAND HD     VSS VSS
-    xmi5 nfet_01v8_lvt 0.84 0.15 INBAND READYB VSS VSS
+    xmi5 nfet_01v8_lvt 4    0.15 INBAND READYB VSS VSS
     xmj2 nfet_01v8     0.42 0.15 INBANDB INBAND VSS VSS
     xmj1 pfet_01v8     0.84 0.15 INBANDB INBAND VDD VDD
     xmj3 pfet_01v8     1.26 0.15 INBANDD INBANDB VDD VDD

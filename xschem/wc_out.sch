@@ -173,12 +173,12 @@ C {lab_pin.sym} -20.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=UPBS}
 C {lab_pin.sym} 20.0 1130.0 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 1100.0 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {minimum} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1100 0 0 {name=MA5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1100 0 0 {name=MA5 W=3.36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440.0 1070.0 0 0 {name=l105 sig_type=std_logic lab=ABOVE}
 C {lab_pin.sym} 400.0 1100.0 0 0 {name=l106 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 440.0 1130.0 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 1100.0 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {lvt holds above low while the supply ramps} 460 1140 0 0 0.2 0.2 {}
+T {lvt holds above low while the supply ramps, wide enough to outpull the stack leakage and the coupling from vdd near 0.4 V} 460 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MA6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 1070.0 0 0 {name=l109 sig_type=std_logic lab=ABOVE}
 C {lab_pin.sym} 820.0 1100.0 0 0 {name=l110 sig_type=std_logic lab=PD}
@@ -221,12 +221,12 @@ C {lab_pin.sym} 1240.0 1320.0 0 0 {name=l134 sig_type=std_logic lab=DNBS}
 C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {minimum} 1300 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1320 0 0 {name=MB5 W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1320 0 0 {name=MB5 W=3.36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=BELOW}
 C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {lvt holds below low while the supply ramps} 1720 1360 0 0 0.2 0.2 {}
+T {lvt holds below low while the supply ramps, as xma5} 1720 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MB6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 1510.0 0 0 {name=l141 sig_type=std_logic lab=BELOW}
 C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=PD}
@@ -375,12 +375,12 @@ C {lab_pin.sym} 1660.0 2420.0 0 0 {name=l236 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1700.0 2450.0 0 0 {name=l237 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 2420.0 0 0 {name=l238 sig_type=std_logic lab=VSS}
 T {minimum} 1720 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MI5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MI5 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 2610.0 0 0 {name=l239 sig_type=std_logic lab=INBAND}
 C {lab_pin.sym} -20.0 2640.0 0 0 {name=l240 sig_type=std_logic lab=READYB}
 C {lab_pin.sym} 20.0 2670.0 0 0 {name=l241 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 2640.0 0 0 {name=l242 sig_type=std_logic lab=VSS}
-T {lvt holds inband low while the supply ramps, nb is high then so no pmos in series is needed} 40 2680 0 0 0.2 0.2 {}
+T {lvt holds inband low while the supply ramps, nb is high then so no pmos in series is needed, wider than xma5 for the coupling from vdd} 40 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=MJ1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 2670.0 0 0 {name=l243 sig_type=std_logic lab=INBANDB}
 C {lab_pin.sym} 400.0 2640.0 0 0 {name=l244 sig_type=std_logic lab=INBAND}
