@@ -304,12 +304,61 @@ def bias_losses(times, supply, pd, outputs, ibias):
     """
     present = [abs(current) - IBIAS_PRESENT for current in ibias]
     edges = crossings(times, present, 0.0)
-    losses = [instant for instant in edges if value_at(times, present, instant + COINCIDENT) < 0
-              and value_at(times, pd, instant) < value_at(times, supply, instant) / 2]
     found = []
-    for loss in losses:
+    for loss in loss_instants(times, supply, pd, ibias):
         end = next((instant for instant in edges if instant > loss), times[-1])
         found.append(last_wrong(times, supply, outputs, [False] * len(outputs), loss, end) - loss)
+    return found
+
+
+def loss_instants(times, supply, pd, ibias):
+    present = [abs(current) - IBIAS_PRESENT for current in ibias]
+    return [instant for instant in crossings(times, present, 0.0)
+            if value_at(times, present, instant + COINCIDENT) < 0
+            and value_at(times, pd, instant) < value_at(times, supply, instant) / 2]
+
+
+# every kind of bias loss the function sequence must contain
+FUNCTION_LOSSES = ("side flag", "near the upper edge", "near the lower edge")
+
+
+@dataclass
+class Loss:
+    instant: float
+    vid: float
+    read: tuple
+    length: float
+
+    @property
+    def kind(self):
+        """A side flag high at the loss, or INBAND high with the input beyond its definite region."""
+        high = dict(zip(OUTPUTS, self.read))
+        if high["above"] or high["below"]:
+            return "side flag"
+        if high["inband"] and self.vid >= DEFINITE["inband"][1]:
+            return "near the upper edge"
+        if high["inband"] and self.vid <= DEFINITE["inband"][0]:
+            return "near the lower edge"
+        return "in band" if high["inband"] else "no flag"
+
+    def describe(self):
+        return (f"bias loss at {self.instant * 1e6:.4f} us, vid {self.vid * 1e3:+.1f} mV, {self.kind}: "
+                f"flags low after {self.length * 1e9:.2f} ns")
+
+
+def function_losses(table):
+    """Every loss of IBIAS with PD low in the function bench, which must contain every kind."""
+    times, supply, pd = table.scale, table.column("v(vdd)"), table.column("v(pd)")
+    outputs = [table.column(f"v({name})") for name in OUTPUTS]
+    ibias, vid = table.column("i(vibias)"), table.column("v(vid)")
+    instants = loss_instants(times, supply, pd, ibias)
+    lengths = bias_losses(times, supply, pd, outputs, ibias)
+    found = [Loss(instant, value_at(times, vid, instant),
+                  tuple(value_at(times, output, instant) > value_at(times, supply, instant) / 2 for output in outputs),
+                  length) for instant, length in zip(instants, lengths)]
+    missing = [kind for kind in FUNCTION_LOSSES if kind not in {loss.kind for loss in found}]
+    if missing:
+        raise MeasureError(f"{table.source}: no loss of IBIAS with {', '.join(missing)}, so the sequence does not test it")
     return found
 
 
@@ -413,3 +462,25 @@ def false_flags(table):
                           [table.column(f"v({name}_{tag})") for name in OUTPUTS])
         found += [(tag, wrong) for wrong in judgement.wrong_high()]
     return found
+
+
+# the ramp counts as over once the supply is within 1 % of its final value
+RAMP_END = 0.99
+
+
+def ramp_peak(table):
+    """The highest flag level, as a fraction of the present supply, while the supply ramps above the judged level.
+
+    The window runs from the supply's first crossing of the judged level to
+    its first sample within 1 % of its final value, so READY and the flags
+    that it enables come after it.
+    """
+    times, supply = table.scale, table.column("v(vdd)")
+    start = next((index for index, rail in enumerate(supply) if rail >= JUDGED_SUPPLY), None)
+    if start is None:
+        raise MeasureError(f"{table.source}: the supply never reaches {JUDGED_SUPPLY} V")
+    end = next(index for index in range(start, len(times)) if supply[index] >= RAMP_END * supply[-1])
+    if end == start:
+        raise MeasureError(f"{table.source}: the record holds no ramp above {JUDGED_SUPPLY} V")
+    levels = [table.column(f"v({name}_{tag})") for tag in STARTUP_CASES for name in OUTPUTS]
+    return max(level[index] / supply[index] for level in levels for index in range(start, end))

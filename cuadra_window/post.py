@@ -17,10 +17,7 @@ SHOWN_ERRORS = 10
 def function(folder):
     table = read_table(folder / "function.txt")
     judgement = flags.function_errors(table)
-    losses = flags.bias_losses(table.scale, table.column("v(vdd)"), table.column("v(pd)"),
-                               [table.column(f"v({name})") for name in flags.OUTPUTS], table.column("i(vibias)"))
-    if not losses:
-        raise MeasureError(f"{table.source}: IBIAS is never lost with PD low")
+    losses = flags.function_losses(table)
     wrong = judgement.wrong
     for case, time in judgement.cases.items():
         print(f"checked_{case.replace(' ', '_')}_us = {time * 1e6:.6g}")
@@ -28,11 +25,13 @@ def function(folder):
         print(f"wake at {instant * 1e6:.4f} us, {kind}")
     for interval in wrong[:SHOWN_ERRORS]:
         print(interval.describe())
+    for loss in losses:
+        print(loss.describe())
     if judgement.entries:
         print(f"inband_entry_ns = {max(judgement.entries) * 1e9:.6g}")
     else:
         print("INBAND never rose after an entry into the band")
-    print(f"bias_loss_ns = {max(losses) * 1e9:.6g}")
+    print(f"bias_loss_ns = {max(loss.length for loss in losses) * 1e9:.6g}")
     print(f"wrong_ns = {sum(interval.length for interval in wrong) * 1e9:.6g}")
     print(f"flag_errors = {len(wrong)}")
 
@@ -52,6 +51,15 @@ def startup(folder):
     print(f"false_flags = {len(false)}")
 
 
+def ramp(folder):
+    table = read_table(folder / "ramp.txt")
+    false = flags.false_flags(table)
+    for tag, wrong in false[:SHOWN_ERRORS]:
+        print(f"{tag}: {wrong.describe()}")
+    print(f"peak_pct = {flags.ramp_peak(table) * 100:.6g}")
+    print(f"false_flags = {len(false)}")
+
+
 def loop_figures(folder):
     ac = read_table(folder / "loop_ac.txt")
     margin, unity = loop.phase_margin(ac.scale, ac.column("lg"), ac.column("lg.imag"))
@@ -62,7 +70,7 @@ def loop_figures(folder):
     print(f"settle_us = {max(settled) * 1e6:.6g}")
 
 
-BENCHES = {"function": function, "startup": startup, "loop": loop_figures}
+BENCHES = {"function": function, "startup": startup, "ramp": ramp, "loop": loop_figures}
 
 
 def main(arguments):

@@ -288,32 +288,43 @@ class Rule(unittest.TestCase):
         self.assertEqual(judgement.wakes[0][1], "supply ramp above")
 
 
-def full_sequence(skip=None, runt=()):
-    """Every case of the function bench with right flags, less the wake named in skip.
+def full_sequence(skip=None, runt=(), near_edges=True, falls=(12 * NS, 17 * NS)):
+    """Every case of the function bench with right flags, less the wake or loss named in skip.
 
     runt adds (start, end) of an INBAND pulse after 7.51 us and before 8.11 us.
+    With near_edges, IBIAS is lost again at +86 mV at 8.8 us and at -86 mV at
+    10.2 us, and INBAND falls the times in falls after each loss.
     """
-    difference = vid(0.15, (0.8 * US, -0.15), (1.8 * US, 0.15), (2.5 * US, 0.115), (3.5 * US, -0.115),
-                     (4.2 * US, 0.0), (7.5 * US, 0.15), (7.8 * US, -0.15), (8.1 * US, 0.0))
+    changes = [(0.8 * US, -0.15), (1.8 * US, 0.15), (2.5 * US, 0.115), (3.5 * US, -0.115),
+               (4.2 * US, 0.0), (7.5 * US, 0.15), (7.8 * US, -0.15), (8.1 * US, 0.0)]
     pd = logic(1, (0.5 * US, 0), (1 * US, 1), (1.5 * US, 0))
+    losses = [(2.2 * US, 3 * US), (3.2 * US, 4 * US)]
+    inband = [(4.22 * US, 1), (7.51 * US, 0), *zip(runt, (1, 0)), (8.11 * US, 1)]
+    end = 8.5 * US
+    if near_edges:
+        lower = -0.05 if skip == "near the lower edge" else -0.086
+        changes += [(8.6 * US, 0.086), (9.2 * US, lower)]
+        losses += [(8.8 * US, 9.4 * US), (10.2 * US, 11 * US)]
+        inband += [(8.8 * US + falls[0], 0), (9.9 * US, 1), (10.2 * US + falls[1], 0)]
+        end = 10.8 * US
     bias = [(0.0, 10e-6)]
-    for off, on in ((2.2 * US, 3 * US), (3.2 * US, 4 * US)):
+    for off, on in losses:
         bias += [(off, 10e-6), (off + 0.1 * NS, 0.0), (on, 0.0), (on + 0.1 * NS, 10e-6)]
     if skip == "PD release below":
         pd = logic(1, (0.5 * US, 0))
     if skip == "bias return below":
         bias = bias[:5]
-    outputs = {"above": logic(0, (0.52 * US, 1), (0.81 * US, 0), (1.82 * US, 1), (2.2 * US, 0),
+    outputs = {"above": logic(0, (0.52 * US, 1), (0.81 * US, 0), (1.82 * US, 1), (2.21 * US, 0),
                               (7.51 * US, 1), (7.81 * US, 0)),
                "below": logic(0, (0.81 * US, 1), (1 * US, 0), (1.52 * US, 1), (1.81 * US, 0),
                               (7.812 * US, 1), (8.11 * US, 0)),
-               "inband": logic(0, (4.22 * US, 1), (7.51 * US, 0), *zip(runt, (1, 0)), (8.11 * US, 1))}
-    return record(8.5 * US, difference, pd=pd, ibias=Pwl(*bias), **outputs)
+               "inband": logic(0, *inband)}
+    return record(end, vid(0.15, *changes), pd=pd, ibias=Pwl(*bias), **outputs)
 
 
 class Function(unittest.TestCase):
     def test_full_sequence_is_right(self):
-        judgement = flags.function_errors(full_sequence())
+        judgement = flags.function_errors(full_sequence(near_edges=False))
         self.assertEqual(judgement.wrong, [])
         kinds = [kind for _, kind in judgement.wakes]
         self.assertEqual(kinds, ["PD release above", "PD release below", "bias return above", "bias return below"])
@@ -341,6 +352,36 @@ class Function(unittest.TestCase):
         del table.columns["v(inband)"]
         with self.assertRaises(MeasureError):
             flags.function_errors(table)
+
+
+class FunctionLosses(unittest.TestCase):
+    def test_every_loss_is_described(self):
+        found = flags.function_losses(full_sequence())
+        self.assertEqual([loss.kind for loss in found],
+                         ["side flag", "no flag", "near the upper edge", "near the lower edge"])
+        self.assertAlmostEqual(found[2].vid, 0.086, delta=1e-6)
+        self.assertAlmostEqual(found[2].length / NS, 12, delta=0.01)
+        self.assertAlmostEqual(found[3].length / NS, 17, delta=0.01)
+
+    def test_longest_fall_in_either_order(self):
+        for falls in ((12 * NS, 17 * NS), (17 * NS, 12 * NS)):
+            with self.subTest(falls=falls):
+                found = flags.function_losses(full_sequence(falls=falls))
+                self.assertAlmostEqual(max(loss.length for loss in found) / NS, 17, delta=0.01)
+
+    def test_missing_loss_near_an_edge_fails(self):
+        for skip, near_edges, kind in ((None, False, "near the upper edge"),
+                                       ("near the lower edge", True, "near the lower edge")):
+            with self.subTest(kind=kind, near_edges=near_edges):
+                with self.assertRaises(MeasureError) as caught:
+                    flags.function_losses(full_sequence(skip=skip, near_edges=near_edges))
+                self.assertIn(kind, str(caught.exception))
+
+    def test_missing_vid_column_fails(self):
+        table = full_sequence()
+        del table.columns["v(vid)"]
+        with self.assertRaises(MeasureError):
+            flags.function_losses(table)
 
 
 class BiasLoss(unittest.TestCase):
@@ -467,6 +508,51 @@ class Startup(unittest.TestCase):
         both = ["ABOVE and INBAND both high", "ABOVE high outside its region"]
         self.assertEqual(found, [("p75", both, 10), ("p75", both, 200),
                                  ("p118", ["INBAND high outside its region"], 150)])
+
+
+def ramp_table(bumps, supply=RAMP):
+    """The ramp bench: every flag low until its expected one rises at 1.5 us.
+
+    Each bump (tag, output, start, end, fraction) holds that output at the
+    fraction of the supply from start to end.
+    """
+    table = startup_table({}, end=2.5 * US, supply=supply, pd=Pwl((0.0, 0.0)), pulse=(9 * US, 9 * US),
+                          default=((1.5 * US, 0.0),), wrong_low=True)
+    rails = table.columns["v(vdd)"]
+    for tag, name, start, end, fraction in bumps:
+        column = f"v({name}_{tag})"
+        table.columns[column] = [fraction * rail if start <= time < end else level
+                                 for time, rail, level in zip(table.scale, rails, table.columns[column])]
+    return table
+
+
+class RampPeak(unittest.TestCase):
+    def test_bump_during_the_ramp(self):
+        table = ramp_table([("p75", "below", 0.3 * US, 0.35 * US, 0.3)])
+        self.assertAlmostEqual(flags.ramp_peak(table), 0.3, delta=1e-6)
+        self.assertEqual(flags.false_flags(table), [])
+
+    def test_highest_bump_in_either_order(self):
+        for first, second in ((0.3, 0.2), (0.2, 0.3)):
+            with self.subTest(first=first):
+                table = ramp_table([("p75", "below", 0.3 * US, 0.35 * US, first),
+                                    ("n118", "inband", 0.6 * US, 0.7 * US, second)])
+                self.assertAlmostEqual(flags.ramp_peak(table), 0.3, delta=1e-6)
+
+    def test_below_the_judged_level_and_after_the_ramp_are_left_out(self):
+        # the supply passes 0.4 V at 0.222 us and is within 1 % of its final value from 0.99 us
+        table = ramp_table([("p118", "inband", 0.1 * US, 0.2 * US, 0.6), ("n75", "above", 1.1 * US, 1.2 * US, 0.45)])
+        self.assertLess(flags.ramp_peak(table), 0.001)
+
+    def test_missing_column_fails(self):
+        table = ramp_table([])
+        del table.columns["v(inband_n75)"]
+        with self.assertRaises(MeasureError):
+            flags.ramp_peak(table)
+
+    def test_supply_below_the_judged_level_fails(self):
+        with self.assertRaises(MeasureError):
+            flags.ramp_peak(ramp_table([], supply=Pwl((0.0, 0.0), (1 * US, 0.3))))
 
 
 if __name__ == "__main__":

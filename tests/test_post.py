@@ -78,11 +78,13 @@ class Post(unittest.TestCase):
         self.assertAlmostEqual(float(figures["wrong_ns"]), 0.5, delta=0.02)
         # the input reaches 75 mV at 8.1005 us and INBAND rises at 8.11005 us
         self.assertAlmostEqual(float(figures["inband_entry_ns"]), 9.55, delta=0.01)
-        # ABOVE falls as IBIAS leaves at 2.2 us, and all three are low at the second loss
-        self.assertAlmostEqual(float(figures["bias_loss_ns"]), 0.0, delta=0.01)
+        # ABOVE falls 10 ns after IBIAS leaves at 2.2 us, all three are low at the second loss, and INBAND
+        # falls 12 ns and 17 ns after the losses near the edges
+        self.assertAlmostEqual(float(figures["bias_loss_ns"]), 17.0, delta=0.01)
+        self.assertIn("bias loss at 10.2000 us, vid -86.0 mV, near the lower edge: flags low after 17.00 ns", output)
         self.assertIn("wrong from 7.8005 us for 0.50 ns, vid +15.0 mV, ABOVE:1 BELOW:0 INBAND:1", output)
         self.assertIn("INBAND high outside its region", output)
-        self.assertEqual(output.count("wake at"), 4)
+        self.assertEqual(output.count("wake at"), 5)
 
     def test_function_sequence_without_a_case_fails(self):
         write_table(self.folder / "function.txt", test_flags.full_sequence(skip="bias return below"))
@@ -107,6 +109,17 @@ class Post(unittest.TestCase):
         self.assertAlmostEqual(float(figures["cold_wake_us"]), 2.2, delta=1e-3)
         self.assertEqual(figures["false_flags"], "1")
         self.assertIn("ramp, p118: wrong from 0.2995 us for 150.00 ns", output)
+
+    def test_ramp_figures(self):
+        table = test_flags.ramp_table([("p75", "below", 0.3 * US, 0.35 * US, 0.3),
+                                       ("n118", "inband", 0.5 * US, 0.51 * US, 1.0)])
+        write_table(self.folder / "ramp.txt", table)
+        status, output = self.run_post("ramp")
+        self.assertEqual(status, 0, status)
+        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        self.assertAlmostEqual(float(figures["peak_pct"]), 100.0, delta=1e-3)
+        self.assertEqual(figures["false_flags"], "1")
+        self.assertIn("n118: wrong from 0.4995 us for 10.00 ns", output)
 
     def test_startup_without_the_long_pd_record_fails(self):
         write_table(self.folder / "startup.txt", test_flags.startup_table({}))
