@@ -2,12 +2,14 @@
 .include ../spice/wc_top.spice
 .param vcm=1.1
 
-* supply and bias; IBIAS is removed from 11.1 us to 13.6 us and from 14.1 us to 16.6 us
+* supply and bias; IBIAS is removed from 11.1 us to 13.6 us, from 14.1 us to 16.6 us,
+* from 31.5 us to 32.1 us and from 34 us to the end
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 Vibias bench ibsrc 0
 Ibias ibsrc ibias dc 10u pwl(0 10u 11.1u 10u 11.101u 0 13.6u 0 13.601u 10u
-+ 14.1u 10u 14.101u 0 16.6u 0 16.601u 10u)
++ 14.1u 10u 14.101u 0 16.6u 0 16.601u 10u 31.5u 10u 31.501u 0 32.1u 0 32.101u 10u
++ 34u 10u 34.001u 0)
 
 * the run starts in power-down from the operating point, the state of a long PD, and
 * is released at 0.5 us; a short PD follows from 7.6 us to 8.1 us
@@ -22,6 +24,8 @@ Vpd pd 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 7.6u 0 7.601u {vdd} 8.1u {vdd}
 * from 26.1 us, jumps from a settled +/-150 mV to just inside the far limit (-/+106 mV), where
 * INBAND may read high but never with a side flag, and to just beyond it (-/+113 mV), where
 * INBAND has no justification; then entries from +/-150 mV to +/-50 mV and across the band
+* +86 mV from 31.2 us and -86 mV from 31.8 us, so IBIAS is lost with the input 10 mV inside
+* the lowest threshold of the corners, where a side flag has no justification
 Vid dif 0 dc 0.15 pwl(0 0.15 3.5u 0.15 3.501u 0 3.8u 0 3.801u 0.06 4.1u 0.06
 + 4.101u 0.14 4.4u 0.14 4.401u 0.06 4.7u 0.06 4.701u 0 5u 0 5.001u -0.06
 + 5.3u -0.06 5.301u -0.14 5.6u -0.14 5.601u -0.06 5.9u -0.06 5.901u 0
@@ -35,7 +39,8 @@ Vid dif 0 dc 0.15 pwl(0 0.15 3.5u 0.15 3.501u 0 3.8u 0 3.801u 0.06 4.1u 0.06
 + 27.9u -0.113 27.901u -0.15 28.2u -0.15 28.201u 0.113 28.5u 0.113 28.501u 0.15
 + 28.8u 0.15 28.801u 0.05 29.1u 0.05 29.101u -0.15 29.4u -0.15 29.401u -0.05
 + 29.7u -0.05 29.701u 0.15 30u 0.15 30.001u -0.05 30.3u -0.05 30.301u -0.15
-+ 30.6u -0.15 30.601u 0.05 30.9u 0.05 30.901u 0)
++ 30.6u -0.15 30.601u 0.05 30.9u 0.05 30.901u 0 31.2u 0 31.201u 0.086 31.8u 0.086
++ 31.801u -0.086)
 Vcm cm 0 {vcm}
 Ep sp0 cm dif 0 0.5
 En sn0 cm dif 0 -0.5
@@ -83,7 +88,7 @@ Evid vid 0 inp inn 1
 set wr_singlescale
 set wr_vecnames
 save v(vid) v(vdd) v(pd) i(Vibias) v(above) v(below) v(inband)
-tran 0.2n 31.2u 0 0.2n
+tran 0.2n 34.6u 0 0.2n
 wrdata function.txt v(vid) v(vdd) v(pd) i(Vibias) v(above) v(below) v(inband)
 .endc
 .end
