@@ -179,3 +179,13 @@ Side flag late in the wc_out testbench
 --------------------------------------
 
 With the side flags waiting for the buffered copy of INBAND, ABOVE rose 5.18 ns after UP in the wc_out block testbench at ss_cold, against the 5 ns that it allows a side flag, so the row out_function counted one error there (signoff run of signoff/wc_out.toml, working tree of commit 8b7b692 with the buffered first inverters). The side flag now follows seven gates from UP instead of two. The NOR4 stacks of ABOVE and BELOW were widened from 1.26 to 1.68 um, the inverter on INBAND from 0.42 to 0.84 um and the NMOS that drives INBANDD from 0.84 to 1.68 um, which brought the rise to 4.47 ns at ss_cold (signoff sim of the wc_out testbench at ss_cold and tt, same working tree with the change), and the configuration passed at the five corners.
+
+Flags near half the supply early in the ramp
+--------------------------------------------
+
+At fs_hot with mismatch the start-up testbench gave a wrong flag in 6 of its 30 fixed-seed samples on commit fd7d300 (three blocks extracted): BELOW high at +75 or +118 mV for 4.8 to 10.6 ns and INBAND high at -118 mV for 0.47 ns, all 0.247 us into the ramp, where the supply passes the judged level of 0.4 V. The ramp testbench on the same design puts the highest flag at 43.1 to 50.0 % of the supply there over the same 30 samples, although READYB is then within 3 mV of VDD. In a DC sweep of wc_out alone at fs_hot and 0.2 V, the LVT pull-down on READYB carries 1.04 nA against 1.08 nA of subthreshold leakage through the NOR4 PMOS stack, and the layout couples each output by 4 to 7 fF to VDD or to INBANDD, which the 1 us ramp charges with a few nanoamperes. The outputs therefore start to fall only near 0.3 V and are still falling when the supply passes 0.4 V. A first cut widened XMA5 and XMB5 from 1.26 to 2.52 um and XMI5 from 0.84 to 1.68 um. It brought the schematic to 1.6 % at nominal mismatch, but the extracted block still reached 24.2 to 33.5 % over the 30 samples, because of the coupling. With 5 um on the side flags ABOVE rose 4.69 ns after UP in the wc_out testbench at ss_cold, against 4.53 ns before and a 5 ns limit. XMA5 and XMB5 are now 3.36 um and XMI5 4 um. Over the 30 samples at fs_hot the highest flag reaches 8.4 to 15.0 % of the supply and no flag is wrong (ramp testbench with the three blocks extracted, commit 834b913), the side flag rises 4.65 ns after UP at ss_cold, and wc_out passes its own configuration at the five corners.
+
+Faster sensing of a lost IBIAS
+------------------------------
+
+Two cuts to bring READY down sooner after IBIAS is lost were run in a probe testbench (input held at +/-92 mV, IBIAS removed 2 us after PD release, the sources, loads and integration of the function testbench) on the working tree of commit fd7d300 with the pull-downs on READYB widened to 5 um on the side flags and 4 um on INBAND. READY fell 17.5 ns after the loss at ss_cold and 20.1 ns at ss_hot. Doubling both sides of the loss detector (XMQS of W = 4 um, XMQP of L = 4 um) keeps its trip over the IBIAS range of 7 to 13 uA, but READY fell after 18.1 and 20.5 ns, because the larger gate slows the IBIAS node, whose decay sets the time. A stronger NMOS on IS in the NOR4 (XMGN4 of W = 1.68 um), which lowers the gate's trip, gave 18.6 and 20.9 ns, because its gate slows IS more. Both were dropped. In the same probe neither UP nor DN rose after a loss at +/-92 or +/-95 mV at any locked corner. The side near its trip point falls from 0.31 to 0.51 V toward its floor as the tail current decays, so the outputs stay at INBAND, which is right for such an input, until READY drops all three 9.1 to 20.9 ns after the loss. The rise of UP through 0.6 V 14.0 ns after a loss at +95 mV (document "Design review", fault F16) was not seen on this design. The function testbench now also loses IBIAS at +86 and -86 mV, where a side flag has no justification. It counts no flag error at the five locked corners, and all three outputs are low 8.6 to 20.4 ns after every loss (bias_loss_ns, signoff sim of the function testbench with the three blocks extracted, commit 96ed1df).
