@@ -1,4 +1,4 @@
-"""Flag checks of the function and start-up testbenches.
+"""Flag checks of the function, start-up and ramp testbenches.
 
 Every output (ABOVE, BELOW, INBAND) is read as high above half of the
 present supply, v(vdd)/2, so a flag is judged the same way while the
@@ -331,7 +331,7 @@ class Loss:
 
     @property
     def kind(self):
-        """A side flag high at the loss, or INBAND high with the input beyond its definite region."""
+        """What the loss meets: a side flag high, or INBAND high with the input near an edge, beyond 75 mV."""
         high = dict(zip(OUTPUTS, self.read))
         if high["above"] or high["below"]:
             return "side flag"

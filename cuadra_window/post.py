@@ -1,4 +1,4 @@
-"""Figures that the function, start-up and loop testbenches leave to Python.
+"""Figures that the function, start-up, ramp and loop testbenches leave to Python.
 
 Run as python3 -m cuadra_window.post BENCH after the deck, with the run
 folder in SIGNOFF_DIR. Figures are printed as name = number.
