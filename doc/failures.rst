@@ -185,6 +185,8 @@ Flags near half the supply early in the ramp
 
 At fs_hot with mismatch the start-up testbench gave a wrong flag in 6 of its 30 fixed-seed samples on commit fd7d300 (three blocks extracted): BELOW high at +75 or +118 mV for 4.8 to 10.6 ns and INBAND high at -118 mV for 0.47 ns, all 0.247 us into the ramp, where the supply passes the judged level of 0.4 V. The ramp testbench on the same design puts the highest flag at 43.1 to 50.0 % of the supply there over the same 30 samples, although READYB is then within 3 mV of VDD. In a DC sweep of wc_out alone at fs_hot and 0.2 V, the LVT pull-down on READYB carries 1.04 nA against 1.08 nA of subthreshold leakage through the NOR4 PMOS stack, and the layout couples each output by 4 to 7 fF to VDD or to INBANDD, which the 1 us ramp charges with a few nanoamperes. The outputs therefore start to fall only near 0.3 V and are still falling when the supply passes 0.4 V. A first cut widened XMA5 and XMB5 from 1.26 to 2.52 um and XMI5 from 0.84 to 1.68 um. It brought the schematic to 1.6 % at nominal mismatch, but the extracted block still reached 24.2 to 33.5 % over the 30 samples, because of the coupling. With 5 um on the side flags ABOVE rose 4.69 ns after UP in the wc_out testbench at ss_cold, against 4.53 ns before and a 5 ns limit. XMA5 and XMB5 are now 3.36 um and XMI5 4 um. Over the 30 samples at fs_hot the highest flag reaches 8.4 to 15.0 % of the supply and no flag is wrong (ramp testbench with the three blocks extracted, commit 834b913), the side flag rises 4.65 ns after UP at ss_cold, and wc_out passes its own configuration at the five corners.
 
+The other corners were run the same way. At ss_hot the highest flag reaches 10.5 to 29.4 % of the supply over 30 samples, with no flag wrong, so its spread is wider than at fs_hot and one sample lies above a quarter of the supply. At ss_cold and tt the outputs instead follow a capacitive division of the ramp until the gates turn on, up to 41.6 to 42.8 % of the supply with a spread under 0.5 %, so mismatch does not bring them to a false flag there. More margin at those corners needs less coupling from VDD and IA to INBAND in the layout, or more capacitance from INBAND to VSS at some cost in exit delay.
+
 Faster sensing of a lost IBIAS
 ------------------------------
 
