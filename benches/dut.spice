@@ -1,9 +1,10 @@
 * the IP at the input common mode vcm, with its supply, bias, window voltage and flop loads
 
 * supply and bias
+.param ibias_ua=10
 Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
-Ibias bench ibias 10u
+Ibias bench ibias {ibias_ua*1u}
 Vpd pd 0 0
 
 * window voltage through 1 kohm, at vcm unless moved by window_offset

@@ -1,6 +1,7 @@
 * cuadra-window startup: supply ramp, four inputs, a short power-down pulse, then a wake from a long power-down
 .include ../spice/wc_top.spice
 .param vcm=1.1
+.param ibias_ua=10
 
 * cold = 0: supply ramps from zero in 1 us, PD pulses at 3.5 us, half a microsecond after the start-up limit
 * cold = 1: full supply and PD high from the operating point, PD released at 0.5 us
@@ -21,7 +22,7 @@ Rinp_p75 sp_p75 inp_p75 1k
 Rinn_p75 sn_p75 inn_p75 1k
 Rwp_p75 wsp winp_p75 1k
 Rwn_p75 wsn winn_p75 1k
-Ibias_p75 bench ibias_p75 10u
+Ibias_p75 bench ibias_p75 {ibias_ua*1u}
 xdut_p75 vdd 0 inp_p75 inn_p75 winp_p75 winn_p75 ibias_p75 pd above_p75 below_p75 inband_p75 wc_top
 Xla_p75 0 above_p75 0 0 vdd vdd qa_p75 sky130_fd_sc_hd__dfxtp_1
 Xlb_p75 0 below_p75 0 0 vdd vdd qb_p75 sky130_fd_sc_hd__dfxtp_1
@@ -35,7 +36,7 @@ Rinp_n75 sp_n75 inp_n75 1k
 Rinn_n75 sn_n75 inn_n75 1k
 Rwp_n75 wsp winp_n75 1k
 Rwn_n75 wsn winn_n75 1k
-Ibias_n75 bench ibias_n75 10u
+Ibias_n75 bench ibias_n75 {ibias_ua*1u}
 xdut_n75 vdd 0 inp_n75 inn_n75 winp_n75 winn_n75 ibias_n75 pd above_n75 below_n75 inband_n75 wc_top
 Xla_n75 0 above_n75 0 0 vdd vdd qa_n75 sky130_fd_sc_hd__dfxtp_1
 Xlb_n75 0 below_n75 0 0 vdd vdd qb_n75 sky130_fd_sc_hd__dfxtp_1
@@ -49,7 +50,7 @@ Rinp_p118 sp_p118 inp_p118 1k
 Rinn_p118 sn_p118 inn_p118 1k
 Rwp_p118 wsp winp_p118 1k
 Rwn_p118 wsn winn_p118 1k
-Ibias_p118 bench ibias_p118 10u
+Ibias_p118 bench ibias_p118 {ibias_ua*1u}
 xdut_p118 vdd 0 inp_p118 inn_p118 winp_p118 winn_p118 ibias_p118 pd above_p118 below_p118 inband_p118 wc_top
 Xla_p118 0 above_p118 0 0 vdd vdd qa_p118 sky130_fd_sc_hd__dfxtp_1
 Xlb_p118 0 below_p118 0 0 vdd vdd qb_p118 sky130_fd_sc_hd__dfxtp_1
@@ -63,7 +64,7 @@ Rinp_n118 sp_n118 inp_n118 1k
 Rinn_n118 sn_n118 inn_n118 1k
 Rwp_n118 wsp winp_n118 1k
 Rwn_n118 wsn winn_n118 1k
-Ibias_n118 bench ibias_n118 10u
+Ibias_n118 bench ibias_n118 {ibias_ua*1u}
 xdut_n118 vdd 0 inp_n118 inn_n118 winp_n118 winn_n118 ibias_n118 pd above_n118 below_n118 inband_n118 wc_top
 Xla_n118 0 above_n118 0 0 vdd vdd qa_n118 sky130_fd_sc_hd__dfxtp_1
 Xlb_n118 0 below_n118 0 0 vdd vdd qb_n118 sky130_fd_sc_hd__dfxtp_1

@@ -74,233 +74,239 @@ C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700.0 220.0 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {i0 unit 3 of 3} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPBZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 470.0 0 0 {name=l41 sig_type=std_logic lab=PB}
-C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=PDB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MI04 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20.0 470.0 0 0 {name=l41 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20.0 410.0 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {pb to vdd in power-down} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MVTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 410.0 0 0 {name=l45 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 440.0 470.0 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440.0 440.0 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {vtg to vss in power-down} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 440 0 0 {name=MRL W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 470.0 0 0 {name=l49 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 820.0 440.0 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 410.0 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860.0 440.0 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {leakage-level pull-up, holds rs high without ibias} 880 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 440 0 0 {name=MRU W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {i0 half unit} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 440 0 0 {name=MPBZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 470.0 0 0 {name=l45 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 440.0 410.0 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 440.0 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {pb to vdd in power-down} 460 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MVTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 410.0 0 0 {name=l49 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 820.0 440.0 0 0 {name=l50 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 860.0 470.0 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 440.0 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {vtg to vss in power-down} 880 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=MRL W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 470.0 0 0 {name=l53 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 410.0 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {half a pb unit, bias-good threshold near 2.5 uA} 1300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MRS1 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 410.0 0 0 {name=l57 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 1700.0 470.0 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {tail unit 1 of 2, copies the master current} 1720 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MRS2 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {leakage-level pull-up, holds rs high without ibias} 1300 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 440 0 0 {name=MRU W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700.0 470.0 0 0 {name=l57 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1700.0 410.0 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {half a pb unit, bias-good threshold near 2.5 uA} 1720 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MRS1 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 630.0 0 0 {name=l61 sig_type=std_logic lab=RS}
 C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 20.0 690.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {tail unit 2 of 2} 40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MSE W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=SE}
-C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=PDB}
+T {tail unit 1 of 2, copies the master current} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MRS2 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {no sense current in power-down} 460 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MSS W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=SA}
-C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 860.0 690.0 0 0 {name=l71 sig_type=std_logic lab=SE}
+T {tail unit 2 of 2} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MSE W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 860.0 690.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860.0 660.0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {ibias copy near 1.2 uA} 880 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 660 0 0 {name=MSD W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280.0 690.0 0 0 {name=l73 sig_type=std_logic lab=SA}
-C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=SA}
-C {lab_pin.sym} 1280.0 630.0 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280.0 660.0 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {sa sits one lvt pmos gate drop below vdd} 1300 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MSN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 630.0 0 0 {name=l77 sig_type=std_logic lab=SB}
+T {no sense current in power-down} 880 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MSS W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 630.0 0 0 {name=l73 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1280.0 690.0 0 0 {name=l75 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1280.0 660.0 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {ibias copy near 1.2 uA} 1300 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 660 0 0 {name=MSD W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700.0 690.0 0 0 {name=l77 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 1660.0 660.0 0 0 {name=l78 sig_type=std_logic lab=SA}
-C {lab_pin.sym} 1700.0 690.0 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 660.0 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {pulls sb low once vdd exceeds abs(vtp) + vtn} 1720 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MSP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20.0 910.0 0 0 {name=l81 sig_type=std_logic lab=SB}
-C {lab_pin.sym} -20.0 880.0 0 0 {name=l82 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20.0 850.0 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {weak pb copy near 0.15 uA} 40 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=MQH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 910.0 0 0 {name=l85 sig_type=std_logic lab=QH}
-C {lab_pin.sym} 400.0 880.0 0 0 {name=l86 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1700.0 630.0 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 660.0 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {sa sits one lvt pmos gate drop below vdd} 1720 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MSN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 850.0 0 0 {name=l81 sig_type=std_logic lab=SB}
+C {lab_pin.sym} -20.0 880.0 0 0 {name=l82 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 20.0 910.0 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {pulls sb low once vdd exceeds abs(vtp) + vtn} 40 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 880 0 0 {name=MSP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440.0 910.0 0 0 {name=l85 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 400.0 880.0 0 0 {name=l86 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 440.0 850.0 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 880.0 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {no sense current in power-down} 460 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MQP W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 910.0 0 0 {name=l89 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 820.0 880.0 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 850.0 0 0 {name=l91 sig_type=std_logic lab=QH}
+T {weak pb copy near 0.15 uA} 460 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MQH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 910.0 0 0 {name=l89 sig_type=std_logic lab=QH}
+C {lab_pin.sym} 820.0 880.0 0 0 {name=l90 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 860.0 850.0 0 0 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 880.0 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {fixed weak pull-up, 0.8 to 2.4 uA} 880 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MQS W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 850.0 0 0 {name=l93 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 1240.0 880.0 0 0 {name=l94 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1280.0 910.0 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 880.0 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {half of xmib, sees ibias leave within nanoseconds} 1300 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 880 0 0 {name=MGP1 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 910.0 0 0 {name=l97 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 1660.0 880.0 0 0 {name=l98 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1700.0 850.0 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700.0 880.0 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {nor4 stack, four in series} 1720 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MGP2 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1130.0 0 0 {name=l101 sig_type=std_logic lab=GB}
-C {lab_pin.sym} -20.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 20.0 1070.0 0 0 {name=l103 sig_type=std_logic lab=GA}
+T {no sense current in power-down} 880 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 880 0 0 {name=MQP W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 910.0 0 0 {name=l93 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 1240.0 880.0 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 850.0 0 0 {name=l95 sig_type=std_logic lab=QH}
+C {lab_pin.sym} 1280.0 880.0 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {fixed weak pull-up, 0.8 to 2.4 uA} 1300 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MQS W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 850.0 0 0 {name=l97 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 1660.0 880.0 0 0 {name=l98 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1700.0 910.0 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 880.0 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {half of xmib, sees ibias leave within nanoseconds} 1720 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MGP1 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1130.0 0 0 {name=l101 sig_type=std_logic lab=GA}
+C {lab_pin.sym} -20.0 1100.0 0 0 {name=l102 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20.0 1070.0 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 1100.0 0 0 {name=l104 sig_type=std_logic lab=VDD}
 T {nor4 stack, four in series} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=MGP3 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1130.0 0 0 {name=l105 sig_type=std_logic lab=GC}
-C {lab_pin.sym} 400.0 1100.0 0 0 {name=l106 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 440.0 1070.0 0 0 {name=l107 sig_type=std_logic lab=GB}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=MGP2 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1130.0 0 0 {name=l105 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 400.0 1100.0 0 0 {name=l106 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 440.0 1070.0 0 0 {name=l107 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 440.0 1100.0 0 0 {name=l108 sig_type=std_logic lab=VDD}
 T {nor4 stack, four in series} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=MGP4 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1130.0 0 0 {name=l109 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 820.0 1100.0 0 0 {name=l110 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 860.0 1070.0 0 0 {name=l111 sig_type=std_logic lab=GC}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=MGP3 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1130.0 0 0 {name=l109 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 820.0 1100.0 0 0 {name=l110 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 860.0 1070.0 0 0 {name=l111 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 860.0 1100.0 0 0 {name=l112 sig_type=std_logic lab=VDD}
 T {nor4 stack, four in series} 880 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1070.0 0 0 {name=l113 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 1240.0 1100.0 0 0 {name=l114 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1280.0 1130.0 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 1100.0 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {minimum} 1300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1100 0 0 {name=MGP4 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1130.0 0 0 {name=l113 sig_type=std_logic lab=OK}
+C {lab_pin.sym} 1240.0 1100.0 0 0 {name=l114 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 1280.0 1070.0 0 0 {name=l115 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 1280.0 1100.0 0 0 {name=l116 sig_type=std_logic lab=VDD}
+T {nor4 stack, four in series} 1300 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MGN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 1070.0 0 0 {name=l117 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 1660.0 1100.0 0 0 {name=l118 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1660.0 1100.0 0 0 {name=l118 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1700.0 1130.0 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1100.0 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {minimum} 1720 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MGN3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MGN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 1290.0 0 0 {name=l121 sig_type=std_logic lab=OK}
-C {lab_pin.sym} -20.0 1320.0 0 0 {name=l122 sig_type=std_logic lab=SB}
+C {lab_pin.sym} -20.0 1320.0 0 0 {name=l122 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 20.0 1350.0 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 1320.0 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {minimum} 40 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MGN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MGN3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 1290.0 0 0 {name=l125 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 400.0 1320.0 0 0 {name=l126 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 400.0 1320.0 0 0 {name=l126 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 440.0 1350.0 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 1320.0 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {minimum} 460 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MKP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1350.0 0 0 {name=l129 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 820.0 1320.0 0 0 {name=l130 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 860.0 1290.0 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860.0 1320.0 0 0 {name=l132 sig_type=std_logic lab=VDD}
-T {reset while not ok} 880 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MKN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1290.0 0 0 {name=l133 sig_type=std_logic lab=RST}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MGN4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1290.0 0 0 {name=l129 sig_type=std_logic lab=OK}
+C {lab_pin.sym} 820.0 1320.0 0 0 {name=l130 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 860.0 1350.0 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1320.0 0 0 {name=l132 sig_type=std_logic lab=VSS}
+T {minimum} 880 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1320 0 0 {name=MKP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l133 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1240.0 1320.0 0 0 {name=l134 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 1280.0 1350.0 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {minimum} 1300 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MXZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1280.0 1290.0 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 1320.0 0 0 {name=l136 sig_type=std_logic lab=VDD}
+T {reset while not ok} 1300 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MKN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1290.0 0 0 {name=l137 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=OK}
 C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {holds x on the narrow-window side in reset} 1720 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1540 0 0 {name=MTI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20.0 1570.0 0 0 {name=l141 sig_type=std_logic lab=CT}
-C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20.0 1510.0 0 0 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VDD}
-T {timer current, a pb copy near 0.3 uA} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1510.0 0 0 {name=l145 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 440.0 1570.0 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440.0 1540.0 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {empties the timer in reset} 460 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1540 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840.0 1510.0 0 0 {name=l149 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 840.0 1570.0 0 0 {name=l150 sig_type=std_logic lab=VSS}
-T {timer, sets the wait for the loop to settle} 880 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1540 0 0 {name=MTP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l151 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=VDD}
-T {lvt holds ctb at vdd while the supply ramps} 1300 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MTN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l155 sig_type=std_logic lab=CTB}
+T {minimum} 1720 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MXZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1510.0 0 0 {name=l141 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20.0 1570.0 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {holds x on the narrow-window side in reset} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1540 0 0 {name=MTI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440.0 1570.0 0 0 {name=l145 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 440.0 1510.0 0 0 {name=l147 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440.0 1540.0 0 0 {name=l148 sig_type=std_logic lab=VDD}
+T {timer current, a pb copy near 0.3 uA} 460 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1510.0 0 0 {name=l149 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 860.0 1570.0 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {empties the timer in reset} 880 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1540 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1260.0 1570.0 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {timer, sets the wait for the loop to settle} 1300 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1540 0 0 {name=MTP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700.0 1570.0 0 0 {name=l155 sig_type=std_logic lab=CTB}
 C {lab_pin.sym} 1660.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1700.0 1570.0 0 0 {name=l157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l158 sig_type=std_logic lab=VSS}
-T {weak, leaks less than xmtp at low supply} 1720 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MRP1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1790.0 0 0 {name=l159 sig_type=std_logic lab=RA}
-C {lab_pin.sym} -20.0 1760.0 0 0 {name=l160 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20.0 1730.0 0 0 {name=l161 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VDD}
-T {nor2 stack, longer l cuts hot leakage} 40 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MRP2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1790.0 0 0 {name=l163 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 400.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l158 sig_type=std_logic lab=VDD}
+T {lvt holds ctb at vdd while the supply ramps} 1720 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MTN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1730.0 0 0 {name=l159 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} -20.0 1760.0 0 0 {name=l160 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 20.0 1790.0 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {weak, leaks less than xmtp at low supply} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MRP1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1790.0 0 0 {name=l163 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 400.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VDD}
-T {nor2 stack} 460 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1760 0 0 {name=MRN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860.0 1730.0 0 0 {name=l167 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 820.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 860.0 1790.0 0 0 {name=l169 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {drops ready without waiting for the timer, lvt for low supply} 880 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MRN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nor2 stack, longer l cuts hot leakage} 460 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MRP2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 820.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 860.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=VDD}
+T {nor2 stack} 880 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1760 0 0 {name=MRN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l171 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {minimum} 1300 1800 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1760 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1680 1730 0 0 {name=l175 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1680 1790 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {wire load estimate} 1720 1800 0 0 0.2 0.2 {}
-C {capa.sym} 0 1980 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 0 1950 0 0 {name=l177 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 0 2010 0 0 {name=l178 sig_type=std_logic lab=VSS}
+T {drops ready without waiting for the timer, lvt for low supply} 1300 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MRN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1730.0 0 0 {name=l175 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1660.0 1760.0 0 0 {name=l176 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1700.0 1790.0 0 0 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 1760.0 0 0 {name=l178 sig_type=std_logic lab=VSS}
+T {minimum} 1720 1800 0 0 0.2 0.2 {}
+C {capa.sym} 0 1980 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 0 1950 0 0 {name=l179 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 0 2010 0 0 {name=l180 sig_type=std_logic lab=VDD}
 T {wire load estimate} 40 2020 0 0 0.2 0.2 {}
-C {capa.sym} 420 1980 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 420 1950 0 0 {name=l179 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 420 2010 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {capa.sym} 420 1980 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 420 1950 0 0 {name=l181 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 420 2010 0 0 {name=l182 sig_type=std_logic lab=VSS}
 T {wire load estimate} 460 2020 0 0 0.2 0.2 {}
-C {capa.sym} 840 1980 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 840 1950 0 0 {name=l181 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 840 2010 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 1980 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 840 1950 0 0 {name=l183 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 840 2010 0 0 {name=l184 sig_type=std_logic lab=VSS}
 T {wire load estimate} 880 2020 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1980 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1260 1950 0 0 {name=l183 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1260 2010 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {capa.sym} 1260 1980 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1260 1950 0 0 {name=l185 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1260 2010 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1300 2020 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1980 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1680 1950 0 0 {name=l185 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1680 2010 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {capa.sym} 1680 1980 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1680 1950 0 0 {name=l187 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1680 2010 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1720 2020 0 0 0.2 0.2 {}
-C {capa.sym} 0 2200 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 0 2170 0 0 {name=l187 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 0 2230 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2200 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 0 2170 0 0 {name=l189 sig_type=std_logic lab=X}
+C {lab_pin.sym} 0 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
 T {wire load estimate} 40 2240 0 0 0.2 0.2 {}
+C {capa.sym} 420 2200 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 420 2170 0 0 {name=l191 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 2240 0 0 0.2 0.2 {}
