@@ -1,4 +1,4 @@
-"""Figures that the function, start-up and loop testbenches leave to Python.
+"""Figures that the function, start-up, loop and steering testbenches leave to Python.
 
 Run as python3 -m cuadra_window.post BENCH after the deck, with the run
 folder in SIGNOFF_DIR. Figures are printed as name = number.
@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import flags, loop
+from . import flags, loop, steering
 from .waves import MeasureError, read_table
 
 SHOWN_ERRORS = 10
@@ -62,7 +62,17 @@ def loop_figures(folder):
     print(f"settle_us = {max(settled) * 1e6:.6g}")
 
 
-BENCHES = {"function": function, "startup": startup, "loop": loop_figures}
+def steering_figures(folder):
+    table = read_table(folder / "steering.txt")
+    share, worst = steering.worst_share(table.column("xpx"), table.column("xpv"))
+    print(f"xpx_ua = {table.column('xpx')[worst] * 1e6:.6g}")
+    print(f"xpv_ua = {table.column('xpv')[worst] * 1e6:.6g}")
+    print(f"master_ua = {table.column('master')[worst] * 1e6:.6g}")
+    print(f"x_offset_mv = {table.column('x_offset')[worst] * 1e3:.6g}")
+    print(f"ea_share_pct = {share * 100:.6g}")
+
+
+BENCHES = {"function": function, "startup": startup, "loop": loop_figures, "steering": steering_figures}
 
 
 def main(arguments):

@@ -61,7 +61,7 @@ Ports
      - window voltage, 100 mV, with its common mode at INN's
    * - IBIAS
      - input
-     - 10 uA pushed into the IP by a bias current source
+     - 10 uA nominal, 7 to 13 uA, pushed into the IP by a bias current source
    * - PD
      - input
      - power-down, active high
