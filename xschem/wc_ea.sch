@@ -16,7 +16,7 @@ C {lab_pin.sym} 20.0 30.0 0 0 {name=l1 sig_type=std_logic lab=ES}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20.0 -30.0 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 0.0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {pb unit 1 of 2, i0 +/- 10 ua spans the loop-set master current} 40 40 0 0 0.2 0.2 {}
+T {pb unit 1 of 3, 5 ua at 10 ua of ibias} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=PT2 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440.0 30.0 0 0 {name=l5 sig_type=std_logic lab=ES}
 C {lab_pin.sym} 400.0 0.0 0 0 {name=l6 sig_type=std_logic lab=PB}
