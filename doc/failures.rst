@@ -179,3 +179,48 @@ Side flag late in the wc_out testbench
 --------------------------------------
 
 With the side flags waiting for the buffered copy of INBAND, ABOVE rose 5.18 ns after UP in the wc_out block testbench at ss_cold, against the 5 ns that it allows a side flag, so the row out_function counted one error there (signoff run of signoff/wc_out.toml, working tree of commit 8b7b692 with the buffered first inverters). The side flag now follows seven gates from UP instead of two. The NOR4 stacks of ABOVE and BELOW were widened from 1.26 to 1.68 um, the inverter on INBAND from 0.42 to 0.84 um and the NMOS that drives INBANDD from 0.84 to 1.68 um, which brought the rise to 4.47 ns at ss_cold (signoff sim of the wc_out testbench at ss_cold and tt, same working tree with the change), and the configuration passed at the five corners.
+
+Error amplifier at the end of its range
+---------------------------------------
+
+The loop can set the master current anywhere between I0 - I_EA and I0 + I_EA, and both follow IBIAS, while the current that the replica pair needs does not. The steering testbench, run at the locked corners at 7, 10 and 13 uA of IBIAS on the working tree of commit fd7d300 with IBIAS made a parameter (signoff sim, the three drawn blocks extracted), puts that need at 7.4 to 7.5 uA at ss_hot, fs_hot and ff_hot, 12.3 uA at tt and 19.1 uA at ss_cold, each within 0.4 uA over the bias range. With I0 of three PB units and an amplifier tail of two, the hot corners were 91 to 94 % steered at 10 uA with X 167 to 206 mV below VTRIP. At 13 uA the floor of 7.7 to 7.8 uA lay above the hot need and the pair was 98 to 99.5 % steered, and at 7 uA the ss_cold loop sat at its ceiling of 16.8 uA with XPX off and X 671 mV above VTRIP.
+
+A cut that keeps the one-unit floor and widens both, with I0 of four units over a tail of three, misses. At 13 uA its hot corners are 98.4 to 99.6 % steered with the master at its floor of 8.0 to 8.1 uA, the thresholds at ff_hot read +104.4 and -104.2 mV, and at 10 uA the hot corners are 94.6 to 96.6 % steered (same runs on the working tree of commit 1c407b0 with XMI04 at a full unit).
+
+The range must reach below 7.4 uA at 13 uA and above 19.1 uA at 7 uA, which asks for a floor under about 5.7 uA and a ceiling over about 27 uA at 10 uA. I0 is now three and a half PB units over a tail of three, 2.5 to 32.5 uA at 10 uA. The start-up floor is half a unit, so XMRU was cut to a quarter unit to keep the bias-good threshold at half the floor, as before. Every locked corner regulates at both ends of the range (working tree of commit 1c407b0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master current (uA)
+     - Steering at 7, 10, 13 uA (%)
+     - Thresholds at 7 uA (mV)
+     - Thresholds at 13 uA (mV)
+   * - tt
+     - 12.3
+     - 58.1, 73.7, 82.1
+     - +99.0, -98.8
+     - +99.4, -99.2
+   * - ss_cold
+     - 19.1
+     - 84.4, 54.8, 61.2
+     - +98.6, -95.8
+     - +99.4, -96.4
+   * - ss_hot
+     - 7.5
+     - 79.1, 88.3, 93.1
+     - +99.6, -99.2
+     - +100.4, -100.0
+   * - fs_hot
+     - 7.4
+     - 80.2, 88.5, 93.0
+     - +100.2, -100.0
+     - +101.0, -100.8
+   * - ff_hot
+     - 7.4
+     - 82.4, 90.3, 94.5
+     - +101.0, -100.8
+     - +101.6, -101.4
+
+The supply current at tt rose from 253 uA (CI run of commit fd7d300) to 259.7 uA, and to 280.2 uA in the worst of 30 samples. The least phase margin is 56.5 degrees at tt and 53.6 degrees at ss_cold with 13 uA (a copy of the loop testbench with IBIAS as a parameter, not kept), and the least amplifier headroom 55.3 mV at fs_hot. Start-up at 7 uA takes 1.98 to 2.54 us, slowest at ss_cold. The hot corners still run 88 to 90 % steered at 10 uA, because the middle of a range that must reach the ss_cold need at 7 uA cannot come down to the hot need. Balance at every corner would need a range that does not follow IBIAS.
