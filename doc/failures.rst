@@ -224,3 +224,8 @@ The range must reach below 7.4 uA at 13 uA and above 19.1 uA at 7 uA, which asks
      - +101.6, -101.4
 
 The supply current at tt rose from 253 uA (CI run of commit fd7d300) to 259.7 uA, and to 280.2 uA in the worst of 30 samples. The least phase margin is 56.5 degrees at tt and 53.6 degrees at ss_cold with 13 uA (a copy of the loop testbench with IBIAS as a parameter, not kept), and the least amplifier headroom 55.3 mV at fs_hot. Start-up at 7 uA takes 1.98 to 2.54 us, slowest at ss_cold. The hot corners still run 88 to 90 % steered at 10 uA, because the middle of a range that must reach the ss_cold need at 7 uA cannot come down to the hot need. Balance at every corner would need a range that does not follow IBIAS.
+
+Start-up flag in one mismatch sample
+------------------------------------
+
+With the sizes of the note above, the start-up testbench under 30 fixed-seed samples at tt shows BELOW high in sample 18 of the -75 mV instance, for 85 ns at 1.76 us after the supply ramp and for 45 ns at 5.18 us after the short PD pulse, because READY rose before the loop had brought the window out from its floor (signoff sim of the start-up testbench with 30 samples, working tree of commit 1c407b0). No row holds the false flags under mismatch. A probe testbench of one instance woken from PD, not kept, measured the time from VTG settling within 3 mV of its final value to READY rising. It read 82 to 441 ns over 30 samples with these sizes and -40 to 391 ns with the previous ones (working tree of commit fd7d300), so the race between the timer and the loop was there before, and the larger amplifier tail, which slews VTG faster, did not make it worse. It is left open: the timer must outlast the settling of the loop from its floor in every sample.
