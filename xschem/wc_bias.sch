@@ -61,25 +61,25 @@ C {lab_pin.sym} 860.0 250.0 0 0 {name=l29 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 220.0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {i0 unit 1 of 3.5, half a unit over the 3 of the amplifier tail sets the start-up floor} 880 260 0 0 0.2 0.2 {}
+T {i0 unit 1 of 4, one unit over the amplifier tail sets the start-up floor} 880 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 220 0 0 {name=MI02 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l33 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1280.0 190.0 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {i0 unit 2 of 3.5} 1300 260 0 0 0.2 0.2 {}
+T {i0 unit 2 of 4} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 220 0 0 {name=MI03 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 250.0 0 0 {name=l37 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700.0 220.0 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {i0 unit 3 of 3.5} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MI04 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {i0 unit 3 of 4} 1720 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MI04 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 470.0 0 0 {name=l41 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20.0 410.0 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {i0 half unit, keeps i0 - tail below the hot master current at 13 ua of ibias} 40 480 0 0 0.2 0.2 {}
+T {i0 unit 4 of 4, lifts i0 + tail over the ss_cold master current at 7 ua of ibias} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 440 0 0 {name=MPBZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 470.0 0 0 {name=l45 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=PDB}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 410.0 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {leakage-level pull-up, holds rs high without ibias} 1300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 440 0 0 {name=MRU W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 440 0 0 {name=MRU W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 470.0 0 0 {name=l57 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700.0 410.0 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {a quarter pb unit, bias-good threshold near 1.25 ua, half the start-up floor} 1720 480 0 0 0.2 0.2 {}
+T {half a pb unit, bias-good threshold near 2.5 uA} 1720 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MRS1 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 630.0 0 0 {name=l61 sig_type=std_logic lab=RS}
 C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=VTG}
