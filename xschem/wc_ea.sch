@@ -41,13 +41,13 @@ C {lab_pin.sym} 1660.0 0.0 0 0 {name=l18 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 1700.0 -30.0 0 0 {name=l19 sig_type=std_logic lab=ES}
 C {lab_pin.sym} 1700.0 0.0 0 0 {name=l20 sig_type=std_logic lab=ES}
 T {input on vtrip} 1720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=NM W=32 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=NM W=64 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 190.0 0 0 {name=l21 sig_type=std_logic lab=EM}
 C {lab_pin.sym} -20.0 220.0 0 0 {name=l22 sig_type=std_logic lab=EM}
 C {lab_pin.sym} 20.0 250.0 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 220.0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {mirror diode, wide for a low em and headroom of xpx} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=NO W=32 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=NO W=64 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 190.0 0 0 {name=l25 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 400.0 220.0 0 0 {name=l26 sig_type=std_logic lab=EM}
 C {lab_pin.sym} 440.0 250.0 0 0 {name=l27 sig_type=std_logic lab=VSS}
