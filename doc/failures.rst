@@ -185,47 +185,47 @@ Error amplifier at the end of its range
 
 The loop can set the master current anywhere between I0 - I_EA and I0 + I_EA, and both follow IBIAS, while the current that the replica pair needs does not. The steering testbench, run at the locked corners at 7, 10 and 13 uA of IBIAS on the working tree of commit fd7d300 with IBIAS made a parameter (signoff sim, the three drawn blocks extracted), puts that need at 7.4 to 7.5 uA at ss_hot, fs_hot and ff_hot, 12.3 uA at tt and 19.1 uA at ss_cold, each within 0.4 uA over the bias range. With I0 of three PB units and an amplifier tail of two, the hot corners were 91 to 94 % steered at 10 uA with X 167 to 206 mV below VTRIP. At 13 uA the floor of 7.7 to 7.8 uA lay above the hot need and the pair was 98 to 99.5 % steered, and at 7 uA the ss_cold loop sat at its ceiling of 16.8 uA with XPX off and X 671 mV above VTRIP.
 
-A cut that keeps the one-unit floor and widens both, with I0 of four units over a tail of three, misses. At 13 uA its hot corners are 98.4 to 99.6 % steered with the master at its floor of 8.0 to 8.1 uA, the thresholds at ff_hot read +104.4 and -104.2 mV, and at 10 uA the hot corners are 94.6 to 96.6 % steered (same runs on the working tree of commit 1c407b0 with XMI04 at a full unit).
+Covering both ends asks for a floor under about 5.7 uA and a ceiling over about 27 uA at 10 uA. A half-unit floor, with I0 of three and a half units over a tail of three (2.5 to 32.5 uA at 10 uA) and XMRU cut to a quarter unit to keep the bias-good threshold at half the floor, put every locked corner in regulation at both ends of the range. The hot corners were 88 to 90 % steered at 10 uA and 93 to 94.5 % at 13 uA, and the thresholds stayed within +98.6 to +101.6 mV and -95.8 to -101.4 mV (working tree of commit 1c407b0). It missed the function row at ss_hot and fs_hot. After IBIAS returns at 16.6 us, READY rose while the loop was still rising from its floor, and BELOW stayed high 1.4 and 10.9 ns too long at -73 mV. A probe testbench of one instance with IBIAS lost and restored at -73 mV, not kept, read VTG 25.4 mV short of its final value when READY rose at fs_hot, against 9.5 mV with the previous sizes. Floors of 0.625 and 0.75 unit gave 19.4 and 15.7 mV, and with 0.75 unit the function testbench still counted one error at fs_hot (2.2 ns). A wake starts the loop from its floor with X at VSS, so the floor must stay close to the hot need for the loop to settle within the READY timer.
 
-The range must reach below 7.4 uA at 13 uA and above 19.1 uA at 7 uA, which asks for a floor under about 5.7 uA and a ceiling over about 27 uA at 10 uA. I0 is now three and a half PB units over a tail of three, 2.5 to 32.5 uA at 10 uA. The start-up floor is half a unit, so XMRU was cut to a quarter unit to keep the bias-good threshold at half the floor, as before. Every locked corner regulates at both ends of the range (working tree of commit 1c407b0):
+The floor therefore stays one unit, and I0 is four units over a tail of three (5 to 35 uA at 10 uA). ss_cold now regulates at 7 uA, but at 13 uA the hot corners sit at the floor, and at 10 uA they are 94 to 97 % steered, so the row ea_steering is missed. With the deeper steering X sits 240 mV below VTRIP at fs_hot, and the amplifier headroom fell to -13.0 mV (row ea_headroom). The NMOS mirror XNM and XNO was widened from W = 32 um to 64 um, which lowers EM and brings the headroom back to 36.3 mV. Regulation at both ends of the range needs a longer READY timer or a wake that does not start the loop from its floor. The figures below come from signoff sim on the working tree of commit aa82896, except the thresholds at tt, ss_cold and ss_hot, which were run on commit 81028c1 before the mirror was widened:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Master current (uA)
-     - Steering at 7, 10, 13 uA (%)
+     - Steering at 10 uA (%)
      - Thresholds at 7 uA (mV)
      - Thresholds at 13 uA (mV)
    * - tt
      - 12.3
-     - 58.1, 73.7, 82.1
+     - 80.7
      - +99.0, -98.8
-     - +99.4, -99.2
+     - +99.6, -99.4
    * - ss_cold
      - 19.1
-     - 84.4, 54.8, 61.2
-     - +98.6, -95.8
-     - +99.4, -96.4
+     - 53.2
+     - +98.8, -96.0
+     - +99.6, -96.6
    * - ss_hot
-     - 7.5
-     - 79.1, 88.3, 93.1
-     - +99.6, -99.2
-     - +100.4, -100.0
+     - 7.6
+     - 94.4
+     - +99.8, -99.4
+     - +102.8, -102.4
    * - fs_hot
-     - 7.4
-     - 80.2, 88.5, 93.0
-     - +100.2, -100.0
-     - +101.0, -100.8
+     - 7.5
+     - 94.8
+     - +100.4, -100.2
+     - +102.8, -102.4
    * - ff_hot
-     - 7.4
-     - 82.4, 90.3, 94.5
-     - +101.0, -100.8
-     - +101.6, -101.4
+     - 7.5
+     - 96.4
+     - +101.2, -101.0
+     - +104.0, -103.8
 
-The supply current at tt rose from 253 uA (CI run of commit fd7d300) to 259.7 uA, and to 280.2 uA in the worst of 30 samples. The least phase margin is 56.5 degrees at tt and 53.6 degrees at ss_cold with 13 uA (a copy of the loop testbench with IBIAS as a parameter, not kept), and the least amplifier headroom 55.3 mV at fs_hot. Start-up at 7 uA takes 1.98 to 2.54 us, slowest at ss_cold. The hot corners still run 88 to 90 % steered at 10 uA, because the middle of a range that must reach the ss_cold need at 7 uA cannot come down to the hot need. Balance at every corner would need a range that does not follow IBIAS.
+At 13 uA the hot corners were 98.4 to 99.6 % steered before the mirror was widened. The least phase margin is 59.1 degrees at ss_cold, the least amplifier headroom 36.3 mV at fs_hot, and start-up at 7 uA takes 1.97 to 2.54 us, slowest at ss_cold. The function testbench counts no error at ss_hot and fs_hot, and none at tt, ss_cold and ff_hot on commit 81028c1. The supply current at tt rose from 253 uA (CI run of commit fd7d300) to 264.2 uA, and to 284.5 uA in the worst of 30 samples.
 
 Start-up flag in one mismatch sample
 ------------------------------------
 
-With the sizes of the note above, the start-up testbench under 30 fixed-seed samples at tt shows BELOW high in sample 18 of the -75 mV instance, for 85 ns at 1.76 us after the supply ramp and for 45 ns at 5.18 us after the short PD pulse, because READY rose before the loop had brought the window out from its floor (signoff sim of the start-up testbench with 30 samples, working tree of commit 1c407b0). No row holds the false flags under mismatch. A probe testbench of one instance woken from PD, not kept, measured the time from VTG settling within 3 mV of its final value to READY rising. It read 82 to 441 ns over 30 samples with these sizes and -40 to 391 ns with the previous ones (working tree of commit fd7d300), so the race between the timer and the loop was there before, and the larger amplifier tail, which slews VTG faster, did not make it worse. It is left open: the timer must outlast the settling of the loop from its floor in every sample.
+With the half-unit floor of the note above, the start-up testbench under 30 fixed-seed samples at tt showed BELOW high in sample 18 of the -75 mV instance, for 85 ns at 1.76 us after the supply ramp and for 45 ns at 5.18 us after the short PD pulse, because READY rose before the loop had brought the window out from its floor (signoff sim of the start-up testbench with 30 samples, working tree of commit 1c407b0). No row holds the false flags under mismatch. A probe testbench of one instance woken from PD, not kept, measured the time from VTG settling within 3 mV of its final value to READY rising. It read 82 to 441 ns over 30 samples with the half-unit floor and -40 to 391 ns with the sizes of commit fd7d300, so this race between the timer and the loop was there before. With the one-unit floor that is kept, the same 30 samples show no false flag, with flags valid 1.83 to 2.12 us after the supply ramp (working tree of commit aa82896).
