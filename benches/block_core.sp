@@ -8,6 +8,11 @@
 Vdd vdd 0 {vdd}
 Itail tail 0 {tail}
 
+* VTG from one unit of the replica's tail row at a tenth of the tail, as the master sets it in
+* the IP, so each follower sink carries a twentieth of the tail
+Ivtg vdd vtg {tail/10}
+XMV vtg vtg 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 mult=1 m=1
+
 * INP steps through the points, 300 ns each, with 1 ns edges; the order crosses each edge
 * both ways and also jumps across the whole band
 Vin sp 0 dc {vcm} pwl(0 {vcm}
@@ -21,7 +26,7 @@ Vref sn 0 {vcm}
 Rinp sp inp 1k
 Rinn sn inn 1k
 
-xcore vdd 0 inp inn tail up dn wc_core
+xcore vdd 0 inp inn tail up dn vtg wc_core
 
 * first inverters of wc_out with their always-on headers
 XMUH uh 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

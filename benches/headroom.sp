@@ -26,6 +26,38 @@ XTM1 twin_d1 inp twin_tail 0 sky130_fd_pr__nfet_01v8_lvt W=27 L=3.6 nf=1 ad=7.83
 + nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
 XTM2 twin_d2 inn twin_tail 0 sky130_fd_pr__nfet_01v8_lvt W=27 L=3.6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 + nrd=0.0107 nrs=0.0107 sa=0 sb=0 sd=0 mult=1 m=1
+* mirror masters, their level-shift followers and the followers' sinks, in core and replica
+Eg1 twin_g1 0 xdut.xcore.g1 0 1
+Eg2 twin_g2 0 xdut.xcore.g2 0 1
+Erd1 twin_rd1 0 xdut.xrep.rd1 0 1
+Erd2 twin_rd2 0 xdut.xrep.rd2 0 1
+Erg1 twin_rg1 0 xdut.xrep.rg1 0 1
+Erg2 twin_rg2 0 xdut.xrep.rg2 0 1
+Evtg twin_vtg 0 xdut.vtg 0 1
+XTP1 twin_d1 twin_g1 vdd vdd sky130_fd_pr__pfet_01v8 W=20.1 L=1.34 nf=1 ad=5.829 as=5.829 pd=40.78 ps=40.78
++ nrd=0.01443 nrs=0.01443 sa=0 sb=0 sd=0 mult=1 m=1
+XTP2 twin_d2 twin_g2 vdd vdd sky130_fd_pr__pfet_01v8 W=20.1 L=1.34 nf=1 ad=5.829 as=5.829 pd=40.78 ps=40.78
++ nrd=0.01443 nrs=0.01443 sa=0 sb=0 sd=0 mult=1 m=1
+XTPR1 twin_rd1 twin_rg1 vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
++ nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 mult=1 m=1
+XTPR2 twin_rd2 twin_rg2 vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
++ nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 mult=1 m=1
+XTF1 vdd twin_d1 twin_g1 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XTF2 vdd twin_d2 twin_g2 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XTFR1 vdd twin_rd1 twin_rg1 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XTFR2 vdd twin_rd2 twin_rg2 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XTS1 twin_g1 twin_vtg 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+XTS2 twin_g2 twin_vtg 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+XTSR1 twin_rg1 twin_vtg 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
+XTSR2 twin_rg2 twin_vtg 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
++ nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
 XTRN twin_trip twin_trip 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 + nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -70,6 +102,9 @@ print x_offset_mv
 print ref_ua
 
 * the pair at each trip point, and the tail at 1.0 V
+set least_load = 10
+set least_follower = 10
+set least_sink = 10
 foreach tag 10 11 13
   * a failed measure must not leave the trip point of the last common mode
   unset upper lower upper_pair upper_tail
@@ -110,6 +145,32 @@ foreach tag 10 11 13
   set upper_pair = "$&least"
   set upper_tail = "$&tail"
 
+  * level shift at this edge, least so far carried as text because each op opens a new plot
+  let loads = $least_load
+  foreach device xtp1 xtp2 xtpr1 xtpr2
+    let margin = abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin lt loads
+      let loads = margin
+    end
+  end
+  set least_load = "$&loads"
+  let followers = $least_follower
+  foreach device xtf1 xtf2 xtfr1 xtfr2
+    let margin = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    if margin lt followers
+      let followers = margin
+    end
+  end
+  set least_follower = "$&followers"
+  let sinks = $least_sink
+  foreach device xts1 xts2 xtsr1 xtsr2
+    let margin = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    if margin lt sinks
+      let sinks = margin
+    end
+  end
+  set least_sink = "$&sinks"
+
   * lower edge
   alter Vid dc = $lower
   op
@@ -125,6 +186,32 @@ foreach tag 10 11 13
   let pair_margin_{$tag}_mv = 1000*least
   print pair_margin_{$tag}_mv
 
+  * level shift at this edge, least so far carried as text because each op opens a new plot
+  let loads = $least_load
+  foreach device xtp1 xtp2 xtpr1 xtpr2
+    let margin = abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin lt loads
+      let loads = margin
+    end
+  end
+  set least_load = "$&loads"
+  let followers = $least_follower
+  foreach device xtf1 xtf2 xtfr1 xtfr2
+    let margin = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    if margin lt followers
+      let followers = margin
+    end
+  end
+  set least_follower = "$&followers"
+  let sinks = $least_sink
+  foreach device xts1 xts2 xtsr1 xtsr2
+    let margin = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    if margin lt sinks
+      let sinks = margin
+    end
+  end
+  set least_sink = "$&sinks"
+
   let tail = v(xdut.tail)
   if $upper_tail lt tail
     let tail = $upper_tail
@@ -134,5 +221,13 @@ foreach tag 10 11 13
     print tail_margin_mv
   end
 end
+
+* level shift, least over both edges at the three common modes
+let load_margin_mv = 1000*$least_load
+let follower_margin_mv = 1000*$least_follower
+let sink_margin_mv = 1000*$least_sink
+print load_margin_mv
+print follower_margin_mv
+print sink_margin_mv
 .endc
 .end

@@ -20,7 +20,7 @@ Rwn wsn winn 1k
 
 * the leaves wired as wc_top, with X split into the replica side xr and the amplifier side xa;
 * the route of X belongs to the replica side, because the break is at the amplifier's pin
-xcore vdd 0 inp inn tail up dn wc_core
+xcore vdd 0 inp inn tail up dn vtg wc_core
 xrep vdd 0 winp winn tail vtg xr wc_replica
 xea vdd 0 xa vtrip pb vtg wc_ea
 xout vdd 0 up dn vtrip vtg pd pdb ready above below inband wc_out

@@ -82,9 +82,12 @@ def loop_tail(device, window, ratio, vds_heavy, vds_light):
 def balance_ratio(sink_copies, sink_diode, far_copy, far_diode, near_copy, near_diode):
     """Heavy over light current of a pair where an output node balances.
 
-    The node is sourced by a PMOS copy of the near side's diode current and
+    The node is sourced by a PMOS copy of the near side's master current and
     sunk by NMOS copies of the NMOS diode, which carries a PMOS copy of the
-    far side's current. Each argument is a current at the operating point.
+    far side's current. A PMOS master carries its pair device's current with
+    its gate held a level shift below its drain, so the copies follow the
+    same ratios as from a diode. Each argument is a current at the operating
+    point.
     """
     return (sink_copies / sink_diode) * (far_copy / far_diode) / (near_copy / near_diode)
 

@@ -26,11 +26,11 @@ DECK_PARAMETERS = ("vcm", "window_offset")
 # bench nodes of the nets that the model reads, by block
 NODES = {
     "wc_core": {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "TAIL": "xdut.tail", "UP": "xdut.up",
-                "DN": "xdut.dn", "D1": "xdut.xcore.d1", "D2": "xdut.xcore.d2", "G4": "xdut.xcore.g4",
-                "G5": "xdut.xcore.g5"},
+                "DN": "xdut.dn", "D1": "xdut.xcore.d1", "D2": "xdut.xcore.d2", "G1": "xdut.xcore.g1",
+                "G2": "xdut.xcore.g2", "G4": "xdut.xcore.g4", "G5": "xdut.xcore.g5"},
     "wc_replica": {"VDD": "vdd", "VSS": "0", "WINP": "winp", "WINN": "winn", "TAIL": "xdut.tail",
                    "VTG": "xdut.vtg", "X": "xdut.x", "RD1": "xdut.xrep.rd1", "RD2": "xdut.xrep.rd2",
-                   "RG5": "xdut.xrep.rg5", "RTAIL": "xdut.xrep.rtail"},
+                   "RG1": "xdut.xrep.rg1", "RG2": "xdut.xrep.rg2", "RG5": "xdut.xrep.rg5", "RTAIL": "xdut.xrep.rtail"},
 }
 EXTRA_NODES = {"VTRIP": "xdut.vtrip"}
 
@@ -47,24 +47,25 @@ def role(block, gate, one, other):
     return Role(block, gate, frozenset((one, other)), one)
 
 
-# devices by their connections; the first channel net is the one whose current is read
+# devices by their connections; the first channel net is the one whose current is read. The
+# pmos masters' gates sit a follower's shift below their drains, on G1 and G2 (RG1, RG2).
 ROLES = {
     "pair": role("wc_core", "INP", "D1", "TAIL"),
-    "p1": role("wc_core", "D1", "D1", "VDD"),
-    "p3": role("wc_core", "D1", "UP", "VDD"),
-    "p4": role("wc_core", "D1", "G4", "VDD"),
-    "p2": role("wc_core", "D2", "D2", "VDD"),
-    "p5": role("wc_core", "D2", "G5", "VDD"),
-    "p6": role("wc_core", "D2", "DN", "VDD"),
+    "p1": role("wc_core", "G1", "D1", "VDD"),
+    "p3": role("wc_core", "G1", "UP", "VDD"),
+    "p4": role("wc_core", "G1", "G4", "VDD"),
+    "p2": role("wc_core", "G2", "D2", "VDD"),
+    "p5": role("wc_core", "G2", "G5", "VDD"),
+    "p6": role("wc_core", "G2", "DN", "VDD"),
     "n4": role("wc_core", "G4", "G4", "VSS"),
     "n6": role("wc_core", "G4", "DN", "VSS"),
     "n5": role("wc_core", "G5", "G5", "VSS"),
     "n7": role("wc_core", "G5", "UP", "VSS"),
     "replica_pair": role("wc_replica", "WINP", "RD1", "RTAIL"),
-    "pr1": role("wc_replica", "RD1", "RD1", "VDD"),
-    "pr3": role("wc_replica", "RD1", "X", "VDD"),
-    "pr2": role("wc_replica", "RD2", "RD2", "VDD"),
-    "pr5": role("wc_replica", "RD2", "RG5", "VDD"),
+    "pr1": role("wc_replica", "RG1", "RD1", "VDD"),
+    "pr3": role("wc_replica", "RG1", "X", "VDD"),
+    "pr2": role("wc_replica", "RG2", "RD2", "VDD"),
+    "pr5": role("wc_replica", "RG2", "RG5", "VDD"),
     "nr5": role("wc_replica", "RG5", "RG5", "VSS"),
     "nr7": role("wc_replica", "RG5", "X", "VSS"),
     "tail": role("wc_replica", "VTG", "TAIL", "VSS"),

@@ -5,14 +5,16 @@ source [file join [file dirname [info script]] draw.tcl]
 file delete -force wc_core.mag
 start_cell wc_core
 
-# generator geometry of the three sizes used here, taken from a dump of their GDS and
-# relative to the device centre: stripe and pad heights, and the finger pitch l + 0.29
-array set pitch {nfet_01v8_lvt 3.89 pfet_01v8_lvt 1.63 nfet_01v8 2.09}
-array set stripe_top {nfet_01v8_lvt 3.22 pfet_01v8_lvt 4.845 nfet_01v8 0.41}
-array set stripe_bottom {nfet_01v8_lvt -3.53 pfet_01v8_lvt -5.205 nfet_01v8 -0.72}
-array set pad_bottom {nfet_01v8_lvt 3.38 pfet_01v8_lvt 5.05 nfet_01v8 0.57}
-array set pad_top {nfet_01v8_lvt 3.61 pfet_01v8_lvt 5.28 nfet_01v8 0.80}
-array set ring_side {nfet_01v8_lvt 3.98 pfet_01v8_lvt 5.655 nfet_01v8 1.17}
+# generator geometry of the sizes used here, taken from a dump of their GDS and relative to
+# the device centre: stripe and pad heights, and the finger pitch l + 0.29. The follower and
+# sink rows are nfet_01v8 of other sizes, so they get keys of their own.
+array set pitch {nfet_01v8_lvt 3.89 pfet_01v8 1.63 nfet_01v8 2.09 follower 2.29 sink 1.04}
+array set stripe_top {nfet_01v8_lvt 3.22 pfet_01v8 4.845 nfet_01v8 0.41 follower 0.845 sink 0.595}
+array set stripe_bottom {nfet_01v8_lvt -3.53 pfet_01v8 -5.205 nfet_01v8 -0.72 follower -1.155 sink -0.905}
+array set pad_bottom {nfet_01v8_lvt 3.38 pfet_01v8 5.05 nfet_01v8 0.57 follower 1.005 sink 0.755}
+array set pad_top {nfet_01v8_lvt 3.61 pfet_01v8 5.28 nfet_01v8 0.80 follower 1.235 sink 0.985}
+array set ring_side {nfet_01v8_lvt 3.98 pfet_01v8 5.655 nfet_01v8 1.17 follower 1.605 sink 1.355}
+array set generator {follower nfet_01v8 sink nfet_01v8}
 
 # tap ring outer edge at nf * pitch / 2 + 0.655 from the centre, metal1 of viagl/viagr 0.085 inside it
 proc ring_half {model nf} {
@@ -34,7 +36,8 @@ proc box_centre {x y width height layer} {
 proc place {instance model x y w l nf {sides {}}} {
     set left [expr {"left" in $sides ? 100 : 0}]
     set right [expr {"right" in $sides ? 100 : 0}]
-    device $instance $model 0 0 w $w l $l nf $nf topc 1 botc 0 viagl $left viagr $right
+    set kit_model [expr {[info exists ::generator($model)] ? $::generator($model) : $model}]
+    device $instance $kit_model 0 0 w $w l $l nf $nf topc 1 botc 0 viagl $left viagr $right
     set bounds [bounds $instance]
     select cell $instance
     move e [on_grid [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]]um
@@ -192,10 +195,10 @@ for {set index 0} {$index <= $nf} {incr index 2} {
     stripe_to $model $nf $x $y_nmos $index $vss_track
 }
 
-# pmos mirror row P3 P1 P4 P5 P2 P6. Each diode lies between its two copies and the D2
+# pmos mirror row P3 P1 P4 P5 P2 P6. Each master lies between its two copies and the D2
 # group mirrors the D1 group, so a linear gradient shifts P3 and P5 alike (UP compares
 # them) and P4 and P6 alike (DN compares those), and the window stays centred.
-set model pfet_01v8_lvt
+set model pfet_01v8
 set nf 12
 set vdd_track [expr {$y_pmos - 4.4}]
 set stack_y [expr {$y_pmos - 3.0}]
@@ -205,12 +208,12 @@ for {set index 0} {$index <= $nf} {incr index 2} {
     stripe_to $model $nf $x $y_pmos $index $vdd_track
 }
 
-join_gates $model $nf $x $y_pmos {D1 D1 D1 D1 D1 D1 D2 D2 D2 D2 D2 D2}
-diode $model $nf $x $y_pmos 3
-diode $model $nf $x $y_pmos 9
+join_gates $model $nf $x $y_pmos {G1 G1 G1 G1 G1 G1 G2 G2 G2 G2 G2 G2}
 set pad_y [expr {$y_pmos + 5.45}]
-foreach index {3 9} {
-    box_centre [stripe_x $model $nf $x $index] $pad_y 0.4 0.6 metal1
+foreach index {2 10} {
+    set centre [stripe_x $model $nf $x $index]
+    box_centre $centre $pad_y 0.4 0.6 metal1
+    via1 $centre $pad_y
 }
 
 # mirror outputs straight down to the nmos row on metal3
@@ -223,7 +226,7 @@ foreach index {1 5 7 11} target [list $up_track $g4_track $g5_track $dn_track] {
 # tracks of the nmos row, long enough for the drops
 track [expr {$x - 29.0}] [expr {$x + $nmos_half}] $vss_track
 foreach target [list $up_track $dn_track $g4_track $g5_track] {
-    track [expr {[stripe_x pfet_01v8_lvt 12 $x 1] - 0.3}] [expr {[stripe_x pfet_01v8_lvt 12 $x 11] + 0.3}] $target
+    track [expr {[stripe_x pfet_01v8 12 $x 1] - 0.3}] [expr {[stripe_x pfet_01v8 12 $x 11] + 0.3}] $target
 }
 foreach target [list $up_track $dn_track $g4_track $g5_track] {
     track [expr {[stripe_x nfet_01v8 16 $x 1] - 0.3}] [expr {[stripe_x nfet_01v8 16 $x 15] + 0.3}] $target
@@ -257,11 +260,10 @@ foreach run [join_gates $model $nf $x $y_pair {INP INP INN INN INN INN INP INP}]
 track $drain_left $drain_right $inp_track
 track [expr {$x - 4.0}] [expr {$x + 4.0}] $inn_track
 
-# pair drains to the mirror diodes, mirrored about the centre
+# pair drains to the mirror masters, mirrored about the centre; the drops go on up to the followers
 foreach index {3 9} source [list $d1_track $d2_track] {
-    set centre [stripe_x pfet_01v8_lvt 12 $x $index]
-    via1 $centre $pad_y
-    drop $centre $pad_y $source
+    set centre [stripe_x pfet_01v8 12 $x $index]
+    via2 $centre $source
 }
 
 # both substrate rails joined at the left edge
@@ -297,7 +299,7 @@ capacitor xff1 $x $cap_top 0.7 right
 
 # D1 and D2 drop from their diode stripes onto the bottom plates like the mirror outputs
 foreach index {3 9} {
-    set centre [stripe_x pfet_01v8_lvt 12 $x $index]
+    set centre [stripe_x pfet_01v8 12 $x $index]
     via1 $centre $stack_y
     via2 $centre $stack_y
     rect metal3 [on_grid [expr {$centre - 0.2}]] [on_grid [expr {$cap_top - 0.2}]] [on_grid [expr {$centre + 0.2}]] [on_grid $stack_y]
@@ -306,11 +308,73 @@ foreach index {3 9} {
 # G4 and G5 leave their tracks on metal4 midway between the G and D drops. Both columns
 # start on the upper track, so each crosses the other net's track once and the two stay alike.
 foreach index {8 4} target [list $g4_track $g5_track] {
-    set centre [stripe_x pfet_01v8_lvt 12 $x $index]
+    set centre [stripe_x pfet_01v8 12 $x $index]
     via2 $centre $target
     box_centre $centre $target 0.32 0.32 via3
     rect metal4 [on_grid [expr {$centre - 0.2}]] [on_grid [expr {$cap_top - 1.0}]] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$g5_track + 0.25}]]
 }
+
+# level shift above the pair: a sink row on VTG, then the follower row. Both are A B B A
+# (S1 S2 S2 S1, F1 F2 F2 F1), so their sources alternate G1 G2 G1 on shared stripes.
+set y_sink [expr {$y_pair + 9.8}]
+set y_follower [expr {$y_sink + 7.0}]
+set g1_x [stripe_x pfet_01v8 12 $x 2]
+set g2_x [stripe_x pfet_01v8 12 $x 10]
+
+set model sink
+set nf 4
+set sink_vss [expr {$y_sink - 2.0}]
+set sink_g1 [expr {$y_sink - 2.8}]
+set sink_g2 [expr {$y_sink - 3.6}]
+set vtg_track [expr {$y_sink + 1.6}]
+set sink_half [dummied_row xs $model $x $y_sink 1.5 0.75 $nf $sink_vss]
+track [expr {$x - 29.0}] [expr {$x + $sink_half}] $sink_vss
+track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $sink_g1
+track [expr {[stripe_x $model $nf $x 2] - 0.3}] [expr {$g2_x + 0.3}] $sink_g2
+track [expr {$x - $sink_half}] [expr {$x + $sink_half}] $vtg_track
+foreach index {0 1 2 3 4} net {G1 VSS G2 VSS G1} {
+    stripe_to $model $nf $x $y_sink $index [dict get [list G1 $sink_g1 G2 $sink_g2 VSS $sink_vss] $net]
+}
+foreach run [join_gates $model $nf $x $y_sink {VTG VTG VTG VTG}] {
+    stub $model $nf $x $y_sink $run $vtg_track
+}
+
+set model follower
+set follower_vss [expr {$y_follower - 2.0}]
+set follower_g1 [expr {$y_follower - 2.8}]
+set follower_g2 [expr {$y_follower - 3.6}]
+set follower_vdd [expr {$y_follower - 4.4}]
+set follower_d1 [expr {$y_follower + 2.0}]
+set follower_d2 [expr {$y_follower + 2.8}]
+set follower_half [dummied_row xf $model $x $y_follower 2 2 $nf $follower_vss]
+track [expr {$x - 29.0}] [expr {$x + $follower_half}] $follower_vss
+track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $follower_g1
+track [expr {[stripe_x $model $nf $x 2] - 0.3}] [expr {$g2_x + 0.3}] $follower_g2
+track [expr {[stripe_x $model $nf $x 1] - 0.3}] [expr {[stripe_x $model $nf $x 3] + 0.3}] $follower_vdd
+foreach index {0 1 2 3 4} net {G1 VDD G2 VDD G1} {
+    stripe_to $model $nf $x $y_follower $index [dict get [list G1 $follower_g1 G2 $follower_g2 VDD $follower_vdd] $net]
+}
+set d1_x [stripe_x pfet_01v8 12 $x 3]
+set d2_x [stripe_x pfet_01v8 12 $x 9]
+track [expr {$d1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] - 0.5}] $follower_d1
+track [expr {[stripe_x $model $nf $x 1] + 0.5}] [expr {$d2_x + 0.3}] $follower_d2
+foreach run [join_gates $model $nf $x $y_follower {D1 D2 D2 D1}] {
+    stub $model $nf $x $y_follower $run [expr {[lindex $run 0] eq "D1" ? $follower_d1 : $follower_d2}]
+}
+
+# D1 and D2 on metal3 from the master drains past the pair drains to the follower gates,
+# G1 and G2 from the master gate pads to both source tracks, VDD up the centre line
+rect metal3 [on_grid [expr {$d1_x - 0.2}]] [on_grid $stack_y] [on_grid [expr {$d1_x + 0.2}]] [on_grid $follower_d1]
+rect metal3 [on_grid [expr {$d2_x - 0.2}]] [on_grid $stack_y] [on_grid [expr {$d2_x + 0.2}]] [on_grid $follower_d2]
+via2 $d1_x $follower_d1
+via2 $d2_x $follower_d2
+drop $g1_x $pad_y $follower_g1
+via2 $g1_x $sink_g1
+drop $g2_x $pad_y $follower_g2
+via2 $g2_x $sink_g2
+drop $x $vdd_track $follower_vdd
+drop [expr {$x - 28.5}] $pair_vss $follower_vss
+via2 [expr {$x - 28.5}] $sink_vss
 
 # ports in the schematic's order
 pin VDD metal2 [expr {$x - 1.0}] [expr {$vdd_track - 0.15}] [expr {$x + 1.0}] [expr {$vdd_track + 0.15}] 1
@@ -320,5 +384,6 @@ pin INN metal2 [expr {$x - 1.0}] [expr {$inn_track - 0.15}] [expr {$x + 1.0}] [e
 pin TAIL metal2 [expr {$x - 1.0}] [expr {$tail_track - 0.15}] [expr {$x + 1.0}] [expr {$tail_track + 0.15}] 5
 pin UP metal2 [expr {$x - 1.0}] [expr {$up_track - 0.15}] [expr {$x + 1.0}] [expr {$up_track + 0.15}] 6
 pin DN metal2 [expr {$x - 1.0}] [expr {$dn_track - 0.15}] [expr {$x + 1.0}] [expr {$dn_track + 0.15}] 7
+pin VTG metal2 [expr {$x - 1.0}] [expr {$vtg_track - 0.15}] [expr {$x + 1.0}] [expr {$vtg_track + 0.15}] 8
 
 finish_cell wc_core

@@ -51,7 +51,7 @@ proc strap {x y_from net direction} {
 }
 
 # net trunks on metal2 left of the rows
-set trunk_nets {VSS VDD WINP WINN TAIL VTG X RD1 RD2 RG5 RTAIL}
+set trunk_nets {VSS VDD WINP WINN TAIL VTG X RD1 RD2 RG5 RTAIL RG1 RG2}
 set index 0
 foreach net $trunk_nets {
     set trunk_x($net) [expr {1.0 + $index}]
@@ -135,6 +135,24 @@ foreach unit $units {
 }
 set y [row 0 VSS {VSS VTG TAIL RTAIL} $devices]
 
+# level shift in the core's order: sinks S1 S2 S2 S1 on VTG, then followers F1 F2 F2 F1,
+# each device drawn as two halves
+set devices {}
+lappend devices {xds1 nfet_01v8 1.5 0.75 VSS VSS VSS}
+foreach {instance drain} {xsr1a RG1 xsr2a RG2 xsr2b RG2 xsr1b RG1} {
+    lappend devices [list $instance nfet_01v8 1.5 0.75 VSS VTG $drain]
+}
+lappend devices {xds2 nfet_01v8 1.5 0.75 VSS VSS VSS}
+set y [row $y VSS {VSS VTG RG1 RG2} $devices]
+
+set devices {}
+lappend devices {xdf1 nfet_01v8 2 2 VSS VSS VSS}
+foreach {instance gate source} {xfr1a RD1 RG1 xfr2a RD2 RG2 xfr2b RD2 RG2 xfr1b RD1 RG1} {
+    lappend devices [list $instance nfet_01v8 2 2 $source $gate VDD]
+}
+lappend devices {xdf2 nfet_01v8 2 2 VSS VSS VSS}
+set y [row $y VSS {VSS VDD RD1 RD2 RG1 RG2} $devices]
+
 # replica pair as A B B A, dummies at both ends
 set devices {}
 foreach {instance gate drain} {xdp1 VSS VSS xmr1a WINP RD1 xmr2a WINN RD2 xmr2b WINN RD2 xmr1b WINP RD1 xdp2 VSS VSS} {
@@ -150,14 +168,14 @@ foreach {instance gate drain} {xdn1 VSS VSS xnr7a RG5 X xnr7b RG5 X xnr5 RG5 RG5
 }
 set y [row $y VSS {VSS RG5 X} $devices]
 
-# pmos mirror in the core's order, each copy left of its diode (PR3 PR1 PR5 PR2), so a linear
+# pmos mirror in the core's order, each copy left of its master (PR3 PR1 PR5 PR2), so a linear
 # gradient shifts the copy onto X and the copy onto RG5 alike, as it does P3 and P5 in the core
 set devices {}
-foreach {instance gate drain} {xdm1 VDD VDD xpr3 RD1 X xpr1 RD1 RD1 xpr5 RD2 RG5 xpr2 RD2 RD2 xdm2 VDD VDD} {
-    lappend devices [list $instance pfet_01v8_lvt 9 3 VDD $gate $drain]
+foreach {instance gate drain} {xdm1 VDD VDD xpr3 RG1 X xpr1 RG1 RD1 xpr5 RG2 RG5 xpr2 RG2 RD2 xdm2 VDD VDD} {
+    lappend devices [list $instance pfet_01v8 9 3 VDD $gate $drain]
 }
 set pmos_y $y
-set y [row $y VDD {VDD RD1 RD2 X RG5} $devices]
+set y [row $y VDD {VDD RD1 RD2 X RG5 RG1 RG2} $devices]
 
 # one nwell over the whole pmos row, so that the rings' wells merge
 lassign [bounds xdm1] llx lly urx ury

@@ -1,7 +1,7 @@
 * cuadra-window top level, joins the five leaves
 
 .subckt wc_top VDD VSS INP INN WINP WINN IBIAS PD ABOVE BELOW INBAND
-xcore VDD VSS INP INN TAIL UP DN wc_core
+xcore VDD VSS INP INN TAIL UP DN VTG wc_core
 xrep VDD VSS WINP WINN TAIL VTG X wc_replica
 xea VDD VSS X VTRIP PB VTG wc_ea
 xout VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND wc_out
@@ -17,7 +17,7 @@ CTAIL TAIL VSS 10f ; 70 um from the replica's tail row to the pair, 1 um wide
 CUP UP VSS 9f ; 75 um from the core's top edge to the first inverter, as DN
 CDN DN VSS 9f ; 75 um, routed as UP so both edges see the same load
 CVTRIP VTRIP VSS 13f ; 110 um from the trip reference to the amplifier
-CVTG VTG VSS 33f ; 270 um from the master diode to the amplifier, the bias block and the hold units
+CVTG VTG VSS 41f ; 330 um from the master diode to the amplifier, the bias block, the hold units and the core's follower sinks (60 um of it)
 CX X VSS 20f ; 170 um from cx to the amplifier and to the reset switch
 CPB PB VSS 6f ; 50 um from the bias block to the amplifier tail
 CPD PD VSS 24f ; 200 um from the pin to the output stage and the bias block

@@ -113,6 +113,16 @@ class Netlist(unittest.TestCase):
         self.assertEqual(len(self.found["nr7"]), 3)
         self.assertEqual(len(self.found["p3"]), 1)
 
+    def test_masters_found_on_the_shifted_gates(self):
+        self.assertEqual([device.terminals for device in self.found["p1"]], [("D1", "G1", "VDD", "VDD")])
+        self.assertEqual([device.terminals for device in self.found["pr2"]], [("RD2", "RG2", "VDD", "VDD")])
+        self.assertEqual(self.found["p5"][0].terminals[1], "G2")
+
+    def test_diode_masters_are_no_longer_found(self):
+        text = (CASES / "model_cells.spice").read_text().replace("X4 d1 g1 VDD", "X4 d1 d1 VDD")
+        with self.assertRaises(BenchError):
+            model_bench.groups(text)
+
     def test_first_definition_wins(self):
         self.assertEqual(len(self.found["replica_tail"]), 1)
         self.assertEqual(len(self.found["tail"]), 2)
