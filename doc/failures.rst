@@ -179,3 +179,13 @@ Side flag late in the wc_out testbench
 --------------------------------------
 
 With the side flags waiting for the buffered copy of INBAND, ABOVE rose 5.18 ns after UP in the wc_out block testbench at ss_cold, against the 5 ns that it allows a side flag, so the row out_function counted one error there (signoff run of signoff/wc_out.toml, working tree of commit 8b7b692 with the buffered first inverters). The side flag now follows seven gates from UP instead of two. The NOR4 stacks of ABOVE and BELOW were widened from 1.26 to 1.68 um, the inverter on INBAND from 0.42 to 0.84 um and the NMOS that drives INBANDD from 0.84 to 1.68 um, which brought the rise to 4.47 ns at ss_cold (signoff sim of the wc_out testbench at ss_cold and tt, same working tree with the change), and the configuration passed at the five corners.
+
+Follower shift too large when hot
+---------------------------------
+
+The first cut of the level-shifted load drove the standard-threshold PMOS masters through nfet_01v8 followers of W = 2 um and L = 2 um, each sunk by half a tail unit on VTG. With its source 0.5 to 0.7 V above the substrate such a follower drops 0.77 to 0.79 V, while a pfet_01v8 master at 125 C loses saturation once its gate sits more than about 0.8 V below its drain. At fs_hot the master of the light side kept only 7.3 mV of VDS - VDSAT and its replica twin 26.6 mV, and 21.9 mV were left at ff_hot (signoff sim of the headroom testbench at fs_hot, sf_cold and ff_hot, schematic, working tree of commit fd7d300 with the new load). The followers are now W = 4 um at the same length, which takes about 50 mV off the shift. The masters then keep 61.7 mV at fs_hot, and the pair at sf_cold and 1.3 V common mode keeps 21.9 mV instead of 73.9 mV (same runs with the change).
+
+Loop testbench one port short
+-----------------------------
+
+The loop testbench wires the leaves itself instead of through wc_top, so the new VTG port of wc_core left its instance there one node short, and the run stopped in ngspice with "Too few parameters for subcircuit type wc_core" (signoff sim of the loop testbench at ss_hot, the three drawn blocks extracted). The instance now takes VTG as wc_top's does, and the loop phase margin at ss_hot reads 84.0 degrees (same run after the change).

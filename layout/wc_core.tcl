@@ -269,10 +269,10 @@ foreach index {3 9} source [list $d1_track $d2_track] {
 # both substrate rails joined at the left edge
 drop [expr {$x - 28.5}] $vss_track $pair_vss
 
-# a 12 um mim unit hung from top, its inner edge gap from the centre line at x; the left
-# unit is flipped so that both bottom-plate contact strips face outwards
-proc capacitor {instance x top gap side} {
-    device $instance cap_mim_m3_1 0 0 w 12 l 12
+# a square mim unit of the given size with its top or bottom edge at y, its inner edge gap from
+# the centre line at x; the left unit is flipped so that both bottom-plate contact strips face outwards
+proc capacitor {instance size x y edge gap side} {
+    device $instance cap_mim_m3_1 0 0 w $size l $size
     if {$side eq "left"} {
         select cell $instance
         sideways
@@ -284,9 +284,10 @@ proc capacitor {instance x top gap side} {
     } else {
         set shift [expr {$x + $gap - $llx}]
     }
+    set lift [expr {$edge eq "top" ? $y - $ury : $y - $lly}]
     select cell $instance
     move e [on_grid $shift]um
-    move n [on_grid [expr {$top - $ury}]]um
+    move n [on_grid $lift]um
     select clear
 }
 
@@ -294,8 +295,8 @@ proc capacitor {instance x top gap side} {
 # on the left. capm keeps 1.34 um from the via boxes of the UP and DN drops, and the plates
 # stand 1.4 um apart, so each capm keeps 1.6 um from the other plate.
 set cap_top [expr {$dn_track - 1.45}]
-capacitor xff2 $x $cap_top 0.7 left
-capacitor xff1 $x $cap_top 0.7 right
+capacitor xff2 12 $x $cap_top top 0.7 left
+capacitor xff1 12 $x $cap_top top 0.7 right
 
 # D1 and D2 drop from their diode stripes onto the bottom plates like the mirror outputs
 foreach index {3 9} {
@@ -375,6 +376,20 @@ via2 $g2_x $sink_g2
 drop $x $vdd_track $follower_vdd
 drop [expr {$x - 28.5}] $pair_vss $follower_vss
 via2 [expr {$x - 28.5}] $sink_vss
+
+# bypass capacitors above the followers, mirrored as the feedforward pair with xcb1 on the left.
+# G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4
+# from the ends of their drops, which keep the 1.34 um that capm asks from other metal3.
+set bypass_bottom [expr {$follower_d2 + 1.5}]
+capacitor xcb1 16 $x $bypass_bottom bottom 0.7 left
+capacitor xcb2 16 $x $bypass_bottom bottom 0.7 right
+foreach centre [list $g1_x $g2_x] {
+    rect metal3 [on_grid [expr {$centre - 0.2}]] [on_grid $follower_g2] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$bypass_bottom + 2.0}]]
+}
+foreach centre [list $d1_x $d2_x] top [list $follower_d1 $follower_d2] {
+    box_centre $centre $top 0.32 0.32 via3
+    rect metal4 [on_grid [expr {$centre - 0.25}]] [on_grid [expr {$top - 0.25}]] [on_grid [expr {$centre + 0.25}]] [on_grid [expr {$bypass_bottom + 3.0}]]
+}
 
 # ports in the schematic's order
 pin VDD metal2 [expr {$x - 1.0}] [expr {$vdd_track - 0.15}] [expr {$x + 1.0}] [expr {$vdd_track + 0.15}] 1

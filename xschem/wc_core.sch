@@ -30,7 +30,7 @@ C {lab_pin.sym} 860.0 30.0 0 0 {name=l9 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 860.0 -30.0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 0.0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {mirror master, standard threshold so that the follower shift leaves it saturated when hot, 27 um2 for sigma} 880 40 0 0 0.2 0.2 {}
+T {mirror master, pfet_01v8 so that it stays saturated under the follower's shift when hot, 27 um2 for sigma, w/l five times the replica unit} 880 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=P2 W=20.1 L=1.34 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 30.0 0 0 {name=l13 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 sig_type=std_logic lab=G2}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1280.0 190.0 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l35 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {level shift, holds g1 one vgs below d1, long and narrow for a larger vgs} 1300 260 0 0 0.2 0.2 {}
+T {level shift, g1 about 0.77 v below d1, 4/2 um leaves the masters 60 mv at fs_hot where 2/2 um left them 7 mv} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=F2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=D2}
@@ -78,66 +78,74 @@ C {lab_pin.sym} 20.0 410.0 0 0 {name=l41 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 20.0 470.0 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {follower sink, half a tail unit, so ib/20} 40 480 0 0 0.2 0.2 {}
+T {follower sink, half a tail unit on vtg, so ib/20} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=S2 W=3 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 410.0 0 0 {name=l45 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 440.0 470.0 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 440.0 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {twin of XS1} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=N4 W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 410.0 0 0 {name=l49 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 820.0 440.0 0 0 {name=l50 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 860.0 470.0 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 440.0 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {ratio unit, small gate for delay, w/l five times the replica unit} 880 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=N6A W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 410.0 0 0 {name=l53 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 1280.0 470.0 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {unit 1 of 3} 1300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=N6B W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 410.0 0 0 {name=l57 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 1700.0 470.0 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {unit 2 of 3} 1720 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=N6C W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 630.0 0 0 {name=l61 sig_type=std_logic lab=DN}
-C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 20.0 690.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {unit 3 of 3} 40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=N5 W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 630.0 0 0 {name=l65 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 400.0 660.0 0 0 {name=l66 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 440.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {ratio unit, small gate for delay, w/l five times the replica unit} 460 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=N7A W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 630.0 0 0 {name=l69 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 820.0 660.0 0 0 {name=l70 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 860.0 690.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 660.0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {unit 1 of 3} 880 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=N7B W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 630.0 0 0 {name=l73 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 1240.0 660.0 0 0 {name=l74 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 1280.0 690.0 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 660.0 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {unit 2 of 3} 1300 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=N7C W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 630.0 0 0 {name=l77 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 1660.0 660.0 0 0 {name=l78 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 1700.0 690.0 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 660.0 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {unit 3 of 3} 1720 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=FF1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0.0 850.0 0 0 {name=l81 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 0.0 910.0 0 0 {name=l82 sig_type=std_logic lab=D2}
-T {feedforward, d2 falling pulls g4 down before d1 collapses, bottom plate on the low-impedance diode node, 16 um gained only 0.2 ns more} 40 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 880 0 0 {name=FF2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420.0 850.0 0 0 {name=l83 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 420.0 910.0 0 0 {name=l84 sig_type=std_logic lab=D1}
-T {twin of xff1, d1 falling pulls g5 down} 460 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=CB1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840.0 410.0 0 0 {name=l49 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 840.0 470.0 0 0 {name=l50 sig_type=std_logic lab=G1}
+T {bypass, d1 falling pulls g1 down at once where the sink alone slews it too slowly after a jump, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 440 0 0 {name=CB2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260.0 410.0 0 0 {name=l51 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1260.0 470.0 0 0 {name=l52 sig_type=std_logic lab=G2}
+T {twin of XCB1} 1300 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=N4 W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 410.0 0 0 {name=l53 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 1660.0 440.0 0 0 {name=l54 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 1700.0 470.0 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {ratio unit, small gate for delay, w/l five times the replica unit} 1720 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=N6A W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 630.0 0 0 {name=l57 sig_type=std_logic lab=DN}
+C {lab_pin.sym} -20.0 660.0 0 0 {name=l58 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 20.0 690.0 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 660.0 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {unit 1 of 3} 40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=N6B W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 630.0 0 0 {name=l61 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 400.0 660.0 0 0 {name=l62 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 440.0 690.0 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 660.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {unit 2 of 3} 460 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=N6C W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 630.0 0 0 {name=l65 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 820.0 660.0 0 0 {name=l66 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 860.0 690.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 660.0 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {unit 3 of 3} 880 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=N5 W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 630.0 0 0 {name=l69 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1240.0 660.0 0 0 {name=l70 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1280.0 690.0 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 660.0 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {ratio unit, small gate for delay, w/l five times the replica unit} 1300 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=N7A W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 630.0 0 0 {name=l73 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 1660.0 660.0 0 0 {name=l74 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1700.0 690.0 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 660.0 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {unit 1 of 3} 1720 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=N7B W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 850.0 0 0 {name=l77 sig_type=std_logic lab=UP}
+C {lab_pin.sym} -20.0 880.0 0 0 {name=l78 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 20.0 910.0 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 880.0 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {unit 2 of 3} 40 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=N7C W=2.25 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 850.0 0 0 {name=l81 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 400.0 880.0 0 0 {name=l82 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 440.0 910.0 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 880.0 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {unit 3 of 3} 460 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 880 0 0 {name=FF1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840.0 850.0 0 0 {name=l85 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 840.0 910.0 0 0 {name=l86 sig_type=std_logic lab=D2}
+T {feedforward, d2 falling pulls g4 down before d1 collapses, bottom plate on the low-impedance diode node, 16 um gained only 0.2 ns more} 880 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 880 0 0 {name=FF2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260.0 850.0 0 0 {name=l87 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1260.0 910.0 0 0 {name=l88 sig_type=std_logic lab=D1}
+T {twin of xff1, d1 falling pulls g5 down} 1300 920 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ C {lab_pin.sym} 860.0 30.0 0 0 {name=l9 sig_type=std_logic lab=RD1}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 sig_type=std_logic lab=RG1}
 C {lab_pin.sym} 860.0 -30.0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 0.0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {core unit area at a fifth of its w/l, standard threshold as in the core} 880 40 0 0 0.2 0.2 {}
+T {core unit area at a fifth of its w/l, pfet_01v8 as in the core} 880 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=PR2 W=9 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 30.0 0 0 {name=l13 sig_type=std_logic lab=RD2}
 C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 sig_type=std_logic lab=RG2}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1280.0 190.0 0 0 {name=l33 sig_type=std_logic lab=RG1}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {follower sink, half a tail unit} 1300 260 0 0 0.2 0.2 {}
+T {follower sink, the core's} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=SR2 W=3 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=RG2}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=VTG}
