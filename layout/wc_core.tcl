@@ -315,28 +315,28 @@ foreach index {8 4} target [list $g4_track $g5_track] {
     rect metal4 [on_grid [expr {$centre - 0.2}]] [on_grid [expr {$cap_top - 1.0}]] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$g5_track + 0.25}]]
 }
 
-# level shift above the pair: a sink row on VTG, then the follower row. Both are A B B A
-# (S1 S2 S2 S1, F1 F2 F2 F1), so their sources alternate G1 G2 G1 on shared stripes.
+# level shift above the pair: a sink row on VTG, then the follower row, as S1 S2 S2 S1 S1 S2 S2 S1
+# and F1 F2 F2 F1, so the drains and sources on G1 and G2 alternate on shared stripes
 set y_sink [expr {$y_pair + 9.8}]
 set y_follower [expr {$y_sink + 7.0}]
 set g1_x [stripe_x pfet_01v8 12 $x 2]
 set g2_x [stripe_x pfet_01v8 12 $x 10]
 
 set model sink
-set nf 4
+set nf 8
 set sink_vss [expr {$y_sink - 2.0}]
 set sink_g1 [expr {$y_sink - 2.8}]
 set sink_g2 [expr {$y_sink - 3.6}]
 set vtg_track [expr {$y_sink + 1.6}]
 set sink_half [dummied_row xs $model $x $y_sink 1.5 0.75 $nf $sink_vss]
 track [expr {$x - 29.0}] [expr {$x + $sink_half}] $sink_vss
-track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $sink_g1
+track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 8] + 0.3}] $sink_g1
 track [expr {[stripe_x $model $nf $x 2] - 0.3}] [expr {$g2_x + 0.3}] $sink_g2
 track [expr {$x - $sink_half}] [expr {$x + $sink_half}] $vtg_track
-foreach index {0 1 2 3 4} net {G1 VSS G2 VSS G1} {
+foreach index {0 1 2 3 4 5 6 7 8} net {G1 VSS G2 VSS G1 VSS G2 VSS G1} {
     stripe_to $model $nf $x $y_sink $index [dict get [list G1 $sink_g1 G2 $sink_g2 VSS $sink_vss] $net]
 }
-foreach run [join_gates $model $nf $x $y_sink {VTG VTG VTG VTG}] {
+foreach run [join_gates $model $nf $x $y_sink {VTG VTG VTG VTG VTG VTG VTG VTG}] {
     stub $model $nf $x $y_sink $run $vtg_track
 }
 
@@ -347,6 +347,7 @@ set follower_g2 [expr {$y_follower - 3.6}]
 set follower_vdd [expr {$y_follower - 4.4}]
 set follower_d1 [expr {$y_follower + 2.0}]
 set follower_d2 [expr {$y_follower + 2.8}]
+set nf 4
 set follower_half [dummied_row xf $model $x $y_follower 2 2 $nf $follower_vss]
 track [expr {$x - 29.0}] [expr {$x + $follower_half}] $follower_vss
 track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $follower_g1
@@ -381,8 +382,8 @@ via2 [expr {$x - 28.5}] $sink_vss
 # G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4
 # from the ends of their drops, which keep the 1.34 um that capm asks from other metal3.
 set bypass_bottom [expr {$follower_d2 + 1.5}]
-capacitor xcb1 16 $x $bypass_bottom bottom 0.7 left
-capacitor xcb2 16 $x $bypass_bottom bottom 0.7 right
+capacitor xcb1 6 $x $bypass_bottom bottom 0.7 left
+capacitor xcb2 6 $x $bypass_bottom bottom 0.7 right
 foreach centre [list $g1_x $g2_x] {
     rect metal3 [on_grid [expr {$centre - 0.2}]] [on_grid $follower_g2] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$bypass_bottom + 2.0}]]
 }
