@@ -189,3 +189,8 @@ Loop testbench one port short
 -----------------------------
 
 The loop testbench wires the leaves itself instead of through wc_top, so the new VTG port of wc_core left its instance there one node short, and the run stopped in ngspice with "Too few parameters for subcircuit type wc_core" (signoff sim of the loop testbench at ss_hot, the three drawn blocks extracted). The instance now takes VTG as wc_top's does, and the loop phase margin at ss_hot reads 84.0 degrees (same run after the change).
+
+Level shift without a bypass
+----------------------------
+
+The level-shifted load was first built without capacitors from the pair drains to the master gates. A master gate then falls only as fast as its sink discharges three PMOS gates, about 4 to 5 mV/ns at fs_hot, so after a jump across the band the newly heavy drain fell to 0.48 V, 0.75 V below its final value, before its gate caught up, and the far side decided late. The function testbench counted 9, 9, 16, 14 and 9 flag errors at tt, ss_cold, ss_hot, fs_hot and ff_hot: INBAND high for 22 to 36 ns after jumps to -/+115 mV and -/+113 mV, and a side flag 26 to 27 ns late after jumps between +150 and -150 mV (signoff sim of the function testbench with the three drawn blocks extracted, working tree of commit 2d2e615, and a copy of the delay testbench that writes out D1, G1, D2 and G2). XCB1 and XCB2 (16 um square MIM, about 0.5 pF) now couple each drain's step onto its master gate, and the function testbench counts no error at tt, ss_hot and fs_hot with the core on its schematic (same working tree with the capacitors). The replica keeps its loads without them, because the capacitors carry no current and the replica sees only the slow steps of its loop.

@@ -13,7 +13,7 @@ xroute VSS TAIL UP DN VTRIP VTG X PB PD PDB READY wc_routes
 * document "Layout": 0.12 fF a micrometre of minimum-width metal2 or metal3 with its
 * neighbours taken as ground, rounded up, and wire resistance left out (under 100 ohm a route)
 .subckt wc_routes VSS TAIL UP DN VTRIP VTG X PB PD PDB READY
-CTAIL TAIL VSS 9f ; 60 um from the replica's tail row to the pair, 1 um wide
+CTAIL TAIL VSS 10f ; 70 um from the replica's tail row to the pair, 1 um wide
 CUP UP VSS 9f ; 75 um from the core's top edge to the first inverter, as DN
 CDN DN VSS 9f ; 75 um, routed as UP so both edges see the same load
 CVTRIP VTRIP VSS 13f ; 110 um from the trip reference to the amplifier
