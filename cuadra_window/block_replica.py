@@ -8,8 +8,10 @@ The master current is held in steps. Each step is judged at its last sample:
   geometric mean of the two steps around the first fall of X.
 * The main tail current must be TAIL_RATIO times the master within TAIL_BOUND.
 * At a step over the balance times MARGIN with X low, both PMOS copies carry
-  their diode currents, so the block supply current is twice the replica tail
-  and must be twice the master within REPLICA_BOUND.
+  their masters' currents, so the replica branches draw twice the replica tail,
+  and each of the two follower sinks, half a tail unit, draws a quarter of the
+  master. The block supply current must be SUPPLY_SHARE times the master within
+  REPLICA_BOUND.
 
 A step that breaks any rule is one error.
 """
@@ -26,6 +28,7 @@ MARGIN = 1.3
 TAIL_RATIO = 5
 TAIL_BOUND = 0.06
 REPLICA_BOUND = 0.12
+SUPPLY_SHARE = 2.5
 
 # a run of equal master current shorter than this is part of an edge
 SETTLED = 1e-6
@@ -95,7 +98,7 @@ def judge(found):
         tail_errors.append(tail_error)
         wrong = wrong or abs(tail_error) > TAIL_BOUND
         if step in above and not step.high:
-            replica_error = step.supply / (2 * step.master) - 1
+            replica_error = step.supply / (SUPPLY_SHARE * step.master) - 1
             replica_errors.append(replica_error)
             wrong = wrong or abs(replica_error) > REPLICA_BOUND
         if wrong:

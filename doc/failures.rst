@@ -193,4 +193,9 @@ The loop testbench wires the leaves itself instead of through wc_top, so the new
 Level shift without a bypass
 ----------------------------
 
-The level-shifted load was first built without capacitors from the pair drains to the master gates. A master gate then falls only as fast as its sink discharges three PMOS gates, about 4 to 5 mV/ns at fs_hot, so after a jump across the band the newly heavy drain fell to 0.48 V, 0.75 V below its final value, before its gate caught up, and the far side decided late. The function testbench counted 9, 9, 16, 14 and 9 flag errors at tt, ss_cold, ss_hot, fs_hot and ff_hot: INBAND high for 22 to 36 ns after jumps to -/+115 mV and -/+113 mV, and a side flag 26 to 27 ns late after jumps between +150 and -150 mV (signoff sim of the function testbench with the three drawn blocks extracted, working tree of commit 2d2e615, and a copy of the delay testbench that writes out D1, G1, D2 and G2). XCB1 and XCB2 (16 um square MIM, about 0.5 pF) now couple each drain's step onto its master gate, and the function testbench counts no error at tt, ss_hot and fs_hot with the core on its schematic (same working tree with the capacitors). The replica keeps its loads without them, because the capacitors carry no current and the replica sees only the slow steps of its loop.
+The level-shifted load was first built without capacitors from the pair drains to the master gates. A master gate then falls only as fast as its sink discharges three PMOS gates, about 4 to 5 mV/ns at fs_hot, so after a jump across the band the newly heavy drain fell to 0.48 V, 0.75 V below its final value, before its gate caught up, and the far side decided late. The function testbench counted 9, 9, 16, 14 and 9 flag errors at tt, ss_cold, ss_hot, fs_hot and ff_hot: INBAND high for 22 to 36 ns after jumps to -/+115 mV and -/+113 mV, and a side flag 26 to 27 ns late after jumps between +150 and -150 mV (signoff sim of the function testbench with the three drawn blocks extracted, working tree of commit 2d2e615, and a copy of the delay testbench that writes out D1, G1, D2 and G2). Bypass capacitors of 16 um square (about 0.5 pF) from each drain to its master gate removed those errors, but BELOW then stayed high 1.7 and 1.8 ns too long at ss_hot and fs_hot where the two-sine test returns slowly into the band (-73.4 mV at 18.09 us), 28 ns after the input recrossed the threshold. Sinks of a whole tail unit (Ib/10) shortened it to 1.1 ns at ss_hot, capacitors of 25 um lengthened it to 2.8 ns, and capacitors of 10 um shortened it to 0.2 ns, so the bypass loads the drains more than it helps on a slow return. With Ib/10 sinks and 6 um capacitors (about 80 fF) the function testbench counts no error at ss_hot, fs_hot and ff_hot, jumps included (signoff sim of the function testbench with the three drawn blocks extracted, one run for each size, working trees of commits 56718eb and c3451df). The replica keeps its loads without capacitors, because they carry no current and the replica sees only the slow steps of its loop, and its followers are halved to W = 2 um to keep the core's current density on Ib/20 sinks.
+
+Replica supply rule without the followers
+-----------------------------------------
+
+The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. The loop sets about 19 uA of master current at ss_cold, where the shortfall is about 9 %. The row replica_function stays missed at ss_cold.

@@ -14,11 +14,11 @@ The block holds five rows of transistors between two pairs of capacitors, the fe
 
 - The input pair is one eight-finger nfet_01v8_lvt of W = 6.75 um a finger and L = 3.6 um, with the fingers in the order A A B B B B A A between TAIL stripes, so XM1 is two equal halves at the ends around XM2, with a dummy at each end. D1 and D2 leave the pair on metal3 at mirrored positions.
 - The six PMOS mirror units (pfet_01v8, two fingers of 10.05 um each) run P3 P1 P4 P5 P2 P6 with a dummy at each end. Each master lies between its two copies and the D2 group repeats the D1 group, so a linear gradient shifts P3 and P5 alike, which UP compares, and P4 and P6 alike, which DN compares. G1 and G2 leave the gate pads on metal3 above the source stripes next to the masters.
-- The level shift stands above the pair in two rows of four fingers with a dummy at each end, the sinks (1.5 um x 0.75 um a finger) as S1 S2 S2 S1 and the followers (2 um x 2 um a finger) as F1 F2 F2 F1. The two devices of a row share one centroid, and their sources alternate G1 G2 G1 on shared stripes. D1 and D2 run on metal3 from the master drains past the pair drains to the follower gates, G1 and G2 rise to both source tracks, and VDD rises on the centre line to the follower drains.
+- The level shift stands above the pair in two rows with a dummy at each end, the sinks (four fingers of 1.5 um x 0.75 um each) as S1 S2 S2 S1 S1 S2 S2 S1 and the followers (two fingers of 2 um x 2 um each) as F1 F2 F2 F1. The two devices of a row share one centroid, and their terminals on G1 and G2 alternate on shared stripes. D1 and D2 run on metal3 from the master drains past the pair drains to the follower gates, G1 and G2 rise to both source tracks, and VDD rises on the centre line to the follower drains.
 - The eight NMOS ratio units (two fingers of 1.125 um each, so every unit has its own drain stripe) run N6 N7 N6 N4 N5 N7 N7 N6 with a dummy at each end. Each diode sits exactly at the centroid of its three copies, which no mirror-symmetric order of eight units achieves.
 - UP, DN, G4 and G5 drop straight from the mirror row to the ratio row on metal3, and D1, D2, G1 and G2 are the only long nets.
-- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their master drain stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring. - XCB1 and XCB2 (16 um x 16 um MIM units) sit above the followers in the same mirrored arrangement, XCB1 on the left. G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4 from the ends of their drops, which keep the 1.34 um that capm asks from unrelated metal3.
-- The block is 54 um x 75 um, of which the feedforward capacitors take 14 um of height, the level-shift rows 14 um and the bypass capacitors 17 um.
+- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their master drain stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring. - XCB1 and XCB2 (6 um x 6 um MIM units) sit above the followers in the same mirrored arrangement, XCB1 on the left. G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4 from the ends of their drops, which keep the 1.34 um that capm asks from unrelated metal3.
+- The block is 54 um x 66 um, of which the feedforward capacitors take 14 um of height, the level-shift rows 14 um and the bypass capacitors 8 um.
 
 wc_replica
 ----------
@@ -28,7 +28,7 @@ wc_replica
 Six rows of single-finger units under the capacitor, with metal2 trunks at the left and a metal3 bus of each row's nets above it.
 
 - The tail row holds the two master diodes (M), the ten main tail units (T) and the two replica tail units (S), all W = 6 um and L = 0.75 um, in the order T T T S T T M M T T S T T T with a dummy at each end, so the three groups share one centroid.
-- The follower sinks and the followers stand in two rows above the tail row in the core's order, SR1 SR2 SR2 SR1 and FR1 FR2 FR2 FR1 between dummies, each device as two units of the core's finger (1.5 um x 0.75 um and 2 um x 2 um).
+- The follower sinks and the followers stand in two rows above the tail row, SR1 SR2 SR2 SR1 and FR1 FR2 FR2 FR1 between dummies, each device as two units (1.5 um x 0.75 um and 1 um x 2 um). They carry half the core's current at half its follower width, so RD1 sits at D1. The replica has no bypass capacitors, because they carry no current and the replica sees only the slow steps of its loop.
 - The replica pair is drawn as the main pair, A B B A with dummies, each device as two units of W = 6 um at L = 8 um.
 - The ratio units run NR7A NR7B NR5 NR7C between dummies. One diode and three copies cannot share a centroid in one row of four, so the diode lies 0.67 of a pitch from it.
 - The PMOS mirror (pfet_01v8) runs PR3 PR1 PR5 PR2 between dummies, each copy left of its master as in the core, so a gradient shifts the copy onto X and the copy onto RG5 alike.
@@ -53,7 +53,7 @@ The top level is not drawn yet. Until it is, spice/wc_top.spice puts an estimate
     127  +-------------------------------------------------------------------------------+
           UP, DN and VTRIP enter near x = 40 to 80          hold units on VTG near x = 170
     117  +--- wc_replica ---+  +-- wc_core --+
-         |     76 x 117     |  |   54 x 75   |   +-- wc_ea --+
+         |     76 x 117     |  |   54 x 66   |   +-- wc_ea --+
          |  CX on top,      |  |  VTG enters |   |  30 x 25  |
          |  tail row at     |  |  near the   |   +-----------+
          |  the bottom      |  |  top        |
@@ -63,7 +63,7 @@ The top level is not drawn yet. Until it is, spice/wc_top.spice puts an estimate
       0  +------------------+
          0                  76  86         140   150               195   x (um)
 
-wc_core sits between the replica's tail row and the first inverters of wc_out, so UP and DN run straight up into wc_out and TAIL runs down to the tail row. UP and DN are routed alike, so both edges see the same load. wc_ea sits beside the core, where X, VTG and VTRIP meet, and wc_bias below it feeds PB to the amplifier and PDB and READY up to wc_out. VTG branches from the amplifier to the follower sinks at the top of the core. With the level shift the replica grew by 21 um and the core by 31 um. wc_out, wc_ea and wc_bias moved up by 21 um and the core's top edge with them, so the other routes keep their length, TAIL became shorter and VTG longer.
+wc_core sits between the replica's tail row and the first inverters of wc_out, so UP and DN run straight up into wc_out and TAIL runs down to the tail row. UP and DN are routed alike, so both edges see the same load. wc_ea sits beside the core, where X, VTG and VTRIP meet, and wc_bias below it feeds PB to the amplifier and PDB and READY up to wc_out. VTG branches from the amplifier to the follower sinks at the top of the core. With the level shift the replica grew by 21 um and the core by 22 um. wc_out, wc_ea, wc_bias and the core moved up by 21 um together, so only VTG became longer.
 
 Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 or metal3 wire over the substrate with its neighbours taken as ground, rounded up to the next femtofarad. Wire resistance is left out, because no route exceeds about 100 ohm.
 
@@ -78,8 +78,8 @@ Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 
    * - TAIL
      - wc_replica, tail row
      - wc_core, pair (1 um wide)
-     - 60
-     - 9
+     - 70
+     - 10
    * - UP, DN
      - wc_core, top edge
      - wc_out, first inverter

@@ -66,7 +66,7 @@ C {lab_pin.sym} 1280.0 190.0 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l35 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {level shift, g1 about 0.77 v below d1, 4/2 um leaves the masters 60 mv at fs_hot where 2/2 um left them 7 mv} 1300 260 0 0 0.2 0.2 {}
+T {level shift, g1 about 0.8 v below d1, 4/2 um leaves the masters 9 mv at fs_hot where 2/2 um on ib/20 sinks left them 7 mv} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=F2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=D2}
