@@ -198,4 +198,4 @@ The level-shifted load was first built without capacitors from the pair drains t
 Replica supply rule without the followers
 -----------------------------------------
 
-The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. The loop sets about 19 uA of master current at ss_cold, where the shortfall is about 9 %. The row replica_function stays missed at ss_cold.
+The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stays missed at ss_cold.

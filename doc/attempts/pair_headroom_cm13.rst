@@ -117,4 +117,6 @@ Every row holds at every locked corner: pair_headroom_cm13 by 189.7 mV at worst,
 
 The thin margin is the masters' at the hot corners: 9.2 mV at fs_hot and 16.4 mV at ff_hot. Doubling the sinks from Ib/20 to Ib/10, which the function testbench needed, raised the followers' VGS and took about 49 mV from the 58.0 mV that the masters had at fs_hot with Ib/20 sinks (document "Design failures", section "Level shift without a bypass"). Followers of twice the width would give it back at the cost of about 45 mV of pair margin at sf_cold and 1.3 V; this was not run. The mismatch of the masters and followers is not in these figures.
 
+The local loop of each master (drain, follower, gate) rings little. A copy of the delay testbench that writes out D1, G1, D2 and G2 was run at ss_hot with the three drawn blocks extracted (signoff sim, working tree of commit 7c072d5, the copy not kept in the project). After the step from the band centre to 50 mV beyond the upper edge, D1 undershoots its new level by 129 mV and then overshoots by 9 mV, and every node is within 5 mV of its level 64 ns after the step. After the jump from +151 to -151 mV, D2 falls 412 mV below its new level while the sink brings G2 down, then the nodes swing by 18 mV and 6 mV about it, each half-period of about 30 ns four to twenty times smaller than the one before, and settle within 5 mV in 95 ns.
+
 Other rows of the same run: thresholds 98.2 to 101.0 mV over the corners, symmetric thresholds 98.4 to 100.8 mV, drift 2.2 mV at worst, loop phase margin 71.8 degrees at tt and 80 to 86 degrees at the other corners, start-up 2.16 us at worst, model error 0.18 mV at worst, tail_headroom 81.7 mV and ea_headroom 41.0 mV (fs_hot), and no flag error in the function testbench at any corner. inband_entry stays open at 20.2 to 35.1 ns.
