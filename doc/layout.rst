@@ -119,7 +119,7 @@ Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 
 Size and wiring
 ---------------
 
-The figures come from .ci/run on a clean clone of commit 73c8fc7 (signoff run of each block's configuration). The area is that of the drawn cell, and the wiring capacitance is the sum that Magic extracts. Each block's function row gave 0 errors at all five locked corners, and DRC (both decks) and LVS passed.
+The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and those of wc_core and wc_replica from ``signoff run -j 1`` of their configurations on the working trees of commits 7c072d5 and 3db4ac0 with the level-shifted load (2026-12-26). The area is that of the drawn cell, and the wiring capacitance is the sum that Magic extracts. DRC (both decks) and LVS passed on all three. The function rows of wc_core and wc_out gave 0 errors at all five locked corners. replica_function gave 0 errors at four corners and 2 at ss_cold, where the replica testbench's two highest master currents leave the follower sinks short of their current (document "Design failures", section "Replica supply rule without the followers").
 
 .. list-table::
    :header-rows: 1
@@ -129,18 +129,18 @@ The figures come from .ci/run on a clean clone of commit 73c8fc7 (signoff run of
      - Wiring (fF)
      - Function row
    * - wc_core
-     - 2378
-     - 174
+     - 3569
+     - 227
      - core_function
    * - wc_replica
-     - 7281
-     - 400
+     - 8854
+     - 483
      - replica_function
    * - wc_out
      - 4906
      - 453
      - out_function
 
-In wc_core the wiring on UP and DN is about 10 fF each, on D1 and D2 39 fF and on G4 and G5 31 fF, counting every capacitor of the net (extracted netlist of the same run). Of those on D1, D2, G4 and G5, about 14 fF a net is the overlap of a feedforward capacitor's metal4 and metal3 plates, which Magic extracts beside the device, and about 5 fF on each D net is the bottom plate to the substrate.
+In wc_core as drawn before the level shift (commit 73c8fc7) the wiring on UP and DN is about 10 fF each, on D1 and D2 39 fF and on G4 and G5 31 fF, counting every capacitor of the net (extracted netlist of the same run). Of those on D1, D2, G4 and G5, about 14 fF a net is the overlap of a feedforward capacitor's metal4 and metal3 plates, which Magic extracts beside the device, and about 5 fF on each D net is the bottom plate to the substrate.
 
 The planted layout fault (tests/faults/core_ratio_unit_misplaced.patch) types the third NMOS ratio unit of wc_core as N7 instead of N6, so UP gets four ratio units and DN two. The LVS check of signoff/wc_core.toml catches it.
