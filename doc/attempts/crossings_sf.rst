@@ -160,3 +160,56 @@ Conclusion
 ----------
 
 Attempts 2 and 3 bring the pair into saturation at both sf crossings where the thresholds are still held (sf_cold at 1.1 V and sf_hot at 1.3 V), but each gives up a margin at a locked corner. Attempt 3 moves the headroom failure from the pair to the tail sink and misses tail_headroom at ss_cold. Attempt 2 costs 2.8 ns of exit delay at fs_hot, the slowest corner, and falls short of the 5 ns schematic margin. Attempt 1 costs nothing at these corners but leaves both crossings out of saturation. None of the three holds the thresholds at sf_cold and 1.3 V common mode, where the nearest reading is +112.8 mV. The present design is kept, and the crossings stay listed with its figures: -53.7 mV at sf_cold and 1.1 V and -33.3 mV at sf_hot and 1.3 V on the schematic (-55.8 mV and -32.3 mV extracted), with the thresholds at sf_cold and 1.3 V at +195.0 mV and -73.0 mV. Holding the pair in saturation at 1.3 V needs a mirror load that places the pair drain above VDD - VSG, which is a change of the architecture (document "Pair headroom at 1.3 V common mode").
+
+Level-shifted PMOS load
+-----------------------
+
+The mirror load now holds the pair drain a follower's VGS above VDD - VSG of a standard-threshold master (document "Pair headroom at 1.3 V common mode", section "Level-shifted PMOS load"). The crossings at 1.62 V were run with ``signoff sim -j 1 --samples 0 runs/corners.toml headroom threshold --corner sf_cold,sf_hot,fs_cold`` on the working tree of commit 7c072d5 (2026-12-26, wc_core, wc_replica and wc_out extracted), and fs_hot comes from the locked-corner run of that section. ``make crossings`` was not run whole. Margins are VDS - VDSAT in mV at the trip points, and thresholds are upper and lower in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair at 1.0 V
+     - Pair at 1.1 V
+     - Pair at 1.3 V
+     - Masters
+     - Sinks
+     - Thresholds at 1.1 V
+     - Thresholds at 1.3 V
+   * - sf_cold
+     - 340.6
+     - 251.0
+     - 72.6
+     - 382.5
+     - 30.8
+     - +98.4, -98.2
+     - +98.8, -97.8
+   * - sf_hot
+     - 474.1
+     - 386.1
+     - 209.5
+     - 154.8
+     - 346.1
+     - +99.8, -99.6
+     - +99.8, -99.4
+   * - fs_cold
+     - 544.6
+     - 455.5
+     - 276.4
+     - 235.6
+     - 113.8
+     - +98.6, -98.4
+     - +98.6, -98.4
+   * - fs_hot
+     - 674.4
+     - 586.5
+     - 410.0
+     - 9.2
+     - 436.5
+     - +100.8, -100.6
+     - +100.8, -100.6
+
+The pair is in saturation at both sf crossings and at fs_cold and fs_hot, at 1.0, 1.1 and 1.3 V common mode. At sf_cold it moves from -55.8 to +251.0 mV at 1.1 V, and the thresholds at 1.3 V move from +201.8 and -73.2 mV to +98.8 and -97.8 mV. At sf_hot and 1.3 V it moves from -32.3 to +209.5 mV. The sinks keep the least margin at sf_cold, because the standard-threshold master's VSG is largest there and the sink's drain is the master's gate.
+
+Threshold sigma over 50 fixed-seed mismatch samples at sf_cold was run with ``signoff sim -j 2 CONFIG threshold --corner sf_cold --samples 50``, where CONFIG is a configuration kept outside the project that includes signoff/window.toml and adds the corner sf_cold as runs/corners.toml does (working tree of commit 3db4ac0, the three drawn blocks extracted). The upper threshold spans 91.2 to 106.0 mV with a sigma of 2.90 mV, against 7.68 mV with the LVT diode load, and the lower threshold -103.8 to -91.4 mV with a sigma of 2.87 mV, so every sample lies inside the limits. The same run at tt was not made with the level-shifted load.
