@@ -241,3 +241,23 @@ Start-up flag in one mismatch sample
 ------------------------------------
 
 With the half-unit floor of the note above, the start-up testbench under 30 fixed-seed samples at tt showed BELOW high in sample 18 of the -75 mV instance, for 85 ns at 1.76 us after the supply ramp and for 45 ns at 5.18 us after the short PD pulse, because READY rose before the loop had brought the window out from its floor (signoff sim of the start-up testbench with 30 samples, working tree of commit 1c407b0). No row holds the false flags under mismatch. A probe testbench of one instance woken from PD, not kept, measured the time from VTG settling within 3 mV of its final value to READY rising. It read 82 to 441 ns over 30 samples with the half-unit floor and -40 to 391 ns with the sizes of commit fd7d300, so this race between the timer and the loop was there before. With the one-unit floor that is kept, the same 30 samples show no false flag, with flags valid 1.83 to 2.12 us after the supply ramp (working tree of commit aa82896).
+
+Follower shift too large when hot
+---------------------------------
+
+The first cut of the level-shifted load drove the standard-threshold PMOS masters through nfet_01v8 followers of W = 2 um and L = 2 um, each sunk by half a tail unit on VTG. With its source 0.5 to 0.7 V above the substrate such a follower drops 0.77 to 0.79 V, while a pfet_01v8 master at 125 C loses saturation once its gate sits more than about 0.8 V below its drain. At fs_hot the master of the light side kept only 7.3 mV of VDS - VDSAT and its replica twin 26.6 mV, and 21.9 mV were left at ff_hot (signoff sim of the headroom testbench at fs_hot, sf_cold and ff_hot, schematic, working tree of commit fd7d300 with the new load). The followers are now W = 4 um at the same length, which takes about 50 mV off the shift. The masters then keep 61.7 mV at fs_hot, and the pair at sf_cold and 1.3 V common mode keeps 21.9 mV instead of 73.9 mV (same runs with the change).
+
+Loop testbench one port short
+-----------------------------
+
+The loop testbench wires the leaves itself instead of through wc_top, so the new VTG port of wc_core left its instance there one node short, and the run stopped in ngspice with "Too few parameters for subcircuit type wc_core" (signoff sim of the loop testbench at ss_hot, the three drawn blocks extracted). The instance now takes VTG as wc_top's does, and the loop phase margin at ss_hot reads 84.0 degrees (same run after the change).
+
+Level shift without a bypass
+----------------------------
+
+The level-shifted load was first built without capacitors from the pair drains to the master gates. A master gate then falls only as fast as its sink discharges three PMOS gates, about 4 to 5 mV/ns at fs_hot, so after a jump across the band the newly heavy drain fell to 0.48 V, 0.75 V below its final value, before its gate caught up, and the far side decided late. The function testbench counted 9, 9, 16, 14 and 9 flag errors at tt, ss_cold, ss_hot, fs_hot and ff_hot: INBAND high for 22 to 36 ns after jumps to -/+115 mV and -/+113 mV, and a side flag 26 to 27 ns late after jumps between +150 and -150 mV (signoff sim of the function testbench with the three drawn blocks extracted, working tree of commit 2d2e615, and a copy of the delay testbench that writes out D1, G1, D2 and G2). Bypass capacitors of 16 um square (about 0.5 pF) from each drain to its master gate removed those errors, but BELOW then stayed high 1.7 and 1.8 ns too long at ss_hot and fs_hot where the two-sine test returns slowly into the band (-73.4 mV at 18.09 us), 28 ns after the input recrossed the threshold. Sinks of a whole tail unit (Ib/10) shortened it to 1.1 ns at ss_hot, capacitors of 25 um lengthened it to 2.8 ns, and capacitors of 10 um shortened it to 0.2 ns, so the bypass loads the drains more than it helps on a slow return. With Ib/10 sinks and 6 um capacitors (about 80 fF) the function testbench counts no error at ss_hot, fs_hot and ff_hot, jumps included (signoff sim of the function testbench with the three drawn blocks extracted, one run for each size, working trees of commits 56718eb and c3451df). The replica keeps its loads without capacitors, because they carry no current and the replica sees only the slow steps of its loop, and its followers are halved to W = 2 um to keep the core's current density on Ib/20 sinks.
+
+Replica supply rule without the followers
+-----------------------------------------
+
+The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stays missed at ss_cold.
