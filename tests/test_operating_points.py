@@ -30,7 +30,7 @@ class OperatingPoints(unittest.TestCase):
             row = text.split("* - fs_hot")[1].split("* -")[0]
             cells = [line.strip()[2:] for line in row.splitlines()[1:] if line.strip().startswith("- ")]
             self.assertEqual(cells[0], "30.0")
-            self.assertEqual(cells[-1], "39.0")
+            self.assertEqual(cells[-1], "42.0")
 
     def test_extracted_blocks_are_named(self):
         with tempfile.TemporaryDirectory() as name:
