@@ -12,7 +12,7 @@ Block diagram
 
      INP, INN ----> wc_core* ----- UP, DN ------> wc_out* ---> ABOVE, BELOW, INBAND
                        ^                           |   ^
-                       | TAIL                VTRIP |   | READY, PDB
+                       | TAIL, VTG           VTRIP |   | READY, PDB
                        |                           v   |
      WINP, WINN --> wc_replica* ----- X -------> wc_ea |
                        ^                           |   |
@@ -23,7 +23,7 @@ Block diagram
 
      * drawn in Magic and simulated extracted
 
-An NMOS LVT pair splits the tail current Ib into I1 and I2. PMOS LVT mirrors copy both currents, and 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
+An NMOS LVT pair splits the tail current Ib into I1 and I2. Standard-threshold PMOS mirrors copy both currents. The gate of each mirror (G1, G2) is held one NMOS gate-source voltage below its pair drain by a source follower sunk by a tail unit on VTG, so the pair drain sits that shift above VDD - VGS of the PMOS, and the pair stays in saturation up to 1.3 V common mode at 1.62 V and -40 C. A 6 um MIM capacitor from each drain to its mirror gate carries fast edges past the follower. 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +31,9 @@ An NMOS LVT pair splits the tail current Ib into I1 and I2. PMOS LVT mirrors cop
    * - Block
      - Contents
    * - wc_core
-     - main pair, PMOS diodes and mirrors, 3:1 NMOS mirrors, feedforward capacitors from each pair drain to the opposite ratio diode
+     - main pair, level-shifted PMOS mirrors (followers with their sinks on VTG and bypass capacitors), 3:1 NMOS mirrors, feedforward capacitors from each pair drain to the opposite ratio diode
    * - wc_replica
-     - replica pair and its mirrors to X, CX on X, tail master diode, main and replica tail sinks
+     - replica pair and its level-shifted mirrors to X, CX on X, tail master diode, main and replica tail sinks
    * - wc_ea
      - five-transistor error amplifier with a PMOS LVT pair, output current into VTG
    * - wc_out

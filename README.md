@@ -4,14 +4,14 @@ cuadra-window is a window comparator for the differential current-sense signal o
 
 ## Design
 
-An NMOS LVT pair splits the tail current Ib into I1 and I2. Equal PMOS LVT mirrors copy both currents, and NMOS mirrors ratioed 3:1 compare each copy with three times the other. Node UP is sourced by a copy of I1 and sunk by three copies of I2, so it rises where I1 = 3 I2, and DN is its mirror image. Each edge therefore lies where one side carries three quarters of Ib.
+An NMOS LVT pair splits the tail current Ib into I1 and I2. Equal standard-threshold PMOS mirrors copy both currents, and NMOS mirrors ratioed 3:1 compare each copy with three times the other. Each PMOS mirror gate is held one NMOS gate-source voltage below its pair drain by a source follower, so the pair keeps its drain voltage, and its saturation, at the low supply, the cold corners and 1.3 V common mode. Node UP is sourced by a copy of I1 and sunk by three copies of I2, so it rises where I1 = 3 I2, and DN is its mirror image. Each edge therefore lies where one side carries three quarters of Ib.
 
 That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A replica pair, identical to the main pair and loaded by the same mirrors, is driven by the window voltage WINP - WINN = 100 mV. Its balance node X is the replica of UP. A five-transistor error amplifier compares X with VTRIP, the trip voltage of the first output inverter, and steers the current of the tail master diode whose gate VTG is shared by the replica and main tails. The main pair thus trips where the replica balances, at the window voltage, whatever the mobility and the device law.
 
 ```
   INP, INN ----> wc_core* ----- UP, DN ------> wc_out* ---> ABOVE, BELOW, INBAND
                     ^                           |   ^
-                    | TAIL                VTRIP |   | READY, PDB
+                    | TAIL, VTG           VTRIP |   | READY, PDB
                     |                           v   |
   WINP, WINN --> wc_replica* ----- X -------> wc_ea |
                     ^                           |   |
@@ -25,8 +25,8 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 
 | Leaf | Contents | Layout |
 |---|---|---|
-| wc_core | main pair, PMOS diodes and mirrors, NMOS 3:1 mirrors, feedforward capacitors from each pair drain to the opposite ratio diode | drawn |
-| wc_replica | replica pair and its mirrors to X, CX on X, tail master diode ND, main and replica tail sinks | drawn |
+| wc_core | main pair, level-shifted PMOS mirrors, NMOS 3:1 mirrors, feedforward capacitors from each pair drain to the opposite ratio diode | drawn |
+| wc_replica | replica pair and its level-shifted mirrors to X, CX on X, tail master diode ND, main and replica tail sinks | drawn |
 | wc_ea | five-transistor error amplifier with a PMOS LVT pair, output current into VTG | not drawn |
 | wc_out | first inverters and their buffers, shorted trip reference with its power-down header, power-down pull-downs, INBAND hold, break-before-make output gates | drawn |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches | not drawn |
