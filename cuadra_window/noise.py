@@ -151,7 +151,8 @@ def transistors(text, cell):
 def core_devices(text):
     """{instance: Device} of the transistors of wc_core, with their roles read from their connections.
 
-    A dummy has its drain, gate and source on one net. The pair's gates are INP and INN, the
+    A dummy has its drain, gate and source on one net. The pair's gates are INP and INN. An NMOS
+    with its drain on VDD is a level-shift follower and one with its gate on VTG its sink, and the
     other devices are the PMOS mirrors and the NMOS ratio mirrors.
     """
     found = transistors(text, "wc_core")
@@ -163,6 +164,8 @@ def core_devices(text):
             role = "dummy"
         elif gate in ("inp", "inn"):
             role = "main pair"
+        elif "nfet" in model and (drain == "vdd" or gate == "vtg"):
+            role = "level shift"
         else:
             role = "PMOS mirror" if "pfet" in model else "NMOS ratio"
         devices[name] = Device(name, role, drain, gate, source)

@@ -120,6 +120,12 @@ class Roles(unittest.TestCase):
         self.assertEqual(roles, {"x0": "main pair", "x1": "main pair", "x2": "main pair", "x3": "PMOS mirror",
                                  "x4": "PMOS mirror", "x5": "NMOS ratio", "x6": "dummy"})
 
+    def test_follower_and_sink_are_the_level_shift(self):
+        text = noise.read_netlist(NETLIST).replace("Cw0 UP VSS 1e-15", "X7 VDD D1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=2\n"
+                                                   "X8 G1 VTG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.75")
+        roles = {name: device.role for name, device in noise.core_devices(text).items()}
+        self.assertEqual((roles["x7"], roles["x8"], roles["x5"]), ("level shift", "level shift", "NMOS ratio"))
+
     def test_fingers_share_a_place(self):
         text = noise.read_netlist(NETLIST)
         known = noise.places(text, noise.core_devices(text))
