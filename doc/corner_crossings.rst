@@ -50,7 +50,7 @@ Each cell is the worst value of the row at that crossing, where a row has severa
 
 .. crossings: written by scripts/run_tables.py
 
-Figures from ``make crossings``, run on 2026-12-25 on commit eda66d4, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: thr_upper_cm at sf_cold, thr_lower_cm at sf_cold, supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold, pair_headroom at sf_cold, pair_headroom_cm13 at sf_cold, pair_headroom_cm13 at sf_hot.
+Figures from ``make crossings``, run on 2026-12-26 on commit 8124431, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -66,85 +66,85 @@ Figures from ``make crossings``, run on 2026-12-25 on commit eda66d4, with wc_co
      - ff_hot_high_passives (ff, 1.98 V, 125 C, passives high)
    * - thr_upper
      - >= 88 and <= 112 mV
-     - 98.8
-     - 100.6
-     - 105.8
-     - 100.4
-     - 98.2
-     - 100.0
-     - 101.6
-   * - thr_lower
-     - >= -112 and <= -88 mV
-     - -98.6
-     - -100.2
-     - -90.8
-     - -99.8
-     - -97.8
-     - -99.8
-     - -101.2
-   * - thr_upper_cm
-     - >= 88 and <= 112 mV
-     - 98.8
-     - 100.6
-     - 201.8 (missed)
-     - 106.0
-     - 98.2
-     - 100.8
-     - 101.6
-   * - thr_lower_cm
-     - >= -112 and <= -88 mV
-     - -98.4
-     - -100.2
-     - -73.2 (missed)
-     - -97.6
-     - -96.8
-     - -99.4
-     - -101.4
-   * - thr_upper_symmetric
-     - >= 88 and <= 112 mV
+     - 99.2
+     - 100.2
      - 98.6
      - 100.4
-     - 94.2
-     - 100.0
-     - 98.0
-     - 99.8
-     - 101.4
-   * - thr_lower_symmetric
+     - 99.0
+     - 100.2
+     - 101.2
+   * - thr_lower
      - >= -112 and <= -88 mV
+     - -99.0
+     - -100.0
+     - -98.4
+     - -100.2
      - -98.6
-     - -100.4
-     - -94.2
+     - -99.8
+     - -101.0
+   * - thr_upper_cm
+     - >= 88 and <= 112 mV
+     - 99.0
+     - 100.2
+     - 98.6
+     - 100.6
+     - 98.8
+     - 100.2
+     - 101.4
+   * - thr_lower_cm
+     - >= -112 and <= -88 mV
+     - -98.8
      - -100.0
      - -98.0
+     - -100.2
+     - -98.6
      - -99.8
-     - -101.4
+     - -101.2
+   * - thr_upper_symmetric
+     - >= 88 and <= 112 mV
+     - 99.0
+     - 100.2
+     - 98.4
+     - 100.2
+     - 98.8
+     - 100.0
+     - 101.2
+   * - thr_lower_symmetric
+     - >= -112 and <= -88 mV
+     - -99.0
+     - -100.2
+     - -98.4
+     - -100.2
+     - -98.8
+     - -100.0
+     - -101.2
    * - delay_upper
      - <= 20 ns
+     - 7.4
+     - 13.0
      - 7.9
-     - 15.5
-     - 9.6
-     - 15.4
-     - 8.7
-     - 16.6
-     - 15.7
+     - 13.7
+     - 7.5
+     - 14.9
+     - 13.9
    * - delay_lower
      - <= 20 ns
-     - 8.2
-     - 15.7
-     - 10.1
-     - 15.7
-     - 8.9
-     - 16.8
-     - 15.8
+     - 7.7
+     - 13.2
+     - 8.4
+     - 14.0
+     - 7.7
+     - 15.2
+     - 14.1
    * - loop_pm
      - >= 50 deg
-     - 72.1
-     - 78.4
-     - 62.7
-     - 83.6
-     - 72.9
-     - 78.0
-     - 84.6
+     - 67.5
+     - 83.2
+     - 69.2
+     - 90.0
+     - 68.7
+     - 83.4
+     - 87.7
    * - startup
      - <= 3 us
      - 2.2
@@ -156,58 +156,58 @@ Figures from ``make crossings``, run on 2026-12-25 on commit eda66d4, with wc_co
      - 2.0
    * - supply_current
      - <= 300 uA
-     - 368.4 (missed)
-     - 181.5
-     - 309.3 (missed)
-     - 176.9
-     - 363.3 (missed)
-     - 172.4
-     - 186.6
+     - 400.0 (missed)
+     - 203.5
+     - 403.3 (missed)
+     - 200.3
+     - 395.6 (missed)
+     - 192.0
+     - 207.0
    * - pair_headroom_cm10
      - >= 0 mV
-     - 460.5
-     - 426.8
-     - 15.3
-     - 220.8
-     - 294.3
-     - 313.9
-     - 788.4
+     - 895.2
+     - 557.2
+     - 339.6
+     - 472.2
+     - 543.8
+     - 589.9
+     - 984.9
    * - pair_headroom
      - >= 0 mV
-     - 372.1
-     - 339.5
-     - -55.8 (missed)
-     - 133.8
-     - 206.2
-     - 226.9
-     - 700.9
+     - 805.8
+     - 469.1
+     - 250.0
+     - 384.1
+     - 454.5
+     - 502.0
+     - 897.1
    * - pair_headroom_cm13
      - >= 0 mV
-     - 194.8
-     - 164.6
-     - -199.8 (missed)
-     - -32.3 (missed)
-     - 33.8
-     - 53.9
-     - 525.5
+     - 626.9
+     - 292.4
+     - 71.3
+     - 207.2
+     - 275.7
+     - 325.5
+     - 720.3
    * - tail_headroom
      - >= 0 mV
-     - 81.8
-     - 231.2
-     - 121.8
+     - 83.4
+     - 230.9
+     - 119.8
      - 235.4
-     - 74.4
-     - 196.9
-     - 234.3
+     - 75.1
+     - 198.3
+     - 235.4
    * - ea_headroom
      - >= 0 mV
-     - 393.9
-     - 100.5
-     - 170.0
-     - 300.1
-     - 273.2
-     - 262.4
-     - 171.5
+     - 396.4
+     - 88.0
+     - 155.4
+     - 288.9
+     - 274.3
+     - 246.3
+     - 151.9
 
 .. end of crossings
 
@@ -216,8 +216,8 @@ Findings
 
 The figures in this section come from the run named in the table above.
 
-sf at 1.62 V and -40 C is the worst crossing. With INN and the window at 1.1 V both thresholds hold (105.8 mV and -90.8 mV), but the main pair sits 55.8 mV below saturation at the upper trip point, so the window is already skewed by the triode compression of the conducting device. At 1.3 V common mode the thresholds read 201.8 mV and -73.2 mV. The symmetric drive, in which the input common mode follows the window's, reads +/-94.2 mV there. At sf, 1.62 V and 125 C the pair is 32.3 mV below saturation at the trip point at 1.3 V common mode, although both thresholds hold (106.0 mV and -97.6 mV there). Both crossings are on the open-items list, together with the same shortfall at ss_cold and 1.3 V on the locked corners. The fix is a mirror load that leaves the pair's drain higher, in core and replica alike, and it is not made yet.
+The main pair is in saturation at every crossing and every common mode, because the level-shifted mirrors hold each pair drain one NMOS gate-source voltage above the PMOS gate. sf at 1.62 V and -40 C is still the crossing with the least pair margin: 250.0 mV at 1.1 V and 71.3 mV at 1.3 V common mode, where the thresholds read +99.2 and -98.0 mV (were +201.8 and -73.2 mV with the LVT diode loads). The same crossing leaves the least margin to the follower sinks, 29.6 mV, because the fast standard-threshold PMOS lowers the mirror gates less than the slow NMOS raises the sinks' saturation voltage. At ff with 1.98 V and 125 C and high passives the PMOS masters keep 16.1 mV. Every threshold lies between 98.0 and 101.4 mV in magnitude.
 
-The supply current exceeds 300 uA at the three cold crossings (368.4 uA at ss with 1.98 V, 309.3 uA at sf and 363.3 uA at fs), because the loop raises the tail current where the mobility is high. The specification states the supply current at typical process only, so these are listed and not held to the row.
+The supply current exceeds 300 uA at the three cold crossings (400.0 uA at ss with 1.98 V, 403.3 uA at sf and 395.6 uA at fs), because the loop raises the tail current where the mobility is high and each follower sink is a tail unit. The specification states the supply current at typical process only, so these are listed and not held to the row.
 
-Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 62.7 degrees (sf at -40 C), the slowest exit 16.8 ns (ss at 125 C with low passives) and the slowest start-up 2.2 us (ss at 1.98 V and -40 C).
+Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 67.5 degrees (ss at 1.98 V and -40 C), the slowest exit 15.2 ns (ss at 125 C with low passives) and the slowest start-up 2.17 us (ss at 1.98 V and -40 C).
