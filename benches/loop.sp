@@ -24,7 +24,7 @@ xcore vdd 0 inp inn tail up dn wc_core
 xrep vdd 0 winp winn tail vtg xr wc_replica
 xea vdd 0 xa vtrip pb vtg wc_ea
 xout vdd 0 up dn vtrip vtg pd pdb ready above below inband wc_out
-xbias vdd 0 ibias pd pdb pb vtg xr ready wc_bias
+xbias vdd 0 ibias pd pdb pb vtg xr vtrip ready wc_bias
 xroute 0 tail up dn vtrip vtg xr pb pd pdb ready wc_routes
 
 * flop loads, clock held low

@@ -5,7 +5,7 @@ xcore VDD VSS INP INN TAIL UP DN wc_core
 xrep VDD VSS WINP WINN TAIL VTG X wc_replica
 xea VDD VSS X VTRIP PB VTG wc_ea
 xout VDD VSS UP DN VTRIP VTG PD PDB READY ABOVE BELOW INBAND wc_out
-xbias VDD VSS IBIAS PD PDB PB VTG X READY wc_bias
+xbias VDD VSS IBIAS PD PDB PB VTG X VTRIP READY wc_bias
 xroute VSS TAIL UP DN VTRIP VTG X PB PD PDB READY wc_routes
 .ends wc_top
 

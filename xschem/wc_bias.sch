@@ -13,7 +13,8 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=PDB}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=PB}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=VTG}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=X}
-C {iopin.sym} -300 320 0 0 {name=p9 lab=READY}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=VTRIP}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=READY}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPDP W=0.84 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 30.0 0 0 {name=l1 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 sig_type=std_logic lab=PD}
@@ -61,25 +62,25 @@ C {lab_pin.sym} 860.0 250.0 0 0 {name=l29 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 220.0 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {i0 unit 1 of 4, one unit over the amplifier tail sets the start-up floor} 880 260 0 0 0.2 0.2 {}
+T {i0 unit 1 of 3.5, half a unit over the amplifier tail sets the floor} 880 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 220 0 0 {name=MI02 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l33 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1280.0 190.0 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {i0 unit 2 of 4} 1300 260 0 0 0.2 0.2 {}
+T {i0 unit 2 of 3.5} 1300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 220 0 0 {name=MI03 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 250.0 0 0 {name=l37 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700.0 220.0 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {i0 unit 3 of 4} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MI04 W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {i0 unit 3 of 3.5} 1720 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MI04 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 470.0 0 0 {name=l41 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20.0 410.0 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {i0 unit 4 of 4, lifts i0 + tail over the ss_cold master current at 7 ua of ibias} 40 480 0 0 0.2 0.2 {}
+T {half unit, centres i0 between the hot and ss_cold master currents} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 440 0 0 {name=MPBZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 470.0 0 0 {name=l45 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=PDB}
@@ -98,12 +99,12 @@ C {lab_pin.sym} 1240.0 440.0 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280.0 410.0 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 440.0 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {leakage-level pull-up, holds rs high without ibias} 1300 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 440 0 0 {name=MRU W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 440 0 0 {name=MRU W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 470.0 0 0 {name=l57 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1660.0 440.0 0 0 {name=l58 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700.0 410.0 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700.0 440.0 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {half a pb unit, bias-good threshold near 2.5 uA} 1720 480 0 0 0.2 0.2 {}
+T {quarter pb unit, bias-good threshold at half the loop floor} 1720 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MRS1 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 630.0 0 0 {name=l61 sig_type=std_logic lab=RS}
 C {lab_pin.sym} -20.0 660.0 0 0 {name=l62 sig_type=std_logic lab=VTG}
@@ -224,89 +225,95 @@ C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=OK}
 C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {minimum} 1720 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MXZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MXN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 1510.0 0 0 {name=l141 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20.0 1570.0 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 1570.0 0 0 {name=l143 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {holds x on the narrow-window side in reset} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1540 0 0 {name=MTI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440.0 1570.0 0 0 {name=l145 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 440.0 1510.0 0 0 {name=l147 sig_type=std_logic lab=VDD}
+T {ties x to vtrip in reset, so a wake starts the loop at i0} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1540 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1570.0 0 0 {name=l145 sig_type=std_logic lab=X}
+C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=OK}
+C {lab_pin.sym} 440.0 1510.0 0 0 {name=l147 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 440.0 1540.0 0 0 {name=l148 sig_type=std_logic lab=VDD}
-T {timer current, a pb copy near 0.3 uA} 460 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1510.0 0 0 {name=l149 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 860.0 1570.0 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {empties the timer in reset} 880 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1540 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1260.0 1570.0 0 0 {name=l154 sig_type=std_logic lab=VSS}
-T {timer, sets the wait for the loop to settle} 1300 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1540 0 0 {name=MTP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1700.0 1570.0 0 0 {name=l155 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 1660.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l158 sig_type=std_logic lab=VDD}
-T {lvt holds ctb at vdd while the supply ramps} 1720 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MTN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1730.0 0 0 {name=l159 sig_type=std_logic lab=CTB}
+T {pmos side of the reset gate} 460 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1540 0 0 {name=MTI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860.0 1570.0 0 0 {name=l149 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 860.0 1510.0 0 0 {name=l151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VDD}
+T {timer current, a pb copy near 0.3 uA} 880 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1540 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l153 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {empties the timer in reset} 1300 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1540 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1680.0 1570.0 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {timer, sets the wait for the loop to settle} 1720 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MTP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20.0 1790.0 0 0 {name=l159 sig_type=std_logic lab=CTB}
 C {lab_pin.sym} -20.0 1760.0 0 0 {name=l160 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 20.0 1790.0 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VSS}
-T {weak, leaks less than xmtp at low supply} 40 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MRP1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1790.0 0 0 {name=l163 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 400.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VDD}
-T {nor2 stack, longer l cuts hot leakage} 460 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MRP2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 820.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 20.0 1730.0 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VDD}
+T {lvt holds ctb at vdd while the supply ramps} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=MTN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1730.0 0 0 {name=l163 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 400.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 440.0 1790.0 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VSS}
+T {weak, leaks less than xmtp at low supply} 460 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MRP1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 820.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=VDD}
-T {nor2 stack} 880 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1760 0 0 {name=MRN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l171 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {drops ready without waiting for the timer, lvt for low supply} 1300 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MRN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nor2 stack, longer l cuts hot leakage} 880 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1760 0 0 {name=MRP2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l171 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l173 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=VDD}
+T {nor2 stack} 1300 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1760 0 0 {name=MRN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700.0 1730.0 0 0 {name=l175 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1660.0 1760.0 0 0 {name=l176 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1660.0 1760.0 0 0 {name=l176 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1700.0 1790.0 0 0 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1760.0 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {minimum} 1720 1800 0 0 0.2 0.2 {}
-C {capa.sym} 0 1980 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 0 1950 0 0 {name=l179 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 0 2010 0 0 {name=l180 sig_type=std_logic lab=VDD}
-T {wire load estimate} 40 2020 0 0 0.2 0.2 {}
-C {capa.sym} 420 1980 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 420 1950 0 0 {name=l181 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 420 2010 0 0 {name=l182 sig_type=std_logic lab=VSS}
+T {drops ready without waiting for the timer, lvt for low supply} 1720 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MRN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1950.0 0 0 {name=l179 sig_type=std_logic lab=READY}
+C {lab_pin.sym} -20.0 1980.0 0 0 {name=l180 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 20.0 2010.0 0 0 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20.0 1980.0 0 0 {name=l182 sig_type=std_logic lab=VSS}
+T {minimum} 40 2020 0 0 0.2 0.2 {}
+C {capa.sym} 420 1980 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 420 1950 0 0 {name=l183 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 2010 0 0 {name=l184 sig_type=std_logic lab=VDD}
 T {wire load estimate} 460 2020 0 0 0.2 0.2 {}
-C {capa.sym} 840 1980 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 840 1950 0 0 {name=l183 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 840 2010 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 1980 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 840 1950 0 0 {name=l185 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 840 2010 0 0 {name=l186 sig_type=std_logic lab=VSS}
 T {wire load estimate} 880 2020 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1980 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1260 1950 0 0 {name=l185 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 1260 2010 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {capa.sym} 1260 1980 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1260 1950 0 0 {name=l187 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1260 2010 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1300 2020 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1980 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1680 1950 0 0 {name=l187 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1680 2010 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {capa.sym} 1680 1980 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1680 1950 0 0 {name=l189 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1680 2010 0 0 {name=l190 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1720 2020 0 0 0.2 0.2 {}
-C {capa.sym} 0 2200 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 0 2170 0 0 {name=l189 sig_type=std_logic lab=X}
-C {lab_pin.sym} 0 2230 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2200 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 0 2170 0 0 {name=l191 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 0 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
 T {wire load estimate} 40 2240 0 0 0.2 0.2 {}
-C {capa.sym} 420 2200 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 420 2170 0 0 {name=l191 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 420 2230 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {capa.sym} 420 2200 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 420 2170 0 0 {name=l193 sig_type=std_logic lab=X}
+C {lab_pin.sym} 420 2230 0 0 {name=l194 sig_type=std_logic lab=VSS}
 T {wire load estimate} 460 2240 0 0 0.2 0.2 {}
+C {capa.sym} 840 2200 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 840 2170 0 0 {name=l195 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 840 2230 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 2240 0 0 0.2 0.2 {}
