@@ -82,9 +82,9 @@ Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 
      - 9 each
    * - VTRIP
      - wc_out, trip reference
-     - wc_ea
-     - 110
-     - 13
+     - wc_ea and the reset gate of wc_bias
+     - 150
+     - 18
    * - VTG
      - wc_replica, master diodes
      - wc_ea, wc_bias and the hold units of wc_out

@@ -16,7 +16,7 @@ xroute VSS TAIL UP DN VTRIP VTG X PB PD PDB READY wc_routes
 CTAIL TAIL VSS 10f ; 70 um from the replica's tail row to the pair, 1 um wide
 CUP UP VSS 9f ; 75 um from the core's top edge to the first inverter, as DN
 CDN DN VSS 9f ; 75 um, routed as UP so both edges see the same load
-CVTRIP VTRIP VSS 13f ; 110 um from the trip reference to the amplifier
+CVTRIP VTRIP VSS 18f ; 150 um from the trip reference to the amplifier and on beside X to the reset gate
 CVTG VTG VSS 33f ; 270 um from the master diode to the amplifier, the bias block and the hold units
 CX X VSS 20f ; 170 um from cx to the amplifier and to the reset switch
 CPB PB VSS 6f ; 50 um from the bias block to the amplifier tail
