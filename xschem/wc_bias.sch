@@ -256,17 +256,17 @@ C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l159 sig_type=std_logic lab=HI}
 C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l160 sig_type=std_logic lab=VDD}
 T {reset reference on only in reset} 1720 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MHP W=8.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20.0 1790.0 0 0 {name=l161 sig_type=std_logic lab=X}
-C {lab_pin.sym} -20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=X}
+C {lab_pin.sym} 20.0 1790.0 0 0 {name=l161 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} -20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 20.0 1730.0 0 0 {name=l163 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 20.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=VDD}
 T {twenty copies of the vtrip diodes, charge cx to vtrip within the reset} 40 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1760 0 0 {name=MHN W=8.4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=X}
-C {lab_pin.sym} 400.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=X}
+C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 400.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 440.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=HN}
 C {lab_pin.sym} 440.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {twenty copies of xmrn} 460 1800 0 0 0.2 0.2 {}
+T {twenty copies of xmrn, on vtrip because the leakage of the open switches would bias x} 460 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MHS W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=HN}
 C {lab_pin.sym} 820.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=RST}
