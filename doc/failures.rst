@@ -241,3 +241,15 @@ Start-up flag in one mismatch sample
 ------------------------------------
 
 With the half-unit floor of the note above, the start-up testbench under 30 fixed-seed samples at tt showed BELOW high in sample 18 of the -75 mV instance, for 85 ns at 1.76 us after the supply ramp and for 45 ns at 5.18 us after the short PD pulse, because READY rose before the loop had brought the window out from its floor (signoff sim of the start-up testbench with 30 samples, working tree of commit 1c407b0). No row holds the false flags under mismatch. A probe testbench of one instance woken from PD, not kept, measured the time from VTG settling within 3 mV of its final value to READY rising. It read 82 to 441 ns over 30 samples with the half-unit floor and -40 to 391 ns with the sizes of commit fd7d300, so this race between the timer and the loop was there before. With the one-unit floor that is kept, the same 30 samples show no false flag, with flags valid 1.83 to 2.12 us after the supply ramp (working tree of commit aa82896).
+
+Reset gate on X alone
+---------------------
+
+To let a wake start the replica loop at I0 rather than at its floor, the pull-down on X in reset was replaced by a transmission gate from X to VTRIP, driven by RST and OK. With X equal to VTRIP the amplifier is balanced, so the master current in reset is I0 whatever the corner. This allowed the half-unit floor of the note "Error amplifier at the end of its range" (I0 of three and a half PB units over a tail of three, XMRU a quarter unit), and the function testbench counted no error at any locked corner (signoff sim on commit 92d4c97). The wake after IBIAS returns was fixed, with X 18 mV from VTRIP when RST fell at fs_hot. The wakes from PD were not. The trip reference of wc_out is switched off in power-down, so VTRIP and X decay together, and RST falls about 22 ns after PD is released, far too soon for the reference's 2 uA to charge CX. A probe testbench of one instance at fs_hot, not kept, read X 573 mV below VTRIP 100 ns after the first PD release, and the loop still climbed from its floor. READY rose with VTG 8.1 mV short of its final value, and the note "Start-up flag in one mismatch sample" shows that this race decides false flags under mismatch.
+
+A copy of the trip reference with twenty times its width (XMHP and XMHN, about 40 uA) was added to drive X in reset. It is switched by PD and OK, so it draws nothing in power-down or in operation. In the same probe testbench X came within 10 to 18 mV of VTRIP when RST fell after each wake, and VTG moved by less than 0.01 mV after READY rose (commit a0db498). A third switch on IS (commit bdb390a) turns it off while IBIAS is missing, because the reset then lasts as long as the loss, and the trip reference alone holds X at VTRIP, as in the first cut.
+
+Reset reference leaking into X
+------------------------------
+
+With the reset copy of the trip reference on X, its open switches (XMHB and XMHS, W = 4 um, L = 0.15 um) leaked into X at 125 C, and the replica balanced against that current. The master current at ff_hot rose from 7.40 to 7.70 uA and the upper threshold read 102.8 mV there (steering and threshold testbenches, signoff sim on commits bdb390a and cfe68bf). The copy now sits on VTRIP, a diode node, where the same leakage moves the reference by a few millivolts and X follows through the loop, and the master current at ff_hot is back at 7.40 uA. The transmission gate XMXN and XMXP still charges CX from it in reset.
