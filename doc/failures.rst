@@ -252,4 +252,46 @@ A copy of the trip reference with twenty times its width (XMHP and XMHN, about 4
 Reset reference leaking into X
 ------------------------------
 
-With the reset copy of the trip reference on X, its open switches (XMHB and XMHS, W = 4 um, L = 0.15 um) leaked into X at 125 C, and the replica balanced against that current. The master current at ff_hot rose from 7.40 to 7.70 uA and the upper threshold read 102.8 mV there (steering and threshold testbenches, signoff sim on commits bdb390a and cfe68bf). The copy now sits on VTRIP, a diode node, where the same leakage moves the reference by a few millivolts and X follows through the loop, and the master current at ff_hot is back at 7.40 uA. The transmission gate XMXN and XMXP still charges CX from it in reset.
+With the reset copy of the trip reference on X, its open switches (XMHB and XMHS, W = 4 um, L = 0.15 um) leaked into X at 125 C, and the replica balanced against that current. The master current at ff_hot rose from 7.40 to 7.70 uA and the upper threshold read 102.8 mV there (steering and threshold testbenches, signoff sim on commits bdb390a and cfe68bf). The copy now sits on VTRIP, a diode node, where the same leakage moves the reference by a few millivolts and X follows through the loop, and at ff_hot the master current is back at 7.40 uA and the upper threshold at 101.4 mV (commit 0e1c58b). The transmission gate XMXN and XMXP still charges CX from it in reset.
+
+With the copy on VTRIP the function testbench counts no error at any locked corner, and the rows of the start-up testbench hold at every corner at 10 uA and at 7 uA (slowest 2.54 us, ss_cold at 7 uA). Every hot corner is steered under the 92 % of row ea_steering at 10 uA, and the amplifier headroom at fs_hot rose from 36.3 to 101.8 mV, because X sits closer to VTRIP. The least phase margin is 55.9 degrees at tt. The figures below come from signoff sim on commit 0e1c58b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master current (uA)
+     - Steering at 10 and 13 uA (%)
+     - Thresholds at 7 uA (mV)
+     - Thresholds at 13 uA (mV)
+     - Start-up at 7 uA (us)
+   * - tt
+     - 12.3
+     - 73.5
+     - +99.0, -98.8
+     - +99.4, -99.2
+     - 2.27
+   * - ss_cold
+     - 19.1
+     - 55.0
+     - +98.6, -95.8
+     - +99.4, -96.4
+     - 2.54
+   * - ss_hot
+     - 7.5
+     - 88.0, 92.9
+     - +99.6, -99.2
+     - +100.4, -100.0
+     - 2.47
+   * - fs_hot
+     - 7.4
+     - 88.4, 92.8
+     - +100.2, -100.0
+     - +100.8, -100.6
+     - 2.37
+   * - ff_hot
+     - 7.4
+     - 90.1, 94.3
+     - +101.0, -100.8
+     - +101.6, -101.4
+     - 1.98
