@@ -254,7 +254,7 @@ Reset reference leaking into X
 
 With the reset copy of the trip reference on X, its open switches (XMHB and XMHS, W = 4 um, L = 0.15 um) leaked into X at 125 C, and the replica balanced against that current. The master current at ff_hot rose from 7.40 to 7.70 uA and the upper threshold read 102.8 mV there (steering and threshold testbenches, signoff sim on commits bdb390a and cfe68bf). The copy now sits on VTRIP, a diode node, where the same leakage moves the reference by a few millivolts and X follows through the loop, and at ff_hot the master current is back at 7.40 uA and the upper threshold at 101.4 mV (commit 0e1c58b). The transmission gate XMXN and XMXP still charges CX from it in reset.
 
-With the copy on VTRIP the function testbench counts no error at any locked corner, and the rows of the start-up testbench hold at every corner at 10 uA and at 7 uA (slowest 2.54 us, ss_cold at 7 uA). Every hot corner is steered under the 92 % of row ea_steering at 10 uA, and the amplifier headroom at fs_hot rose from 36.3 to 101.8 mV, because X sits closer to VTRIP. The least phase margin is 55.9 degrees at tt. The figures below come from signoff sim on commit 0e1c58b:
+With the copy on VTRIP the function testbench counts no error at any locked corner, and the rows of the start-up testbench hold at every corner at 10 uA and at 7 uA (slowest 2.54 us, ss_cold at 7 uA). Every hot corner is steered under the 92 % of row ea_steering at 10 uA, and the amplifier headroom at fs_hot rose from 36.3 to 101.8 mV, because X sits closer to VTRIP. The least phase margin is 55.9 degrees at tt. The supply current at tt is 259.7 uA, and 280.1 uA in the worst of 30 samples. Over the supply ramp at fs_hot no flag rose in 30 samples, and the highest flag level was 15.8 % of the supply. The figures below come from signoff sim on commit 0e1c58b:
 
 .. list-table::
    :header-rows: 1
