@@ -25,7 +25,7 @@ The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT 
 
 .. mismatch: written by scripts/run_tables.py
 
-Figures from ``make mismatch``, run on 2026-12-25 on the working tree of commit 8b7b692, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics (its output gates differ from those of commit 39e3265, its trip reference and first inverters do not).
+Figures from ``make mismatch``, run on 2026-12-26 on commit 8124431, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -40,30 +40,30 @@ Figures from ``make mismatch``, run on 2026-12-25 on the working tree of commit 
    * - tt (tt, 1.8 V, 27 C)
      - upper
      - 200
-     - 98.81
-     - 3.74
-     - 88.2
+     - 99.17
+     - 3.15
+     - 90.4
      - <= 5 mV
    * - tt (tt, 1.8 V, 27 C)
      - lower
      - 200
-     - -99.18
-     - 3.68
-     - -88.6
+     - -98.99
+     - 2.97
+     - -90.4
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - upper
      - 50
      - 98.97
-     - 4.31
-     - 88.6
+     - 3.03
+     - 91.4
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - lower
      - 50
-     - -99.16
-     - 3.62
-     - -90.8
+     - -98.96
+     - 3.02
+     - -91.6
      - <= 5 mV
 
 .. end of mismatch

@@ -261,3 +261,57 @@ Replica supply rule without the followers
 -----------------------------------------
 
 The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stays missed at ss_cold.
+
+Reset gate on X alone
+---------------------
+
+To let a wake start the replica loop at I0 rather than at its floor, the pull-down on X in reset was replaced by a transmission gate from X to VTRIP, driven by RST and OK. With X equal to VTRIP the amplifier is balanced, so the master current in reset is I0 whatever the corner. This allowed the half-unit floor of the note "Error amplifier at the end of its range" (I0 of three and a half PB units over a tail of three, XMRU a quarter unit), and the function testbench counted no error at any locked corner (signoff sim on commit 92d4c97). The wake after IBIAS returns was fixed, with X 18 mV from VTRIP when RST fell at fs_hot. The wakes from PD were not. The trip reference of wc_out is switched off in power-down, so VTRIP and X decay together, and RST falls about 22 ns after PD is released, far too soon for the reference's 2 uA to charge CX. A probe testbench of one instance at fs_hot, not kept, read X 573 mV below VTRIP 100 ns after the first PD release, and the loop still climbed from its floor. READY rose with VTG 8.1 mV short of its final value, and the note "Start-up flag in one mismatch sample" shows that this race decides false flags under mismatch.
+
+A copy of the trip reference with twenty times its width (XMHP and XMHN, about 40 uA) was added to drive X in reset. It is switched by PD and OK, so it draws nothing in power-down or in operation. In the same probe testbench X came within 10 to 18 mV of VTRIP when RST fell after each wake, and VTG moved by less than 0.01 mV after READY rose (commit a0db498). A third switch on IS (commit bdb390a) turns it off while IBIAS is missing, because the reset then lasts as long as the loss, and the trip reference alone holds X at VTRIP, as in the first cut.
+
+Reset reference leaking into X
+------------------------------
+
+With the reset copy of the trip reference on X, its open switches (XMHB and XMHS, W = 4 um, L = 0.15 um) leaked into X at 125 C, and the replica balanced against that current. The master current at ff_hot rose from 7.40 to 7.70 uA and the upper threshold read 102.8 mV there (steering and threshold testbenches, signoff sim on commits bdb390a and cfe68bf). The copy now sits on VTRIP, a diode node, where the same leakage moves the reference by a few millivolts and X follows through the loop, and at ff_hot the master current is back at 7.40 uA and the upper threshold at 101.4 mV (commit 0e1c58b). The transmission gate XMXN and XMXP still charges CX from it in reset.
+
+With the copy on VTRIP the function testbench counts no error at any locked corner, and the rows of the start-up testbench hold at every corner at 10 uA and at 7 uA (slowest 2.54 us, ss_cold at 7 uA). Every hot corner is steered under the 92 % of row ea_steering at 10 uA, and the amplifier headroom at fs_hot rose from 36.3 to 101.8 mV, because X sits closer to VTRIP. The least phase margin is 55.9 degrees at tt. The supply current at tt is 259.7 uA, and 280.1 uA in the worst of 30 samples. Over the supply ramp at fs_hot no flag rose in 30 samples, and the highest flag level was 15.8 % of the supply. The figures below come from signoff sim on commit 0e1c58b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Master current (uA)
+     - Steering at 10 and 13 uA (%)
+     - Thresholds at 7 uA (mV)
+     - Thresholds at 13 uA (mV)
+     - Start-up at 7 uA (us)
+   * - tt
+     - 12.3
+     - 73.5
+     - +99.0, -98.8
+     - +99.4, -99.2
+     - 2.27
+   * - ss_cold
+     - 19.1
+     - 55.0
+     - +98.6, -95.8
+     - +99.4, -96.4
+     - 2.54
+   * - ss_hot
+     - 7.5
+     - 88.0, 92.9
+     - +99.6, -99.2
+     - +100.4, -100.0
+     - 2.47
+   * - fs_hot
+     - 7.4
+     - 88.4, 92.8
+     - +100.2, -100.0
+     - +100.8, -100.6
+     - 2.37
+   * - ff_hot
+     - 7.4
+     - 90.1, 94.3
+     - +101.0, -100.8
+     - +101.6, -101.4
+     - 1.98
