@@ -675,9 +675,9 @@ The yield below comes from the mean and sigma of the 200-sample mismatch run abo
 
 .. yield: written by scripts/run_tables.py
 
-Samples of the mismatch run above (``make mismatch``, run on 2026-12-25 on the working tree of commit 8b7b692, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
+Samples of the mismatch run above (``make mismatch``, run on 2026-12-26 on commit 8124431, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
 
-Both thresholds inside their limits: at least 99.6466 % of dies by the normal model.
+Both thresholds inside their limits: at least 99.9667 % of dies by the normal model.
 
 .. list-table::
    :header-rows: 1
@@ -692,17 +692,17 @@ Both thresholds inside their limits: at least 99.6466 % of dies by the normal mo
    * - upper
      - 200
      - 200
-     - 98.81
-     - 3.74
-     - 2.89
-     - 2112.7
+     - 99.17
+     - 3.15
+     - 3.54
+     - 219.7
    * - lower
      - 200
      - 200
-     - -99.18
-     - 3.68
-     - 3.04
-     - 1421.7
+     - -98.99
+     - 2.97
+     - 3.70
+     - 113.6
 
 .. end of yield
 
