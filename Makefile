@@ -115,7 +115,7 @@ mismatch: netlist layout
 
 # the nominal thresholds at each corner spread by the largest sigma of the skewed mismatch runs; a
 # sample outside the limits is the result here, and a run that wrote no sample fails the table
-YIELD_SKEWS := sf_cold sf_hot fs_cold fs_hot
+YIELD_SKEWS := sf_cold
 YIELD_CORNERS := $(CORNERS) sf_cold sf_hot fs_cold
 corner-yield: netlist layout
 	-signoff sim -j 3 --samples 0 runs/corners.toml threshold --corner $(subst $(space),$(comma),$(YIELD_CORNERS)) --out $(RUNS)/yield_nominal

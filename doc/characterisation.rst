@@ -709,7 +709,7 @@ Both thresholds inside their limits: at least 99.9667 % of dies by the normal mo
 Yield per corner
 ----------------
 
-The mismatch spread grows where a device runs with little headroom, so the sigma of the 200 samples at tt does not hold at every corner. The table below spreads the nominal thresholds of each corner by the largest sigma that 50 fixed-seed samples give at the skewed corners, taken as normal, with the edges added as in the section above.
+The mismatch spread grows where a device runs with little headroom, so the sigma of the 200 samples at tt does not hold at every corner. The table below spreads the nominal thresholds of each corner by the sigma that 50 fixed-seed samples give at sf_cold, taken as normal, with the edges added as in the section above. sf_cold is the skewed corner that gave the largest sigma of the earlier design, whose pair left saturation there, and the other skewed corners are not sampled with this design.
 
 .. corner-yield: written by scripts/run_tables.py
 

@@ -158,7 +158,7 @@ The rows are those of the specification and the project's own rows in signoff/wi
 
 .. characteristics: written by scripts/results_table.py
 
-Figures from .ci/run on a clean clone of commit 73c8fc7 (signoff run signoff/window.toml), with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from the signoff run of signoff/window.toml on commit cdefe0a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -186,184 +186,247 @@ Figures from .ci/run on a clean clone of commit 73c8fc7 (signoff run signoff/win
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper
      - upper threshold
+     - 98.8
      - 99
-     - 99.2
-     - 101.6
+     - 100.8
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower
      - lower threshold
-     - -101.2
-     - -99
-     - -96
+     - -100.6
+     - -98.8
+     - -98.4
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_sigma
      - upper threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.327
-     - 3.327
-     - 3.327
+     - 3.035
+     - 3.035
+     - 3.035
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_sigma
      - lower threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.806
-     - 3.806
-     - 3.806
+     - 3.063
+     - 3.063
+     - 3.063
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_upper
      - upper threshold change from -40 C to 125 C
-     - 2.4
-     - 2.4
-     - 2.4
+     - 1.2
+     - 1.2
+     - 1.2
      - >= -8 and <= 8 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_lower
      - lower threshold change from -40 C to 125 C
-     - -2.2
-     - -2.2
-     - -2.2
+     - -1
+     - -1
+     - -1
      - >= -8 and <= 8 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_upper
      - delay, exit above the band, 50 mV overdrive
-     - 9.216
-     - 10.99
-     - 17.18
+     - 8.303
+     - 9.615
+     - 15.55
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower
      - delay, exit below the band, 50 mV overdrive
-     - 9.598
-     - 11.21
-     - 17.34
+     - 8.706
+     - 9.858
+     - 15.77
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - loop_pm
      - replica loop phase margin
-     - 65
-     - 65
-     - 82.11
+     - 65.15
+     - 65.15
+     - 74.66
      - >= 50 deg
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup
      - flag valid after the supply ramp
-     - 1.637
-     - 1.894
-     - 2.155
+     - 1.645
+     - 1.896
+     - 2.156
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - supply_current
      - supply current, inputs in band
-     - 252.5
-     - 252.5
-     - 252.5
+     - 274.3
+     - 274.3
+     - 274.3
      - <= 300 uA
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - model_error
      - model threshold error against the transistors, worst edge
-     - 0.0464
-     - 0.0464
-     - 0.3921
+     - 0.07962
+     - 0.07962
+     - 0.1442
      - <= 3 mV
      - model against transistors (wc_core, wc_out, wc_replica extracted)
-   * - thr_upper_cm (stretch) (missed)
+   * - thr_upper_cm (stretch)
      - upper threshold at 1.0 V and 1.3 V common mode
-     - 97.8
-     - 99.2
-     - 121.8
+     - 98.8
+     - 99
+     - 100.8
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - thr_lower_cm (stretch) (missed)
+   * - thr_lower_cm (stretch)
      - lower threshold at 1.0 V and 1.3 V common mode
-     - -101.4
+     - -100.6
      - -98.8
-     - -81.8
+     - -98.4
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_upper_fast (stretch) (missed)
      - delay, exit above the band, stretch
-     - 9.216
-     - 10.99
-     - 17.18
+     - 8.303
+     - 9.615
+     - 15.55
      - <= 10 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower_fast (stretch) (missed)
      - delay, exit below the band, stretch
-     - 9.598
-     - 11.21
-     - 17.34
+     - 8.706
+     - 9.858
+     - 15.77
      - <= 10 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_symmetric
      - upper threshold, both inputs moving around 1.1 V
-     - 96.8
+     - 98.6
      - 99
-     - 101.4
+     - 100.8
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_symmetric
      - lower threshold, both inputs moving around 1.1 V
-     - -101.4
+     - -100.8
      - -99
-     - -96.8
+     - -98.6
      - >= -112 and <= -88 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_upper_ibias
+     - upper threshold at 7 uA and 13 uA of IBIAS
+     - 98.4
+     - 98.8
+     - 101.2
+     - >= 88 and <= 112 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - thr_lower_ibias
+     - lower threshold at 7 uA and 13 uA of IBIAS
+     - -101
+     - -98.6
+     - -98.2
+     - >= -112 and <= -88 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - startup_ibias
+     - flags valid after the supply ramp, 7 uA of IBIAS
+     - 1.99
+     - 2.268
+     - 2.542
+     - <= 3 us
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - startup_false_ibias
+     - wrong high flags over the supply ramp, the PD pulse and both wakes, 7 uA of IBIAS
+     - 0
+     - 0
+     - 0
+     - <= 0
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - ea_steering
+     - error amplifier pair, larger branch current over the tail
+     - 57.29
+     - 73.53
+     - 90.25
+     - <= 92 %
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom_cm10
      - least main pair VDS - VDSAT at the trip points, 1.0 V common mode
-     - 101.9
-     - 425.2
-     - 788.4
+     - 457.3
+     - 717.3
+     - 986.4
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom
      - least main pair VDS - VDSAT at the trip points, 1.1 V common mode
-     - 17.72
-     - 337.2
-     - 700.9
+     - 368
+     - 628.6
+     - 898.3
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - pair_headroom_cm13 (missed)
+   * - pair_headroom_cm13
      - least main pair VDS - VDSAT at the trip points, 1.3 V common mode
-     - -108.3
-     - 160.9
-     - 525.5
+     - 189
+     - 450.5
+     - 721.8
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - tail_headroom
      - tail drain above 150 mV at the trip points, 1.0 V common mode
-     - 79.93
-     - 149.9
-     - 234.3
+     - 81.25
+     - 151.1
+     - 236.4
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - ea_headroom
      - least VDS - VDSAT of the error amplifier devices
-     - 49.91
-     - 433
-     - 433
+     - 97.29
+     - 442.9
+     - 442.9
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - pair_headroom_clear
+     - least main pair VDS - VDSAT at the trip points, 1.1 V common mode, with 50 mV to spare
+     - 368
+     - 628.6
+     - 898.3
+     - >= 50 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - load_headroom
+     - least VDS - VDSAT of the pmos mirror masters P1, P2, PR1 and PR2
+     - 9.184
+     - 185.4
+     - 310.2
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - follower_headroom
+     - least VDS - VDSAT of the level-shift followers F1, F2, FR1 and FR2
+     - 794.6
+     - 1030
+     - 1189
+     - >= 0 mV
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - sink_headroom
+     - least VDS - VDSAT of the follower sinks S1, S2, SR1 and SR2
+     - 61.15
+     - 388.1
+     - 764.3
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - inband_entry (missed)
      - slowest INBAND rise after the input enters |vid| <= 75 mV
-     - 20.78
-     - 22.33
-     - 34.14
+     - 20.33
+     - 22.53
+     - 35.4
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - wake
      - flags valid after a short PD pulse
-     - 1.214
-     - 1.271
-     - 1.455
+     - 1.195
+     - 1.244
+     - 1.438
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake
      - flags valid after release from a long PD
-     - 1.205
-     - 1.255
-     - 1.443
+     - 1.194
+     - 1.245
+     - 1.438
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_false
@@ -373,25 +436,39 @@ Figures from .ci/run on a clean clone of commit 73c8fc7 (signoff run signoff/win
      - 0
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - supply_samples
+   * - ramp_false_samples (missed)
+     - wrong high flags over the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
+     - 
+     - 
+     - 2
+     - <= 0
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - ramp_peak_samples
+     - highest flag level over the supply ramp above 0.4 V, in percent of the supply, every one of 30 mismatch samples (worst of 30 samples)
+     - 
+     - 
+     - 15.43
+     - <= 25 %
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - supply_samples (missed)
      - supply current, inputs in band, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 273.8
+     - 304.4
      - <= 300 uA
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_samples
      - flags valid after the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 2.106
+     - 2.136
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake_samples
      - flags valid after release from a long PD, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 1.464
+     - 1.473
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
 
@@ -430,7 +507,7 @@ The steps from the window voltage to each threshold are switched on one at a tim
 
 .. model: written by scripts/results_table.py
 
-Figures of the model testbench in .ci/run on a clean clone of commit 73c8fc7 (signoff run signoff/window.toml).
+Figures of the model testbench in the signoff run of signoff/window.toml on commit cdefe0a (make signoff), with wc_core, wc_replica and wc_out extracted.
 
 .. list-table::
    :header-rows: 1
@@ -448,173 +525,173 @@ Figures of the model testbench in .ci/run on a clean clone of commit 73c8fc7 (si
      - 100
      - 100
    * - upper edge: core ratio m at the trip point
-     - 2.98
-     - 2.876
-     - 2.983
-     - 3.047
-     - 3.099
+     - 2.974
+     - 2.933
+     - 2.993
+     - 3.091
+     - 3.095
    * - lower edge: core ratio m at the trip point
-     - 2.981
-     - 2.879
-     - 2.985
-     - 3.048
-     - 3.101
+     - 2.975
+     - 2.933
+     - 2.994
+     - 3.094
+     - 3.098
    * - upper edge: replica ratio at X
-     - 2.979
-     - 2.952
-     - 2.949
-     - 2.985
-     - 3.003
+     - 2.978
+     - 2.967
+     - 2.971
+     - 3.029
+     - 3.023
    * - lower edge: replica ratio at X
-     - 2.979
-     - 2.952
-     - 2.949
-     - 2.985
-     - 3.003
+     - 2.978
+     - 2.967
+     - 2.971
+     - 3.029
+     - 3.023
    * - upper edge: main pair slope factor n
-     - 1.145
-     - 1.16
-     - 1.001
+     - 1.153
+     - 1.279
      - 1.012
      - 1.021
+     - 1.027
    * - lower edge: main pair slope factor n
-     - 1.152
-     - 1.265
-     - 1.009
+     - 1.16
+     - 1.292
      - 1.019
      - 1.027
+     - 1.033
    * - upper edge: replica pair slope factor n
-     - 1.156
-     - 1.216
-     - 1.007
+     - 1.164
+     - 1.291
      - 1.017
-     - 1.024
+     - 1.025
+     - 1.03
    * - lower edge: replica pair slope factor n
-     - 1.156
-     - 1.216
-     - 1.007
+     - 1.164
+     - 1.291
      - 1.017
-     - 1.024
+     - 1.025
+     - 1.03
    * - upper edge: inversion coefficient of the heavy side
-     - 14.35
-     - 25.91
-     - 10.04
-     - 9.584
-     - 9.389
+     - 14.3
+     - 20.29
+     - 9.684
+     - 9.173
+     - 9.191
    * - lower edge: inversion coefficient of the heavy side
-     - 14.12
-     - 19.75
-     - 9.774
-     - 9.393
-     - 9.23
+     - 14.11
+     - 19.81
+     - 9.501
+     - 9.004
+     - 9.04
    * - upper edge: tail current, model (uA)
-     - 59.51
-     - 89.42
-     - 36.74
-     - 36.07
-     - 36.6
+     - 59.63
+     - 94.07
+     - 36.25
+     - 35.01
+     - 36.1
    * - lower edge: tail current, model (uA)
-     - 58.8
-     - 88.2
-     - 36.36
-     - 35.69
-     - 36.23
+     - 58.92
+     - 92.77
+     - 35.87
+     - 34.64
+     - 35.73
    * - upper edge: tail current set by the loop (uA)
-     - 59.96
-     - 91.25
-     - 37.34
-     - 36.68
-     - 37.21
+     - 60.09
+     - 94.58
+     - 36.84
+     - 35.61
+     - 36.71
    * - lower edge: tail current set by the loop (uA)
-     - 59.24
-     - 90.01
-     - 36.95
-     - 36.29
-     - 36.83
+     - 59.38
+     - 93.28
+     - 36.46
+     - 35.24
+     - 36.34
    * - upper edge: pair law, main against replica (mV)
-     - -0.8725
-     - -1.215
-     - -0.95
-     - -1.029
-     - -1.136
+     - -0.8797
+     - -0.3356
+     - -0.9838
+     - -1.011
+     - -1.11
    * - lower edge: pair law, main against replica (mV)
-     - 0.961
-     - 1.123
-     - 1.056
-     - 1.117
-     - 1.201
+     - 0.9686
+     - 0.4296
+     - 1.097
+     - 1.097
+     - 1.19
    * - upper edge: mirror ratios, replica against core (mV)
-     - -0.2309
-     - -1.823
-     - -0.1506
-     - 0.615
-     - 1.479
+     - -0.3522
+     - -0.8849
+     - -0.1543
+     - 0.941
+     - 1.244
    * - lower edge: mirror ratios, replica against core (mV)
-     - 0.1947
-     - 1.715
-     - 0.1098
-     - -0.6393
-     - -1.48
+     - 0.3343
+     - 0.8592
+     - 0.1281
+     - -0.9882
+     - -1.266
    * - upper edge: error amplifier gain (mV)
-     - 0.2733
-     - -0.2835
-     - 1.124
-     - 1.077
-     - 1.104
+     - 0.261
+     - -0.07342
+     - 0.7848
+     - 0.735
+     - 0.6833
    * - lower edge: error amplifier gain (mV)
-     - -0.2701
-     - 0.2807
-     - -1.096
-     - -1.05
-     - -1.077
+     - -0.2578
+     - 0.07273
+     - -0.765
+     - -0.7161
+     - -0.6661
    * - upper edge: common mode of the pair (mV)
-     - -0.1381
-     - 2.453
-     - -0.02227
-     - -0.09532
-     - -0.1164
+     - -0.1639
+     - -0.1816
+     - -0.1001
+     - -0.1072
+     - -0.1195
    * - lower edge: common mode of the pair (mV)
-     - -0.1782
-     - 0.8554
-     - -0.1026
-     - -0.15
-     - -0.166
+     - -0.1965
+     - -0.2217
+     - -0.1517
+     - -0.1595
+     - -0.1685
    * - upper edge: tail mirror VDS (mV)
-     - 0.2146
-     - 0.2608
-     - 0.1744
-     - 0.1747
-     - 0.1721
+     - 0.2132
+     - 0.2552
+     - 0.1716
+     - 0.1719
+     - 0.1696
    * - lower edge: tail mirror VDS (mV)
-     - 0.2735
-     - 0.3357
-     - 0.2234
-     - 0.2258
-     - 0.2105
+     - 0.2718
+     - 0.3495
+     - 0.2198
+     - 0.2224
+     - 0.2073
    * - upper threshold, model (mV)
-     - 99.25
-     - 99.39
-     - 100.2
+     - 99.08
+     - 98.78
+     - 99.72
      - 100.7
-     - 101.5
+     - 100.9
    * - lower threshold, model (mV)
-     - -99.02
-     - -95.69
-     - -99.81
+     - -98.88
+     - -98.51
+     - -99.47
      - -100.5
-     - -101.3
+     - -100.7
    * - upper threshold, transistors (mV)
-     - 99.2
      - 99
-     - 100
+     - 98.8
+     - 99.6
      - 100.6
-     - 101.6
+     - 100.8
    * - lower threshold, transistors (mV)
-     - -99
-     - -96
-     - -99.8
+     - -98.8
+     - -98.4
+     - -99.4
      - -100.4
-     - -101.2
+     - -100.6
 
 .. end of model
 
@@ -663,7 +740,7 @@ Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on the working tre
 Power-up, power-down and bias
 -----------------------------
 
-READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, X is held at VSS, the narrow-window side, so the loop always starts from its floor. The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake (row startup_false). After a loss of IBIAS with PD low, all three outputs are low within 8.7 to 20.5 ns over the locked corners (bias_loss_ns of the function testbench, .ci/run on a clean clone of commit 73c8fc7).
+READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider, on only in reset, drives VTRIP, so the error amplifier is balanced and the master current sits at I0. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot the highest flag level during the ramp is 9.6 to 15.4 % of the supply, but in 3 of the samples BELOW is wrongly high after READY at -75 mV, for up to 231.7 ns, because the loop has not settled (row ramp_false_samples, open). After a loss of IBIAS with PD low, all three outputs are low within 12.1 to 27.9 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit cdefe0a).
 
 In power-down the tail, the replica, the error amplifier and the READY detector carry no current. The IBIAS diode is not switched, so a bias current source that stays on keeps its 10 uA flowing into the IP through that diode to VSS. That current is drawn from the bias source, not from VDD, and is not in the table below. Without IBIAS and with PD low, the IP draws only its leakage and the start-up current, and all three outputs are low.
 
@@ -712,7 +789,7 @@ In the same run, in power-down, the IP draws 0.14 to 1.6 uA from VDD, most of it
 Layout
 ------
 
-wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Layout document). Each passes DRC (Magic and KLayout) and LVS in its own configuration, with a function row on the block alone.
+wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Layout document). Each passes DRC (Magic and KLayout) and LVS in its own configuration, with a function row on the block alone. wc_replica's function row counts two errors at ss_cold, at the top of its sweep of the master current, and stands in the open items.
 
 .. list-table::
    :header-rows: 1
@@ -721,16 +798,16 @@ wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Lay
      - Area (um2)
      - Wiring (fF)
    * - wc_core
-     - 2378
-     - 174
+     - 3569
+     - 227
    * - wc_replica
-     - 7281
-     - 400
+     - 8854
+     - 483
    * - wc_out
      - 4906
-     - 453
+     - 455
 
-The areas and wiring capacitances come from .ci/run on a clean clone of commit 73c8fc7. wc_ea, wc_bias and the top level are not drawn.
+The areas and wiring capacitances come from the signoff runs of the block configurations on commit cdefe0a (make signoff). wc_ea, wc_bias and the top level are not drawn.
 
 .. image:: layout_wc_core.png
 .. image:: layout_wc_replica.png
@@ -768,17 +845,15 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
    * - Item
      - Reason
    * - inband_entry
-     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.8 to 34.1 ns after the input enters the band over the locked corners (row inband_entry, .ci/run on a clean clone of commit 73c8fc7), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner, and no flag is ever high wrongly.
-   * - pair_headroom_cm13
-     - At ss_cold with INN and the window at 1.3 V, the conducting pair device runs in triode at the upper trip point (pair VDS - VDSAT of -108.3 mV, .ci/run on a clean clone of commit 73c8fc7), so the stretch thresholds at 1.3 V read +121.8 and -81.8 mV there. Three recorded attempts (document "Pair headroom at 1.3 V common mode") came no nearer than -35.5 mV, each at the cost of another margin. A wider common mode at 1.62 V needs another mirror load, which is a change of the architecture.
-   * - crossing_sf_cold
-     - At sf, 1.62 V and -40 C, outside the locked corners, the pair sits 55.8 mV below saturation at the upper trip point with INN at 1.1 V while the thresholds hold (+105.8 and -90.8 mV), and at 1.3 V the thresholds read +201.8 and -73.2 mV (``make crossings`` on commit eda66d4, extracted, Corner crossings document). Of three recorded attempts (document "Pair headroom at the sf crossings", schematic), PMOS mirrors of twice the width bring the pair into saturation at 1.1 V for 2.8 ns more exit delay at fs_hot, and none holds the thresholds at 1.3 V.
-   * - crossing_sf_hot
-     - At sf, 1.62 V and 125 C the pair sits 32.3 mV below saturation at the trip point at 1.3 V common mode, with both thresholds held (+106.0 and -97.6 mV, same run). Two of the three attempts bring it into saturation, each at the cost of a margin at a locked corner.
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.3 to 35.4 ns after the input enters the band over the locked corners (row inband_entry, signoff run of signoff/window.toml on commit cdefe0a, extracted), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner.
+   * - ramp_false_samples
+     - In 3 of 30 fixed-seed samples at fs_hot BELOW is wrongly high after READY, with the input at -75 mV, for up to 231.7 ns (signoff run of signoff/window.toml on commit cdefe0a, extracted). The wake starts the replica loop at I0, above what fs_hot needs, and in those samples the tail current undershoots when the timer ends. No fix has been run yet (document "Design failures").
+   * - supply_samples
+     - One of 30 fixed-seed samples at tt draws 304.4 uA against 300 uA (274.3 uA at nominal mismatch, same run), because the level shift's follower sinks add about 14 uA and follow the tail current. No fix has been run yet.
+   * - wc_replica replica_function
+     - At ss_cold the wc_replica testbench counts two errors at 35.5 and 40 uA of master current, about twice what the loop sets there, where the block's supply falls 15.1 % short of its rule against a 12 % bound, because the replica's follower sinks leave saturation. X and the tail ratio are right at every step.
    * - stretch rows
-     - The stretch delay of 10 ns is missed at every locked corner but ss_cold (17.2 and 17.3 ns at fs_hot), and the stretch thresholds at 1.3 V common mode at ss_cold (+121.8 and -81.8 mV), where the pair leaves saturation (.ci/run on a clean clone of commit 73c8fc7).
-   * - review faults F14 to F16
-     - The pair's headroom at sf and at 1.3 V, the error amplifier's range over the IBIAS range of 7 to 13 uA, and a loss of IBIAS with the input near an edge come next in the plan and are not built (document "Design review").
+     - The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot (15.5 and 15.8 ns at fs_hot, same run).
    * - layout_wc_ea, layout_wc_bias, layout_top
      - wc_ea, wc_bias and the top level are not drawn. The specification asks for the core, the replica pair with its tail mirrors and the output stage to be drawn, and those are.
    * - programmable_width

@@ -43,7 +43,7 @@ Findings on the first plan
    * - R5
      - serious
      - A compensation capacitor slewed by a trickle current takes 3 to 23 us to start.
-     - I0 of one PB unit more than the amplifier tail sets a floor of N times one unit on the tail current, below the lowest loop-set tail current. Only CX must charge, from the replica's imbalance. The first cut had I0 and the amplifier tail both at three units, so its floor was only their mismatch (2.4 to 3.2 uA of tail nominally and 0.2 uA in some samples), not the 10 uA that this table once gave. The review of the first cut below (F4) found it.
+     - I0 of half a PB unit more than the amplifier tail sets a floor of N times half a unit on the tail current, below the lowest loop-set tail current, and a wake starts the loop at I0 with X tied to VTRIP. Only CX must charge, from the replica's imbalance. The first cut had I0 and the amplifier tail both at three units, so its floor was only their mismatch (2.4 to 3.2 uA of tail nominally and 0.2 uA in some samples), not the 10 uA that this table once gave. The review of the first cut below (F4) found it.
      - startup at every corner; startup_samples and cold_wake_samples over 30 fixed-seed samples
      - exists
    * - R6
@@ -147,13 +147,13 @@ The landed first cut was run whole, its leaves and testbenches were read, and it
    * - F3
      - serious
      - IBIAS removed and restored with the input at +115 mV. X floated up on CX, the loop restarted from the wide-window side, VTG overshot by 37 to 55 mV, and INBAND read in band for about 40 ns with READY high.
-     - X is held at VSS, the narrow-window side, whenever PD is high or the bias or supply is not good. IBIAS is sensed at its own diode, so READY falls within about 20 ns of its loss, before the window can move.
+     - X was held at VSS, the narrow-window side, whenever PD is high or the bias or supply is not good; it is now tied to VTRIP then (F15), so the loop restarts at I0. IBIAS is sensed at its own diode, so READY falls within about 20 ns of its loss, before the window can move.
      - function (IBIAS removed and restored at +/-115 mV)
      - exists
    * - F4
      - serious
      - I0 and the amplifier tail were both three PB units, so the start-up floor was their mismatch. Under 50 fixed-seed samples the tail floor ranged from 0.22 to 8.2 uA, and start-up missed 3 us in 5 of 50 samples at tt.
-     - I0 exceeds the amplifier tail by one PB unit, which sets the floor, and the timer sets the wake time.
+     - I0 exceeds the amplifier tail by a PB unit, and by half a unit since the wake starts the loop at I0 (F15), which sets the floor, and the timer sets the wake time.
      - startup_samples and cold_wake_samples (30 fixed-seed samples at tt)
      - exists
    * - F5
@@ -184,7 +184,7 @@ The landed first cut was run whole, its leaves and testbenches were read, and it
 Review of the drawn IP
 ----------------------
 
-The IP with three blocks drawn (commit a6b94b5) was built from a clean clone with an empty HOME, followed as a new user would, read leaf by leaf, and simulated extracted on cases of the review's own. Every binding row was met extracted and the function rows were open. The figures of the failing cases come from that review. The covering rows are met in .ci/run on a clean clone of commit 73c8fc7 with the three blocks extracted, except inband_entry, which stays open with three recorded attempts. F14 to F16 are the pair's headroom and the bias range, which come next in the plan and stand in the open-items list.
+The IP with three blocks drawn (commit a6b94b5) was built from a clean clone with an empty HOME, followed as a new user would, read leaf by leaf, and simulated extracted on cases of the review's own. Every binding row was met extracted and the function rows were open. The figures of the failing cases come from that review. The covering rows are met in .ci/run on a clean clone of commit 73c8fc7 with the three blocks extracted, except inband_entry, which stays open with three recorded attempts. F14 to F16 are built and covered in the signoff run of signoff/window.toml on commit cdefe0a, with the three blocks extracted. The same run leaves ramp_false_samples and supply_samples open, which F14 and F15 together brought (document "Design failures").
 
 .. list-table::
    :header-rows: 1
@@ -229,21 +229,21 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
    * - F14
      - serious
      - At sf, 1.62 V and -40 C the pair is 55.8 mV below saturation at the upper trip point with INN at 1.1 V, and the upper sigma of 50 samples is 7.68 mV. At 1.3 V the pair is 108 mV below saturation at ss_cold.
-     - not built yet
-     - pair_headroom_cm13 and the sf crossings
-     - to come
+     - Standard-threshold PMOS mirrors whose gates (G1, G2) are held one NMOS gate-source voltage below the pair drains by source followers, 4/2 um on a tail unit in the core and 2/2 um on half a unit in the replica, with 6 um MIM capacitors from drain to gate in the core. Both blocks are redrawn. The pair keeps 368.0 mV at 1.1 V and 189.0 mV at 1.3 V at ss_cold (signoff run of signoff/window.toml on commit cdefe0a), is in saturation at every crossing (71.3 mV at sf_cold and 1.3 V, ``make crossings`` on commit 8124431), and 50 samples at sf_cold give a sigma of 2.90 and 2.87 mV (threshold testbench, sf_cold added to a scratch configuration, working tree of commit 7c072d5).
+     - pair_headroom_cm10, pair_headroom, pair_headroom_cm13 and pair_headroom_clear (50 mV at 1.1 V), load_headroom, follower_headroom and sink_headroom, the stretch common-mode rows; the crossings
+     - exists
    * - F15
      - moderate
      - The error amplifier runs near the end of its range at the hot corners (94 % steered at ff_hot), and IBIAS at 12 and 13 uA moves the ff_hot thresholds by +0.7 and +1.7 mV.
-     - not built yet
-     - thresholds at the ends of the IBIAS range; amplifier steering
-     - to come
+     - A wake ties X to VTRIP, with a reset copy of the trip reference on VTRIP, so the loop starts at I0 instead of its floor, and the floor can drop to half a unit. I0 is 3.5 PB units over an amplifier tail of 3 (2.5 to 32.5 uA at 10 uA of IBIAS). The steering is 57.3 to 90.3 % at 10 uA, and the thresholds hold at 7 and 13 uA at every corner (98.2 to 101.2 mV in magnitude, signoff run of signoff/window.toml on commit cdefe0a). IBIAS is a testbench parameter, and the port table gives 7 to 13 uA.
+     - ea_steering (at most 92 %), thr_upper_ibias and thr_lower_ibias at 7 and 13 uA, startup_ibias and startup_false_ibias at 7 uA
+     - exists
    * - F16
      - moderate
      - IBIAS lost with the input inside the band near an edge at ss_cold: UP crosses 0.6 V after 14.0 ns and READY falls after 17.4 ns, so only gate delay keeps the outputs right.
-     - not built yet
-     - bias loss near both edges in the function testbench
-     - to come
+     - Not reproduced on the present design: with the input held at +/-92 and +/-95 mV and IBIAS removed, neither UP nor DN rose at any locked corner, because the side near its trip point falls toward its floor as the tail decays (probe testbench, not kept, section "Faster sensing of a lost IBIAS" of the document "Design failures"). Two cuts at sensing the loss sooner were slower and were dropped. The function testbench now loses IBIAS at +86 and -86 mV, 10 mV inside the lowest threshold, and all three outputs are low 12.1 to 27.9 ns after every loss with no flag error (signoff run of signoff/window.toml on commit cdefe0a).
+     - function and function_tt at every corner; bias_loss_ns printed
+     - exists
    * - F17
      - moderate
      - Records out of date: the sizes of R2 and R3, C2 marked "to come", the pending list's figures, the mismatch and common-mode records from schematic runs before the layout, crossing figures without a run, and missed stretch rows not listed.

@@ -315,3 +315,13 @@ With the copy on VTRIP the function testbench counts no error at any locked corn
      - +101.0, -100.8
      - +101.6, -101.4
      - 1.98
+
+Loop unsettled at READY in three ramp samples
+---------------------------------------------
+
+With the level-shifted load and the wake that starts the loop at I0 built together, the ramp testbench gave a wrong BELOW in 3 of its 30 fixed-seed samples at fs_hot, with the input at -75 mV: in sample 11 BELOW was high for 231.7 ns from 1.996 us and again for 14.3 ns from 2.240 us (signoff run of signoff/window.toml on commit cdefe0a, three blocks extracted). The highest flag level before READY stayed at 9.6 to 15.4 % of the supply, so the ramp itself is clean, and the flag follows READY. The wake starts the loop at I0, about 17.5 uA, above the 7.4 uA that fs_hot needs, and in these samples the tail current undershoots on the way down when the timer ends, so the lower threshold lies inside -75 mV for a while. The new wake with the LVT diode loads gave no wrong flag over the same 30 samples at fs_hot, the level-shifted load with the earlier wake was not run with samples, and the two together were first run with samples in this configuration run. A longer timer would take the start-up at 7 uA of IBIAS at ss_cold (2.54 us) past 3 us. The fix is not made yet, and the row stays open.
+
+Supply over 300 uA in one mismatch sample
+-----------------------------------------
+
+The follower sinks of the level shift are tail units on VTG, a whole unit for each core follower and half a unit for each replica follower, so they add about 14 uA at tt and follow the loop's tail current. With the centred amplifier the nominal supply at tt is 274.3 uA, and over 30 fixed-seed samples it spans 243.3 to 304.4 uA, one sample above the 300 uA limit (signoff run of signoff/window.toml on commit cdefe0a). The core's sinks were first half a unit, which the function testbench rejected (section "Level shift without a bypass"), so the current cannot simply be halved. The fix is not made yet, and the row stays open.
