@@ -713,6 +713,80 @@ The mismatch spread grows where a device runs with little headroom, so the sigma
 
 .. corner-yield: written by scripts/run_tables.py
 
+Figures from ``make corner-yield``, run on 2026-12-26 on commit 09ab6ba, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Skewed corner
+     - Samples
+     - Upper sigma (mV)
+     - Lower sigma (mV)
+   * - sf_cold (sf, 1.62 V, -40 C, passives high)
+     - 50
+     - 2.91
+     - 2.89
+
+Sigma taken at every corner: 2.91 mV on the upper edge (sf_cold) and 2.89 mV on the lower (sf_cold), the largest of the skewed runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper (mV)
+     - Outside upper (ppm)
+     - Lower (mV)
+     - Outside lower (ppm)
+     - Both inside, at least (%)
+   * - tt
+     - 99.0
+     - 82.6
+     - -98.8
+     - 96.4
+     - 99.982
+   * - ss_cold
+     - 98.8
+     - 106.3
+     - -98.4
+     - 162.5
+     - 99.973
+   * - ss_hot
+     - 99.6
+     - 43.9
+     - -99.4
+     - 46.9
+     - 99.991
+   * - fs_hot
+     - 100.6
+     - 52.4
+     - -100.4
+     - 39.2
+     - 99.991
+   * - ff_hot
+     - 100.8
+     - 65.0
+     - -100.6
+     - 46.9
+     - 99.989
+   * - fs_cold
+     - 98.8
+     - 106.3
+     - -98.6
+     - 125.1
+     - 99.977
+   * - sf_cold
+     - 98.6
+     - 137.4
+     - -98.4
+     - 162.5
+     - 99.970
+   * - sf_hot
+     - 99.6
+     - 43.9
+     - -99.4
+     - 46.9
+     - 99.991
+
 .. end of corner-yield
 
 Input noise
