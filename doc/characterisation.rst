@@ -426,7 +426,7 @@ The thresholds of the specification are measured with INN and the window voltage
 
 .. window-cm: written by scripts/run_tables.py
 
-Figures from ``make window-cm``, run on 2026-12-25 on the working tree of commit 91eea94, whose uncommitted changes touched only the output gates of wc_out, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: thr_upper with the window at 1.1 V at ss_cold, INN at 1.2 V, offset sweep at ss_cold, INN at 1.3 V. Not measured: thr_upper with the window at 1.1 V at ss_cold, INN at 1.3 V, thr_lower with the window at 1.1 V at ss_cold, INN at 1.3 V.
+Figures from ``make window-cm``, run on 2026-12-26 on commit 09ab6ba, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -443,51 +443,51 @@ Figures from ``make window-cm``, run on 2026-12-25 on the working tree of commit
      - tt upper (mV)
      - tt lower (mV)
    * - 1.0
-     - 101.2
-     - -101.0
-     - 100.4
-     - -100.2
-     - 96.0
-     - -95.2
-     - 99.8
-     - -99.4
-     - 99.0
-     - -98.6
-   * - 1.1
-     - 101.6
-     - -101.2
      - 100.6
      - -100.4
+     - 100.4
+     - -100.2
+     - 98.4
+     - -98.0
+     - 99.4
+     - -99.0
+     - 98.8
+     - -98.6
+   * - 1.1
+     - 100.8
+     - -100.6
+     - 100.6
+     - -100.4
+     - 98.8
+     - -98.4
+     - 99.6
+     - -99.4
      - 99.0
-     - -96.0
-     - 100.0
-     - -99.8
+     - -98.8
+   * - 1.2
+     - 101.0
+     - -100.8
+     - 100.8
+     - -100.6
+     - 99.0
+     - -98.8
+     - 99.8
+     - -99.6
      - 99.2
      - -99.0
-   * - 1.2
-     - 101.8
-     - -101.6
-     - 101.0
-     - -100.6
-     - 128.0 (missed)
-     - -99.0
-     - 100.6
-     - -100.0
-     - 99.4
-     - -99.2
    * - 1.3
-     - 102.0
-     - -101.8
      - 101.2
      - -101.0
-     - not measured
-     - not measured
-     - 102.4
-     - -100.6
-     - 99.8
-     - -99.4
+     - 101.0
+     - -100.8
+     - 99.4
+     - -99.0
+     - 100.2
+     - -99.8
+     - 99.4
+     - -99.2
 
-The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from beyond the sweep below to 111 mV above INN. With INN at 1.3 V a threshold misses its limits even with the window at INN.
+The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from 256 mV below to beyond the sweep above INN.
 
 .. list-table::
    :header-rows: 1
@@ -498,20 +498,20 @@ The largest fixed-window error is at ss_cold, where the offset sweep below was r
      - Highest window offset (mV)
    * - 1.0
      - -0.30 to +0.30
+     - -256
      - beyond the sweep
-     - +207
    * - 1.1
      - -0.30 to +0.30
      - beyond the sweep
-     - +111
+     - beyond the sweep
    * - 1.3
-     - -0.30 to +0.30, not measured at -0.30, -0.20, -0.15, -0.10
-     - missed with the window at INN
-     - missed with the window at INN
+     - -0.30 to +0.30
+     - beyond the sweep
+     - beyond the sweep
 
 .. end of window-cm
 
-The window's common mode therefore belongs in the port table as a condition, not a free input. In the run above, at ss_cold, the thresholds hold with the window's common mode from at least 300 mV below INN (the end of the sweep) to 110 mV above it for INN at 1.1 V, and to 205 mV above it for INN at 1.0 V. At INN = 1.3 V no window placement holds both edges: with the window at INN the upper threshold is 154 mV, and moving the window 50 mV above INN brings the upper threshold to 101 mV but the lower to -76.6 mV. With the window held at 1.1 V, the upper threshold at ss_cold is 139 mV for INN at 1.2 V, and no upper edge is found within +/-250 mV for INN at 1.3 V. At tt, ss_hot, fs_hot and ff_hot every fixed-window threshold stays within 100 +/- 4 mV.
+With the level-shifted mirrors the pair stays in saturation over the whole range, so the window's common mode is a loose condition. In the run above, with the window held at 1.1 V, every threshold at every locked corner lies between 98.0 and 101.2 mV in magnitude for INN from 1.0 to 1.3 V. At ss_cold the thresholds hold with the window anywhere within 300 mV of INN (the ends of the sweep) for INN at 1.1 V and at 1.3 V, and from 256 mV below INN to beyond 300 mV above it for INN at 1.0 V.
 
 Threshold model records
 -----------------------

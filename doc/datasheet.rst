@@ -124,7 +124,7 @@ Operating conditions
      - 1.0 V
      - 1.1 V
      - 1.2 V
-     - 1.3 V is a stretch goal, missed at ss_cold
+     - 1.3 V is a stretch goal, met at every locked corner
    * - Window voltage WINP - WINN
      -
      - 100 mV
@@ -133,13 +133,13 @@ Operating conditions
    * - Window common mode less INN
      - -300 mV
      - 0
-     - +111 mV
-     - at ss_cold, the worst corner, with INN at 1.1 V (``make window-cm`` on the working tree of commit 91eea94, wc_core, wc_out and wc_replica extracted, Characterisation document)
+     - +300 mV
+     - at ss_cold, the worst corner, with INN at 1.1 V; both limits are the ends of the sweep (``make window-cm`` on commit 09ab6ba, wc_core, wc_out and wc_replica extracted, Characterisation document)
    * - IBIAS
-     -
+     - 7 uA
      - 10 uA
-     -
-     - from a current source at VDD
+     - 13 uA
+     - from a current source at VDD; thresholds and start-up held at both ends (rows thr_upper_ibias, thr_lower_ibias, startup_ibias)
    * - Source impedance on each input
      -
      - 1 kohm

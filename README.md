@@ -45,7 +45,7 @@ wc_core, wc_replica and wc_out are drawn in Magic, each by a short script in lay
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | INP, INN | input | signal and reference, common mode 1.1 V |
-| WINP, WINN | input | window voltage, 100 mV, with its common mode at INN's; with INN at 1.1 V it may sit 300 mV below to 111 mV above INN (ss_cold, the worst corner, in the window common-mode run of the Characterisation document, extracted) |
+| WINP, WINN | input | window voltage, 100 mV, with its common mode at INN's; with INN at 1.1 V it may sit 300 mV below to 300 mV above INN, the ends of the sweep (ss_cold, the worst corner, in the window common-mode run of the Characterisation document, extracted) |
 | IBIAS | input | 10 uA nominal, 7 to 13 uA, pushed into the IP by a bench current; all outputs are low while it is absent |
 | PD | input | power-down, active high |
 | ABOVE | output | high while INP - INN > +Ve |
