@@ -319,7 +319,9 @@ With the copy on VTRIP the function testbench counts no error at any locked corn
 Loop unsettled at READY in three ramp samples
 ---------------------------------------------
 
-With the level-shifted load and the wake that starts the loop at I0 built together, the ramp testbench gave a wrong BELOW in 3 of its 30 fixed-seed samples at fs_hot, with the input at -75 mV: in sample 11 BELOW was high for 231.7 ns from 1.996 us and again for 14.3 ns from 2.240 us (signoff run of signoff/window.toml on commit cdefe0a, three blocks extracted). The highest flag level before READY stayed at 9.6 to 15.4 % of the supply, so the ramp itself is clean, and the flag follows READY. The wake starts the loop at I0, about 17.5 uA, above the 7.4 uA that fs_hot needs, and in these samples the tail current undershoots on the way down when the timer ends, so the lower threshold lies inside -75 mV for a while. The new wake with the LVT diode loads gave no wrong flag over the same 30 samples at fs_hot, the level-shifted load with the earlier wake was not run with samples, and the two together were first run with samples in this configuration run. A longer timer would take the start-up at 7 uA of IBIAS at ss_cold (2.54 us) past 3 us. The fix is not made yet, and the row stays open.
+With the level-shifted load and the wake that starts the loop at I0 built together, the ramp testbench gave a wrong BELOW in 3 of its 30 fixed-seed samples at fs_hot, with the input at -75 mV: in sample 11 BELOW was high for 231.7 ns from 1.996 us and again for 14.3 ns from 2.240 us (signoff run of signoff/window.toml on commit cdefe0a, three blocks extracted). The highest flag level before READY stayed at 9.6 to 15.4 % of the supply, so the flags were wrong because the loop had not settled when READY rose. A copy of the ramp testbench that writes out X, VTRIP, VTG and the reset nodes (one input, fs_hot, nominal mismatch, commit 9c3a2fe) showed why. At fs_hot the bias-good detectors are satisfied once the supply passes about 0.77 V, 0.47 us into the ramp, so the reset lasted only about 50 ns, and X, which the supply ramp leaves near 0 V, was never tied to VTRIP. The loop therefore started with X 0.5 V below VTRIP and the master current at its floor, I0 less the amplifier tail, where the replica's imbalance charges the 2.6 pF of X by only about 0.25 V/us, and X was still 3 mV from its final value at 2.9 us. READY rose at 1.95 us with the loop short of its current, so the window was narrow, and the three samples whose offsets already narrowed the lower edge read -75 mV as below the band.
+
+The tie now lasts through reset and the first part of the timer, until the timer capacitor passes one NMOS threshold (node HOLD), and the copy of the trip reference drives VTRIP for as long. The supply ramp is then over before X is released at fs_hot, and the loop starts at I0. In the same probe X is released at 1.25 us and settles within 0.2 us, and READY rises at 1.95 us as before. At ss_cold with 7 uA of IBIAS the tie ends 0.5 us before READY, and the loop settles within it. The ramp testbench gives no wrong flag in its 30 samples at fs_hot, with the highest flag level before READY 9.5 to 15.6 % of the supply, and the start-up testbench holds every start-up row at every locked corner, 2.56 us at 7 uA and ss_cold at worst (signoff sim of the ramp and start-up testbenches, three blocks extracted, working tree of commit 9c3a2fe with the new tie).
 
 Supply over 300 uA in one mismatch sample
 -----------------------------------------

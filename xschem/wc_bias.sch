@@ -225,131 +225,173 @@ C {lab_pin.sym} 1660.0 1320.0 0 0 {name=l138 sig_type=std_logic lab=OK}
 C {lab_pin.sym} 1700.0 1350.0 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700.0 1320.0 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {minimum} 1720 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MXN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20.0 1510.0 0 0 {name=l141 sig_type=std_logic lab=X}
-C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20.0 1570.0 0 0 {name=l143 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {ties x to vtrip in reset, so a wake starts the loop at i0} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1540 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 1570.0 0 0 {name=l145 sig_type=std_logic lab=X}
-C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 440.0 1510.0 0 0 {name=l147 sig_type=std_logic lab=VTRIP}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MWR W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1570.0 0 0 {name=l141 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} -20.0 1540.0 0 0 {name=l142 sig_type=std_logic lab=OK}
+C {lab_pin.sym} 20.0 1510.0 0 0 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 1540.0 0 0 {name=l144 sig_type=std_logic lab=VDD}
+T {hold set in reset} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1540 0 0 {name=MWP W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440.0 1570.0 0 0 {name=l145 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 400.0 1540.0 0 0 {name=l146 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 440.0 1510.0 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440.0 1540.0 0 0 {name=l148 sig_type=std_logic lab=VDD}
-T {pmos side of the reset gate} 460 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MHA W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1570.0 0 0 {name=l149 sig_type=std_logic lab=HA}
-C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 860.0 1510.0 0 0 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VDD}
-T {reset reference off in power-down} 880 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MHI W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l153 sig_type=std_logic lab=HI}
-C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l155 sig_type=std_logic lab=HA}
+T {weak pb copy near 0.15 ua keeps the hold after reset} 460 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1540 0 0 {name=MWN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1510.0 0 0 {name=l149 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 820.0 1540.0 0 0 {name=l150 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 860.0 1570.0 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 1540.0 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {ends the hold once the timer passes one nmos threshold, about half its run} 880 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MWIP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1570.0 0 0 {name=l153 sig_type=std_logic lab=TIEB}
+C {lab_pin.sym} 1240.0 1540.0 0 0 {name=l154 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1280.0 1510.0 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280.0 1540.0 0 0 {name=l156 sig_type=std_logic lab=VDD}
-T {and without ibias, where the reset may last indefinitely} 1300 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1540 0 0 {name=MHB W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1570.0 0 0 {name=l157 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1660.0 1540.0 0 0 {name=l158 sig_type=std_logic lab=OK}
-C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l159 sig_type=std_logic lab=HI}
-C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l160 sig_type=std_logic lab=VDD}
-T {reset reference on only in reset} 1720 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MHP W=8.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20.0 1790.0 0 0 {name=l161 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} -20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} 20.0 1730.0 0 0 {name=l163 sig_type=std_logic lab=HB}
+T {minimum} 1300 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MWIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1510.0 0 0 {name=l157 sig_type=std_logic lab=TIEB}
+C {lab_pin.sym} 1660.0 1540.0 0 0 {name=l158 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1700.0 1570.0 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 1540.0 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {minimum} 1720 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=MWOP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 1790.0 0 0 {name=l161 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} -20.0 1760.0 0 0 {name=l162 sig_type=std_logic lab=TIEB}
+C {lab_pin.sym} 20.0 1730.0 0 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 1760.0 0 0 {name=l164 sig_type=std_logic lab=VDD}
-T {twenty copies of the vtrip diodes, charge cx to vtrip within the reset} 40 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1760 0 0 {name=MHN W=8.4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} 400.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=VTRIP}
-C {lab_pin.sym} 440.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=HN}
+T {minimum} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=MWON W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 1730.0 0 0 {name=l165 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} 400.0 1760.0 0 0 {name=l166 sig_type=std_logic lab=TIEB}
+C {lab_pin.sym} 440.0 1790.0 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 1760.0 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {twenty copies of xmrn, on vtrip because the leakage of the open switches would bias x} 460 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MHS W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=HN}
-C {lab_pin.sym} 820.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 860.0 1790.0 0 0 {name=l171 sig_type=std_logic lab=VSS}
+T {minimum} 460 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=MXN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860.0 1730.0 0 0 {name=l169 sig_type=std_logic lab=X}
+C {lab_pin.sym} 820.0 1760.0 0 0 {name=l170 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} 860.0 1790.0 0 0 {name=l171 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 860.0 1760.0 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {opens the reference out of reset} 880 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1760 0 0 {name=MTI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l175 sig_type=std_logic lab=VDD}
+T {ties x to vtrip through reset and the first half of the timer, so the loop starts at i0 once the supply is up} 880 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1760 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 1790.0 0 0 {name=l173 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1240.0 1760.0 0 0 {name=l174 sig_type=std_logic lab=TIEB}
+C {lab_pin.sym} 1280.0 1730.0 0 0 {name=l175 sig_type=std_logic lab=VTRIP}
 C {lab_pin.sym} 1280.0 1760.0 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {timer current, a pb copy near 0.3 uA} 1300 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 1730.0 0 0 {name=l177 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 1660.0 1760.0 0 0 {name=l178 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1700.0 1790.0 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700.0 1760.0 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {empties the timer in reset} 1720 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1980 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0.0 1950.0 0 0 {name=l181 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 0.0 2010.0 0 0 {name=l182 sig_type=std_logic lab=VSS}
-T {timer, sets the wait for the loop to settle} 40 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1980 0 0 {name=MTP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440.0 2010.0 0 0 {name=l183 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 400.0 1980.0 0 0 {name=l184 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 440.0 1950.0 0 0 {name=l185 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440.0 1980.0 0 0 {name=l186 sig_type=std_logic lab=VDD}
-T {lvt holds ctb at vdd while the supply ramps} 460 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1980 0 0 {name=MTN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860.0 1950.0 0 0 {name=l187 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 820.0 1980.0 0 0 {name=l188 sig_type=std_logic lab=CT}
-C {lab_pin.sym} 860.0 2010.0 0 0 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860.0 1980.0 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {weak, leaks less than xmtp at low supply} 880 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1980 0 0 {name=MRP1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280.0 2010.0 0 0 {name=l191 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 1240.0 1980.0 0 0 {name=l192 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1280.0 1950.0 0 0 {name=l193 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280.0 1980.0 0 0 {name=l194 sig_type=std_logic lab=VDD}
-T {nor2 stack, longer l cuts hot leakage} 1300 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1980 0 0 {name=MRP2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700.0 2010.0 0 0 {name=l195 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 1660.0 1980.0 0 0 {name=l196 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 1700.0 1950.0 0 0 {name=l197 sig_type=std_logic lab=RA}
-C {lab_pin.sym} 1700.0 1980.0 0 0 {name=l198 sig_type=std_logic lab=VDD}
-T {nor2 stack} 1720 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=MRN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20.0 2170.0 0 0 {name=l199 sig_type=std_logic lab=READY}
-C {lab_pin.sym} -20.0 2200.0 0 0 {name=l200 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20.0 2230.0 0 0 {name=l201 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20.0 2200.0 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {drops ready without waiting for the timer, lvt for low supply} 40 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MRN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440.0 2170.0 0 0 {name=l203 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 400.0 2200.0 0 0 {name=l204 sig_type=std_logic lab=CTB}
-C {lab_pin.sym} 440.0 2230.0 0 0 {name=l205 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440.0 2200.0 0 0 {name=l206 sig_type=std_logic lab=VSS}
-T {minimum} 460 2240 0 0 0.2 0.2 {}
-C {capa.sym} 840 2200 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 840 2170 0 0 {name=l207 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 840 2230 0 0 {name=l208 sig_type=std_logic lab=VDD}
-T {wire load estimate} 880 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1260 2200 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1260 2170 0 0 {name=l209 sig_type=std_logic lab=VTG}
-C {lab_pin.sym} 1260 2230 0 0 {name=l210 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1680 2200 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1680 2170 0 0 {name=l211 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1680 2230 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1720 2240 0 0 0.2 0.2 {}
-C {capa.sym} 0 2420 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
-C {lab_pin.sym} 0 2390 0 0 {name=l213 sig_type=std_logic lab=PDB}
-C {lab_pin.sym} 0 2450 0 0 {name=l214 sig_type=std_logic lab=VSS}
-T {wire load estimate} 40 2460 0 0 0.2 0.2 {}
-C {capa.sym} 420 2420 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 420 2390 0 0 {name=l215 sig_type=std_logic lab=READY}
-C {lab_pin.sym} 420 2450 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {wire load estimate} 460 2460 0 0 0.2 0.2 {}
-C {capa.sym} 840 2420 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 840 2390 0 0 {name=l217 sig_type=std_logic lab=X}
-C {lab_pin.sym} 840 2450 0 0 {name=l218 sig_type=std_logic lab=VSS}
-T {wire load estimate} 880 2460 0 0 0.2 0.2 {}
-C {capa.sym} 1260 2420 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1260 2390 0 0 {name=l219 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1260 2450 0 0 {name=l220 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1300 2460 0 0 0.2 0.2 {}
+T {pmos side of the reset gate} 1300 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1760 0 0 {name=MHA W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1790.0 0 0 {name=l177 sig_type=std_logic lab=HA}
+C {lab_pin.sym} 1660.0 1760.0 0 0 {name=l178 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1700.0 1730.0 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700.0 1760.0 0 0 {name=l180 sig_type=std_logic lab=VDD}
+T {reset reference off in power-down} 1720 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MHI W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 2010.0 0 0 {name=l181 sig_type=std_logic lab=HI}
+C {lab_pin.sym} -20.0 1980.0 0 0 {name=l182 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 20.0 1950.0 0 0 {name=l183 sig_type=std_logic lab=HA}
+C {lab_pin.sym} 20.0 1980.0 0 0 {name=l184 sig_type=std_logic lab=VDD}
+T {and without ibias, where the reset may last indefinitely} 40 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1980 0 0 {name=MHB W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 2010.0 0 0 {name=l185 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 400.0 1980.0 0 0 {name=l186 sig_type=std_logic lab=TIEB}
+C {lab_pin.sym} 440.0 1950.0 0 0 {name=l187 sig_type=std_logic lab=HI}
+C {lab_pin.sym} 440.0 1980.0 0 0 {name=l188 sig_type=std_logic lab=VDD}
+T {reset reference on only while x is tied} 460 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1980 0 0 {name=MHP W=8.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860.0 2010.0 0 0 {name=l189 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 820.0 1980.0 0 0 {name=l190 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 860.0 1950.0 0 0 {name=l191 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 860.0 1980.0 0 0 {name=l192 sig_type=std_logic lab=VDD}
+T {twenty copies of the vtrip diodes, charge cx to vtrip within the reset} 880 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1980 0 0 {name=MHN W=8.4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280.0 1950.0 0 0 {name=l193 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 1240.0 1980.0 0 0 {name=l194 sig_type=std_logic lab=VTRIP}
+C {lab_pin.sym} 1280.0 2010.0 0 0 {name=l195 sig_type=std_logic lab=HN}
+C {lab_pin.sym} 1280.0 1980.0 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {twenty copies of xmrn, on vtrip because the leakage of the open switches would bias x} 1300 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1980 0 0 {name=MHS W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 1950.0 0 0 {name=l197 sig_type=std_logic lab=HN}
+C {lab_pin.sym} 1660.0 1980.0 0 0 {name=l198 sig_type=std_logic lab=TIE}
+C {lab_pin.sym} 1700.0 2010.0 0 0 {name=l199 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 1980.0 0 0 {name=l200 sig_type=std_logic lab=VSS}
+T {opens the reference once x is released} 1720 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MTI W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20.0 2230.0 0 0 {name=l201 sig_type=std_logic lab=CT}
+C {lab_pin.sym} -20.0 2200.0 0 0 {name=l202 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20.0 2170.0 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 2200.0 0 0 {name=l204 sig_type=std_logic lab=VDD}
+T {timer current, a pb copy near 0.3 uA} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MTZ W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 2170.0 0 0 {name=l205 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 400.0 2200.0 0 0 {name=l206 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 440.0 2230.0 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440.0 2200.0 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {empties the timer in reset} 460 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2200 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840.0 2170.0 0 0 {name=l209 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 840.0 2230.0 0 0 {name=l210 sig_type=std_logic lab=VSS}
+T {timer, sets the wait for the loop to settle} 880 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 2200 0 0 {name=MTP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280.0 2230.0 0 0 {name=l211 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1240.0 2200.0 0 0 {name=l212 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1280.0 2170.0 0 0 {name=l213 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280.0 2200.0 0 0 {name=l214 sig_type=std_logic lab=VDD}
+T {lvt holds ctb at vdd while the supply ramps} 1300 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MTN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700.0 2170.0 0 0 {name=l215 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1660.0 2200.0 0 0 {name=l216 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1700.0 2230.0 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700.0 2200.0 0 0 {name=l218 sig_type=std_logic lab=VSS}
+T {weak, leaks less than xmtp at low supply} 1720 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=MRP1 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20.0 2450.0 0 0 {name=l219 sig_type=std_logic lab=RA}
+C {lab_pin.sym} -20.0 2420.0 0 0 {name=l220 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20.0 2390.0 0 0 {name=l221 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20.0 2420.0 0 0 {name=l222 sig_type=std_logic lab=VDD}
+T {nor2 stack, longer l cuts hot leakage} 40 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2420 0 0 {name=MRP2 W=1.26 L=0.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440.0 2450.0 0 0 {name=l223 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 400.0 2420.0 0 0 {name=l224 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 440.0 2390.0 0 0 {name=l225 sig_type=std_logic lab=RA}
+C {lab_pin.sym} 440.0 2420.0 0 0 {name=l226 sig_type=std_logic lab=VDD}
+T {nor2 stack} 460 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2420 0 0 {name=MRN1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860.0 2390.0 0 0 {name=l227 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 820.0 2420.0 0 0 {name=l228 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 860.0 2450.0 0 0 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860.0 2420.0 0 0 {name=l230 sig_type=std_logic lab=VSS}
+T {drops ready without waiting for the timer, lvt for low supply} 880 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MRN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280.0 2390.0 0 0 {name=l231 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1240.0 2420.0 0 0 {name=l232 sig_type=std_logic lab=CTB}
+C {lab_pin.sym} 1280.0 2450.0 0 0 {name=l233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280.0 2420.0 0 0 {name=l234 sig_type=std_logic lab=VSS}
+T {minimum} 1300 2460 0 0 0.2 0.2 {}
+C {capa.sym} 1680 2420 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1680 2390 0 0 {name=l235 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1680 2450 0 0 {name=l236 sig_type=std_logic lab=VDD}
+T {wire load estimate} 1720 2460 0 0 0.2 0.2 {}
+C {capa.sym} 0 2640 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 0 2610 0 0 {name=l237 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 0 2670 0 0 {name=l238 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 2680 0 0 0.2 0.2 {}
+C {capa.sym} 420 2640 0 0 {name=CW3 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 420 2610 0 0 {name=l239 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 420 2670 0 0 {name=l240 sig_type=std_logic lab=VSS}
+T {wire load estimate} 460 2680 0 0 0.2 0.2 {}
+C {capa.sym} 840 2640 0 0 {name=CW4 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 840 2610 0 0 {name=l241 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 840 2670 0 0 {name=l242 sig_type=std_logic lab=VSS}
+T {wire load estimate} 880 2680 0 0 0.2 0.2 {}
+C {capa.sym} 1260 2640 0 0 {name=CW5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1260 2610 0 0 {name=l243 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1260 2670 0 0 {name=l244 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1300 2680 0 0 0.2 0.2 {}
+C {capa.sym} 1680 2640 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1680 2610 0 0 {name=l245 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1680 2670 0 0 {name=l246 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1720 2680 0 0 0.2 0.2 {}
+C {capa.sym} 0 2860 0 0 {name=CW7 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 0 2830 0 0 {name=l247 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 0 2890 0 0 {name=l248 sig_type=std_logic lab=VSS}
+T {wire load estimate} 40 2900 0 0 0.2 0.2 {}
