@@ -25,7 +25,7 @@ The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT 
 
 .. mismatch: written by scripts/run_tables.py
 
-Figures from ``make mismatch``, run on 2026-12-26 on commit 8124431, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make mismatch``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -40,30 +40,30 @@ Figures from ``make mismatch``, run on 2026-12-26 on commit 8124431, with wc_cor
    * - tt (tt, 1.8 V, 27 C)
      - upper
      - 200
-     - 99.17
-     - 3.15
-     - 90.4
+     - 99.05
+     - 3.14
+     - 90.2
      - <= 5 mV
    * - tt (tt, 1.8 V, 27 C)
      - lower
      - 200
-     - -98.99
+     - -98.88
      - 2.97
      - -90.4
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - upper
      - 50
-     - 98.97
-     - 3.03
+     - 98.83
+     - 3.04
      - 91.4
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - lower
      - 50
-     - -98.96
-     - 3.02
-     - -91.6
+     - -98.82
+     - 3.04
+     - -91.4
      - <= 5 mV
 
 .. end of mismatch
@@ -675,9 +675,9 @@ The yield below comes from the mean and sigma of the 200-sample mismatch run abo
 
 .. yield: written by scripts/run_tables.py
 
-Samples of the mismatch run above (``make mismatch``, run on 2026-12-26 on commit 8124431, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
+Samples of the mismatch run above (``make mismatch``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
 
-Both thresholds inside their limits: at least 99.9667 % of dies by the normal model.
+Both thresholds inside their limits: at least 99.9633 % of dies by the normal model.
 
 .. list-table::
    :header-rows: 1
@@ -692,17 +692,17 @@ Both thresholds inside their limits: at least 99.9667 % of dies by the normal mo
    * - upper
      - 200
      - 200
-     - 99.17
-     - 3.15
-     - 3.54
-     - 219.7
+     - 99.05
+     - 3.14
+     - 3.52
+     - 234.6
    * - lower
      - 200
      - 200
-     - -98.99
+     - -98.88
      - 2.97
-     - 3.70
-     - 113.6
+     - 3.66
+     - 132.1
 
 .. end of yield
 

@@ -50,7 +50,7 @@ Each cell is the worst value of the row at that crossing, where a row has severa
 
 .. crossings: written by scripts/run_tables.py
 
-Figures from ``make crossings``, run on 2026-12-26 on commit 8124431, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold.
+Figures from ``make crossings``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: supply_current at ss_cold_high_vdd, supply_current at sf_cold, supply_current at fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -67,84 +67,84 @@ Figures from ``make crossings``, run on 2026-12-26 on commit 8124431, with wc_co
    * - thr_upper
      - >= 88 and <= 112 mV
      - 99.2
-     - 100.2
+     - 99.8
      - 98.6
-     - 100.4
-     - 99.0
-     - 100.2
-     - 101.2
+     - 99.6
+     - 98.8
+     - 99.6
+     - 100.8
    * - thr_lower
      - >= -112 and <= -88 mV
      - -99.0
-     - -100.0
+     - -99.6
      - -98.4
-     - -100.2
+     - -99.4
      - -98.6
-     - -99.8
-     - -101.0
+     - -99.4
+     - -100.6
    * - thr_upper_cm
      - >= 88 and <= 112 mV
      - 99.0
-     - 100.2
+     - 99.8
      - 98.6
-     - 100.6
+     - 99.6
      - 98.8
-     - 100.2
-     - 101.4
+     - 99.6
+     - 100.8
    * - thr_lower_cm
      - >= -112 and <= -88 mV
      - -98.8
-     - -100.0
+     - -99.4
      - -98.0
-     - -100.2
+     - -99.4
      - -98.6
-     - -99.8
-     - -101.2
+     - -99.4
+     - -100.6
    * - thr_upper_symmetric
      - >= 88 and <= 112 mV
      - 99.0
-     - 100.2
+     - 99.6
      - 98.4
-     - 100.2
+     - 99.6
      - 98.8
-     - 100.0
-     - 101.2
+     - 99.4
+     - 100.8
    * - thr_lower_symmetric
      - >= -112 and <= -88 mV
      - -99.0
-     - -100.2
+     - -99.6
      - -98.4
-     - -100.2
+     - -99.6
      - -98.8
-     - -100.0
-     - -101.2
+     - -99.4
+     - -100.8
    * - delay_upper
      - <= 20 ns
      - 7.4
-     - 13.0
+     - 13.1
      - 7.9
-     - 13.7
+     - 13.8
      - 7.5
-     - 14.9
-     - 13.9
+     - 15.0
+     - 14.0
    * - delay_lower
      - <= 20 ns
      - 7.7
-     - 13.2
+     - 13.3
      - 8.4
-     - 14.0
+     - 14.1
      - 7.7
-     - 15.2
+     - 15.3
      - 14.1
    * - loop_pm
      - >= 50 deg
-     - 67.5
-     - 83.2
-     - 69.2
-     - 90.0
-     - 68.7
-     - 83.4
-     - 87.7
+     - 67.1
+     - 70.4
+     - 69.8
+     - 75.7
+     - 68.8
+     - 69.6
+     - 75.9
    * - startup
      - <= 3 us
      - 2.2
@@ -156,58 +156,58 @@ Figures from ``make crossings``, run on 2026-12-26 on commit 8124431, with wc_co
      - 2.0
    * - supply_current
      - <= 300 uA
-     - 400.0 (missed)
-     - 203.5
-     - 403.3 (missed)
-     - 200.3
-     - 395.6 (missed)
-     - 192.0
-     - 207.0
+     - 395.8 (missed)
+     - 198.1
+     - 399.2 (missed)
+     - 193.8
+     - 391.6 (missed)
+     - 186.7
+     - 201.8
    * - pair_headroom_cm10
      - >= 0 mV
-     - 895.2
-     - 557.2
-     - 339.6
-     - 472.2
-     - 543.8
-     - 589.9
-     - 984.9
+     - 895.3
+     - 558.5
+     - 339.8
+     - 474.6
+     - 544.0
+     - 591.5
+     - 986.4
    * - pair_headroom
      - >= 0 mV
-     - 805.8
-     - 469.1
-     - 250.0
-     - 384.1
-     - 454.5
-     - 502.0
-     - 897.1
+     - 806.0
+     - 470.5
+     - 250.2
+     - 386.6
+     - 454.9
+     - 503.6
+     - 898.3
    * - pair_headroom_cm13
      - >= 0 mV
-     - 626.9
-     - 292.4
-     - 71.3
-     - 207.2
-     - 275.7
-     - 325.5
-     - 720.3
+     - 627.0
+     - 293.9
+     - 71.8
+     - 210.1
+     - 275.9
+     - 327.3
+     - 721.8
    * - tail_headroom
      - >= 0 mV
-     - 83.4
-     - 230.9
-     - 119.8
-     - 235.4
-     - 75.1
-     - 198.3
-     - 235.4
+     - 83.5
+     - 232.1
+     - 120.0
+     - 237.3
+     - 75.3
+     - 199.4
+     - 236.4
    * - ea_headroom
      - >= 0 mV
-     - 396.4
-     - 88.0
-     - 155.4
-     - 288.9
-     - 274.3
-     - 246.3
-     - 151.9
+     - 386.6
+     - 148.4
+     - 147.0
+     - 343.3
+     - 265.0
+     - 306.1
+     - 232.1
 
 .. end of crossings
 
@@ -216,8 +216,8 @@ Findings
 
 The figures in this section come from the run named in the table above.
 
-The main pair is in saturation at every crossing and every common mode, because the level-shifted mirrors hold each pair drain one NMOS gate-source voltage above the PMOS gate. sf at 1.62 V and -40 C is still the crossing with the least pair margin: 250.0 mV at 1.1 V and 71.3 mV at 1.3 V common mode, where the thresholds read +99.2 and -98.0 mV (were +201.8 and -73.2 mV with the LVT diode loads). The same crossing leaves the least margin to the follower sinks, 29.6 mV, because the fast standard-threshold PMOS lowers the mirror gates less than the slow NMOS raises the sinks' saturation voltage. At ff with 1.98 V and 125 C and high passives the PMOS masters keep 16.1 mV. Every threshold lies between 98.0 and 101.4 mV in magnitude.
+The main pair is in saturation at every crossing and every common mode, because the level-shifted mirrors hold each pair drain one NMOS gate-source voltage above the PMOS gate. sf at 1.62 V and -40 C is still the crossing with the least pair margin: 250.2 mV at 1.1 V and 71.8 mV at 1.3 V common mode, where the thresholds read +99.0 and -98.0 mV (were +201.8 and -73.2 mV with the LVT diode loads). The same crossing leaves the least margin to the follower sinks, 30.0 mV, because the fast standard-threshold PMOS lowers the mirror gates less than the slow NMOS raises the sinks' saturation voltage. At ff with 1.98 V and 125 C and high passives the PMOS masters keep 16.5 mV. Every threshold lies between 98.0 and 100.8 mV in magnitude.
 
-The supply current exceeds 300 uA at the three cold crossings (400.0 uA at ss with 1.98 V, 403.3 uA at sf and 395.6 uA at fs), because the loop raises the tail current where the mobility is high and each follower sink is a tail unit. The specification states the supply current at typical process only, so these are listed and not held to the row.
+The supply current exceeds 300 uA at the three cold crossings (395.8 uA at ss with 1.98 V, 399.2 uA at sf and 391.6 uA at fs), because the loop raises the tail current where the mobility is high and each follower sink is a tail unit. The specification states the supply current at typical process only, so these are listed and not held to the row.
 
-Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 67.5 degrees (ss at 1.98 V and -40 C), the slowest exit 15.2 ns (ss at 125 C with low passives) and the slowest start-up 2.17 us (ss at 1.98 V and -40 C).
+Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 67.1 degrees (ss at 1.98 V and -40 C), the slowest exit 15.3 ns (ss at 125 C with low passives) and the slowest start-up 2.18 us (ss at 1.98 V and -40 C).

@@ -735,7 +735,7 @@ The input-referred noise at each threshold is an estimate from .noise: ngspice h
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
 
-Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit 8124431, the level-shifted load with the amplifier of four I0 units over a three-unit tail, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.15 mV on the upper edge and 2.97 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, at least 99.97 % of dies hold both (Characterisation document, section "Yield"). At sf_typical 50 samples give 3.03 and 3.02 mV. At sf_cold, where the pair left saturation before the level shift and gave 7.68 mV, 50 samples now give 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted). Spread by that sigma, the nominal thresholds of every locked corner and of the sf and fs crossings at 1.62 V leave at least 99.970 % of dies inside both limits, the least at sf_cold (Characterisation document, section "Yield per corner"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
+Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit abf106a, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.14 mV on the upper edge and 2.97 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, at least 99.96 % of dies hold both (Characterisation document, section "Yield"). At sf_typical 50 samples give 3.04 mV on both edges. At sf_cold, where the pair left saturation before the level shift and gave 7.68 mV, 50 samples now give 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted). Spread by that sigma, the nominal thresholds of every locked corner and of the sf and fs crossings at 1.62 V leave at least 99.970 % of dies inside both limits, the least at sf_cold (Characterisation document, section "Yield per corner"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
 
 Power-up, power-down and bias
 -----------------------------

@@ -229,7 +229,7 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
    * - F14
      - serious
      - At sf, 1.62 V and -40 C the pair is 55.8 mV below saturation at the upper trip point with INN at 1.1 V, and the upper sigma of 50 samples is 7.68 mV. At 1.3 V the pair is 108 mV below saturation at ss_cold.
-     - Standard-threshold PMOS mirrors whose gates (G1, G2) are held one NMOS gate-source voltage below the pair drains by source followers, 4/2 um on a tail unit in the core and 2/2 um on half a unit in the replica, with 6 um MIM capacitors from drain to gate in the core. Both blocks are redrawn. The pair keeps 368.0 mV at 1.1 V and 189.0 mV at 1.3 V at ss_cold (signoff run of signoff/window.toml on commit cdefe0a), is in saturation at every crossing (71.3 mV at sf_cold and 1.3 V, ``make crossings`` on commit 8124431), and 50 samples at sf_cold give a sigma of 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted).
+     - Standard-threshold PMOS mirrors whose gates (G1, G2) are held one NMOS gate-source voltage below the pair drains by source followers, 4/2 um on a tail unit in the core and 2/2 um on half a unit in the replica, with 6 um MIM capacitors from drain to gate in the core. Both blocks are redrawn. The pair keeps 368.0 mV at 1.1 V and 189.0 mV at 1.3 V at ss_cold (signoff run of signoff/window.toml on commit cdefe0a), is in saturation at every crossing (71.8 mV at sf_cold and 1.3 V, ``make crossings`` on commit abf106a), and 50 samples at sf_cold give a sigma of 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted).
      - pair_headroom_cm10, pair_headroom, pair_headroom_cm13 and pair_headroom_clear (50 mV at 1.1 V), load_headroom, follower_headroom and sink_headroom, the stretch common-mode rows; the crossings
      - exists
    * - F15
