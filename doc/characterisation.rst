@@ -800,7 +800,7 @@ The post script reads each device's own contribution from the noise analysis, re
 
 .. noise: written by scripts/run_tables.py
 
-Figures from ``make noise``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make noise``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -814,74 +814,74 @@ Figures from ``make noise``, run on 2026-12-25 on commit d8dd64a, with wc_core, 
      - Rms in the band (uV)
    * - tt (tt, 1.8 V, 27 C)
      - upper
-     - 99.2
-     - 204.4
-     - 61.4
-     - 33.5
-     - 268.9
+     - 99.0
+     - 210.7
+     - 63.9
+     - 52.7
+     - 461.9
    * - tt (tt, 1.8 V, 27 C)
      - lower
-     - -99.0
-     - 203.2
-     - 61.0
-     - 33.3
-     - 262.8
+     - -98.8
+     - 209.8
+     - 63.6
+     - 52.0
+     - 441.2
    * - ss_cold (ss, 1.62 V, -40 C, passives high)
      - upper
-     - 99.0
-     - 224.3
-     - 53.3
-     - 31.4
-     - 222.9
+     - 98.8
+     - 194.5
+     - 47.4
+     - 36.7
+     - 286.2
    * - ss_cold (ss, 1.62 V, -40 C, passives high)
      - lower
-     - -96.0
-     - 183.1
-     - 42.8
-     - 26.1
-     - 187.5
+     - -98.4
+     - 192.8
+     - 46.9
+     - 36.3
+     - 277.4
    * - ss_hot (ss, 1.62 V, 125 C, passives high)
      - upper
-     - 100.0
-     - 217.5
-     - 65.5
-     - 46.5
-     - 390.7
+     - 99.6
+     - 222.7
+     - 78.9
+     - 84.2
+     - 823.1
    * - ss_hot (ss, 1.62 V, 125 C, passives high)
      - lower
-     - -99.6
-     - 214.9
-     - 64.8
-     - 45.9
-     - 373.8
+     - -99.4
+     - 225.5
+     - 82.0
+     - 80.5
+     - 817.4
    * - fs_hot (fs, 1.62 V, 125 C, passives high)
      - upper
      - 100.6
-     - 215.2
-     - 62.7
-     - 46.5
-     - 397.3
+     - 234.1
+     - 84.2
+     - 88.7
+     - 824.6
    * - fs_hot (fs, 1.62 V, 125 C, passives high)
      - lower
      - -100.4
-     - 213.7
-     - 62.3
-     - 45.9
-     - 379.0
+     - 232.9
+     - 83.7
+     - 86.5
+     - 841.7
    * - ff_hot (ff, 1.98 V, 125 C, passives low)
      - upper
-     - 101.5
-     - 212.4
-     - 63.5
-     - 46.3
-     - 392.7
+     - 100.8
+     - 230.8
+     - 87.1
+     - 79.1
+     - 823.7
    * - ff_hot (ff, 1.98 V, 125 C, passives low)
      - lower
-     - -101.2
-     - 211.2
-     - 63.1
-     - 45.8
-     - 376.7
+     - -100.6
+     - 229.8
+     - 86.6
+     - 77.3
+     - 823.1
 
 .. list-table::
    :header-rows: 1
@@ -897,97 +897,97 @@ Figures from ``make noise``, run on 2026-12-25 on commit d8dd64a, with wc_core, 
      - Third
    * - tt (tt, 1.8 V, 27 C)
      - upper
-     - 44.9
-     - 23.7
-     - 9.9
-     - 15.8
-     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 11.5 %
-     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 11.1 %
-     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 8.4 %
+     - 22.1
+     - 25.9
+     - 20.6
+     - 25.5
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 11.3 %
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 9.7 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 9.1 %
    * - tt (tt, 1.8 V, 27 C)
      - lower
-     - 45.2
-     - 23.8
-     - 9.7
-     - 15.6
-     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 11.6 %
-     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 11.1 %
-     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 8.2 %
-   * - ss_cold (ss, 1.62 V, -40 C, passives high)
-     - upper
-     - 36.9
-     - 28.2
-     - 2.9
-     - 25.7
-     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 11.4 %
-     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 10.7 %
-     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 9.9 %
-   * - ss_cold (ss, 1.62 V, -40 C, passives high)
-     - lower
-     - 44.7
-     - 23.9
-     - 2.5
      - 22.3
-     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 12.5 %
-     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 9.9 %
-     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 9.9 %
+     - 26.2
+     - 20.4
+     - 25.1
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 11.2 %
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 9.6 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 8.9 %
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - upper
+     - 23.0
+     - 29.6
+     - 7.6
+     - 32.5
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 13.3 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 12.4 %
+     - wc_bias, nfet_01v8 gate ibias channel ibias-vss (1 device), 11.4 %
+   * - ss_cold (ss, 1.62 V, -40 C, passives high)
+     - lower
+     - 23.4
+     - 29.7
+     - 7.5
+     - 32.1
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 13.1 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 12.2 %
+     - wc_bias, nfet_01v8 gate ibias channel ibias-vss (1 device), 11.2 %
    * - ss_hot (ss, 1.62 V, 125 C, passives high)
      - upper
-     - 53.8
-     - 12.9
-     - 16.4
-     - 14.2
-     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 13.7 %
-     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 13.5 %
-     - wc_core PMOS mirror, pfet_01v8_lvt gate d2 channel g5-vdd (2 devices), 7.8 %
+     - 22.3
+     - 16.9
+     - 31.5
+     - 26.3
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 15.1 %
+     - wc_ea, nfet_01v8 gate em channel em-vss (1 device), 12.1 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 8.7 %
    * - ss_hot (ss, 1.62 V, 125 C, passives high)
      - lower
-     - 54.2
-     - 12.9
-     - 16.2
-     - 14.0
-     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 13.8 %
-     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 13.6 %
-     - wc_core PMOS mirror, pfet_01v8_lvt gate d1 channel g4-vdd (2 devices), 7.8 %
-   * - fs_hot (fs, 1.62 V, 125 C, passives high)
-     - upper
-     - 54.1
-     - 12.1
+     - 22.6
      - 17.4
-     - 13.9
-     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 14.6 %
-     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 13.6 %
-     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.3 %
+     - 30.8
+     - 26.4
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 14.8 %
+     - wc_ea, nfet_01v8 gate em channel em-vss (1 device), 11.7 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 8.8 %
+   * - fs_hot (fs, 1.62 V, 125 C, passives high)
+     - upper
+     - 22.0
+     - 16.8
+     - 34.0
+     - 24.3
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 16.4 %
+     - wc_ea, nfet_01v8 gate em channel em-vss (1 device), 13.4 %
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 8.5 %
    * - fs_hot (fs, 1.62 V, 125 C, passives high)
      - lower
-     - 54.5
-     - 12.2
-     - 17.2
-     - 13.6
-     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 14.8 %
-     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 13.7 %
-     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.2 %
+     - 22.4
+     - 16.8
+     - 33.6
+     - 24.4
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 16.3 %
+     - wc_ea, nfet_01v8 gate em channel em-vss (1 device), 13.1 %
+     - wc_replica, nfet_01v8 gate vtg channel vss-vtg (2 devices), 8.4 %
    * - ff_hot (ff, 1.98 V, 125 C, passives low)
      - upper
-     - 53.2
-     - 12.1
-     - 18.3
-     - 14.4
-     - wc_core NMOS ratio, nfet_01v8 gate g5 channel g5-vss (2 devices), 14.1 %
-     - wc_core main pair, nfet_01v8_lvt gate inn channel d2-tail (4 devices), 13.5 %
-     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.6 %
+     - 22.5
+     - 17.2
+     - 33.1
+     - 24.7
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 16.0 %
+     - wc_ea, nfet_01v8 gate em channel em-vss (1 device), 13.1 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 8.3 %
    * - ff_hot (ff, 1.98 V, 125 C, passives low)
      - lower
-     - 53.6
-     - 12.2
-     - 18.0
-     - 14.1
-     - wc_core NMOS ratio, nfet_01v8 gate g4 channel g4-vss (2 devices), 14.3 %
-     - wc_core main pair, nfet_01v8_lvt gate inp channel d1-tail (4 devices), 13.6 %
-     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 8.4 %
+     - 22.8
+     - 17.2
+     - 32.8
+     - 24.7
+     - wc_ea, nfet_01v8 gate em channel vss-vtg (1 device), 15.9 %
+     - wc_ea, nfet_01v8 gate em channel em-vss (1 device), 12.9 %
+     - wc_bias, nfet_01v8 gate ibias channel mc-vss (1 device), 8.3 %
 
 .. end of noise
 
-The threshold noise stays under 0.4 mV rms at every corner. That is a tenth of the threshold sigma from mismatch and small against the 12 mV tolerance of the thresholds, so noise bears on no row of the specification. Most of the power lies above 1 MHz (88 % to 95 % of the band on the upper edge at tt, ss_cold and fs_hot, integrated from the densities that this run wrote), so the rms grows roughly with the square root of the chosen bandwidth. The largest contributors in wc_core are the NMOS ratio diode and the pair device of the branch that carries a quarter of the tail current at the trip point (N5 and M2 for the upper edge, N4 and M1 for the lower). The replica, the error amplifier and the bias tree reach the threshold through VTG and the main tail, and carry most of the rest.
+The threshold noise is 0.28 to 0.84 mV rms over the locked corners, at most about a quarter of the threshold sigma from mismatch and small against the 12 mV tolerance of the thresholds, so noise bears on no row of the specification. Most of the power lies above 1 MHz (92 % to 98 % of the band, integrated from the densities that this run wrote), so the rms grows roughly with the square root of the chosen bandwidth. At the hot corners the error amplifier's mirror (XNM and XNO) and the bias tree (the IBIAS diode and its copy into PB) contribute most, through VTG and the main tail, and wc_core carries only about a fifth. These paths doubled the noise at the hot corners against the design of commit d8dd64a (0.39 mV rms at fs_hot), because centring the amplifier widened its mirror to 64 um and raised I0, and both inject more current noise into VTG. A capacitor on VTG would filter it, at the cost of a pole inside the loop and a slower tail at a loss of bias, and has not been tried. At tt and ss_cold the replica's tail units and the bias tree lead.
 
-The same testbench on the schematic netlists at tt (``signoff sim runs/records.toml noise --corner tt --samples 0 -j 2 --schematic``, working tree of 2026-12-25) gave 266.4 uV rms on the upper edge and 262.8 uV on the lower, against 268.9 uV and 262.8 uV with the drawn blocks extracted, with the same three largest contributors.
+On the design of commit d8dd64a, the same testbench on the schematic netlists at tt (``signoff sim runs/records.toml noise --corner tt --samples 0 -j 2 --schematic``, working tree of 2026-12-25) gave 266.4 uV rms on the upper edge and 262.8 uV on the lower, against 268.9 uV and 262.8 uV with the drawn blocks extracted, with the same three largest contributors.

@@ -730,7 +730,7 @@ The exit delay follows t_fixed + t_mirror + t_slew: the input network and the ga
 Input noise
 ~~~~~~~~~~~
 
-The input-referred noise at each threshold is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in transient. ``make noise`` runs the noise testbench (runs/records.toml) at every locked corner with the drawn blocks extracted and integrates the density from 1 kHz to 50 MHz, the noise bandwidth of a 10 ns average, which is about the exit delay. In that run (commit d8dd64a, extracted) the rms threshold noise is 0.19 to 0.40 mV, a tenth of the threshold sigma from mismatch, and the density is about 200 nV/sqrt(Hz) at 10 kHz and 30 to 47 nV/sqrt(Hz) at 10 MHz. The pair, the NMOS ratio diodes and the replica's devices contribute most. The testbench fails when a transistor of wc_core other than a dummy makes no noise (Characterisation document, section "Input noise").
+The input-referred noise at each threshold is an estimate from .noise: ngspice has no periodic noise analysis, and its devices are silent in transient. ``make noise`` runs the noise testbench (runs/records.toml) at every locked corner with the drawn blocks extracted and integrates the density from 1 kHz to 50 MHz, the noise bandwidth of a 10 ns average, which is about the exit delay. In that run (commit abf106a, extracted) the rms threshold noise is 0.28 to 0.84 mV, at most a quarter of the threshold sigma from mismatch, and the density is 190 to 235 nV/sqrt(Hz) at 10 kHz and 36 to 89 nV/sqrt(Hz) at 10 MHz. The error amplifier's mirror and the bias tree contribute most at the hot corners, through VTG and the main tail, and the noise there is twice that of the design before the amplifier was centred (Characterisation document, section "Input noise"). The testbench fails when a transistor of wc_core other than a dummy makes no noise (Characterisation document, section "Input noise").
 
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
@@ -746,7 +746,7 @@ In power-down the tail, the replica, the error amplifier and the READY detector 
 
 .. power-down: written by scripts/run_tables.py
 
-Figures from ``make power-down``, run on 2026-12-25 on commit 73c8fc7, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make power-down``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -758,33 +758,33 @@ Figures from ``make power-down``, run on 2026-12-25 on commit 73c8fc7, with wc_c
      - fs_hot
      - ff_hot
    * - PD low, IBIAS 10 uA
-     - 253
-     - 348
-     - 172
-     - 178
+     - 274
+     - 387
      - 187
+     - 190
+     - 202
    * - PD high, IBIAS 10 uA
-     - 0.162
-     - 0.14
-     - 0.229
-     - 1.57
-     - 1.04
+     - 0.0798
+     - 0.0811
+     - 0.131
+     - 1.22
+     - 1.16
    * - PD low, IBIAS absent
-     - 2.36
-     - 0.643
-     - 1.44
-     - 5.85
-     - 6.79
+     - 4.1
+     - 1.3
+     - 2.61
+     - 11.4
+     - 12.3
    * - PD high, IBIAS absent
-     - 0.0026
-     - 0.000517
-     - 0.0615
-     - 1.56
-     - 1.02
+     - 0.00599
+     - 0.00149
+     - 0.0984
+     - 1.17
+     - 1.01
 
 .. end of power-down
 
-In the same run, in power-down, the IP draws 0.14 to 1.6 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 253 uA, and 348 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 0.6 to 6.8 uA, and READY keeps all three outputs low.
+In the same run, in power-down, the IP draws 0.08 to 1.2 uA from VDD, most of it leakage at 125 C, and the bias source adds its own 10 uA when it stays on. The in-band current at tt is 274 uA, and 387 uA at ss_cold, where the loop sets the largest tail current. The specification holds it to 300 uA at typical only. With IBIAS absent and PD low the IP draws 1.3 to 12.3 uA, most of it at 125 C, and READY keeps all three outputs low.
 
 Layout
 ------
