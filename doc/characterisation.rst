@@ -520,11 +520,11 @@ The threshold model of the datasheet (section "Threshold model") runs in seconds
 
 .. model-temperature: written by scripts/run_tables.py
 
-Figures from ``make model-records``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make model-records``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
-The model's lower threshold over 34 points from -40 C to 125 C lies between -100.56 mV (125 C) and -98.21 mV (-40 C).
+The model's lower threshold over 34 points from -40 C to 125 C lies between -99.87 mV (125 C) and -98.76 mV (-40 C).
 
-The model's upper threshold over 34 points from -40 C to 125 C lies between 98.50 mV (-40 C) and 100.79 mV (125 C).
+The model's upper threshold over 34 points from -40 C to 125 C lies between 98.96 mV (-40 C) and 100.08 mV (125 C).
 
 .. list-table::
    :header-rows: 1
@@ -536,41 +536,41 @@ The model's upper threshold over 34 points from -40 C to 125 C lies between 98.5
      - Lower, transistors (mV)
      - Model error (mV)
    * - -40
-     - 98.50
-     - 98.40
-     - -98.21
-     - -98.20
-     - 0.10
-   * - 0
-     - 98.95
+     - 98.96
      - 98.80
-     - -98.71
-     - -98.60
-     - 0.15
+     - -98.76
+     - -98.80
+     - 0.16
+   * - 0
+     - 99.02
+     - 99.00
+     - -98.83
+     - -98.80
+     - 0.03
    * - 50
-     - 99.52
-     - 99.40
-     - -99.29
-     - -99.20
-     - 0.12
+     - 99.16
+     - 99.00
+     - -98.95
+     - -98.80
+     - 0.16
    * - 85
-     - 100.00
-     - 99.99
-     - -99.77
-     - -99.60
+     - 99.39
+     - 99.40
+     - -99.17
+     - -99.00
      - 0.17
    * - 125
-     - 100.79
-     - 100.79
-     - -100.56
-     - -100.41
-     - 0.15
+     - 100.08
+     - 100.00
+     - -99.87
+     - -99.80
+     - 0.08
 
 .. end of model-temperature
 
 .. model-cm: written by scripts/run_tables.py
 
-Figures from ``make model-records``, run on 2026-12-25 on commit d8dd64a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make model-records``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -587,86 +587,86 @@ Figures from ``make model-records``, run on 2026-12-25 on commit d8dd64a, with w
      - ff_hot upper (mV)
      - ff_hot lower (mV)
    * - 1.00
-     - 99.3
-     - -99.0
-     - 98.0
-     - -97.0
-     - 100.1
-     - -99.8
+     - 99.1
+     - -98.9
+     - 98.8
+     - -98.5
+     - 99.8
+     - -99.5
      - 100.8
-     - -100.5
-     - 101.5
-     - -101.3
+     - -100.6
+     - 100.9
+     - -100.8
    * - 1.05
-     - 99.3
-     - -99.0
-     - 98.4
-     - -96.6
-     - 100.1
-     - -99.8
+     - 99.1
+     - -98.9
+     - 98.8
+     - -98.5
+     - 99.7
+     - -99.5
      - 100.8
-     - -100.5
-     - 101.5
-     - -101.3
+     - -100.6
+     - 100.9
+     - -100.7
    * - 1.10
-     - 99.2
-     - -99.0
-     - 99.4
-     - -95.7
-     - 100.2
-     - -99.8
+     - 99.1
+     - -98.9
+     - 98.8
+     - -98.5
+     - 99.7
+     - -99.5
      - 100.7
      - -100.5
-     - 101.5
-     - -101.3
+     - 100.9
+     - -100.7
    * - 1.15
-     - 99.2
-     - -99.0
-     - 101.0
-     - -93.7
-     - 100.2
-     - -99.8
-     - 100.7
-     - -100.5
-     - 101.5
-     - -101.3
-   * - 1.20
-     - 99.2
-     - -99.0
-     - 103.1
-     - -90.9
-     - 100.3
-     - -99.7
-     - 100.7
-     - -100.5
-     - 101.5
-     - -101.3
-   * - 1.25
-     - 99.3
+     - 99.1
      - -98.9
-     - 105.6
-     - -87.5
-     - 100.6
-     - -99.6
+     - 98.8
+     - -98.5
+     - 99.7
+     - -99.5
      - 100.7
      - -100.5
-     - 101.5
-     - -101.3
-   * - 1.30
-     - 99.3
-     - -98.9
-     - 108.6
-     - -83.9
-     - 101.1
-     - -99.3
      - 100.8
+     - -100.7
+   * - 1.20
+     - 99.0
+     - -98.8
+     - 98.8
+     - -98.5
+     - 99.7
+     - -99.5
+     - 100.7
      - -100.5
-     - 101.4
-     - -101.3
+     - 100.8
+     - -100.6
+   * - 1.25
+     - 99.0
+     - -98.8
+     - 98.8
+     - -98.5
+     - 99.7
+     - -99.4
+     - 100.7
+     - -100.5
+     - 100.8
+     - -100.6
+   * - 1.30
+     - 99.0
+     - -98.8
+     - 98.8
+     - -98.4
+     - 99.7
+     - -99.4
+     - 100.6
+     - -100.5
+     - 100.7
+     - -100.6
 
 .. end of model-cm
 
-The model assumes that every pair device is saturated. Where a pair device leaves saturation (pair_headroom_cm13 at ss_cold), the model's threshold is not the transistors'.
+The model assumes that every pair device is saturated. With the level-shifted mirrors that holds at every locked corner from 1.0 to 1.3 V (row pair_headroom_cm13), and the model's thresholds stay within 98.4 to 100.9 mV in magnitude over that range.
 
 Yield
 -----

@@ -708,7 +708,7 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 
 .. figure:: threshold_temperature.png
 
-   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records`` (commit d8dd64a, extracted). The output stage, the feedforward capacitors and the route loads added since hardly move a threshold: at the five locked corners the thresholds moved by at most 0.15 mV from the CI run of commit d1d3046 to the signoff run of commit 6a168ff. Over -40 C to 125 C the upper threshold moves from 98.5 to 100.8 mV and the lower from -98.2 to -100.6 mV, and the model stays within 0.17 mV of the transistors at the five checked temperatures.
+   Thresholds against temperature at tt: the threshold model in 5 C steps and the transistors at five temperatures, from ``make model-records`` (commit abf106a, extracted). Over -40 C to 125 C the model's upper threshold moves from 99.0 to 100.1 mV and its lower from -98.8 to -99.9 mV, and the model stays within 0.17 mV of the transistors at the five checked temperatures.
 
 .. figure:: delay_overdrive.png
 
