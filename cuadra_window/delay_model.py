@@ -183,7 +183,8 @@ def fit(circuit, points, start=Parameters(2.0, 100.0, 2.0), count=200):
     """Parameters that fit points {overdrive in mV: delay in ns}, by least squares.
 
     Levenberg-Marquardt on t_fixed and the logarithms of C_node and tau_mirror,
-    which keeps both positive.
+    which keeps both positive. Where the slew term loses its effect the fit drives
+    C_node towards zero, and the model reduces to t_fixed + t_mirror.
     """
     check_exit(circuit)
     ordered = check_points(points)
@@ -209,8 +210,12 @@ def fit(circuit, points, start=Parameters(2.0, 100.0, 2.0), count=200):
             jacobian.append([(after - before) / step for after, before in zip(residuals(moved), errors)])
         normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(3)] for i in range(3)]
         gradient = [sum(a * b for a, b in zip(jacobian[i], errors)) for i in range(3)]
+        floor = 1e-9 * max(normal[index][index] for index in range(3))
         while True:
-            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(3)] for i in range(3)]
+            # damping added to a floor, so a parameter that has lost its effect (C_node towards zero
+            # where the mirror term alone fits) still gets a defined step
+            damped = [[normal[i][j] + (damping * max(normal[i][i], floor) if i == j else 0) for j in range(3)]
+                      for i in range(3)]
             try:
                 step = solve(damped, [-value for value in gradient])
             except ModelError:

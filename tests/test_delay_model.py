@@ -110,6 +110,15 @@ class Fit(unittest.TestCase):
         found = model.fit(TYPICAL, synthetic(SLOW, KNOWN, (20, 50, 100)))
         self.assertGreater(abs(found.c_node_ff - KNOWN.c_node_ff) + abs(found.tau_mirror_ns - KNOWN.tau_mirror_ns), 1.0)
 
+    def test_vanishing_slew_term_still_fits(self):
+        # upper exit at tt from the delay sweep of commit abf106a, whose best fit drives C_node towards zero
+        circuit = Exit(tail_ua=60.2, vtrip_mv=693.6, threshold_mv=99.0, temperature_c=27.0, slope=1.3)
+        points = {20: 11.3382, 50: 9.6146, 100: 8.4632}
+        found = model.fit(circuit, points)
+        self.assertLess(found.c_node_ff, 1.0)
+        for overdrive, error in model.errors_ns(circuit, found, points).items():
+            self.assertLess(abs(error), 0.1, overdrive)
+
     def test_missing_or_garbled_points_fail(self):
         points = synthetic(TYPICAL, KNOWN, (20, 50, 100))
         for broken in [{20: points[20], 50: points[50]}, {**points, 100: math.nan}, {**points, 100: math.inf},
