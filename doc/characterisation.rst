@@ -68,7 +68,7 @@ Figures from ``make mismatch``, run on 2026-12-26 on commit abf106a, with wc_cor
 
 .. end of mismatch
 
-Sigma stays under the 5 mV limit at both processes, with the 200-sample estimate near 3.7 mV. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only. With mismatch the worst of the 200 samples at tt reads +88.2 mV on the upper edge, 0.2 mV inside that window, about 2.8 sigma from the mean.
+Sigma stays under the 5 mV limit at both processes, about 3 mV on both edges. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only, and with mismatch every one of the 200 samples at tt still lies inside that window, the worst at +90.2 mV on the upper edge, 2.8 sigma from the mean.
 
 Delay against overdrive
 -----------------------
@@ -77,7 +77,7 @@ Delay against overdrive
 
 .. delay-sweep: written by scripts/run_tables.py
 
-Figures from ``make delay-sweep``, run on 2026-12-25 on commit 36711f9, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make delay-sweep``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -88,30 +88,30 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit 36711f9, with wc_
      - fs_hot upper (ns)
      - fs_hot lower (ns)
    * - 10
-     - 17.97
-     - 18.07
-     - 28.25
-     - 28.25
+     - 12.30
+     - 12.53
+     - 22.75
+     - 22.96
    * - 20
-     - 14.29
-     - 14.47
-     - 22.40
-     - 22.50
+     - 11.34
+     - 11.58
+     - 19.72
+     - 19.94
    * - 50
-     - 10.99
-     - 11.21
-     - 17.18
-     - 17.34
-   * - 100
-     - 9.38
      - 9.61
-     - 14.53
-     - 14.70
+     - 9.86
+     - 15.55
+     - 15.77
+   * - 100
+     - 8.46
+     - 8.71
+     - 13.44
+     - 13.65
    * - 200
-     - 8.27
-     - 8.51
-     - 12.75
-     - 12.92
+     - 7.64
+     - 7.89
+     - 11.88
+     - 12.09
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ Figures from ``make delay-sweep``, run on 2026-12-25 on commit 36711f9, with wc_
      - BELOW after -151 mV (ns)
      - ABOVE after +151 mV (ns)
    * - tt
-     - 10.58
-     - 10.89
+     - 9.24
+     - 9.53
    * - fs_hot
-     - 16.27
-     - 16.59
+     - 15.00
+     - 15.27
 
 .. end of delay-sweep
 
@@ -213,9 +213,9 @@ t_fixed holds the input network, the first inverter and the NAND and NOR gates. 
 
 .. delay-model: written by scripts/run_tables.py
 
-Figures from ``make delay-sweep``, run on 2026-12-25 on commit 36711f9, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make delay-sweep``, run on 2026-12-26 on commit bee3070, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
-Ib and VTRIP are taken from the Operating points document, whose figures come from .ci/run on a clean clone of commit 1a5ca32 (signoff run signoff/window.toml). The thresholds are those that each run measured before its steps, and the slope factor n is 1.3. The model is fitted at 20, 50 and 100 mV and predicts the other points. The largest error at a predicted point of each exit is +0.34 ns at 200 mV (tt, upper), +0.33 ns at 200 mV (tt, lower), +0.41 ns at 200 mV (fs_hot, upper), +0.41 ns at 200 mV (fs_hot, lower).
+Ib and VTRIP are taken from the Operating points document, whose figures come from the signoff run of signoff/window.toml on commit cdefe0a (make signoff), with wc_core, wc_replica and wc_out extracted. The thresholds are those that each run measured before its steps, and the slope factor n is 1.3. The model is fitted at 20, 50 and 100 mV and predicts the other points. The largest error at a predicted point of each exit is +0.62 ns at 10 mV (tt, upper), +0.62 ns at 10 mV (tt, lower), +1.38 ns at 10 mV (fs_hot, upper), +1.40 ns at 10 mV (fs_hot, lower).
 
 .. list-table::
    :header-rows: 1
@@ -230,36 +230,36 @@ Ib and VTRIP are taken from the Operating points document, whose figures come fr
      - tau_mirror (ns)
    * - tt
      - upper
-     - 60.1
+     - 60.2
      - 693.6
      - 99.0
-     - 5.40
-     - 31.5
-     - 2.31
+     - 6.11
+     - 0.0
+     - 2.47
    * - tt
      - lower
-     - 60.1
+     - 60.2
      - 693.6
      - 99.0
-     - 5.63
-     - 28.4
-     - 2.39
+     - 6.37
+     - 0.0
+     - 2.46
    * - fs_hot
      - upper
-     - 36.9
-     - 701.4
+     - 35.8
+     - 703.0
      - 100.6
-     - 7.83
-     - 20.8
-     - 4.25
+     - 8.10
+     - 16.6
+     - 3.35
    * - fs_hot
      - lower
-     - 36.9
-     - 701.4
+     - 35.8
+     - 703.0
      - 100.6
-     - 8.04
-     - 19.3
-     - 4.30
+     - 8.31
+     - 16.7
+     - 3.35
 
 .. list-table::
    :header-rows: 1
@@ -275,149 +275,149 @@ Ib and VTRIP are taken from the Operating points document, whose figures come fr
      - upper
      - 10
      - predicted
-     - 17.97
-     - 18.00
-     - +0.03
+     - 12.30
+     - 12.92
+     - +0.62
    * - tt
      - upper
      - 20
      - fitted
-     - 14.29
-     - 14.29
-     - +0.00
+     - 11.34
+     - 11.36
+     - +0.03
    * - tt
      - upper
      - 50
      - fitted
-     - 10.99
-     - 10.99
-     - +0.00
+     - 9.61
+     - 9.55
+     - -0.07
    * - tt
      - upper
      - 100
      - fitted
-     - 9.38
-     - 9.38
-     - -0.00
+     - 8.46
+     - 8.51
+     - +0.04
    * - tt
      - upper
      - 200
      - predicted
-     - 8.27
-     - 8.61
+     - 7.64
+     - 7.98
      - +0.34
    * - tt
      - lower
      - 10
      - predicted
-     - 18.07
-     - 18.07
-     - -0.00
+     - 12.53
+     - 13.15
+     - +0.62
    * - tt
      - lower
      - 20
      - fitted
-     - 14.47
-     - 14.47
-     - +0.00
+     - 11.58
+     - 11.60
+     - +0.02
    * - tt
      - lower
      - 50
      - fitted
-     - 11.21
-     - 11.21
-     - -0.00
+     - 9.86
+     - 9.79
+     - -0.07
    * - tt
      - lower
      - 100
      - fitted
-     - 9.61
-     - 9.61
-     - +0.00
+     - 8.71
+     - 8.76
+     - +0.04
    * - tt
      - lower
      - 200
      - predicted
-     - 8.51
-     - 8.84
-     - +0.33
+     - 7.89
+     - 8.24
+     - +0.35
    * - fs_hot
      - upper
      - 10
      - predicted
-     - 28.25
-     - 27.89
-     - -0.36
+     - 22.75
+     - 24.13
+     - +1.38
    * - fs_hot
      - upper
      - 20
      - fitted
-     - 22.40
-     - 22.40
+     - 19.72
+     - 19.72
      - +0.00
    * - fs_hot
      - upper
      - 50
      - fitted
-     - 17.18
-     - 17.18
+     - 15.55
+     - 15.55
      - +0.00
    * - fs_hot
      - upper
      - 100
      - fitted
-     - 14.53
-     - 14.53
+     - 13.44
+     - 13.44
      - +0.00
    * - fs_hot
      - upper
      - 200
      - predicted
-     - 12.75
-     - 13.16
-     - +0.41
+     - 11.88
+     - 12.34
+     - +0.47
    * - fs_hot
      - lower
      - 10
      - predicted
-     - 28.25
-     - 27.88
-     - -0.37
+     - 22.96
+     - 24.36
+     - +1.40
    * - fs_hot
      - lower
      - 20
      - fitted
-     - 22.50
-     - 22.50
+     - 19.94
+     - 19.94
      - +0.00
    * - fs_hot
      - lower
      - 50
      - fitted
-     - 17.34
-     - 17.34
+     - 15.77
+     - 15.77
      - +0.00
    * - fs_hot
      - lower
      - 100
      - fitted
-     - 14.70
-     - 14.70
+     - 13.65
+     - 13.65
      - +0.00
    * - fs_hot
      - lower
      - 200
      - predicted
-     - 12.92
-     - 13.33
-     - +0.41
+     - 12.09
+     - 12.56
+     - +0.47
 
 .. end of delay-model
 
 .. image:: delay_overdrive.png
    :alt: exit delay against overdrive at tt and fs_hot, transistors as markers and the model as lines
 
-In the run above (``make delay-sweep`` on commit 36711f9) the model predicts the 10 and 200 mV points within 0.41 ns at both corners and on both exits, the largest error at 200 mV, where the gates set most of the delay. C_node comes out between 28 and 32 fF at tt and 19 and 21 fF at fs_hot, more than the 15 to 17 fF of the earlier run on commit b712fc5, which had neither the route loads on UP and DN nor the feedforward capacitors. tau_mirror grows from 2.31 to 2.39 ns at tt to 4.25 to 4.30 ns at fs_hot. In that earlier run, fitting with n of 1.1 or 1.8 instead of 1.3 moved t_fixed by at most 0.23 ns, C_node by at most 0.4 fF and tau_mirror by at most 0.02 ns (the model of the working tree of 2026-12-25 run on that folder); this was not repeated on the present run.
+In the run above the model predicts the 10 and 200 mV points within 0.62 ns at tt and 1.40 ns at fs_hot, the largest errors at 10 mV, where it runs slow. At tt the fit drives C_node to zero, so the fixed part and the far side's mirror alone match the three fitted points, with tau_mirror at 2.46 to 2.47 ns. At fs_hot C_node comes out at 16.6 to 16.7 fF and tau_mirror at 3.35 ns. On the design of commit 36711f9, before the level shift, the same fit gave C_node of 28 to 32 fF at tt and 19 to 21 fF at fs_hot and predicted every point within 0.41 ns. The bypass capacitors now carry the first part of each edge past the followers, which the model's single mirror time constant does not describe, so its errors at the ends of the sweep have grown. In a run before that (commit b712fc5), fitting with n of 1.1 or 1.8 instead of 1.3 moved t_fixed by at most 0.23 ns, C_node by at most 0.4 fF and tau_mirror by at most 0.02 ns; this was not repeated on the present run.
 
 Window common mode
 ------------------

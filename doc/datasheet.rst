@@ -704,7 +704,7 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 
 .. figure:: corners.png
 
-   Thresholds at the five locked corners, from the threshold testbench of ``make plots`` (commit 36711f9, wc_core, wc_replica and wc_out extracted).
+   Thresholds at the five locked corners, from the threshold testbench of ``make plots`` (commit abf106a, wc_core, wc_replica and wc_out extracted).
 
 .. figure:: threshold_temperature.png
 
@@ -712,20 +712,20 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 
 .. figure:: delay_overdrive.png
 
-   Exit delay against overdrive at tt and fs_hot, the slowest corner: transistors from ``make delay-sweep`` (commit 36711f9, extracted) and the delay model fitted at 20, 50 and 100 mV.
+   Exit delay against overdrive at tt and fs_hot, the slowest corner: transistors from ``make delay-sweep`` (commit abf106a, extracted) and the delay model fitted at 20, 50 and 100 mV.
 
 .. figure:: startup.png
 
-   Start-up at tt: the supply ramps from 0 in 1 us, and the flags of three instances (above, inside and below the band) stay low until they are valid, from ``make plots`` (commit 36711f9, extracted).
+   Start-up at tt: the supply ramps from 0 in 1 us, and the flags of three instances (above, inside and below the band) stay low until they are valid, from ``make plots`` (commit abf106a, extracted).
 
 .. figure:: cm.png
 
-   Thresholds against the common mode of INN and the window, from ``make plots`` (commit 36711f9, extracted). At ss_cold and 1.3 V the main pair leaves saturation at the upper trip point.
+   Thresholds against the common mode of INN and the window, from ``make plots`` (commit abf106a, extracted). The level-shifted mirrors keep the main pair in saturation over the whole range at every locked corner.
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.41 ns of the transistors (``make delay-sweep`` and ``make delay-model`` on commit 36711f9, extracted). At 10 mV overdrive the exit at fs_hot takes about 28 ns in that run, beyond the 20 ns that the specification asks at 50 mV. A slow input near an edge therefore moves a flag late: in the two-sine segments of the function testbench (.ci/run on a clean clone of commit 73c8fc7, extracted) a flag stays high for up to 24 ns beyond the 20 ns allowance after the input has crossed back over the edge that the threshold testbench measured in the same run (ABOVE at ss_cold), while the function row, which judges against the threshold limits of 100 +/- 12 mV, counts no error. This was found by judging the same records against the measured edges with a script that is not kept.
+The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.62 ns of the transistors at tt and 1.40 ns at fs_hot (``make delay-sweep`` on commit abf106a and ``make delay-model`` on commit bee3070, extracted). At 10 mV overdrive the exits at fs_hot take 22.8 and 23.0 ns in that run, beyond the 20 ns that the specification asks at 50 mV. A slow input near an edge therefore moves a flag late: in the two-sine segments of the function testbench (.ci/run on a clean clone of commit 73c8fc7, extracted) a flag stays high for up to 24 ns beyond the 20 ns allowance after the input has crossed back over the edge that the threshold testbench measured in the same run (ABOVE at ss_cold), while the function row, which judges against the threshold limits of 100 +/- 12 mV, counts no error. This was found by judging the same records against the measured edges with a script that is not kept.
 
 Input noise
 ~~~~~~~~~~~
