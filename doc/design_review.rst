@@ -235,7 +235,7 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
    * - F15
      - moderate
      - The error amplifier runs near the end of its range at the hot corners (94 % steered at ff_hot), and IBIAS at 12 and 13 uA moves the ff_hot thresholds by +0.7 and +1.7 mV.
-     - A wake ties X to VTRIP, with a reset copy of the trip reference on VTRIP, so the loop starts at I0 instead of its floor, and the floor can drop to half a unit. I0 is 3.5 PB units over an amplifier tail of 3 (2.5 to 32.5 uA at 10 uA of IBIAS). The steering is 57.3 to 90.3 % at 10 uA, and the thresholds hold at 7 and 13 uA at every corner (98.2 to 101.2 mV in magnitude, signoff run of signoff/window.toml on commit cdefe0a). IBIAS is a testbench parameter, and the port table gives 7 to 13 uA.
+     - A wake ties X to VTRIP, with a reset copy of the trip reference on VTRIP, so the loop starts at I0 instead of its floor, and the floor can drop to half a unit. The tie lasts through the first part of the timer, because a supply ramp meets the bias-good terms at 0.77 V at fs_hot, before X has followed VTRIP. I0 is 3.5 PB units over an amplifier tail of 3 (2.5 to 32.5 uA at 10 uA of IBIAS). The steering is 57.3 to 90.3 % at 10 uA, and the thresholds hold at 7 and 13 uA at every corner (98.2 to 101.2 mV in magnitude, signoff run of signoff/window.toml on commit cdefe0a). IBIAS is a testbench parameter, and the port table gives 7 to 13 uA.
      - ea_steering (at most 92 %), thr_upper_ibias and thr_lower_ibias at 7 and 13 uA, startup_ibias and startup_false_ibias at 7 uA
      - exists
    * - F16
