@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Itail tail 0 {tail}
 
 * VTG from one unit of the replica's tail row at a tenth of the tail, as the master sets it in
-* the IP, so each follower sink carries a twentieth of the tail
+* the IP, so each follower sink, half a unit, carries a twentieth of the tail
 Ivtg vdd vtg {tail/10}
 XMV vtg vtg 0 0 sky130_fd_pr__nfet_01v8 L=0.75 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 mult=1 m=1
 

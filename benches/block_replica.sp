@@ -37,7 +37,8 @@ xload 0 x vload vload sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 
 *   the diodes (VTG 0.47 to 0.78 V over the sweep and the corners), which costs up to 4.5 percent at
 *   L = 0.75 um.
 * - at steps over the balance times 1.3, where X is low and both PMOS copies carry their diode
-*   currents, the block supply within 12 percent of twice the master. The replica tail units see
+*   currents, the block supply within 12 percent of 2.25 times the master: twice the master in the
+*   replica branches and an eighth in each follower sink. The replica tail units see
 *   RTAIL, which falls to 0.27 V at 40 uA and 125 C, 0.44 V under VTG and near saturation, and the
 *   copy to X sits about 0.7 V higher in VSD than its diode.
 .control

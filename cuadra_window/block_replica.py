@@ -9,9 +9,9 @@ The master current is held in steps. Each step is judged at its last sample:
 * The main tail current must be TAIL_RATIO times the master within TAIL_BOUND.
 * At a step over the balance times MARGIN with X low, both PMOS copies carry
   their masters' currents, so the replica branches draw twice the replica tail,
-  and each of the two follower sinks, half a tail unit, draws a quarter of the
-  master. The block supply current must be SUPPLY_SHARE times the master within
-  REPLICA_BOUND.
+  and each of the two follower sinks, a quarter of a tail unit, draws an eighth
+  of the master. The block supply current must be SUPPLY_SHARE times the master
+  within REPLICA_BOUND.
 
 A step that breaks any rule is one error.
 """
@@ -28,7 +28,7 @@ MARGIN = 1.3
 TAIL_RATIO = 5
 TAIL_BOUND = 0.06
 REPLICA_BOUND = 0.12
-SUPPLY_SHARE = 2.5
+SUPPLY_SHARE = 2.25
 
 # a run of equal master current shorter than this is part of an edge
 SETTLED = 1e-6

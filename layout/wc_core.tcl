@@ -8,7 +8,7 @@ start_cell wc_core
 # generator geometry of the sizes used here, taken from a dump of their GDS and relative to
 # the device centre: stripe and pad heights, and the finger pitch l + 0.29. The follower and
 # sink rows are nfet_01v8 of other sizes, so they get keys of their own.
-array set pitch {nfet_01v8_lvt 3.89 pfet_01v8 1.63 nfet_01v8 2.09 follower 2.29 sink 1.04}
+array set pitch {nfet_01v8_lvt 3.89 pfet_01v8 1.63 nfet_01v8 2.09 follower 1.29 sink 1.04}
 array set stripe_top {nfet_01v8_lvt 3.22 pfet_01v8 4.845 nfet_01v8 0.41 follower 0.845 sink 0.595}
 array set stripe_bottom {nfet_01v8_lvt -3.53 pfet_01v8 -5.205 nfet_01v8 -0.72 follower -1.155 sink -0.905}
 array set pad_bottom {nfet_01v8_lvt 3.38 pfet_01v8 5.05 nfet_01v8 0.57 follower 1.005 sink 0.755}
@@ -315,28 +315,28 @@ foreach index {8 4} target [list $g4_track $g5_track] {
     rect metal4 [on_grid [expr {$centre - 0.2}]] [on_grid [expr {$cap_top - 1.0}]] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$g5_track + 0.25}]]
 }
 
-# level shift above the pair: a sink row on VTG, then the follower row, as S1 S2 S2 S1 S1 S2 S2 S1
-# and F1 F2 F2 F1, so the drains and sources on G1 and G2 alternate on shared stripes
+# level shift above the pair: a sink row on VTG, then the follower row, both as S1 S2 S2 S1 and
+# F1 F2 F2 F1, so the drains and sources on G1 and G2 alternate on shared stripes
 set y_sink [expr {$y_pair + 9.8}]
 set y_follower [expr {$y_sink + 7.0}]
 set g1_x [stripe_x pfet_01v8 12 $x 2]
 set g2_x [stripe_x pfet_01v8 12 $x 10]
 
 set model sink
-set nf 8
+set nf 4
 set sink_vss [expr {$y_sink - 2.0}]
 set sink_g1 [expr {$y_sink - 2.8}]
 set sink_g2 [expr {$y_sink - 3.6}]
 set vtg_track [expr {$y_sink + 1.6}]
 set sink_half [dummied_row xs $model $x $y_sink 1.5 0.75 $nf $sink_vss]
 track [expr {$x - 29.0}] [expr {$x + $sink_half}] $sink_vss
-track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 8] + 0.3}] $sink_g1
+track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $sink_g1
 track [expr {[stripe_x $model $nf $x 2] - 0.3}] [expr {$g2_x + 0.3}] $sink_g2
 track [expr {$x - $sink_half}] [expr {$x + $sink_half}] $vtg_track
-foreach index {0 1 2 3 4 5 6 7 8} net {G1 VSS G2 VSS G1 VSS G2 VSS G1} {
+foreach index {0 1 2 3 4} net {G1 VSS G2 VSS G1} {
     stripe_to $model $nf $x $y_sink $index [dict get [list G1 $sink_g1 G2 $sink_g2 VSS $sink_vss] $net]
 }
-foreach run [join_gates $model $nf $x $y_sink {VTG VTG VTG VTG VTG VTG VTG VTG}] {
+foreach run [join_gates $model $nf $x $y_sink {VTG VTG VTG VTG}] {
     stub $model $nf $x $y_sink $run $vtg_track
 }
 
@@ -348,7 +348,7 @@ set follower_vdd [expr {$y_follower - 4.4}]
 set follower_d1 [expr {$y_follower + 2.0}]
 set follower_d2 [expr {$y_follower + 2.8}]
 set nf 4
-set follower_half [dummied_row xf $model $x $y_follower 2 2 $nf $follower_vss]
+set follower_half [dummied_row xf $model $x $y_follower 2 1 $nf $follower_vss]
 track [expr {$x - 29.0}] [expr {$x + $follower_half}] $follower_vss
 track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $follower_g1
 track [expr {[stripe_x $model $nf $x 2] - 0.3}] [expr {$g2_x + 0.3}] $follower_g2

@@ -135,22 +135,23 @@ foreach unit $units {
 }
 set y [row 0 VSS {VSS VTG TAIL RTAIL} $devices]
 
-# level shift in the order of the core's follower row: sinks S1 S2 S2 S1 on VTG, then followers
-# F1 F2 F2 F1, each device drawn as two halves
+# level shift: sinks S1 S2 on VTG, then followers F1 F2 F2 F1 in the order of the core's follower
+# row. Each sink is one finger of the core's sink finger width, because halves of 0.75 um would
+# carry less than their share through the narrow-width effect.
 set devices {}
 lappend devices {xds1 nfet_01v8 1.5 0.75 VSS VSS VSS}
-foreach {instance drain} {xsr1a RG1 xsr2a RG2 xsr2b RG2 xsr1b RG1} {
+foreach {instance drain} {xsr1 RG1 xsr2 RG2} {
     lappend devices [list $instance nfet_01v8 1.5 0.75 VSS VTG $drain]
 }
 lappend devices {xds2 nfet_01v8 1.5 0.75 VSS VSS VSS}
 set y [row $y VSS {VSS VTG RG1 RG2} $devices]
 
 set devices {}
-lappend devices {xdf1 nfet_01v8 1 2 VSS VSS VSS}
+lappend devices {xdf1 nfet_01v8 1 1 VSS VSS VSS}
 foreach {instance gate source} {xfr1a RD1 RG1 xfr2a RD2 RG2 xfr2b RD2 RG2 xfr1b RD1 RG1} {
-    lappend devices [list $instance nfet_01v8 1 2 $source $gate VDD]
+    lappend devices [list $instance nfet_01v8 1 1 $source $gate VDD]
 }
-lappend devices {xdf2 nfet_01v8 1 2 VSS VSS VSS}
+lappend devices {xdf2 nfet_01v8 1 1 VSS VSS VSS}
 set y [row $y VSS {VSS VDD RD1 RD2 RG1 RG2} $devices]
 
 # replica pair as A B B A, dummies at both ends

@@ -16,7 +16,7 @@ NAMES = ["time", "i(vmaster)", "v(x)", "v(vdd)", "i(vdd)", "i(vtail)"]
 def rows(masters, highs, tail_ratios=None, supply_ratios=None, vdd=1.8):
     """A stepped sweep as the deck writes it: three samples a step, then a 1 ns edge."""
     tail_ratios = tail_ratios or [5.0] * len(masters)
-    supply_ratios = supply_ratios or [2.5] * len(masters)
+    supply_ratios = supply_ratios or [2.25] * len(masters)
     table = []
     for index, (master, high, tail, supply) in enumerate(zip(masters, highs, tail_ratios, supply_ratios)):
         start = index * STEP
@@ -93,7 +93,7 @@ class BlockReplicaTest(unittest.TestCase):
         self.assertEqual(figures["errors"], 5)
 
     def test_replica_tail_judged_only_with_x_low(self):
-        write(self.folder, rows(MASTERS, [True, True, True, False, False], supply_ratios=[1.0, 1.0, 1.0, 2.5, 5.0]))
+        write(self.folder, rows(MASTERS, [True, True, True, False, False], supply_ratios=[1.0, 1.0, 1.0, 2.25, 4.5]))
         status, figures = run(self.folder)
         self.assertEqual(figures["errors"], 1)
         self.assertAlmostEqual(figures["replica_error_pct"], 100, places=3)
@@ -106,7 +106,7 @@ class BlockReplicaTest(unittest.TestCase):
             self.assertEqual(figures["errors"], 0)
 
     def test_worst_replica_error_in_both_orders(self):
-        for ratios in ([2.5, 2.5, 2.5, 2.625, 2.25], [2.5, 2.5, 2.5, 2.25, 2.625]):
+        for ratios in ([2.25, 2.25, 2.25, 2.3625, 2.025], [2.25, 2.25, 2.25, 2.025, 2.3625]):
             write(self.folder, rows(MASTERS, [True, True, True, False, False], supply_ratios=ratios))
             status, figures = run(self.folder)
             self.assertAlmostEqual(figures["replica_error_pct"], -10, places=3)
@@ -114,7 +114,19 @@ class BlockReplicaTest(unittest.TestCase):
     def test_follower_sinks_counted_in_the_supply(self):
         write(self.folder, rows(MASTERS, [True, True, True, False, False], supply_ratios=[2.0] * 5))
         status, figures = run(self.folder)
-        self.assertAlmostEqual(figures["replica_error_pct"], -20, places=3)
+        self.assertAlmostEqual(figures["replica_error_pct"], -100 / 9, places=3)
+        self.assertEqual(figures["errors"], 0)
+
+    def test_follower_sinks_at_twice_their_share(self):
+        write(self.folder, rows(MASTERS, [True, True, True, False, False], supply_ratios=[2.5] * 5))
+        status, figures = run(self.folder)
+        self.assertAlmostEqual(figures["replica_error_pct"], 100 / 9, places=3)
+        self.assertEqual(figures["errors"], 0)
+
+    def test_half_the_supply(self):
+        write(self.folder, rows(MASTERS, [True, True, True, False, False], supply_ratios=[1.125] * 5))
+        status, figures = run(self.folder)
+        self.assertAlmostEqual(figures["replica_error_pct"], -50, places=3)
         self.assertEqual(figures["errors"], 2)
 
     def test_sweep_that_ends_at_the_balance(self):

@@ -61,25 +61,25 @@ C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 220.0 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {mirror unit} 880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=F1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=F1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 190.0 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l35 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {level shift, g1 about 0.8 v below d1, 4/2 um leaves the masters 9 mv at fs_hot where 2/2 um on ib/20 sinks left them 7 mv} 1300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=F2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {level shift, g1 one vgs below d1, l = 1 um because 4/2 um on ib/20 sinks made the exits at fs_hot 1 ns slower} 1300 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=F2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1700.0 250.0 0 0 {name=l39 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1700.0 220.0 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {twin of XF1} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=S1 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=S1 W=3 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20.0 410.0 0 0 {name=l41 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -20.0 440.0 0 0 {name=l42 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 20.0 470.0 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20.0 440.0 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {follower sink, a tail unit on vtg, so ib/10, because ib/20 slewed g1 too slowly for the two-sine test at ss_hot} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=S2 W=6 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {follower sink, half a tail unit on vtg, so ib/20, as the bypass carries the fast edges of g1, drawn as two fingers of 1.5 um} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=S2 W=3 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 410.0 0 0 {name=l45 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 440.0 470.0 0 0 {name=l47 sig_type=std_logic lab=VSS}
@@ -88,7 +88,7 @@ T {twin of XS1} 460 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=CB1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840.0 410.0 0 0 {name=l49 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 840.0 470.0 0 0 {name=l50 sig_type=std_logic lab=G1}
-T {bypass, d1 falling pulls g1 down at once after a jump, where the sink alone slews it too slowly, and a larger one holds a slow return too long at ss_hot, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
+T {bypass, d1 falling pulls g1 down at once after a jump, where the sink alone slews it too slowly, 5 um missed the jumps at ss_hot and 7 um slowed the exits, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 440 0 0 {name=CB2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260.0 410.0 0 0 {name=l51 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1260.0 470.0 0 0 {name=l52 sig_type=std_logic lab=G2}
