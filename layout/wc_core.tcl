@@ -382,8 +382,8 @@ via2 [expr {$x - 28.5}] $sink_vss
 # G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4
 # from the ends of their drops, which keep the 1.34 um that capm asks from other metal3.
 set bypass_bottom [expr {$follower_d2 + 1.5}]
-capacitor xcb1 6 $x $bypass_bottom bottom 0.7 left
-capacitor xcb2 6 $x $bypass_bottom bottom 0.7 right
+capacitor xcb1 6.5 $x $bypass_bottom bottom 0.7 left
+capacitor xcb2 6.5 $x $bypass_bottom bottom 0.7 right
 foreach centre [list $g1_x $g2_x] {
     rect metal3 [on_grid [expr {$centre - 0.2}]] [on_grid $follower_g2] [on_grid [expr {$centre + 0.2}]] [on_grid [expr {$bypass_bottom + 2.0}]]
 }

@@ -85,11 +85,11 @@ C {lab_pin.sym} 400.0 440.0 0 0 {name=l46 sig_type=std_logic lab=VTG}
 C {lab_pin.sym} 440.0 470.0 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440.0 440.0 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {twin of XS1} 460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=CB1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=CB1 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840.0 410.0 0 0 {name=l49 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 840.0 470.0 0 0 {name=l50 sig_type=std_logic lab=G1}
-T {bypass, d1 falling pulls g1 down at once after a jump, where the sink alone slews it too slowly, 5 um missed the jumps at ss_hot and 7 um slowed the exits, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 440 0 0 {name=CB2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {bypass, d1 falling pulls g1 down at once after a jump, where the sink alone slews it too slowly, 6 um missed a jump at tt and 7 um slowed the exits, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 440 0 0 {name=CB2 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260.0 410.0 0 0 {name=l51 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1260.0 470.0 0 0 {name=l52 sig_type=std_logic lab=G2}
 T {twin of XCB1} 1300 480 0 0 0.2 0.2 {}
