@@ -42,13 +42,13 @@ XTPR1 twin_rd1 twin_rg1 vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=3 nf=1 ad=2.61 as=
 + nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 mult=1 m=1
 XTPR2 twin_rd2 twin_rg2 vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 + nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 mult=1 m=1
-XTF1 vdd twin_d1 twin_g1 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTF1 vdd twin_d1 twin_g1 0 sky130_fd_pr__nfet_01v8 W=4 L=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XTF2 vdd twin_d2 twin_g2 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTF2 vdd twin_d2 twin_g2 0 sky130_fd_pr__nfet_01v8 W=4 L=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-XTFR1 vdd twin_rd1 twin_rg1 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFR1 vdd twin_rd1 twin_rg1 0 sky130_fd_pr__nfet_01v8 W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XTFR2 vdd twin_rd2 twin_rg2 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTFR2 vdd twin_rd2 twin_rg2 0 sky130_fd_pr__nfet_01v8 W=2 L=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XTS1 twin_g1 twin_vtg 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.75 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 + nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1

@@ -8,7 +8,7 @@ start_cell wc_core
 # generator geometry of the sizes used here, taken from a dump of their GDS and relative to
 # the device centre: stripe and pad heights, and the finger pitch l + 0.29. The follower and
 # sink rows are nfet_01v8 of other sizes, so they get keys of their own.
-array set pitch {nfet_01v8_lvt 3.89 pfet_01v8 1.63 nfet_01v8 2.09 follower 1.29 sink 1.04}
+array set pitch {nfet_01v8_lvt 3.89 pfet_01v8 1.63 nfet_01v8 2.09 follower 1.79 sink 1.04}
 array set stripe_top {nfet_01v8_lvt 3.22 pfet_01v8 4.845 nfet_01v8 0.41 follower 0.845 sink 0.595}
 array set stripe_bottom {nfet_01v8_lvt -3.53 pfet_01v8 -5.205 nfet_01v8 -0.72 follower -1.155 sink -0.905}
 array set pad_bottom {nfet_01v8_lvt 3.38 pfet_01v8 5.05 nfet_01v8 0.57 follower 1.005 sink 0.755}
@@ -348,7 +348,7 @@ set follower_vdd [expr {$y_follower - 4.4}]
 set follower_d1 [expr {$y_follower + 2.0}]
 set follower_d2 [expr {$y_follower + 2.8}]
 set nf 4
-set follower_half [dummied_row xf $model $x $y_follower 2 1 $nf $follower_vss]
+set follower_half [dummied_row xf $model $x $y_follower 2 1.5 $nf $follower_vss]
 track [expr {$x - 29.0}] [expr {$x + $follower_half}] $follower_vss
 track [expr {$g1_x - 0.3}] [expr {[stripe_x $model $nf $x 4] + 0.3}] $follower_g1
 track [expr {[stripe_x $model $nf $x 2] - 0.3}] [expr {$g2_x + 0.3}] $follower_g2

@@ -147,11 +147,11 @@ lappend devices {xds2 nfet_01v8 1.5 0.75 VSS VSS VSS}
 set y [row $y VSS {VSS VTG RG1 RG2} $devices]
 
 set devices {}
-lappend devices {xdf1 nfet_01v8 1 1 VSS VSS VSS}
+lappend devices {xdf1 nfet_01v8 1 1.5 VSS VSS VSS}
 foreach {instance gate source} {xfr1a RD1 RG1 xfr2a RD2 RG2 xfr2b RD2 RG2 xfr1b RD1 RG1} {
-    lappend devices [list $instance nfet_01v8 1 1 $source $gate VDD]
+    lappend devices [list $instance nfet_01v8 1 1.5 $source $gate VDD]
 }
-lappend devices {xdf2 nfet_01v8 1 1 VSS VSS VSS}
+lappend devices {xdf2 nfet_01v8 1 1.5 VSS VSS VSS}
 set y [row $y VSS {VSS VDD RD1 RD2 RG1 RG2} $devices]
 
 # replica pair as A B B A, dummies at both ends

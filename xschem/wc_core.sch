@@ -61,13 +61,13 @@ C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860.0 220.0 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {mirror unit} 880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=F1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=F1 W=4 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280.0 190.0 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240.0 220.0 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280.0 250.0 0 0 {name=l35 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 1280.0 220.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {level shift, g1 one vgs below d1, l = 1 um because 4/2 um on ib/20 sinks made the exits at fs_hot 1 ns slower} 1300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=F2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {level shift, g1 one vgs below d1, l = 1.5 um balances the masters' margin at fs_hot against the pair's at sf_cold and 1.3 v, l = 2 um slowed the exits on ib/20 sinks} 1300 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=F2 W=4 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700.0 190.0 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660.0 220.0 0 0 {name=l38 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1700.0 250.0 0 0 {name=l39 sig_type=std_logic lab=G2}
@@ -88,7 +88,7 @@ T {twin of XS1} 460 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=CB1 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840.0 410.0 0 0 {name=l49 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 840.0 470.0 0 0 {name=l50 sig_type=std_logic lab=G1}
-T {bypass, d1 falling pulls g1 down at once after a jump, where the sink alone slews it too slowly, 6 um missed a jump at tt and 7 um slowed the exits, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
+T {bypass, d1 falling pulls g1 down at once after a jump, where the sink alone slews it too slowly, 6 um missed a jump at tt with 4/1 um followers and 7 um slowed the exits, bottom plate on the driven gate node} 880 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 440 0 0 {name=CB2 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260.0 410.0 0 0 {name=l51 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1260.0 470.0 0 0 {name=l52 sig_type=std_logic lab=G2}

@@ -48,13 +48,13 @@ C {lab_pin.sym} -20.0 220.0 0 0 {name=l22 sig_type=std_logic lab=RG2}
 C {lab_pin.sym} 20.0 190.0 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20.0 220.0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {mirror unit} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=FR1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=FR1 W=2 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440.0 190.0 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400.0 220.0 0 0 {name=l26 sig_type=std_logic lab=RD1}
 C {lab_pin.sym} 440.0 250.0 0 0 {name=l27 sig_type=std_logic lab=RG1}
 C {lab_pin.sym} 440.0 220.0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {the core's follower at half its width and half its current, so rd1 sits at d1} 460 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=FR2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=FR2 W=2 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860.0 190.0 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820.0 220.0 0 0 {name=l30 sig_type=std_logic lab=RD2}
 C {lab_pin.sym} 860.0 250.0 0 0 {name=l31 sig_type=std_logic lab=RG2}
