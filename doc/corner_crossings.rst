@@ -214,7 +214,7 @@ Figures from ``make crossings``, run on 2026-12-26 on commit abf106a, with wc_co
 Findings
 --------
 
-The figures in this section come from the run named in the table above.
+The figures in this section come from the run named in the table above, on the design with follower sinks of a whole tail unit and followers of 4/2 um. The sinks were halved and the followers shortened to 4/1.5 um after it, and the table was not run again. On that design the headroom and threshold testbenches at sf_cold and sf_hot alone (signoff sim through runs/corners.toml on commit ce5395a) give the pair 188.7 mV at 1.1 V and 13.4 mV at 1.3 V at sf_cold, the follower sinks 29.1 mV there, and thresholds within 97.2 to 100.4 mV in magnitude at both crossings, at 1.0 to 1.3 V common mode and at 7 and 13 uA of IBIAS.
 
 The main pair is in saturation at every crossing and every common mode, because the level-shifted mirrors hold each pair drain one NMOS gate-source voltage above the PMOS gate. sf at 1.62 V and -40 C is still the crossing with the least pair margin: 250.2 mV at 1.1 V and 71.8 mV at 1.3 V common mode, where the thresholds read +99.0 and -98.0 mV (were +201.8 and -73.2 mV with the LVT diode loads). The same crossing leaves the least margin to the follower sinks, 30.0 mV, because the fast standard-threshold PMOS lowers the mirror gates less than the slow NMOS raises the sinks' saturation voltage. At ff with 1.98 V and 125 C and high passives the PMOS masters keep 16.5 mV. Every threshold lies between 98.0 and 100.8 mV in magnitude.
 

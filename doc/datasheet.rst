@@ -23,7 +23,7 @@ Block diagram
 
      * drawn in Magic and simulated extracted
 
-An NMOS LVT pair splits the tail current Ib into I1 and I2. Standard-threshold PMOS mirrors copy both currents. The gate of each mirror (G1, G2) is held one NMOS gate-source voltage below its pair drain by a source follower sunk by a tail unit on VTG, so the pair drain sits that shift above VDD - VGS of the PMOS, and the pair stays in saturation up to 1.3 V common mode at 1.62 V and -40 C. A 6 um MIM capacitor from each drain to its mirror gate carries fast edges past the follower. 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
+An NMOS LVT pair splits the tail current Ib into I1 and I2. Standard-threshold PMOS mirrors copy both currents. The gate of each mirror (G1, G2) is held one NMOS gate-source voltage below its pair drain by a source follower sunk by half a tail unit on VTG, so the pair drain sits that shift above VDD - VGS of the PMOS, and the pair stays in saturation up to 1.3 V common mode at 1.62 V and -40 C. A 6.5 um MIM capacitor from each drain to its mirror gate carries fast edges past the follower. 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ The rows are those of the specification and the project's own rows in signoff/wi
 
 .. characteristics: written by scripts/results_table.py
 
-Figures from the signoff run of signoff/window.toml on commit cdefe0a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from the signoff run of signoff/window.toml on commit ce5395a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -188,125 +188,125 @@ Figures from the signoff run of signoff/window.toml on commit cdefe0a (make sign
      - upper threshold
      - 98.8
      - 99
-     - 100.8
+     - 100
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower
      - lower threshold
-     - -100.6
+     - -99.8
      - -98.8
      - -98.4
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_sigma
      - upper threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.035
-     - 3.035
-     - 3.035
+     - 3.474
+     - 3.474
+     - 3.474
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_sigma
      - lower threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.063
-     - 3.063
-     - 3.063
+     - 3.393
+     - 3.393
+     - 3.393
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_upper
      - upper threshold change from -40 C to 125 C
-     - 1.2
-     - 1.2
-     - 1.2
+     - 0.8
+     - 0.8
+     - 0.8
      - >= -8 and <= 8 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_lower
      - lower threshold change from -40 C to 125 C
-     - -1
-     - -1
-     - -1
+     - -0.8
+     - -0.8
+     - -0.8
      - >= -8 and <= 8 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_upper
      - delay, exit above the band, 50 mV overdrive
-     - 8.303
-     - 9.615
-     - 15.55
+     - 8.551
+     - 9.916
+     - 15.83
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower
      - delay, exit below the band, 50 mV overdrive
-     - 8.706
-     - 9.858
-     - 15.77
+     - 8.935
+     - 10.16
+     - 16.16
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - loop_pm
      - replica loop phase margin
-     - 65.15
-     - 65.15
-     - 74.66
+     - 64.89
+     - 64.89
+     - 74.09
      - >= 50 deg
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup
      - flag valid after the supply ramp
-     - 1.645
-     - 1.896
-     - 2.156
+     - 1.651
+     - 1.909
+     - 2.167
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - supply_current
      - supply current, inputs in band
-     - 274.3
-     - 274.3
-     - 274.3
+     - 266
+     - 266
+     - 266
      - <= 300 uA
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - model_error
      - model threshold error against the transistors, worst edge
-     - 0.07962
-     - 0.07962
-     - 0.1442
+     - 0.02733
+     - 0.06395
+     - 0.157
      - <= 3 mV
      - model against transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_cm (stretch)
      - upper threshold at 1.0 V and 1.3 V common mode
      - 98.8
      - 99
-     - 100.8
+     - 100
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_cm (stretch)
      - lower threshold at 1.0 V and 1.3 V common mode
-     - -100.6
+     - -99.8
      - -98.8
      - -98.4
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_upper_fast (stretch) (missed)
      - delay, exit above the band, stretch
-     - 8.303
-     - 9.615
-     - 15.55
+     - 8.551
+     - 9.916
+     - 15.83
      - <= 10 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower_fast (stretch) (missed)
      - delay, exit below the band, stretch
-     - 8.706
-     - 9.858
-     - 15.77
+     - 8.935
+     - 10.16
+     - 16.16
      - <= 10 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_symmetric
      - upper threshold, both inputs moving around 1.1 V
      - 98.6
-     - 99
-     - 100.8
+     - 98.8
+     - 99.8
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_symmetric
      - lower threshold, both inputs moving around 1.1 V
-     - -100.8
-     - -99
+     - -99.8
+     - -98.8
      - -98.6
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
@@ -314,21 +314,21 @@ Figures from the signoff run of signoff/window.toml on commit cdefe0a (make sign
      - upper threshold at 7 uA and 13 uA of IBIAS
      - 98.4
      - 98.8
-     - 101.2
+     - 100.2
      - >= 88 and <= 112 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_ibias
      - lower threshold at 7 uA and 13 uA of IBIAS
-     - -101
+     - -100
      - -98.6
      - -98.2
      - >= -112 and <= -88 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_ibias
      - flags valid after the supply ramp, 7 uA of IBIAS
-     - 1.99
-     - 2.268
-     - 2.542
+     - 1.995
+     - 2.285
+     - 2.557
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_false_ibias
@@ -340,93 +340,93 @@ Figures from the signoff run of signoff/window.toml on commit cdefe0a (make sign
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - ea_steering
      - error amplifier pair, larger branch current over the tail
-     - 57.29
-     - 73.53
-     - 90.25
+     - 57.28
+     - 73.48
+     - 89.76
      - <= 92 %
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom_cm10
      - least main pair VDS - VDSAT at the trip points, 1.0 V common mode
-     - 457.3
-     - 717.3
-     - 986.4
+     - 398.8
+     - 655.2
+     - 922.4
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom
      - least main pair VDS - VDSAT at the trip points, 1.1 V common mode
-     - 368
-     - 628.6
-     - 898.3
+     - 309.7
+     - 566.6
+     - 834.5
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom_cm13
      - least main pair VDS - VDSAT at the trip points, 1.3 V common mode
-     - 189
-     - 450.5
-     - 721.8
+     - 131.5
+     - 388.8
+     - 658.3
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - tail_headroom
      - tail drain above 150 mV at the trip points, 1.0 V common mode
-     - 81.25
-     - 151.1
-     - 236.4
+     - 80.98
+     - 150.8
+     - 234.5
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - ea_headroom
      - least VDS - VDSAT of the error amplifier devices
-     - 97.29
+     - 103
      - 442.9
      - 442.9
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - pair_headroom_clear
      - least main pair VDS - VDSAT at the trip points, 1.1 V common mode, with 50 mV to spare
-     - 368
-     - 628.6
-     - 898.3
+     - 309.7
+     - 566.6
+     - 834.5
      - >= 50 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - load_headroom
      - least VDS - VDSAT of the pmos mirror masters P1, P2, PR1 and PR2
-     - 9.184
-     - 185.4
-     - 310.2
+     - 69.62
+     - 248.4
+     - 370.5
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - follower_headroom
      - least VDS - VDSAT of the level-shift followers F1, F2, FR1 and FR2
-     - 794.6
-     - 1030
-     - 1189
+     - 841.5
+     - 1080
+     - 1235
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - sink_headroom
      - least VDS - VDSAT of the follower sinks S1, S2, SR1 and SR2
-     - 61.15
-     - 388.1
-     - 764.3
+     - 63.34
+     - 387.5
+     - 759.3
      - >= 0 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - inband_entry (missed)
      - slowest INBAND rise after the input enters |vid| <= 75 mV
-     - 20.33
-     - 22.53
-     - 35.4
+     - 20.79
+     - 23.23
+     - 36.17
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - wake
      - flags valid after a short PD pulse
-     - 1.195
-     - 1.244
-     - 1.438
+     - 1.211
+     - 1.258
+     - 1.451
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake
      - flags valid after release from a long PD
-     - 1.194
-     - 1.245
-     - 1.438
+     - 1.212
+     - 1.259
+     - 1.451
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_false
@@ -436,39 +436,39 @@ Figures from the signoff run of signoff/window.toml on commit cdefe0a (make sign
      - 0
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - ramp_false_samples (missed)
+   * - ramp_false_samples
      - wrong high flags over the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 2
+     - 0
      - <= 0
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - ramp_peak_samples
      - highest flag level over the supply ramp above 0.4 V, in percent of the supply, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 15.43
+     - 16.06
      - <= 25 %
      - transistors (wc_core, wc_out, wc_replica extracted)
-   * - supply_samples (missed)
+   * - supply_samples
      - supply current, inputs in band, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 304.4
+     - 290.7
      - <= 300 uA
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_samples
      - flags valid after the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 2.136
+     - 2.126
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake_samples
      - flags valid after release from a long PD, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 1.473
+     - 1.48
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
 
@@ -507,7 +507,7 @@ The steps from the window voltage to each threshold are switched on one at a tim
 
 .. model: written by scripts/results_table.py
 
-Figures of the model testbench in the signoff run of signoff/window.toml on commit cdefe0a (make signoff), with wc_core, wc_replica and wc_out extracted.
+Figures of the model testbench in the signoff run of signoff/window.toml on commit ce5395a (make signoff), with wc_core, wc_replica and wc_out extracted.
 
 .. list-table::
    :header-rows: 1
@@ -525,173 +525,173 @@ Figures of the model testbench in the signoff run of signoff/window.toml on comm
      - 100
      - 100
    * - upper edge: core ratio m at the trip point
-     - 2.974
-     - 2.933
-     - 2.993
-     - 3.091
-     - 3.095
+     - 2.971
+     - 2.932
+     - 2.98
+     - 3.013
+     - 3.032
    * - lower edge: core ratio m at the trip point
-     - 2.975
-     - 2.933
-     - 2.994
-     - 3.094
-     - 3.098
+     - 2.972
+     - 2.932
+     - 2.98
+     - 3.014
+     - 3.032
    * - upper edge: replica ratio at X
-     - 2.978
-     - 2.967
-     - 2.971
-     - 3.029
-     - 3.023
+     - 2.976
+     - 2.966
+     - 2.961
+     - 2.983
+     - 2.992
    * - lower edge: replica ratio at X
-     - 2.978
-     - 2.967
-     - 2.971
-     - 3.029
-     - 3.023
+     - 2.976
+     - 2.966
+     - 2.961
+     - 2.983
+     - 2.992
    * - upper edge: main pair slope factor n
-     - 1.153
-     - 1.279
-     - 1.012
-     - 1.021
-     - 1.027
+     - 1.151
+     - 1.276
+     - 1.01
+     - 1.014
+     - 1.022
    * - lower edge: main pair slope factor n
-     - 1.16
-     - 1.292
-     - 1.019
-     - 1.027
-     - 1.033
+     - 1.158
+     - 1.29
+     - 1.016
+     - 1.02
+     - 1.028
    * - upper edge: replica pair slope factor n
-     - 1.164
-     - 1.291
-     - 1.017
+     - 1.162
+     - 1.289
+     - 1.014
+     - 1.018
      - 1.025
-     - 1.03
    * - lower edge: replica pair slope factor n
-     - 1.164
-     - 1.291
-     - 1.017
+     - 1.162
+     - 1.289
+     - 1.014
+     - 1.018
      - 1.025
-     - 1.03
    * - upper edge: inversion coefficient of the heavy side
-     - 14.3
-     - 20.29
-     - 9.684
-     - 9.173
-     - 9.191
+     - 14.32
+     - 20.34
+     - 9.782
+     - 9.58
+     - 9.451
    * - lower edge: inversion coefficient of the heavy side
-     - 14.11
-     - 19.81
-     - 9.501
-     - 9.004
-     - 9.04
+     - 14.13
+     - 19.83
+     - 9.59
+     - 9.397
+     - 9.292
    * - upper edge: tail current, model (uA)
-     - 59.63
-     - 94.07
-     - 36.25
-     - 35.01
-     - 36.1
+     - 59.69
+     - 94.05
+     - 36.48
+     - 36.18
+     - 36.92
    * - lower edge: tail current, model (uA)
-     - 58.92
-     - 92.77
-     - 35.87
-     - 34.64
-     - 35.73
+     - 58.99
+     - 92.75
+     - 36.1
+     - 35.8
+     - 36.54
    * - upper edge: tail current set by the loop (uA)
-     - 60.09
-     - 94.58
-     - 36.84
-     - 35.61
-     - 36.71
+     - 60.15
+     - 94.57
+     - 37.08
+     - 36.79
+     - 37.53
    * - lower edge: tail current set by the loop (uA)
-     - 59.38
-     - 93.28
-     - 36.46
-     - 35.24
-     - 36.34
+     - 59.43
+     - 93.26
+     - 36.69
+     - 36.4
+     - 37.15
    * - upper edge: pair law, main against replica (mV)
-     - -0.8797
-     - -0.3356
-     - -0.9838
-     - -1.011
-     - -1.11
+     - -0.8714
+     - -0.3179
+     - -0.9709
+     - -0.9958
+     - -1.101
    * - lower edge: pair law, main against replica (mV)
-     - 0.9686
-     - 0.4296
-     - 1.097
-     - 1.097
-     - 1.19
+     - 0.96
+     - 0.411
+     - 1.087
+     - 1.106
+     - 1.205
    * - upper edge: mirror ratios, replica against core (mV)
-     - -0.3522
-     - -0.8849
-     - -0.1543
-     - 0.941
-     - 1.244
+     - -0.3774
+     - -0.9006
+     - -0.2659
+     - 0.1282
+     - 0.4086
    * - lower edge: mirror ratios, replica against core (mV)
-     - 0.3343
-     - 0.8592
-     - 0.1281
-     - -0.9882
-     - -1.266
+     - 0.3596
+     - 0.8746
+     - 0.2424
+     - -0.1496
+     - -0.4179
    * - upper edge: error amplifier gain (mV)
-     - 0.261
-     - -0.07342
-     - 0.7848
-     - 0.735
-     - 0.6833
+     - 0.2605
+     - -0.07332
+     - 0.78
+     - 0.714
+     - 0.6676
    * - lower edge: error amplifier gain (mV)
-     - -0.2578
-     - 0.07273
-     - -0.765
-     - -0.7161
-     - -0.6661
+     - -0.2573
+     - 0.07263
+     - -0.7603
+     - -0.6957
+     - -0.6508
    * - upper edge: common mode of the pair (mV)
-     - -0.1639
-     - -0.1816
-     - -0.1001
-     - -0.1072
-     - -0.1195
+     - -0.1612
+     - -0.166
+     - -0.09404
+     - -0.1026
+     - -0.1176
    * - lower edge: common mode of the pair (mV)
-     - -0.1965
-     - -0.2217
-     - -0.1517
-     - -0.1595
-     - -0.1685
+     - -0.1942
+     - -0.2111
+     - -0.1469
+     - -0.1547
+     - -0.1659
    * - upper edge: tail mirror VDS (mV)
-     - 0.2132
-     - 0.2552
-     - 0.1716
-     - 0.1719
-     - 0.1696
+     - 0.2135
+     - 0.2555
+     - 0.1721
+     - 0.1732
+     - 0.17
    * - lower edge: tail mirror VDS (mV)
-     - 0.2718
-     - 0.3495
-     - 0.2198
-     - 0.2224
-     - 0.2073
+     - 0.2721
+     - 0.35
+     - 0.2204
+     - 0.2239
+     - 0.2076
    * - upper threshold, model (mV)
-     - 99.08
-     - 98.78
-     - 99.72
-     - 100.7
-     - 100.9
+     - 99.06
+     - 98.8
+     - 99.62
+     - 99.92
+     - 100
    * - lower threshold, model (mV)
-     - -98.88
-     - -98.51
-     - -99.47
-     - -100.5
-     - -100.7
+     - -98.86
+     - -98.5
+     - -99.36
+     - -99.67
+     - -99.82
    * - upper threshold, transistors (mV)
      - 99
      - 98.8
      - 99.6
-     - 100.6
-     - 100.8
+     - 99.8
+     - 100
    * - lower threshold, transistors (mV)
      - -98.8
      - -98.4
-     - -99.4
-     - -100.4
-     - -100.6
+     - -99.2
+     - -99.6
+     - -99.8
 
 .. end of model
 
@@ -735,12 +735,12 @@ The input-referred noise at each threshold is an estimate from .noise: ngspice h
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
 
-Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit abf106a, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.14 mV on the upper edge and 2.97 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, at least 99.96 % of dies hold both (Characterisation document, section "Yield"). At sf_typical 50 samples give 3.04 mV on both edges. At sf_cold, where the pair left saturation before the level shift and gave 7.68 mV, 50 samples now give 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted). Spread by that sigma, the nominal thresholds of every locked corner and of the sf and fs crossings at 1.62 V leave at least 99.970 % of dies inside both limits, the least at sf_cold (Characterisation document, section "Yield per corner"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
+Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit abf106a, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.14 mV on the upper edge and 2.97 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, at least 99.96 % of dies hold both (Characterisation document, section "Yield"). At sf_typical 50 samples give 3.04 mV on both edges. The follower sinks were halved after that run. On the design as built the 50 samples of the row thr_upper_sigma give 3.47 mV on the upper edge and 3.39 mV on the lower, against 3.04 and 3.06 mV with the whole-unit sinks (signoff runs of signoff/window.toml on commits ce5395a and cdefe0a), and the 200-sample run has not been repeated. At sf_cold, where the pair left saturation before the level shift and gave 7.68 mV, 50 samples now give 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted). Spread by that sigma, the nominal thresholds of every locked corner and of the sf and fs crossings at 1.62 V leave at least 99.970 % of dies inside both limits, the least at sf_cold (Characterisation document, section "Yield per corner"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
 
 Power-up, power-down and bias
 -----------------------------
 
-READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and until the timer capacitor passes one NMOS threshold, about the first half of the settling time, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider drives VTRIP, so the error amplifier is balanced and the master current sits at I0. The tie outlasts the reset because the bias-good terms are met early in a supply ramp at the fast corners (0.77 V at fs_hot), before X has followed VTRIP up. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot no flag is wrongly high, and the highest flag level before READY is RAMP_PEAK of the supply (rows ramp_false_samples and ramp_peak_samples). After a loss of IBIAS with PD low, all three outputs are low within 12.1 to 27.9 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit cdefe0a).
+READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and until the timer capacitor passes one NMOS threshold, about the first half of the settling time, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider drives VTRIP, so the error amplifier is balanced and the master current sits at I0. The tie outlasts the reset because the bias-good terms are met early in a supply ramp at the fast corners (0.77 V at fs_hot), before X has followed VTRIP up. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot no flag is wrongly high, and the highest flag level before READY is 9.4 to 16.1 % of the supply (rows ramp_false_samples and ramp_peak_samples). After a loss of IBIAS with PD low, all three outputs are low within 11.6 to 27.3 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit ce5395a).
 
 In power-down the tail, the replica, the error amplifier and the READY detector carry no current. The IBIAS diode is not switched, so a bias current source that stays on keeps its 10 uA flowing into the IP through that diode to VSS. That current is drawn from the bias source, not from VDD, and is not in the table below. Without IBIAS and with PD low, the IP draws only its leakage and the start-up current, and all three outputs are low.
 
@@ -798,16 +798,16 @@ wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Lay
      - Area (um2)
      - Wiring (fF)
    * - wc_core
-     - 3569
-     - 227
+     - 3596
+     - 223
    * - wc_replica
      - 8854
-     - 483
+     - 474
    * - wc_out
      - 4906
      - 455
 
-The areas and wiring capacitances come from the signoff runs of the block configurations on commit cdefe0a (make signoff). wc_ea, wc_bias and the top level are not drawn.
+The areas and wiring capacitances come from the signoff runs of the block configurations on commit ce5395a (make signoff). wc_ea, wc_bias and the top level are not drawn.
 
 .. image:: layout_wc_core.png
 .. image:: layout_wc_replica.png
@@ -845,13 +845,9 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
    * - Item
      - Reason
    * - inband_entry
-     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.3 to 35.4 ns after the input enters the band over the locked corners (row inband_entry, signoff run of signoff/window.toml on commit cdefe0a, extracted), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner.
-   * - supply_samples
-     - One of 30 fixed-seed samples at tt draws 304.4 uA against 300 uA (274.3 uA at nominal mismatch, same run), because the level shift's follower sinks add about 14 uA and follow the tail current. No fix has been run yet.
-   * - wc_replica replica_function
-     - At ss_cold the wc_replica testbench counts two errors at 35.5 and 40 uA of master current, about twice what the loop sets there, where the block's supply falls 15.1 % short of its rule against a 12 % bound, because the replica's follower sinks leave saturation. X and the tail ratio are right at every step.
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.8 to 36.2 ns after the input enters the band over the locked corners (row inband_entry, signoff run of signoff/window.toml on commit ce5395a, extracted), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner.
    * - stretch rows
-     - The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot (15.5 and 15.8 ns at fs_hot, same run).
+     - The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot and at tt on the lower exit (15.8 and 16.2 ns at ss_hot, same run).
    * - layout_wc_ea, layout_wc_bias, layout_top
      - wc_ea, wc_bias and the top level are not drawn. The specification asks for the core, the replica pair with its tail mirrors and the output stage to be drawn, and those are.
    * - programmable_width

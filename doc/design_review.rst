@@ -184,7 +184,7 @@ The landed first cut was run whole, its leaves and testbenches were read, and it
 Review of the drawn IP
 ----------------------
 
-The IP with three blocks drawn (commit a6b94b5) was built from a clean clone with an empty HOME, followed as a new user would, read leaf by leaf, and simulated extracted on cases of the review's own. Every binding row was met extracted and the function rows were open. The figures of the failing cases come from that review. The covering rows are met in .ci/run on a clean clone of commit 73c8fc7 with the three blocks extracted, except inband_entry, which stays open with three recorded attempts. F14 to F16 are built and covered in the signoff run of signoff/window.toml on commit cdefe0a, with the three blocks extracted. The same run leaves ramp_false_samples and supply_samples open, which F14 and F15 together brought (document "Design failures").
+The IP with three blocks drawn (commit a6b94b5) was built from a clean clone with an empty HOME, followed as a new user would, read leaf by leaf, and simulated extracted on cases of the review's own. Every binding row was met extracted and the function rows were open. The figures of the failing cases come from that review. The covering rows are met in .ci/run on a clean clone of commit 73c8fc7 with the three blocks extracted, except inband_entry, which stays open with three recorded attempts. F14 to F16 are built and covered in the signoff run of signoff/window.toml on commit ce5395a, with the three blocks extracted. The misses that F14 and F15 first brought together, ramp_false_samples, supply_samples and the replica block's replica_function, are met in that run (document "Design failures").
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,7 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
    * - F14
      - serious
      - At sf, 1.62 V and -40 C the pair is 55.8 mV below saturation at the upper trip point with INN at 1.1 V, and the upper sigma of 50 samples is 7.68 mV. At 1.3 V the pair is 108 mV below saturation at ss_cold.
-     - Standard-threshold PMOS mirrors whose gates (G1, G2) are held one NMOS gate-source voltage below the pair drains by source followers, 4/2 um on a tail unit in the core and 2/2 um on half a unit in the replica, with 6 um MIM capacitors from drain to gate in the core. Both blocks are redrawn. The pair keeps 368.0 mV at 1.1 V and 189.0 mV at 1.3 V at ss_cold (signoff run of signoff/window.toml on commit cdefe0a), is in saturation at every crossing (71.8 mV at sf_cold and 1.3 V, ``make crossings`` on commit abf106a), and 50 samples at sf_cold give a sigma of 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted).
+     - Standard-threshold PMOS mirrors whose gates (G1, G2) are held one NMOS gate-source voltage below the pair drains by source followers, 4/1.5 um on half a tail unit in the core and 2/1.5 um on a quarter unit in the replica, with 6.5 um MIM capacitors from drain to gate in the core. Both blocks are redrawn. The pair keeps 309.7 mV at 1.1 V and 131.5 mV at 1.3 V at ss_cold, and the masters 69.6 mV at fs_hot (signoff run of signoff/window.toml on commit ce5395a). At the sf crossings the pair is in saturation, with 13.4 mV left at sf_cold and 1.3 V (headroom testbench through runs/corners.toml on commit ce5395a), where the whole-unit sinks and 4/2 um followers left 71.8 mV (``make crossings`` on commit abf106a). 50 samples at sf_cold gave a sigma of 2.91 and 2.89 mV on the design with whole-unit sinks (``make corner-yield`` on commit 09ab6ba, extracted).
      - pair_headroom_cm10, pair_headroom, pair_headroom_cm13 and pair_headroom_clear (50 mV at 1.1 V), load_headroom, follower_headroom and sink_headroom, the stretch common-mode rows; the crossings
      - exists
    * - F15

@@ -260,7 +260,7 @@ The level-shifted load was first built without capacitors from the pair drains t
 Replica supply rule without the followers
 -----------------------------------------
 
-The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stays missed at ss_cold.
+The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stayed missed at ss_cold until the replica's sinks were cut to a quarter of a unit (section "Wrong flags after a wake with shorter followers"). Those sinks still leave saturation at ss_cold at twice the loop's master current, but their smaller share keeps the block's supply within the bound.
 
 Reset gate on X alone
 ---------------------
@@ -326,4 +326,24 @@ The tie now lasts through reset and the first part of the timer, until the timer
 Supply over 300 uA in one mismatch sample
 -----------------------------------------
 
-The follower sinks of the level shift are tail units on VTG, a whole unit for each core follower and half a unit for each replica follower, so they add about 14 uA at tt and follow the loop's tail current. With the centred amplifier the nominal supply at tt is 274.3 uA, and over 30 fixed-seed samples it spans 243.3 to 304.4 uA, one sample above the 300 uA limit (signoff run of signoff/window.toml on commit cdefe0a). The core's sinks were first half a unit, which the function testbench rejected (section "Level shift without a bypass"), so the current cannot simply be halved. The fix is not made yet, and the row stays open.
+The follower sinks of the level shift are tail units on VTG, a whole unit for each core follower and half a unit for each replica follower, so they add about 14 uA at tt and follow the loop's tail current. With the centred amplifier the nominal supply at tt is 274.3 uA, and over 30 fixed-seed samples it spans 243.3 to 304.4 uA, one sample above the 300 uA limit (signoff run of signoff/window.toml on commit cdefe0a). The core's sinks were first half a unit, which the function testbench rejected before the bypass capacitors were built (section "Level shift without a bypass"). With the bypasses in place the sinks were halved again, to half a unit in the core and a quarter in the replica (sections "Exits slower with half-unit sinks" to "Supply with half-unit sinks").
+
+Exits slower with half-unit sinks
+---------------------------------
+
+To cut the supply current, the core's follower sinks were halved to half a tail unit (Ib/20) and the replica's to a quarter unit (Ib/40), which keeps the replica's followers at the core's current density. The supply testbench at tt fell from 274.3 to 265.9 uA and the function testbench still counted no error at ss_hot and fs_hot, but the exits at fs_hot grew from 15.55 and 15.77 ns to 15.84 and 16.06 ns (delay testbench, signoff sim with the three drawn blocks extracted, commit 9c3a2fe and its working tree with the change). The bypass capacitors cannot make this up. At 7 and 8 um square they slowed the exits to 16.30 and 16.49 ns, because they load the pair drains, and at 5 and 4 um square the function testbench counted 2 errors at ss_hot, and 4 at ss_hot and at fs_hot, each INBAND high for 2.1 to 28.8 ns after a jump to +/-113 or +/-115 mV. The followers were then varied with the replica's at half the core's width (delay testbench at fs_hot, schematic). The later exit took 16.01 ns at W/L = 2/2 um, 14.27 ns at 4/2, 14.04 ns at 6/2 and 14.07 ns at 8/2, and with shorter channels 13.62 ns at 3/1, 13.38 ns at 4/1, 13.16 ns at 4/0.75 and 12.99 ns at 4/0.5, against 13.95 ns before the sinks were halved. Followers of 4/1 um gave 14.80 and 15.01 ns at fs_hot extracted, and the masters' margin at fs_hot went from 9.2 to 79.3 mV.
+
+Wrong flags after a wake with shorter followers
+-----------------------------------------------
+
+The quarter-unit replica sinks met the row replica_function, at most 10.9 % short of the block's supply rule at ss_cold against the 12 % bound, with the rule taken as 2.25 times the master (signoff run of signoff/wc_replica.toml on commit 594c1ff). With the half-unit core sinks, the quarter-unit replica sinks and followers of 4/1 um, the start-up testbench at 7 uA of IBIAS showed ABOVE at +75 mV and BELOW at -75 mV both high after READY rose, for 223 ns at fs_hot and 16 ns at ff_hot, where the design before the change gives no wrong flag (signoff sim of the start-up testbench with the three drawn blocks extracted, working tree of commit 594c1ff). The flags read a window narrower than 75 mV while the loop settles from I0, and a quarter-unit replica sink carries under 1 uA at the hot corners to pull down two PMOS gates without a bypass. With the replica's sinks back at half a unit and its followers at the core's 4/1 um, the wrong flags at fs_hot lasted 11 ns. They were gone with the core's sinks back at a whole unit, and with followers of 4/2 um in both blocks, but remained for 7 ns with followers of 4/1.5 um (the same testbench at fs_hot and 7 uA, one working tree for each). The cause of the dependence on the follower length was not isolated. A wake at 7 uA of IBIAS is the case in which the loop settles closest to READY (section "Loop unsettled at READY in three ramp samples"). The design before the change gives valid flags from 2.403 us there, and the change with 4/1 um followers from 2.429 us. These runs were made without the held tie of section "Loop unsettled at READY in three ramp samples", which was built at the same time on another branch. With the tie, half-unit core sinks, quarter-unit replica sinks, bypasses of 6.5 um and followers of 4/1 um give no wrong flag in the start-up testbench at any locked corner, at 10 and at 7 uA of IBIAS (signoff sim of the start-up testbench, three drawn blocks extracted, commit 9794775), and so do followers of 4/1.5 um (commit ce5395a). That points to the start of the loop from X near 0 V after a supply ramp as the cause, which slower replica followers made last longer. The function testbench with 4/1 um followers and 6 um bypasses counted one INBAND error at tt after a jump to -113 mV, and with bypasses of 6.5 um none at any corner.
+
+Followers of 4/1 um leave the pair little margin at sf_cold
+-----------------------------------------------------------
+
+With half-unit core sinks, quarter-unit replica sinks and followers of 4/1 um, the pair kept only 1.6 mV of margin at the upper trip point at sf, 1.62 V and -40 C with INN at 1.3 V, and the lower threshold there read -97.0 mV (headroom and threshold testbenches through runs/corners.toml at sf_cold, three drawn blocks extracted, commit 9794775). A shorter follower drops less gate-source voltage, which the mirror masters gain at fs_hot (79.3 mV against 9.2 mV before) and the pair loses at the slow-NMOS cold corner (71.8 mV there before, ``make crossings`` on commit abf106a). Followers of 4/1.5 um give 13.4 mV at sf_cold and 69.6 mV on the masters at fs_hot, and exits of 15.83 and 16.16 ns at ss_hot against 15.40 and 15.73 ns with 4/1 um (the same testbenches and the delay testbench, one working tree each), and are built. No follower length gives both the earlier margin at sf_cold and a clear margin on the masters at fs_hot, because the follower's drop is shared between the two.
+
+Supply with half-unit sinks
+---------------------------
+
+With the core's and the replica's follower sinks at half a tail unit and followers of 4/2 um, the supply testbench at tt gave 268.6 uA at nominal mismatch and 242.1 to 293.2 uA over the 30 fixed-seed samples of the row supply_samples (signoff sim of the supply testbench with 30 samples, three drawn blocks extracted, commit 79452b4 of another branch). Two further draws of 30 samples (--seed 2 and 3) gave at most 293.3 and 310.2 uA, against 288.2 and 311.4 uA before the change, so one sample in 90 was still over 300 uA. The samples spread with a sigma of 12 to 14 uA, so three sigma fit under 300 uA only with a nominal near 260 uA. With the replica's sinks at a quarter of a unit and followers of 4/1 um the three draws gave at most 282.1, 288.1 and 285.7 uA. As built, with followers of 4/1.5 um, the supply at tt is 266.0 uA at nominal mismatch and 231.4 to 290.7 uA over the 30 samples of the row (signoff run of signoff/window.toml on commit ce5395a). The same run gives a threshold sigma of 3.47 and 3.39 mV over its 50 samples at tt, against 3.04 and 3.06 mV with the whole-unit sinks, so the halved sinks and the single-finger replica sinks add mismatch. A further cut would need sinks that do not follow the loop's master current, or less current outside wc_core and wc_replica.

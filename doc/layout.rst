@@ -14,10 +14,10 @@ The block holds five rows of transistors between two pairs of capacitors, the fe
 
 - The input pair is one eight-finger nfet_01v8_lvt of W = 6.75 um a finger and L = 3.6 um, with the fingers in the order A A B B B B A A between TAIL stripes, so XM1 is two equal halves at the ends around XM2, with a dummy at each end. D1 and D2 leave the pair on metal3 at mirrored positions.
 - The six PMOS mirror units (pfet_01v8, two fingers of 10.05 um each) run P3 P1 P4 P5 P2 P6 with a dummy at each end. Each master lies between its two copies and the D2 group repeats the D1 group, so a linear gradient shifts P3 and P5 alike, which UP compares, and P4 and P6 alike, which DN compares. G1 and G2 leave the gate pads on metal3 above the source stripes next to the masters.
-- The level shift stands above the pair in two rows with a dummy at each end, the sinks (four fingers of 1.5 um x 0.75 um each) as S1 S2 S2 S1 S1 S2 S2 S1 and the followers (two fingers of 2 um x 2 um each) as F1 F2 F2 F1. The two devices of a row share one centroid, and their terminals on G1 and G2 alternate on shared stripes. D1 and D2 run on metal3 from the master drains past the pair drains to the follower gates, G1 and G2 rise to both source tracks, and VDD rises on the centre line to the follower drains.
+- The level shift stands above the pair in two rows with a dummy at each end, the sinks (two fingers of 1.5 um x 0.75 um each) as S1 S2 S2 S1 and the followers (two fingers of 2 um x 1.5 um each) as F1 F2 F2 F1. The two devices of a row share one centroid, and their terminals on G1 and G2 alternate on shared stripes. D1 and D2 run on metal3 from the master drains past the pair drains to the follower gates, G1 and G2 rise to both source tracks, and VDD rises on the centre line to the follower drains.
 - The eight NMOS ratio units (two fingers of 1.125 um each, so every unit has its own drain stripe) run N6 N7 N6 N4 N5 N7 N7 N6 with a dummy at each end. Each diode sits exactly at the centroid of its three copies, which no mirror-symmetric order of eight units achieves.
 - UP, DN, G4 and G5 drop straight from the mirror row to the ratio row on metal3, and D1, D2, G1 and G2 are the only long nets.
-- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their master drain stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring. - XCB1 and XCB2 (6 um x 6 um MIM units) sit above the followers in the same mirrored arrangement, XCB1 on the left. G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4 from the ends of their drops, which keep the 1.34 um that capm asks from unrelated metal3.
+- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their master drain stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring. - XCB1 and XCB2 (6.5 um x 6.5 um MIM units) sit above the followers in the same mirrored arrangement, XCB1 on the left. G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4 from the ends of their drops, which keep the 1.34 um that capm asks from unrelated metal3.
 - The block is 54 um x 66 um, of which the feedforward capacitors take 14 um of height, the level-shift rows 14 um and the bypass capacitors 8 um.
 
 wc_replica
@@ -28,7 +28,7 @@ wc_replica
 Six rows of single-finger units under the capacitor, with metal2 trunks at the left and a metal3 bus of each row's nets above it.
 
 - The tail row holds the two master diodes (M), the ten main tail units (T) and the two replica tail units (S), all W = 6 um and L = 0.75 um, in the order T T T S T T M M T T S T T T with a dummy at each end, so the three groups share one centroid.
-- The follower sinks and the followers stand in two rows above the tail row, SR1 SR2 SR2 SR1 and FR1 FR2 FR2 FR1 between dummies, each device as two units (1.5 um x 0.75 um and 1 um x 2 um). They carry half the core's current at half its follower width, so RD1 sits at D1. The replica has no bypass capacitors, because they carry no current and the replica sees only the slow steps of its loop.
+- The follower sinks and the followers stand in two rows above the tail row between dummies, the sinks as SR1 SR2, each one finger of the core's 1.5 um x 0.75 um, and the followers as FR1 FR2 FR2 FR1, each device as two units of 1 um x 1.5 um. They carry half the core's current at half its follower width, so RD1 sits at D1. The replica has no bypass capacitors, because they carry no current and the replica sees only the slow steps of its loop.
 - The replica pair is drawn as the main pair, A B B A with dummies, each device as two units of W = 6 um at L = 8 um.
 - The ratio units run NR7A NR7B NR5 NR7C between dummies. One diode and three copies cannot share a centroid in one row of four, so the diode lies 0.67 of a pitch from it.
 - The PMOS mirror (pfet_01v8) runs PR3 PR1 PR5 PR2 between dummies, each copy left of its master as in the core, so a gradient shifts the copy onto X and the copy onto RG5 alike.
@@ -119,7 +119,7 @@ Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 
 Size and wiring
 ---------------
 
-The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and those of wc_core and wc_replica from ``signoff run -j 1`` of their configurations on the working trees of commits 7c072d5 and 3db4ac0 with the level-shifted load (2026-12-26). The area is that of the drawn cell, and the wiring capacitance is the sum that Magic extracts. DRC (both decks) and LVS passed on all three. The function rows of wc_core and wc_out gave 0 errors at all five locked corners. replica_function gave 0 errors at four corners and 2 at ss_cold, where the replica testbench's two highest master currents leave the follower sinks short of their current (document "Design failures", section "Replica supply rule without the followers").
+The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and those of wc_core and wc_replica from the signoff runs of their configurations on commit ce5395a (``make signoff``), with half-unit sinks in the core and quarter-unit sinks in the replica (2026-12-26). The area is that of the drawn cell, and the wiring capacitance is the sum that Magic extracts. DRC (both decks) and LVS passed on all three. The function rows of wc_core and wc_out gave 0 errors at all five locked corners. replica_function gave 0 errors at all five, with the block supply rule taken as 2.25 times the master for the quarter-unit sinks (document "Design failures", section "Replica supply rule without the followers").
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and 
      - Wiring (fF)
      - Function row
    * - wc_core
-     - 3569
-     - 227
+     - 3596
+     - 223
      - core_function
    * - wc_replica
      - 8854
-     - 483
+     - 474
      - replica_function
    * - wc_out
      - 4906

@@ -31,7 +31,7 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 | wc_out | first inverters and their buffers, shorted trip reference with its power-down header, power-down pull-downs, INBAND hold, break-before-make output gates | drawn |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches | not drawn |
 
-The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and for the first part of the settling time, X is tied to VTRIP, so the error amplifier is balanced and the master current sits at I0, and all three outputs are low within 12.1 to 27.9 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit cdefe0a). A wake therefore starts the loop at I0, between the master currents that the corners need, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
+The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and for the first part of the settling time, X is tied to VTRIP, so the error amplifier is balanced and the master current sits at I0, and all three outputs are low within 11.6 to 27.3 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit ce5395a). A wake therefore starts the loop at I0, between the master currents that the corners need, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
 
 A Python model (cuadra_window/model.py) explains each threshold from the devices: an EKV law for the pair devices, the edge where one side carries three quarters of the tail, the replica loop that sets the tail current where the replica pair balances at the window voltage, and the terms that part the main threshold from the window voltage (the pair law of main against replica, the mirror ratios, the error amplifier's gain, the pair's common mode and the tail mirror's VDS). The model testbench fits it at every corner in CI from the devices of the netlist under test and compares its thresholds with the transistors' (row model_error, datasheet section "Threshold model").
 
@@ -60,61 +60,61 @@ Every figure below is a simulation of the whole circuit on transistors, with wc_
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the signoff run of signoff/window.toml on commit cdefe0a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from the signoff run of signoff/window.toml on commit ce5395a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | fs_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | <= 0 | 0 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 | function | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
-| thr_upper | >= 88 and <= 112 mV | 99 | 98.8 | 99.6 | 100.6 | 100.8 | wc_core, wc_out, wc_replica extracted |
-| thr_lower | >= -112 and <= -88 mV | -98.8 | -98.4 | -99.4 | -100.4 | -100.6 | wc_core, wc_out, wc_replica extracted |
-| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.035 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.063 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| drift_upper | >= -8 and <= 8 mV | 1.2 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| drift_lower | >= -8 and <= 8 mV | -1 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| delay_upper | <= 20 ns | 9.615 | 8.303 | 15.33 | 15.55 | 13.73 | wc_core, wc_out, wc_replica extracted |
-| delay_lower | <= 20 ns | 9.858 | 8.706 | 15.66 | 15.77 | 13.9 | wc_core, wc_out, wc_replica extracted |
-| loop_pm | >= 50 deg | 65.15 | 68.59 | 74.16 | 74.66 | 71.88 | wc_core, wc_out, wc_replica extracted |
-| startup | <= 3 us | 1.896 | 2.156 | 2.049 | 1.97 | 1.645 | wc_core, wc_out, wc_replica extracted |
-| supply_current | <= 300 uA | 274.3 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| model_error | <= 3 mV | 0.07962 | 0.1107 | 0.1181 | 0.1442 | 0.1037 | wc_core, wc_out, wc_replica extracted |
-| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99 | 98.8 | 99.6 | 100.8 | 100.8 | wc_core, wc_out, wc_replica extracted |
-| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -98.8 | -98.4 | -99.4 | -100.6 | -100.6 | wc_core, wc_out, wc_replica extracted |
-| delay_upper_fast (stretch) | <= 10 ns | 9.615 | 8.303 | 15.33 (missed) | 15.55 (missed) | 13.73 (missed) | wc_core, wc_out, wc_replica extracted |
-| delay_lower_fast (stretch) | <= 10 ns | 9.858 | 8.706 | 15.66 (missed) | 15.77 (missed) | 13.9 (missed) | wc_core, wc_out, wc_replica extracted |
-| thr_upper_symmetric | >= 88 and <= 112 mV | 99 | 98.6 | 99.4 | 100.6 | 100.8 | wc_core, wc_out, wc_replica extracted |
-| thr_lower_symmetric | >= -112 and <= -88 mV | -99 | -98.6 | -99.4 | -100.6 | -100.8 | wc_core, wc_out, wc_replica extracted |
-| thr_upper_ibias | >= 88 and <= 112 mV | 98.8 | 98.4 | 99.2 | 101 | 101.2 | wc_core, wc_out, wc_replica extracted |
-| thr_lower_ibias | >= -112 and <= -88 mV | -98.6 | -98.2 | -99 | -100.8 | -101 | wc_core, wc_out, wc_replica extracted |
-| startup_ibias | <= 3 us | 2.268 | 2.542 | 2.474 | 2.403 | 1.99 | wc_core, wc_out, wc_replica extracted |
+| thr_upper | >= 88 and <= 112 mV | 99 | 98.8 | 99.6 | 99.8 | 100 | wc_core, wc_out, wc_replica extracted |
+| thr_lower | >= -112 and <= -88 mV | -98.8 | -98.4 | -99.2 | -99.6 | -99.8 | wc_core, wc_out, wc_replica extracted |
+| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.474 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.393 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| drift_upper | >= -8 and <= 8 mV | 0.8 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| drift_lower | >= -8 and <= 8 mV | -0.8 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| delay_upper | <= 20 ns | 9.916 | 8.551 | 15.83 | 15.47 | 13.64 | wc_core, wc_out, wc_replica extracted |
+| delay_lower | <= 20 ns | 10.16 | 8.935 | 16.16 | 15.68 | 13.8 | wc_core, wc_out, wc_replica extracted |
+| loop_pm | >= 50 deg | 64.89 | 68.39 | 73.92 | 74.09 | 71.29 | wc_core, wc_out, wc_replica extracted |
+| startup | <= 3 us | 1.909 | 2.167 | 2.059 | 1.973 | 1.651 | wc_core, wc_out, wc_replica extracted |
+| supply_current | <= 300 uA | 266 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| model_error | <= 3 mV | 0.06395 | 0.1029 | 0.157 | 0.1171 | 0.02733 | wc_core, wc_out, wc_replica extracted |
+| thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99 | 98.8 | 99.6 | 99.8 | 99.8 | wc_core, wc_out, wc_replica extracted |
+| thr_lower_cm (stretch) | >= -112 and <= -88 mV | -98.8 | -98.4 | -99.2 | -99.4 | -99.6 | wc_core, wc_out, wc_replica extracted |
+| delay_upper_fast (stretch) | <= 10 ns | 9.916 | 8.551 | 15.83 (missed) | 15.47 (missed) | 13.64 (missed) | wc_core, wc_out, wc_replica extracted |
+| delay_lower_fast (stretch) | <= 10 ns | 10.16 (missed) | 8.935 | 16.16 (missed) | 15.68 (missed) | 13.8 (missed) | wc_core, wc_out, wc_replica extracted |
+| thr_upper_symmetric | >= 88 and <= 112 mV | 98.8 | 98.6 | 99.4 | 99.6 | 99.8 | wc_core, wc_out, wc_replica extracted |
+| thr_lower_symmetric | >= -112 and <= -88 mV | -98.8 | -98.6 | -99.4 | -99.6 | -99.8 | wc_core, wc_out, wc_replica extracted |
+| thr_upper_ibias | >= 88 and <= 112 mV | 98.8 | 98.4 | 99.2 | 99.6 | 99.6 | wc_core, wc_out, wc_replica extracted |
+| thr_lower_ibias | >= -112 and <= -88 mV | -98.6 | -98.2 | -99 | -99.2 | -99.4 | wc_core, wc_out, wc_replica extracted |
+| startup_ibias | <= 3 us | 2.285 | 2.557 | 2.49 | 2.406 | 1.995 | wc_core, wc_out, wc_replica extracted |
 | startup_false_ibias | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
-| ea_steering | <= 92 % | 73.53 | 57.29 | 88.31 | 88.94 | 90.25 | wc_core, wc_out, wc_replica extracted |
-| pair_headroom_cm10 | >= 0 mV | 717.3 | 457.3 | 591.5 | 674.6 | 986.4 | wc_core, wc_out, wc_replica extracted |
-| pair_headroom | >= 0 mV | 628.6 | 368 | 503.6 | 587 | 898.3 | wc_core, wc_out, wc_replica extracted |
-| pair_headroom_cm13 | >= 0 mV | 450.5 | 189 | 327.3 | 410.6 | 721.8 | wc_core, wc_out, wc_replica extracted |
-| tail_headroom | >= 0 mV | 151.1 | 81.25 | 199.4 | 196 | 236.4 | wc_core, wc_out, wc_replica extracted |
-| ea_headroom | >= 0 mV | 442.9 | 130.4 | 306.1 | 97.29 | 232.1 | wc_core, wc_out, wc_replica extracted |
-| pair_headroom_clear | >= 50 mV | 628.6 | 368 | 503.6 | 587 | 898.3 | wc_core, wc_out, wc_replica extracted |
-| load_headroom | >= 0 mV | 185.4 | 310.2 | 81.67 | 9.184 | 16.53 | wc_core, wc_out, wc_replica extracted |
-| follower_headroom | >= 0 mV | 1030 | 1189 | 848.3 | 794.6 | 816.7 | wc_core, wc_out, wc_replica extracted |
-| sink_headroom | >= 0 mV | 388.1 | 61.15 | 380.6 | 437.2 | 764.3 | wc_core, wc_out, wc_replica extracted |
-| inband_entry | <= 20 ns | 22.53 (missed) | 20.33 (missed) | 35.4 (missed) | 32.81 (missed) | 31.05 (missed) | wc_core, wc_out, wc_replica extracted |
-| wake | <= 3 us | 1.244 | 1.277 | 1.401 | 1.438 | 1.195 | wc_core, wc_out, wc_replica extracted |
-| cold_wake | <= 3 us | 1.245 | 1.277 | 1.401 | 1.438 | 1.194 | wc_core, wc_out, wc_replica extracted |
+| ea_steering | <= 92 % | 73.48 | 57.28 | 88.15 | 88.19 | 89.76 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom_cm10 | >= 0 mV | 655.2 | 398.8 | 529.2 | 613.7 | 922.4 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom | >= 0 mV | 566.6 | 309.7 | 441.5 | 525.9 | 834.5 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom_cm13 | >= 0 mV | 388.8 | 131.5 | 265.5 | 349.8 | 658.3 | wc_core, wc_out, wc_replica extracted |
+| tail_headroom | >= 0 mV | 150.8 | 80.98 | 198.7 | 193.3 | 234.5 | wc_core, wc_out, wc_replica extracted |
+| ea_headroom | >= 0 mV | 442.9 | 130.4 | 307.2 | 103 | 236.2 | wc_core, wc_out, wc_replica extracted |
+| pair_headroom_clear | >= 50 mV | 566.6 | 309.7 | 441.5 | 525.9 | 834.5 | wc_core, wc_out, wc_replica extracted |
+| load_headroom | >= 0 mV | 248.4 | 370.5 | 144.3 | 69.62 | 80.54 | wc_core, wc_out, wc_replica extracted |
+| follower_headroom | >= 0 mV | 1080 | 1235 | 895.9 | 841.5 | 866.2 | wc_core, wc_out, wc_replica extracted |
+| sink_headroom | >= 0 mV | 387.5 | 63.34 | 379.1 | 432.9 | 759.3 | wc_core, wc_out, wc_replica extracted |
+| inband_entry | <= 20 ns | 23.23 (missed) | 20.79 (missed) | 36.17 (missed) | 33.21 (missed) | 31.91 (missed) | wc_core, wc_out, wc_replica extracted |
+| wake | <= 3 us | 1.258 | 1.289 | 1.415 | 1.451 | 1.211 | wc_core, wc_out, wc_replica extracted |
+| cold_wake | <= 3 us | 1.259 | 1.288 | 1.415 | 1.451 | 1.212 | wc_core, wc_out, wc_replica extracted |
 | startup_false | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
-| ramp_false_samples, worst of 30 samples | <= 0 |  |  |  | 2 (missed) |  | wc_core, wc_out, wc_replica extracted |
-| ramp_peak_samples, worst of 30 samples | <= 25 % |  |  |  | 15.43 |  | wc_core, wc_out, wc_replica extracted |
-| supply_samples, worst of 30 samples | <= 300 uA | 304.4 (missed) |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| startup_samples, worst of 30 samples | <= 3 us | 2.136 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| cold_wake_samples, worst of 30 samples | <= 3 us | 1.473 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| ramp_false_samples, worst of 30 samples | <= 0 |  |  |  | 0 |  | wc_core, wc_out, wc_replica extracted |
+| ramp_peak_samples, worst of 30 samples | <= 25 % |  |  |  | 16.06 |  | wc_core, wc_out, wc_replica extracted |
+| supply_samples, worst of 30 samples | <= 300 uA | 290.7 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| startup_samples, worst of 30 samples | <= 3 us | 2.126 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| cold_wake_samples, worst of 30 samples | <= 3 us | 1.48 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 
 <!-- end of results -->
 
-In that run every binding row of the specification is met at every corner it names, with the three drawn blocks extracted, and so are the function rows and every project row but inband_entry, ramp_false_samples and supply_samples (below). The threshold model agrees with the transistors within 0.14 mV at every corner (row model_error, worst at fs_hot). The slowest exit is 15.8 ns at fs_hot, which leaves 4.2 ns of the 20 ns limit. The thresholds lie between 98.4 and 100.8 mV in magnitude, also at 1.0 and 1.3 V common mode and at 7 and 13 uA of IBIAS. The supply current at tt is 274.3 uA, and 304.4 uA in the worst of 30 mismatch samples, which misses the supply_samples row. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V.
+In that run every binding row of the specification is met at every corner it names, with the three drawn blocks extracted, and so are the function rows and every project row but inband_entry (below). The threshold model agrees with the transistors within 0.16 mV at every corner (row model_error, worst at ss_hot). The slowest exit is 16.2 ns at ss_hot, which leaves 3.8 ns of the 20 ns limit. The thresholds lie between 98.2 and 100.2 mV in magnitude, also at 1.0 and 1.3 V common mode and at 7 and 13 uA of IBIAS. The supply current at tt is 266.0 uA, and 290.7 uA in the worst of 30 mismatch samples. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V.
 
-The function row judges every instant of its sequence: direct jumps across the band to +/-150 mV and +/-115 mV, jumps from a settled +/-150 mV to just inside the far limit (-/+106 mV) and just beyond it (-/+113 mV), entries from +/-150 mV to +/-50 mV and across the band to -/+50 mV, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV and removed at +/-86 mV, near each edge, and the two-sine segments of the same section. A high flag must be justified by the input within the last 20 ns, every side flag must follow within 20 ns, no two flags may ever be high together, and all three may be low only while the IP wakes. It counts no error at any corner. INBAND is given 40 ns there, because the row inband_entry holds its rise after every entry to 20 ns on its own. That row is missed: INBAND rises 20.3 to 35.4 ns after an entry over the locked corners, because its rise is held until the far side of a jump across the band has decided. The analysis and the attempts behind it are in the document "INBAND entry time". The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
+The function row judges every instant of its sequence: direct jumps across the band to +/-150 mV and +/-115 mV, jumps from a settled +/-150 mV to just inside the far limit (-/+106 mV) and just beyond it (-/+113 mV), entries from +/-150 mV to +/-50 mV and across the band to -/+50 mV, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV and removed at +/-86 mV, near each edge, and the two-sine segments of the same section. A high flag must be justified by the input within the last 20 ns, every side flag must follow within 20 ns, no two flags may ever be high together, and all three may be low only while the IP wakes. It counts no error at any corner. INBAND is given 40 ns there, because the row inband_entry holds its rise after every entry to 20 ns on its own. That row is missed: INBAND rises 20.8 to 36.2 ns after an entry over the locked corners, because its rise is held until the far side of a jump across the band has decided. The analysis and the attempts behind it are in the document "INBAND entry time". The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
 
-The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot. The stretch thresholds at 1.0 and 1.3 V common mode hold at every corner, because the level-shifted mirrors keep the main pair in saturation there (row pair_headroom_cm13, 189 mV at ss_cold). The headroom rows hold the margins of the operating-point table, and ea_steering holds the error amplifier's larger side under 92 % of its tail at 10 uA of IBIAS. The ramp testbench finds no wrong flag over 30 mismatch samples at fs_hot, because X stays tied to VTRIP until the supply ramp is over and the loop then settles from I0 before READY (rows ramp_false_samples and ramp_peak_samples).
+The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot, and at tt on the lower exit (10.2 ns). The stretch thresholds at 1.0 and 1.3 V common mode hold at every corner, because the level-shifted mirrors keep the main pair in saturation there (row pair_headroom_cm13, 131.5 mV at ss_cold). The headroom rows hold the margins of the operating-point table, and ea_steering holds the error amplifier's larger side under 92 % of its tail at 10 uA of IBIAS. The ramp testbench finds no wrong flag over 30 mismatch samples at fs_hot, because X stays tied to VTRIP until the supply ramp is over and the loop then settles from I0 before READY (rows ramp_false_samples and ramp_peak_samples).
 
 Rows that are not met yet, the cases that miss at the crossings outside the locked corners, and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
