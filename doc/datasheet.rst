@@ -725,7 +725,7 @@ Each curve is drawn by a committed script from the run named on the plot and in 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.62 ns of the transistors at tt and 1.40 ns at fs_hot (``make delay-sweep`` on commit abf106a and ``make delay-model`` on commit bee3070, extracted). At 10 mV overdrive the exits at fs_hot take 22.8 and 23.0 ns in that run, beyond the 20 ns that the specification asks at 50 mV. A slow input near an edge therefore moves a flag late: in the two-sine segments of the function testbench (.ci/run on a clean clone of commit 73c8fc7, extracted) a flag stays high for up to 24 ns beyond the 20 ns allowance after the input has crossed back over the edge that the threshold testbench measured in the same run (ABOVE at ss_cold), while the function row, which judges against the threshold limits of 100 +/- 12 mV, counts no error. This was found by judging the same records against the measured edges with a script that is not kept.
+The exit delay follows t_fixed + t_mirror + t_slew: the input network and the gates, the collapse of the far side's mirror diode, and the slewing of UP or DN to VTRIP by the pair's imbalance current Ib (4 s - 3), where s is the heavy side's share of the tail from the EKV pair law (Characterisation document, section "Delay model"). Fitted at 20, 50 and 100 mV at tt and fs_hot, it predicts the 10 mV and 200 mV points of both exits within 0.62 ns of the transistors at tt and 1.40 ns at fs_hot (``make delay-sweep`` on commit abf106a and ``make delay-model`` on commit bee3070, extracted). At 10 mV overdrive the exits at fs_hot take 22.8 and 23.0 ns in that run, beyond the 20 ns that the specification asks at 50 mV. A slow input near an edge therefore moves a flag late. The function records of the signoff run of signoff/window.toml on commit ce5395a (extracted) were judged again against the edges that the threshold testbench measured in the same run, with the allowances of the function row, by a script that is not kept. In the two-sine segments a flag stays high up to 7.6 ns beyond the 20 ns allowance after the input has crossed back over the measured edge (BELOW at ss_hot, 23 such intervals there and 1 to 20 at the other corners). After the jumps from a settled +/-150 mV to -/+106 mV, 6 to 7 mV beyond the measured edges, INBAND rises and stays high for 13.1 to 31.6 ns (31.6 ns at fs_hot) before the side flag takes over, because the far side decides slowly at that overdrive and INBAND's hold lasts only for a jump's usual decision time. The function row, which judges against the threshold limits of 100 +/- 12 mV, counts no error, and the item flags_measured_edges in signoff/pending lists the lapse.
 
 Input noise
 ~~~~~~~~~~~
@@ -846,6 +846,8 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
      - Reason
    * - inband_entry
      - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.8 to 36.2 ns after the input enters the band over the locked corners (row inband_entry, signoff run of signoff/window.toml on commit ce5395a, extracted), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner.
+   * - flags_measured_edges
+     - Judged against the edges that the threshold testbench measured in the same run instead of the 100 +/- 12 mV limits, INBAND is high for 13.1 to 31.6 ns after the jumps to -/+106 mV, and a side flag stays up to 7.6 ns beyond the 20 ns allowance in the two-sine segments (section "Delay against overdrive"). The function row counts no error. No fix has been run.
    * - stretch rows
      - The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot and at tt on the lower exit (15.8 and 16.2 ns at ss_hot, same run).
    * - layout_wc_ea, layout_wc_bias, layout_top

@@ -347,3 +347,9 @@ Supply with half-unit sinks
 ---------------------------
 
 With the core's and the replica's follower sinks at half a tail unit and followers of 4/2 um, the supply testbench at tt gave 268.6 uA at nominal mismatch and 242.1 to 293.2 uA over the 30 fixed-seed samples of the row supply_samples (signoff sim of the supply testbench with 30 samples, three drawn blocks extracted, commit 79452b4 of another branch). Two further draws of 30 samples (--seed 2 and 3) gave at most 293.3 and 310.2 uA, against 288.2 and 311.4 uA before the change, so one sample in 90 was still over 300 uA. The samples spread with a sigma of 12 to 14 uA, so three sigma fit under 300 uA only with a nominal near 260 uA. With the replica's sinks at a quarter of a unit and followers of 4/1 um the three draws gave at most 282.1, 288.1 and 285.7 uA. As built, with followers of 4/1.5 um, the supply at tt is 266.0 uA at nominal mismatch and 231.4 to 290.7 uA over the 30 samples of the row (signoff run of signoff/window.toml on commit ce5395a). The same run gives a threshold sigma of 3.47 and 3.39 mV over its 50 samples at tt, against 3.04 and 3.06 mV with the whole-unit sinks, so the halved sinks and the single-finger replica sinks add mismatch. A further cut would need sinks that do not follow the loop's master current, or less current outside wc_core and wc_replica.
+
+INBAND high after the jumps to -/+106 mV
+----------------------------------------
+
+The function records of the signoff run of signoff/window.toml on commit ce5395a were judged against the edges that the threshold testbench measured in the same run (+99.0 to +100.0 mV and -98.4 to -99.8 mV), with the function row's allowances, by a script that is not kept. After the jumps from a settled +/-150 mV to -/+106 mV, INBAND rose and stayed high for 19.0 ns at tt, 13.1 to 13.3 ns at ss_cold, 30.5 ns at ss_hot, 31.4 to 31.6 ns at fs_hot and 27.4 to 27.5 ns at ff_hot before the side flag rose. At 6 to 7 mV beyond the edge the far side decides long after INBAND's hold, which is sized for the 10 to 12 ns that a jump's far side takes at the usual overdrive, has ended. On the design of commit 73c8fc7 INBAND did not rise in these jumps. The function row judges against the 88 and 112 mV limits, where -/+106 mV may read in band, and counts no error. No fix has been run, and the item flags_measured_edges stays in signoff/pending.
+
