@@ -25,7 +25,7 @@ The skewed process is sf (slow NMOS, fast PMOS) at 1.8 V and 27 C. The PMOS LVT 
 
 .. mismatch: written by scripts/run_tables.py
 
-Figures from ``make mismatch``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make mismatch``, run on 2026-12-26 on commit 169fd30, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -40,35 +40,35 @@ Figures from ``make mismatch``, run on 2026-12-26 on commit abf106a, with wc_cor
    * - tt (tt, 1.8 V, 27 C)
      - upper
      - 200
-     - 99.05
-     - 3.14
-     - 90.2
+     - 98.57
+     - 3.35
+     - 89.4
      - <= 5 mV
    * - tt (tt, 1.8 V, 27 C)
      - lower
      - 200
-     - -98.88
-     - 2.97
-     - -90.4
+     - -98.29
+     - 3.11
+     - -89.6
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - upper
      - 50
-     - 98.83
-     - 3.04
-     - 91.4
+     - 98.33
+     - 3.43
+     - 89.4
      - <= 5 mV
    * - sf_typical (sf, 1.8 V, 27 C)
      - lower
      - 50
-     - -98.82
-     - 3.04
-     - -91.4
+     - -98.94
+     - 3.38
+     - -90.4
      - <= 5 mV
 
 .. end of mismatch
 
-Sigma stays under the 5 mV limit at both processes, about 3 mV on both edges. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only, and with mismatch every one of the 200 samples at tt still lies inside that window, the worst at +90.2 mV on the upper edge, 2.8 sigma from the mean.
+Sigma stays under the 5 mV limit at both processes, 3.1 to 3.4 mV. It was about 3.0 mV on the design with follower sinks of a whole tail unit (commit abf106a), and the halved sinks, with the replica's as single fingers, add mismatch. The rows of the specification hold the thresholds to 100 +/- 12 mV at nominal mismatch only, and with mismatch every one of the 200 samples at tt still lies inside that window, the worst at +89.4 mV on the upper edge, 2.7 sigma from the mean.
 
 Delay against overdrive
 -----------------------
@@ -675,9 +675,9 @@ The yield below comes from the mean and sigma of the 200-sample mismatch run abo
 
 .. yield: written by scripts/run_tables.py
 
-Samples of the mismatch run above (``make mismatch``, run on 2026-12-26 on commit abf106a, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
+Samples of the mismatch run above (``make mismatch``, run on 2026-12-26 on commit 169fd30, with wc_core, wc_out, wc_replica extracted), with the normal model of scripts/run_tables.py.
 
-Both thresholds inside their limits: at least 99.9633 % of dies by the normal model.
+Both thresholds inside their limits: at least 99.8701 % of dies by the normal model.
 
 .. list-table::
    :header-rows: 1
@@ -692,17 +692,17 @@ Both thresholds inside their limits: at least 99.9633 % of dies by the normal mo
    * - upper
      - 200
      - 200
-     - 99.05
-     - 3.14
-     - 3.52
-     - 234.6
+     - 98.57
+     - 3.35
+     - 3.16
+     - 824.1
    * - lower
      - 200
      - 200
-     - -98.88
-     - 2.97
-     - 3.66
-     - 132.1
+     - -98.29
+     - 3.11
+     - 3.31
+     - 474.4
 
 .. end of yield
 

@@ -735,7 +735,7 @@ The input-referred noise at each threshold is an estimate from .noise: ngspice h
 Mismatch and yield
 ~~~~~~~~~~~~~~~~~~
 
-Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit abf106a, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.14 mV on the upper edge and 2.97 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, at least 99.96 % of dies hold both (Characterisation document, section "Yield"). At sf_typical 50 samples give 3.04 mV on both edges. The follower sinks were halved after that run. On the design as built the 50 samples of the row thr_upper_sigma give 3.47 mV on the upper edge and 3.39 mV on the lower, against 3.04 and 3.06 mV with the whole-unit sinks (signoff runs of signoff/window.toml on commits ce5395a and cdefe0a), and the 200-sample run has not been repeated. At sf_cold, where the pair left saturation before the level shift and gave 7.68 mV, 50 samples now give 2.91 and 2.89 mV (``make corner-yield`` on commit 09ab6ba, extracted). Spread by that sigma, the nominal thresholds of every locked corner and of the sf and fs crossings at 1.62 V leave at least 99.970 % of dies inside both limits, the least at sf_cold (Characterisation document, section "Yield per corner"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
+Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit 169fd30, wc_core, wc_replica and wc_out extracted) the threshold sigma is 3.35 mV on the upper edge and 3.11 mV on the lower, and all 200 samples hold both thresholds inside 100 +/- 12 mV. Taken as normal, at least 99.87 % of dies hold both (Characterisation document, section "Yield"). At sf_typical 50 samples give 3.43 and 3.38 mV. The follower sinks were halved before this run, which raised the sigma from 3.14 and 2.97 mV (commit abf106a). At sf_cold, where the pair left saturation before the level shift and gave 7.68 mV, 50 samples gave 2.91 and 2.89 mV on the design with whole-unit sinks (``make corner-yield`` on commit 09ab6ba, extracted), and that run has not been repeated since the sinks were halved. Spread by that sigma, the nominal thresholds of every locked corner and of the sf and fs crossings at 1.62 V leave at least 99.970 % of dies inside both limits, the least at sf_cold (Characterisation document, section "Yield per corner"). The rows of the specification hold the thresholds at nominal mismatch, and the sigma rows hold the spread.
 
 Power-up, power-down and bias
 -----------------------------
