@@ -700,7 +700,7 @@ The slope factor n is the one that fits the operating range from about a fifth t
 Typical characteristics
 -----------------------
 
-Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The curves, the delay model, the noise estimate and the power-down table below come from commit abf106a or bee3070, whose design had follower sinks of a whole tail unit and 4/2 um followers. The sinks were halved and the followers shortened in commit ce5395a, which moved the exits by up to 0.4 ns and the thresholds by up to 0.8 mV in the signoff runs, and these records have not been repeated since.
+Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The curves, the delay model, the noise estimate and the power-down table below come from commit abf106a or bee3070, whose design had follower sinks of a whole tail unit and 4/2 um followers. The sinks were halved and the followers shortened in commit ce5395a, which moved the exits by up to 0.5 ns and the thresholds by up to 0.8 mV between the signoff runs of commits cdefe0a and ce5395a, and these records have not been repeated since.
 
 .. figure:: corners.png
 
