@@ -260,7 +260,7 @@ The level-shifted load was first built without capacitors from the pair drains t
 Replica supply rule without the followers
 -----------------------------------------
 
-The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stayed missed at ss_cold until the replica's sinks were cut to a quarter of a unit (section "Wrong flags after a wake with shorter followers"). Those sinks still leave saturation at ss_cold at twice the loop's master current, but their smaller share keeps the block's supply within the bound.
+The wc_replica block testbench expected the block to draw twice the master current once X is low, which no longer holds with the follower branches, and it counted 13 errors at fs_hot and ff_hot (signoff run of signoff/wc_replica.toml, working tree of commit 7c072d5). The rule now adds the two sinks of half a tail unit, a quarter of the master each, so the block draws 2.5 times the master. Within the 12 % that the rule allows, tt, ss_hot, fs_hot and ff_hot then give no error, but ss_cold still counts 2 at master currents of 35.5 and 40 uA, 15.1 % short, because the sinks' drains sit on the master gates, which fall with the standard-threshold masters' VSG at high current and low temperature. At 25 uA, the lowest step judged there, the block draws 10.0 % less, and the loop sets about 19 uA. The row replica_function stayed missed at ss_cold until the replica's sinks were cut to a quarter of a unit (section "Wrong flags after the supply ramp with shorter followers"). Those sinks still leave saturation at ss_cold at twice the loop's master current, but their smaller share keeps the block's supply within the bound.
 
 Reset gate on X alone
 ---------------------
@@ -333,8 +333,8 @@ Exits slower with half-unit sinks
 
 To cut the supply current, the core's follower sinks were halved to half a tail unit (Ib/20) and the replica's to a quarter unit (Ib/40), which keeps the replica's followers at the core's current density. The supply testbench at tt fell from 274.3 to 265.9 uA and the function testbench still counted no error at ss_hot and fs_hot, but the exits at fs_hot grew from 15.55 and 15.77 ns to 15.84 and 16.06 ns (delay testbench, signoff sim with the three drawn blocks extracted, commit 9c3a2fe and its working tree with the change). The bypass capacitors cannot make this up. At 7 and 8 um square they slowed the exits to 16.30 and 16.49 ns, because they load the pair drains, and at 5 and 4 um square the function testbench counted 2 errors at ss_hot, and 4 at ss_hot and at fs_hot, each INBAND high for 2.1 to 28.8 ns after a jump to +/-113 or +/-115 mV. The followers were then varied with the replica's at half the core's width (delay testbench at fs_hot, schematic). The later exit took 16.01 ns at W/L = 2/2 um, 14.27 ns at 4/2, 14.04 ns at 6/2 and 14.07 ns at 8/2, and with shorter channels 13.62 ns at 3/1, 13.38 ns at 4/1, 13.16 ns at 4/0.75 and 12.99 ns at 4/0.5, against 13.95 ns before the sinks were halved. Followers of 4/1 um gave 14.80 and 15.01 ns at fs_hot extracted, and the masters' margin at fs_hot went from 9.2 to 79.3 mV.
 
-Wrong flags after a wake with shorter followers
------------------------------------------------
+Wrong flags after the supply ramp with shorter followers
+-------------------------------------------------------
 
 The quarter-unit replica sinks met the row replica_function, at most 10.9 % short of the block's supply rule at ss_cold against the 12 % bound, with the rule taken as 2.25 times the master (signoff run of signoff/wc_replica.toml on commit 594c1ff). With the half-unit core sinks, the quarter-unit replica sinks and followers of 4/1 um, the start-up testbench at 7 uA of IBIAS showed ABOVE at +75 mV and BELOW at -75 mV both high after READY rose, for 223 ns at fs_hot and 16 ns at ff_hot, where the design before the change gives no wrong flag (signoff sim of the start-up testbench with the three drawn blocks extracted, working tree of commit 594c1ff). The flags read a window narrower than 75 mV while the loop settles from I0, and a quarter-unit replica sink carries under 1 uA at the hot corners to pull down two PMOS gates without a bypass. With the replica's sinks back at half a unit and its followers at the core's 4/1 um, the wrong flags at fs_hot lasted 11 ns. They were gone with the core's sinks back at a whole unit, and with followers of 4/2 um in both blocks, but remained for 7 ns with followers of 4/1.5 um (the same testbench at fs_hot and 7 uA, one working tree for each). The cause of the dependence on the follower length was not isolated. A wake at 7 uA of IBIAS is the case in which the loop settles closest to READY (section "Loop unsettled at READY in three ramp samples"). The design before the change gives valid flags from 2.403 us there, and the change with 4/1 um followers from 2.429 us. These runs were made without the held tie of section "Loop unsettled at READY in three ramp samples", which was built at the same time on another branch. With the tie, half-unit core sinks, quarter-unit replica sinks, bypasses of 6.5 um and followers of 4/1 um give no wrong flag in the start-up testbench at any locked corner, at 10 and at 7 uA of IBIAS (signoff sim of the start-up testbench, three drawn blocks extracted, commit 9794775), and so do followers of 4/1.5 um (commit ce5395a). That points to the start of the loop from X near 0 V after a supply ramp as the cause, which slower replica followers made last longer. The function testbench with 4/1 um followers and 6 um bypasses counted one INBAND error at tt after a jump to -113 mV, and with bypasses of 6.5 um none at any corner.
 
@@ -352,4 +352,9 @@ INBAND high after the jumps to -/+106 mV
 ----------------------------------------
 
 The function records of the signoff run of signoff/window.toml on commit ce5395a were judged against the edges that the threshold testbench measured in the same run (+99.0 to +100.0 mV and -98.4 to -99.8 mV), with the function row's allowances, by a script that is not kept. After the jumps from a settled +/-150 mV to -/+106 mV, INBAND rose and stayed high for 19.0 ns at tt, 13.1 to 13.3 ns at ss_cold, 30.5 ns at ss_hot, 31.4 to 31.6 ns at fs_hot and 27.4 to 27.5 ns at ff_hot before the side flag rose. At 6 to 7 mV beyond the edge the far side decides long after INBAND's hold, which is sized for the 10 to 12 ns that a jump's far side takes at the usual overdrive, has ended. On the design of commit 73c8fc7 INBAND did not rise in these jumps. The function row judges against the 88 and 112 mV limits, where -/+106 mV may read in band, and counts no error. No fix has been run, and the item flags_measured_edges stays in signoff/pending.
+
+Delay model fit singular at tt
+------------------------------
+
+On the level-shifted load, ``make delay-model`` stopped with "the fit is singular" at tt on both exits (delay sweep of commit abf106a). The least-squares fit drives C_node towards zero there, because the fixed part and the far side's mirror alone match the 20, 50 and 100 mV points, and the damping, which scaled the diagonal of the normal equations, left them singular once C_node had lost its effect. The damping is now added to a floor of the diagonal, so the step stays defined, and the fit returns C_node near zero with errors of 0.62 ns at most at the predicted points at tt (``make delay-model`` on commit bee3070). A unit test with the figures of that run covers it.
 
