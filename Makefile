@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM = mkdir -p "$(HOME)/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL = set undo_type memory; set top_is_subckt 1
 
-.PHONY: all netlist layout layout-png schematics test check signoff clean crossings mismatch corner-yield delay-sweep delay-model window-cm extracted-compare model-records power-down noise plots
+.PHONY: all netlist layout layout-png schematics test check signoff clean crossings levelshift mismatch corner-yield delay-sweep delay-model window-cm extracted-compare model-records power-down noise plots
 .DELETE_ON_ERROR:
 
 # every configuration simulates the drawn blocks extracted from build/gds
@@ -73,7 +73,7 @@ clean:
 
 # runs kept outside CI; each writes its table into doc/ from the run folders under RUNS
 RUNS ?= build/runs
-CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd sf_cold sf_hot fs_cold ss_hot_low_passives ff_hot_high_passives
+CROSSINGS := ss_cold_high_vdd ff_cold_high_vdd ff_hot_low_vdd sf_cold sf_hot fs_cold ss_hot_low_passives ff_hot_high_passives
 SHORT_BENCHES := threshold symmetric delay loop startup supply headroom
 MISMATCH_SAMPLES ?= 200
 SKEW_SAMPLES ?= 50
@@ -95,6 +95,12 @@ crossings: netlist layout
 	  signoff sim -j 2 --samples 0 runs/corners.toml $(SHORT_BENCHES) --corner $$corner --out $(RUNS)/crossings/$$corner || status=1; \
 	done; \
 	$(PYTHON) scripts/run_tables.py crossings crossings $(CROSSINGS:%=$(RUNS)/crossings/%) && exit $$status
+
+# the follower loops on both views at the locked corners and at ff, 1.98 V, -40 C, where they cross
+# over highest; a missed row is the table's business
+levelshift: netlist layout
+	-signoff sim -j 6 --samples 0 runs/corners.toml levelshift levelshift_schematic --corner $(subst $(space),$(comma),$(CORNERS)),ff_cold_high_vdd --out $(RUNS)/levelshift
+	$(PYTHON) scripts/run_tables.py levelshift levelshift $(RUNS)/levelshift
 
 # runs that other targets read, made where missing; a missed row is the table's business, so only a
 # run that wrote no figure fails here

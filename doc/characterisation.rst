@@ -3,6 +3,15 @@ Characterisation
 
 The runs below are kept outside CI because they take too long for every landing. Each is a make target, and each writes its own table here with scripts/run_tables.py from the spec/values.csv and run logs of its signoff run. The line above each table names the run and its netlists: the earlier runs simulated the schematics with estimated wire loads, and runs made since the layout simulate wc_core, wc_replica and wc_out extracted.
 
+Level-shift loops
+-----------------
+
+Each follower and its PMOS master form a local loop: the pair drain drives the follower's gate, the follower's source drives the master's gate, and the master returns its current into the drain. The level-shift testbench opens each of the four loops (D1, D2 in the core, RD1, RD2 in the replica) at the follower's gate, injects a series voltage and a shunt current there with the loop closed at DC (Middlebrook's double injection), and combines the two into the return ratio with both sides loaded. The whole IP is simulated at INP = INN = 1.1 V with the window at 1.15/1.05 V. A transient then kicks RD1 and D1 with 2 uA for 2 ns each and compares the drain's swing 300 to 400 ns later with its swing in the first 50 ns. The rows ending in _schematic take wc_core, wc_replica and wc_out from their schematics with estimated wire loads, the others from their layouts.
+
+.. levelshift: written by scripts/run_tables.py
+
+.. end of levelshift
+
 Threshold mismatch
 ------------------
 

@@ -2,7 +2,7 @@
 """Writes the tables of the runs kept outside CI into the documents under doc/.
 
 usage: run_tables.py TABLE TARGET FOLDER [FOLDER ...]
-TABLE is crossings, mismatch, delay-sweep, delay-model, window-cm, noise, extracted (a schematic folder, then an extracted one),
+TABLE is crossings, levelshift, mismatch, delay-sweep, delay-model, window-cm, noise, extracted (a schematic folder, then an extracted one),
 model-temperature (the model's run, then the model testbench's), model-cm, yield (a mismatch run), corner-yield (a nominal
 threshold run, then skewed mismatch runs) or power-down. TARGET is the make target
 that ran the folders, which the document names beside the date and the tree.
@@ -22,17 +22,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cuadra_window import delay_model  # noqa: E402
-DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "mismatch": "doc/characterisation.rst",
+DOCUMENTS = {"crossings": "doc/corner_crossings.rst", "levelshift": "doc/characterisation.rst", "mismatch": "doc/characterisation.rst",
              "delay-sweep": "doc/characterisation.rst", "delay-model": "doc/characterisation.rst", "window-cm": "doc/characterisation.rst", "noise": "doc/characterisation.rst",
              "extracted": "doc/extracted.rst", "model-temperature": "doc/characterisation.rst",
              "model-cm": "doc/characterisation.rst", "yield": "doc/characterisation.rst", "corner-yield": "doc/characterisation.rst", "power-down": "doc/datasheet.rst"}
-CONFIGS = {"crossings": "runs/corners.toml", "mismatch": "runs/corners.toml",
+CONFIGS = {"crossings": "runs/corners.toml", "levelshift": "runs/corners.toml", "mismatch": "runs/corners.toml",
            "delay-sweep": "signoff/window.toml", "delay-model": "signoff/window.toml", "window-cm": "signoff/window.toml", "noise": "runs/records.toml", "extracted": "signoff/window.toml",
            "model-temperature": "runs/records.toml", "model-cm": "runs/records.toml", "yield": "runs/corners.toml", "corner-yield": "runs/corners.toml",
            "power-down": "signoff/window.toml"}
 CROSSING_ROWS = ["thr_upper", "thr_lower", "thr_upper_cm", "thr_lower_cm", "thr_upper_symmetric", "thr_lower_symmetric",
                  "delay_upper", "delay_lower", "loop_pm", "startup", "supply_current",
                  "pair_headroom_cm10", "pair_headroom", "pair_headroom_cm13", "tail_headroom", "ea_headroom"]
+LEVELSHIFT_ROWS = ["levelshift_core_pm", "levelshift_core_pm_schematic", "levelshift_replica_pm", "levelshift_replica_pm_schematic",
+                   "levelshift_core_kick", "levelshift_core_kick_schematic", "levelshift_replica_kick", "levelshift_replica_kick_schematic"]
+LEVELSHIFT_CORNERS = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot", "ff_cold_high_vdd"]
 OVERDRIVES_MV = [10, 20, 50, 100, 200]
 EXTRACTED_ROWS = ["thr_upper", "thr_lower", "drift_upper", "drift_lower", "delay_upper", "delay_lower", "loop_pm", "startup"]
 FIXED_WINDOW = 1.1
@@ -184,6 +187,33 @@ def crossings(folders):
                 misses.append(f"{name} at {corner}")
         body.append(line)
     header = ["Row", "Limit", *(f"{corner} ({condition(corners[corner])})" for corner in order)]
+    return list_table(header, body), misses, absent
+
+
+def levelshift(folders):
+    """The follower loops' rows at the locked corners and the fast cold crossing, from one run of both views."""
+    rows = rows_of(CONFIGS["levelshift"])
+    corners = corners_of(CONFIGS["levelshift"])
+    found = {}
+    for folder in folders:
+        for name, corner, _, value in values(folder):
+            found.setdefault((name, corner), []).append(value)
+    body, misses, absent = [], [], []
+    for name in LEVELSHIFT_ROWS:
+        line = [name, limit_text(rows[name])]
+        for corner in LEVELSHIFT_CORNERS:
+            if (name, corner) not in found:
+                line.append("not measured")
+                absent.append(f"{name} at {corner}")
+                continue
+            value = worst(rows[name], found[(name, corner)])
+            missed = margin(rows[name], value) < 0
+            line.append(cell(value) + (" (missed)" if missed else ""))
+            if missed:
+                misses.append(f"{name} at {corner}")
+        body.append(line)
+    header = ["Row", "Limit", *(f"{corner} ({condition(corners[corner])})" if corner not in CORNER_ORDER else corner
+                                for corner in LEVELSHIFT_CORNERS)]
     return list_table(header, body), misses, absent
 
 
@@ -823,7 +853,7 @@ def noise(folders, drawn=None):
     return list_table(header, densities) + ["", *list_table(share_header, shares)], [], absent
 
 
-TABLES = {"crossings": crossings, "mismatch": mismatch, "delay-sweep": delay_sweep, "delay-model": delay_model_table, "window-cm": window_cm, "noise": noise, "extracted": extracted,
+TABLES = {"crossings": crossings, "levelshift": levelshift, "mismatch": mismatch, "delay-sweep": delay_sweep, "delay-model": delay_model_table, "window-cm": window_cm, "noise": noise, "extracted": extracted,
           "model-temperature": model_temperature, "model-cm": model_cm, "yield": window_yield, "corner-yield": corner_yield,
           "power-down": power_down}
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot"]
