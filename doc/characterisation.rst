@@ -10,6 +10,84 @@ Each follower and its PMOS master form a local loop: the pair drain drives the f
 
 .. levelshift: written by scripts/run_tables.py
 
+Figures from ``make levelshift``, run on 2026-12-26 on commit c80ab26, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: levelshift_replica_pm at tt, levelshift_replica_pm at ss_cold, levelshift_replica_pm at ss_hot, levelshift_replica_pm at fs_hot, levelshift_replica_pm at ff_hot, levelshift_replica_pm at ff_cold_high_vdd, levelshift_replica_pm_schematic at tt, levelshift_replica_pm_schematic at ss_cold, levelshift_replica_pm_schematic at ss_hot, levelshift_replica_pm_schematic at fs_hot, levelshift_replica_pm_schematic at ff_hot, levelshift_replica_pm_schematic at ff_cold_high_vdd, levelshift_core_kick_schematic at tt, levelshift_core_kick_schematic at ss_cold, levelshift_core_kick_schematic at ff_cold_high_vdd, levelshift_replica_kick_schematic at tt, levelshift_replica_kick_schematic at ss_cold, levelshift_replica_kick_schematic at ff_cold_high_vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - fs_hot
+     - ff_hot
+     - ff_cold_high_vdd (ff, 1.98 V, -40 C, passives low)
+   * - levelshift_core_pm
+     - >= 45 deg
+     - 50.9
+     - 53.4
+     - 55.6
+     - 57.0
+     - 51.4
+     - 47.5
+   * - levelshift_core_pm_schematic
+     - >= 45 deg
+     - 50.5
+     - 52.7
+     - 55.4
+     - 56.7
+     - 51.2
+     - 46.9
+   * - levelshift_replica_pm
+     - >= 45 deg
+     - 8.7 (missed)
+     - 11.4 (missed)
+     - 12.6 (missed)
+     - 14.2 (missed)
+     - 11.5 (missed)
+     - 6.1 (missed)
+   * - levelshift_replica_pm_schematic
+     - >= 45 deg
+     - -5.0 (missed)
+     - -4.1 (missed)
+     - 1.3 (missed)
+     - 6.2 (missed)
+     - 1.7 (missed)
+     - -8.6 (missed)
+   * - levelshift_core_kick
+     - <= 10 %
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - levelshift_core_kick_schematic
+     - <= 10 %
+     - 90.4 (missed)
+     - 76.6 (missed)
+     - 0.2
+     - 0.0
+     - 0.2
+     - 92.7 (missed)
+   * - levelshift_replica_kick
+     - <= 10 %
+     - 1.3
+     - 0.1
+     - 1.4
+     - 0.8
+     - 1.7
+     - 1.1
+   * - levelshift_replica_kick_schematic
+     - <= 10 %
+     - 29.2 (missed)
+     - 10.1 (missed)
+     - 4.0
+     - 1.1
+     - 5.6
+     - 163.9 (missed)
+
 .. end of levelshift
 
 Threshold mismatch
