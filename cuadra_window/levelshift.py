@@ -131,6 +131,22 @@ def schematic_netlist(text, folder=ROOT / "build/xschem"):
 
 # the testbench
 
+def open_replica_loop(text):
+    """wc_top with the amplifier's input taken off X through an inductor of {lreplica}.
+
+    A break at a replica follower's gate also opens that side's copy into X, so
+    the replica loop through the other side would close around the break, and
+    at FR2 it is positive at dc. The inductor holds the operating point and opens
+    the replica loop in the ac runs, as in the loop testbench, and is shorted
+    for the kicks.
+    """
+    pattern = re.compile(r"(?im)^(xea\s+\S+\s+\S+\s+)X(\s.*wc_ea\s*)$")
+    if len(pattern.findall(text)) != 1:
+        raise BenchError("wc_top has no single instance of wc_ea with its input on X")
+    return pattern.sub(r"\1XA\2\nlreplica X XA {lreplica}", text)
+
+
+
 def analyses(loops=LOOPS, kicks=KICKS):
     """Two ac runs a loop, one for each injection, then the kicks."""
     nodes = {one.tag: one.node for one in loops}
@@ -144,17 +160,17 @@ def analyses(loops=LOOPS, kicks=KICKS):
                   f"wrdata {tag}_current.txt i({source})",
                   f"alterparam ls_i_{tag}=0"]
     if kicks:
-        lines += ["reset", f"tran 0.1n {STOP:.6g} 0 0.1n",
+        lines += ["alterparam lreplica=1e-9", "reset", f"tran 0.1n {STOP:.6g} 0 0.1n",
                   f"wrdata kick.txt {' '.join(f'v({nodes[tag]})' for tag in kicks)}"]
-    return [".param " + " ".join(f"ls_v_{one.tag}=0 ls_i_{one.tag}=0" for one in loops),
+    return [".param lreplica=1e9 " + " ".join(f"ls_v_{one.tag}=0 ls_i_{one.tag}=0" for one in loops),
             ".control", *lines, ".endc"]
 
 
-def deck(header, netlist):
+def deck(header, netlist, top):
     return "\n".join([
         "* cuadra-window level-shift loops, opened at each follower's gate",
         ".option method=gear",
-        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/wc_top.spice'}",
+        f".include {header}", f".include {netlist}", f".include {top}",
         f".include {ROOT / 'benches/dut.spice'}",
         ".param vcm=1.1", "Vcm cm 0 {vcm}", "Rinp cm inp 1k", "Rinn cm inn 1k",
         *analyses()])
@@ -237,7 +253,9 @@ def main(arguments):
         text = schematic_netlist(text)
     opened = folder / "opened.spice"
     opened.write_text(open_loops(text))
-    ngspice(deck(os.environ["SIGNOFF_HEADER"], opened), folder, "levelshift")
+    top = folder / "top.spice"
+    top.write_text(open_replica_loop((ROOT / "spice/wc_top.spice").read_text()))
+    ngspice(deck(os.environ["SIGNOFF_HEADER"], opened, top), folder, "levelshift")
     for name, value in figures(folder).items():
         print(f"{name} = {value:.6g}")
 

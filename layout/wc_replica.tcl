@@ -203,6 +203,30 @@ rect metal3 [expr {$trunk_x(X) - 0.25}] [expr {$strap_low + 0.25}] [expr {$cllx 
 via3 [expr {$cllx + 6.5}] [expr {($strap_low + $strap_high) / 2.0}]
 trunk_tap X [expr {($strap_low + $strap_high) / 2.0}]
 
+# bypass capacitors right of cx, xcb1 (RD1 over RG1) below xcb2 (RD2 over RG2). Each net leaves
+# its pmos-row bus on metal3 past the row's end and rises on metal2 to a via stack 2 um below its
+# capacitor, where the bottom plate is met on metal3 and the top plate on metal4.
+set bypass_x [expr {$curx + 2.5}]
+set bypass_y $cap_y
+set pmos_right [expr {[lindex [bounds xdm2] 2] + 0.5}]
+foreach {instance top_net bottom_net column} {xcb1 RD1 RG1 0 xcb2 RD2 RG2 1} {
+    device $instance cap_mim_m3_1 $bypass_x $bypass_y w 13 l 13
+    lassign [bounds $instance] bllx blly burx bury
+    set stack_y [expr {$blly - 2.0}]
+    set bottom_x [expr {$bllx + 1.0 + 3.0 * $column}]
+    set top_x [expr {$bottom_x + 1.5}]
+    foreach net [list $bottom_net $top_net] x [list $bottom_x $top_x] {
+        rect metal3 [expr {$pmos_right - 0.5}] [expr {$bus_y($net) - 0.25}] [expr {$x + 0.25}] [expr {$bus_y($net) + 0.25}]
+        via2 $x $bus_y($net)
+        rect metal2 [expr {$x - 0.16}] $bus_y($net) [expr {$x + 0.16}] $stack_y
+        via2 $x $stack_y
+    }
+    rect metal3 [expr {$bottom_x - 0.25}] $stack_y [expr {$bottom_x + 0.25}] [expr {$blly + 1.0}]
+    via3 $top_x $stack_y
+    rect metal4 [expr {$top_x - 0.25}] $stack_y [expr {$top_x + 0.25}] [expr {$blly + 2.0}]
+    set bypass_y [expr {$bury + 4.5}]
+}
+
 # trunks and ports
 foreach net $trunk_nets {
     rect metal2 [expr {$trunk_x($net) - 0.25}] [expr {$trunk_low($net) - 0.5}] [expr {$trunk_x($net) + 0.25}] [expr {$trunk_high($net) + 0.5}]

@@ -7,12 +7,12 @@ E {}
 T {typed out by scripts/schematic.py from xschem/wc_core.devices, which is edited instead} -300 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=INP}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=INN}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=INP}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=INN}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=TAIL}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=UP}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=DN}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=VTG}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=VTG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=27 L=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20.0 -30.0 0 0 {name=l1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 sig_type=std_logic lab=INP}
@@ -149,3 +149,51 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 880 0 0 {name=FF2 model=cap_mim_m3_1 W=12
 C {lab_pin.sym} 1260.0 850.0 0 0 {name=l87 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 1260.0 910.0 0 0 {name=l88 sig_type=std_logic lab=D1}
 T {twin of xff1, d1 falling pulls g5 down} 1300 920 0 0 0.2 0.2 {}
+C {capa.sym} 1680 880 0 0 {name=CW1 m=1 value=45f lvs_ignore=open}
+C {lab_pin.sym} 1680 850 0 0 {name=l89 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1680 910 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 1720 920 0 0 0.2 0.2 {}
+C {capa.sym} 0 1100 0 0 {name=CW2 m=1 value=45f lvs_ignore=open}
+C {lab_pin.sym} 0 1070 0 0 {name=l91 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 0 1130 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 40 1140 0 0 0.2 0.2 {}
+C {capa.sym} 420 1100 0 0 {name=CW3 m=1 value=30f lvs_ignore=open}
+C {lab_pin.sym} 420 1070 0 0 {name=l93 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 420 1130 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 460 1140 0 0 0.2 0.2 {}
+C {capa.sym} 840 1100 0 0 {name=CW4 m=1 value=30f lvs_ignore=open}
+C {lab_pin.sym} 840 1070 0 0 {name=l95 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 840 1130 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 880 1140 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1100 0 0 {name=CW5 m=1 value=35f lvs_ignore=open}
+C {lab_pin.sym} 1260 1070 0 0 {name=l97 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 1260 1130 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 1300 1140 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1100 0 0 {name=CW6 m=1 value=35f lvs_ignore=open}
+C {lab_pin.sym} 1680 1070 0 0 {name=l99 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1680 1130 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 1720 1140 0 0 0.2 0.2 {}
+C {capa.sym} 0 1320 0 0 {name=CW7 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 0 1290 0 0 {name=l101 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 0 1350 0 0 {name=l102 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 40 1360 0 0 0.2 0.2 {}
+C {capa.sym} 420 1320 0 0 {name=CW8 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 420 1290 0 0 {name=l103 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 420 1350 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 460 1360 0 0 0.2 0.2 {}
+C {capa.sym} 840 1320 0 0 {name=CW9 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 840 1290 0 0 {name=l105 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 840 1350 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 880 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1320 0 0 {name=CW10 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1260 1290 0 0 {name=l107 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1260 1350 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 1300 1360 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1320 0 0 {name=CW11 m=1 value=15f lvs_ignore=open}
+C {lab_pin.sym} 1680 1290 0 0 {name=l109 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1680 1350 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 1720 1360 0 0 0.2 0.2 {}
+C {capa.sym} 0 1540 0 0 {name=CW12 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 0 1510 0 0 {name=l111 sig_type=std_logic lab=VTG}
+C {lab_pin.sym} 0 1570 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {wire load estimate, the drawn block's extracted wiring to every other net, rounded up} 40 1580 0 0 0.2 0.2 {}
