@@ -1,7 +1,7 @@
 cuadra-window datasheet
 =======================
 
-cuadra-window is a window comparator for the differential current-sense signal of a motor-drive chip, on the SkyWater SKY130 1.8 V devices. It holds INBAND high while INP - INN lies within +/-100 mV, and raises ABOVE or BELOW within 20 ns of the signal leaving that band. A single OTA forms both edges, and a replica loop holds them at the window voltage WINP - WINN over process and temperature without trim. The outputs are either right or all low at every instant, through power-up, wakes, jumps across the band and loss of bias.
+cuadra-window is a window comparator for the differential current-sense signal of a motor-drive chip, on the SkyWater SKY130 1.8 V devices. It holds INBAND high while INP - INN lies within +/-100 mV, and raises ABOVE or BELOW within 20 ns of the signal leaving that band. A single OTA forms both edges, and a replica loop holds them at the window voltage WINP - WINN over process and temperature without trim. While VDD is within its operating range, the outputs are either right or all low at every instant, through wakes, jumps across the band, loss of bias and the 1 us power-up ramp of row startup. While VDD is below 1.62 V, on a slower power-up ramp, a droop or a brown-out, a flag can be wrongly high, so the flags must be ignored until the chip's own supply monitor reports VDD in range.
 
 Every figure below names the run that made it. A figure comes from the transistors (wc_core, wc_replica and wc_out extracted from their layouts, wc_ea and wc_bias as schematics with estimated wire loads), from the schematic, or from the threshold model, as its table says.
 
@@ -114,7 +114,7 @@ Operating conditions
      - 1.62 V
      - 1.8 V
      - 1.98 V
-     -
+     - a DC supply. Fast ripple on VDD moves the thresholds and can make the flags wrong near the band's edges; it is not characterised, so VDD must be filtered for the IP.
    * - Temperature
      - -40 C
      - 27 C

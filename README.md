@@ -31,7 +31,7 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 | wc_out | first inverters and their buffers, shorted trip reference with its power-down header, power-down pull-downs, INBAND hold, break-before-make output gates | drawn |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches | not drawn |
 
-The outputs are either right or all low at every instant. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and for the first part of the settling time, X is tied to VTRIP, so the error amplifier is balanced and the master current sits at I0, and all three outputs are low within 11.6 to 27.3 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit ce5395a). A wake therefore starts the loop at I0, between the master currents that the corners need, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
+While VDD is within its operating range, the outputs are either right or all low at every instant, through wakes, jumps across the band, loss of bias and the 1 us power-up ramp of row startup. While VDD is below 1.62 V, on a slower power-up ramp, a droop or a brown-out, a flag can be wrongly high, so the flags must be ignored until the chip's own supply monitor reports VDD in range. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and for the first part of the settling time, X is tied to VTRIP, so the error amplifier is balanced and the master current sits at I0, and all three outputs are low within 11.6 to 27.3 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit ce5395a). A wake therefore starts the loop at I0, between the master currents that the corners need, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
 
 A Python model (cuadra_window/model.py) explains each threshold from the devices: an EKV law for the pair devices, the edge where one side carries three quarters of the tail, the replica loop that sets the tail current where the replica pair balances at the window voltage, and the terms that part the main threshold from the window voltage (the pair law of main against replica, the mirror ratios, the error amplifier's gain, the pair's common mode and the tail mirror's VDS). The model testbench fits it at every corner in CI from the devices of the netlist under test and compares its thresholds with the transistors' (row model_error, datasheet section "Threshold model").
 
