@@ -97,10 +97,11 @@ crossings: netlist layout
 	$(PYTHON) scripts/run_tables.py crossings crossings $(CROSSINGS:%=$(RUNS)/crossings/%) && exit $$status
 
 # the follower loops on both views at the locked corners and at ff, 1.98 V, -40 C, where they cross
-# over highest; a missed row is the table's business
+# over highest; the target fails when a row misses, after the table is written
 levelshift: netlist layout
-	-signoff sim -j 6 --samples 0 runs/corners.toml levelshift levelshift_schematic --corner $(subst $(space),$(comma),$(CORNERS)),ff_cold_high_vdd --out $(RUNS)/levelshift
-	$(PYTHON) scripts/run_tables.py levelshift levelshift $(RUNS)/levelshift
+	@status=0; \
+	signoff sim -j 6 --samples 0 runs/corners.toml levelshift levelshift_schematic --corner $(subst $(space),$(comma),$(CORNERS)),ff_cold_high_vdd --out $(RUNS)/levelshift || status=1; \
+	$(PYTHON) scripts/run_tables.py levelshift levelshift $(RUNS)/levelshift && exit $$status
 
 # runs that other targets read, made where missing; a missed row is the table's business, so only a
 # run that wrote no figure fails here

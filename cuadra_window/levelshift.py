@@ -1,9 +1,9 @@
 """The level-shift testbench: each follower's local loop broken at its gate, and kicks into the closed loops.
 
 Run by signoff as a command, with SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER
-set. With --schematic the drawn blocks are taken from build/xschem, with their
-estimated wire loads, and every other block from SIGNOFF_NETLIST. Figures are
-printed as name = number.
+set. With --schematic the drawn blocks are taken from build/xschem, where wc_core
+and wc_replica carry estimated wire loads, and every other block from
+SIGNOFF_NETLIST. Figures are printed as name = number.
 """
 
 import cmath

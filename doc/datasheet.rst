@@ -23,7 +23,7 @@ Block diagram
 
      * drawn in Magic and simulated extracted
 
-An NMOS LVT pair splits the tail current Ib into I1 and I2. Standard-threshold PMOS mirrors copy both currents. The gate of each mirror (G1, G2) is held one NMOS gate-source voltage below its pair drain by a source follower sunk by half a tail unit on VTG, so the pair drain sits that shift above VDD - VGS of the PMOS, and the pair stays in saturation up to 1.3 V common mode at 1.62 V and -40 C. A 6.5 um MIM capacitor from each drain to its mirror gate carries fast edges past the follower. 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
+An NMOS LVT pair splits the tail current Ib into I1 and I2. Standard-threshold PMOS mirrors copy both currents. The gate of each mirror (G1, G2) is held one NMOS gate-source voltage below its pair drain by a source follower sunk by half a tail unit on VTG, so the pair drain sits that shift above VDD - VGS of the PMOS, and the pair stays in saturation up to 1.3 V common mode at 1.62 V and -40 C. A 6.5 um MIM capacitor from each drain to its mirror gate carries fast edges past the follower. The replica's followers run on a quarter of a tail unit, too little to drive their mirror gates fast enough to close each follower's own loop with margin, so a 13 um capacitor bypasses each of them. 3:1 NMOS mirrors compare each copy with three times the other, so node UP rises where I1 = 3 I2 and DN where I2 = 3 I1. Each edge lies where one side of the pair carries three quarters of Ib. A replica pair, driven by the window voltage and loaded like the core, balances its node X at the same ratio. The error amplifier wc_ea holds X at VTRIP, the trip voltage of the first output inverter, by steering the tail master diode whose gate VTG the replica and main tails share. The main pair therefore trips where the replica balances, at the window voltage.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ An NMOS LVT pair splits the tail current Ib into I1 and I2. Standard-threshold P
    * - wc_core
      - main pair, level-shifted PMOS mirrors (followers with their sinks on VTG and bypass capacitors), 3:1 NMOS mirrors, feedforward capacitors from each pair drain to the opposite ratio diode
    * - wc_replica
-     - replica pair and its level-shifted mirrors to X, CX on X, tail master diode, main and replica tail sinks
+     - replica pair and its level-shifted mirrors to X (followers with their sinks on VTG and bypass capacitors), CX on X, tail master diode, main and replica tail sinks
    * - wc_ea
      - five-transistor error amplifier with a PMOS LVT pair, output current into VTG
    * - wc_out
@@ -158,7 +158,7 @@ The rows are those of the specification and the project's own rows in signoff/wi
 
 .. characteristics: written by scripts/results_table.py
 
-Figures from the signoff run of signoff/window.toml on commit ce5395a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from the signoff run of signoff/window.toml on commit 8878573 (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -200,16 +200,16 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_upper_sigma
      - upper threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.474
-     - 3.474
-     - 3.474
+     - 3.411
+     - 3.411
+     - 3.411
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - thr_lower_sigma
      - lower threshold sigma, 50 mismatch samples (sigma of 50 samples)
-     - 3.393
-     - 3.393
-     - 3.393
+     - 3.145
+     - 3.145
+     - 3.145
      - <= 5 mV
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - drift_upper
@@ -235,22 +235,22 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower
      - delay, exit below the band, 50 mV overdrive
-     - 8.935
+     - 8.934
      - 10.16
      - 16.16
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - loop_pm
      - replica loop phase margin
-     - 64.89
-     - 64.89
-     - 74.09
+     - 67.31
+     - 67.31
+     - 76.81
      - >= 50 deg
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup
      - flag valid after the supply ramp
      - 1.651
-     - 1.909
+     - 1.908
      - 2.167
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
@@ -291,7 +291,7 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - delay_lower_fast (stretch) (missed)
      - delay, exit below the band, stretch
-     - 8.935
+     - 8.934
      - 10.16
      - 16.16
      - <= 10 ns
@@ -328,7 +328,7 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
      - flags valid after the supply ramp, 7 uA of IBIAS
      - 1.995
      - 2.285
-     - 2.557
+     - 2.556
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_false_ibias
@@ -411,15 +411,15 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
    * - inband_entry (missed)
      - slowest INBAND rise after the input enters |vid| <= 75 mV
      - 20.79
-     - 23.23
-     - 36.17
+     - 23.22
+     - 36.19
      - <= 20 ns
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - wake
      - flags valid after a short PD pulse
      - 1.211
      - 1.258
-     - 1.451
+     - 1.452
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake
@@ -447,30 +447,86 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
      - highest flag level over the supply ramp above 0.4 V, in percent of the supply, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 16.06
+     - 15.4
      - <= 25 %
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - supply_samples
      - supply current, inputs in band, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 290.7
+     - 284.6
      - <= 300 uA
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - startup_samples
      - flags valid after the supply ramp, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 2.126
+     - 2.12
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
    * - cold_wake_samples
      - flags valid after release from a long PD, every one of 30 mismatch samples (worst of 30 samples)
      - 
      - 
-     - 1.48
+     - 1.481
      - <= 3 us
      - transistors (wc_core, wc_out, wc_replica extracted)
+   * - levelshift_core_pm
+     - least phase margin of the core's follower loops (D1 to G1, D2 to G2), opened at the follower's gate, extracted
+     - 50.94
+     - 50.94
+     - 57.03
+     - >= 45 deg
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - levelshift_replica_pm
+     - least phase margin of the replica's follower loops (RD1 to RG1, RD2 to RG2), opened at the follower's gate, extracted
+     - 55.99
+     - 56.87
+     - 60.89
+     - >= 45 deg
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - levelshift_core_pm_schematic
+     - least phase margin of the core's follower loops, schematics with estimated wire loads in wc_core and wc_replica
+     - 48.49
+     - 48.49
+     - 54.51
+     - >= 45 deg
+     - transistors (schematic, wc_core and wc_replica with estimated wire loads)
+   * - levelshift_replica_pm_schematic
+     - least phase margin of the replica's follower loops, schematics with estimated wire loads in wc_core and wc_replica
+     - 54.84
+     - 55.18
+     - 59.63
+     - >= 45 deg
+     - transistors (schematic, wc_core and wc_replica with estimated wire loads)
+   * - levelshift_replica_kick
+     - swing of RD1 300 to 400 ns after a 2 uA, 2 ns kick, over its swing in the first 50 ns, extracted
+     - 0.01558
+     - 0.0344
+     - 0.3118
+     - <= 10 %
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - levelshift_core_kick
+     - swing of D1 300 to 400 ns after a 2 uA, 2 ns kick, over its swing in the first 50 ns, extracted
+     - 3.27e-07
+     - 5.855e-06
+     - 0.02215
+     - <= 10 %
+     - transistors (wc_core, wc_out, wc_replica extracted)
+   * - levelshift_replica_kick_schematic
+     - swing of RD1 after the kick, as levelshift_replica_kick, schematics with estimated wire loads in wc_core and wc_replica
+     - 0.01355
+     - 0.08269
+     - 0.3984
+     - <= 10 %
+     - transistors (schematic, wc_core and wc_replica with estimated wire loads)
+   * - levelshift_core_kick_schematic
+     - swing of D1 after the kick, as levelshift_core_kick, schematics with estimated wire loads in wc_core and wc_replica
+     - 1.674e-07
+     - 8.095e-06
+     - 0.01812
+     - <= 10 %
+     - transistors (schematic, wc_core and wc_replica with estimated wire loads)
 
 .. end of characteristics
 
@@ -507,7 +563,7 @@ The steps from the window voltage to each threshold are switched on one at a tim
 
 .. model: written by scripts/results_table.py
 
-Figures of the model testbench in the signoff run of signoff/window.toml on commit ce5395a (make signoff), with wc_core, wc_replica and wc_out extracted.
+Figures of the model testbench in the signoff run of signoff/window.toml on commit 8878573 (make signoff), with wc_core, wc_replica and wc_out extracted.
 
 .. list-table::
    :header-rows: 1

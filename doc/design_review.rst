@@ -250,3 +250,9 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
      - R2, R3 and C2 give the design as built. The 200-sample mismatch, its yield, the window common mode and the crossings were run again from their make targets with the drawn blocks extracted, and signoff/pending lists every missed figure, the stretch rows among them, with its run.
      - the records themselves
      - exists
+   * - F18
+     - serious
+     - The replica's follower loops had no bypass and oscillated on the schematic at ff, 1.98 V and -40 C (-8 degrees).
+     - A 13 um MIM bypass from each replica pair drain to its master gate.
+     - the levelshift rows, make levelshift
+     - exists

@@ -255,7 +255,7 @@ The loop testbench wires the leaves itself instead of through wc_top, so the new
 Level shift without a bypass
 ----------------------------
 
-The level-shifted load was first built without capacitors from the pair drains to the master gates. A master gate then falls only as fast as its sink discharges three PMOS gates, about 4 to 5 mV/ns at fs_hot, so after a jump across the band the newly heavy drain fell to 0.48 V, 0.75 V below its final value, before its gate caught up, and the far side decided late. The function testbench counted 9, 9, 16, 14 and 9 flag errors at tt, ss_cold, ss_hot, fs_hot and ff_hot: INBAND high for 22 to 36 ns after jumps to -/+115 mV and -/+113 mV, and a side flag 26 to 27 ns late after jumps between +150 and -150 mV (signoff sim of the function testbench with the three drawn blocks extracted, working tree of commit 2d2e615, and a copy of the delay testbench that writes out D1, G1, D2 and G2). Bypass capacitors of 16 um square (about 0.5 pF) from each drain to its master gate removed those errors, but BELOW then stayed high 1.7 and 1.8 ns too long at ss_hot and fs_hot where the two-sine test returns slowly into the band (-73.4 mV at 18.09 us), 28 ns after the input recrossed the threshold. Sinks of a whole tail unit (Ib/10) shortened it to 1.1 ns at ss_hot, capacitors of 25 um lengthened it to 2.8 ns, and capacitors of 10 um shortened it to 0.2 ns, so the bypass loads the drains more than it helps on a slow return. With Ib/10 sinks and 6 um capacitors (about 80 fF) the function testbench counts no error at ss_hot, fs_hot and ff_hot, jumps included (signoff sim of the function testbench with the three drawn blocks extracted, one run for each size, working trees of commits 56718eb and c3451df). The replica keeps its loads without capacitors, because they carry no current and the replica sees only the slow steps of its loop, and its followers are halved to W = 2 um to keep the core's current density on Ib/20 sinks.
+The level-shifted load was first built without capacitors from the pair drains to the master gates. A master gate then falls only as fast as its sink discharges three PMOS gates, about 4 to 5 mV/ns at fs_hot, so after a jump across the band the newly heavy drain fell to 0.48 V, 0.75 V below its final value, before its gate caught up, and the far side decided late. The function testbench counted 9, 9, 16, 14 and 9 flag errors at tt, ss_cold, ss_hot, fs_hot and ff_hot: INBAND high for 22 to 36 ns after jumps to -/+115 mV and -/+113 mV, and a side flag 26 to 27 ns late after jumps between +150 and -150 mV (signoff sim of the function testbench with the three drawn blocks extracted, working tree of commit 2d2e615, and a copy of the delay testbench that writes out D1, G1, D2 and G2). Bypass capacitors of 16 um square (about 0.5 pF) from each drain to its master gate removed those errors, but BELOW then stayed high 1.7 and 1.8 ns too long at ss_hot and fs_hot where the two-sine test returns slowly into the band (-73.4 mV at 18.09 us), 28 ns after the input recrossed the threshold. Sinks of a whole tail unit (Ib/10) shortened it to 1.1 ns at ss_hot, capacitors of 25 um lengthened it to 2.8 ns, and capacitors of 10 um shortened it to 0.2 ns, so the bypass loads the drains more than it helps on a slow return. With Ib/10 sinks and 6 um capacitors (about 80 fF) the function testbench counts no error at ss_hot, fs_hot and ff_hot, jumps included (signoff sim of the function testbench with the three drawn blocks extracted, one run for each size, working trees of commits 56718eb and c3451df). The replica's followers are halved to W = 2 um to keep the core's current density on Ib/20 sinks.
 
 Replica supply rule without the followers
 -----------------------------------------
@@ -358,3 +358,12 @@ Delay model fit singular at tt
 
 On the level-shifted load, ``make delay-model`` stopped with "the fit is singular" at tt on both exits (delay sweep of commit abf106a). The least-squares fit drives C_node towards zero there, because the fixed part and the far side's mirror alone match the 20, 50 and 100 mV points, and the damping, which scaled the diagonal of the normal equations, left them singular once C_node had lost its effect. The damping is now added to a floor of the diagonal, so the step stays defined, and the fit returns C_node near zero with errors of 0.62 ns at most at the predicted points at tt (``make delay-model`` on commit bee3070). A unit test with the figures of that run covers it.
 
+
+Replica follower loops without a bypass
+---------------------------------------
+
+Each follower and its PMOS master form a local loop, and in wc_replica that loop had no capacitor to carry the pair drain's fast swing past the follower. A follower of 2/1.5 um on an Ib/40 sink drives 54 um2 of PMOS gate, so its output pole sat near the loop's crossover. The level-shift testbench, which opens each follower at its gate with both sides loaded, gave the replica's loops -8.4 to 5.5 degrees on the schematic and 7.7 to 14.9 degrees extracted over the locked corners and ff at 1.98 V and -40 C. On the schematic a 2 uA kick into RD1 grew to 160 % of its first swing at ff, 1.98 V, -40 C and still rang at 29 % at tt, and the loop testbench's step never settled at tt (signoff sim of both level-shift testbenches through runs/corners.toml at those six corners, and of the loop testbench on the schematic, working tree of commit c80ab26 with the testbench as on commit 5368dd3). The drawn replica was held stable only by its wiring. The core's loops, bypassed since they were built, gave 46.9 to 57.2 degrees.
+
+In the first cut of the testbench the replica loop stayed closed. A break at FR2's gate takes PR5, the copy into X, off RD2 along with PR2, so the replica loop through PR3 closed around the break and made the return ratio at FR2 about -131 at low frequency. The testbench now takes the error amplifier's input off X through a large inductor in its ac runs, as the loop testbench does, so that each follower's loop is measured alone.
+
+Bypass capacitors from RD1 to RG1 and from RD2 to RG2 were tried on the schematic without wire loads (the same testbench, one working tree for each size). The RD2 side, which carries a quarter of the replica's tail, was the weaker in every run, and the cause of that was not isolated. Its least margin, at ff, 1.98 V, -40 C, was 28.1 degrees with 6.5 um capacitors as in the core, 45.1 degrees with 10 um, 52.9 degrees with 13 um and 57.3 degrees with 16 um. Capacitors of 13 um are built, drawn right of CX. With them the loop testbench on the schematic gives 70.8 degrees at tt and settles in 0.27 us, and start-up at tt takes 1.90 us.

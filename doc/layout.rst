@@ -17,7 +17,8 @@ The block holds five rows of transistors between two pairs of capacitors, the fe
 - The level shift stands above the pair in two rows with a dummy at each end, the sinks (two fingers of 1.5 um x 0.75 um each) as S1 S2 S2 S1 and the followers (two fingers of 2 um x 1.5 um each) as F1 F2 F2 F1. The two devices of a row share one centroid, and their terminals on G1 and G2 alternate on shared stripes. D1 and D2 run on metal3 from the master drains past the pair drains to the follower gates, G1 and G2 rise to both source tracks, and VDD rises on the centre line to the follower drains.
 - The eight NMOS ratio units (two fingers of 1.125 um each, so every unit has its own drain stripe) run N6 N7 N6 N4 N5 N7 N7 N6 with a dummy at each end. Each diode sits exactly at the centroid of its three copies, which no mirror-symmetric order of eight units achieves.
 - UP, DN, G4 and G5 drop straight from the mirror row to the ratio row on metal3, and D1, D2, G1 and G2 are the only long nets.
-- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their master drain stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring. - XCB1 and XCB2 (6.5 um x 6.5 um MIM units) sit above the followers in the same mirrored arrangement, XCB1 on the left. G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4 from the ends of their drops, which keep the 1.34 um that capm asks from unrelated metal3.
+- XFF1 and XFF2 (12 um x 12 um MIM units) sit side by side below the ratio row as mirror images about the centre line, XFF2 on the left and XFF1 on the right, with their bottom-plate contacts at the outer ends. D1 and D2 drop on metal3 from their master drain stripes onto the bottom plates, and G4 and G5 reach the top plates on metal4 from their tracks, so both edges gain the same wiring.
+- XCB1 and XCB2 (6.5 um x 6.5 um MIM units) sit above the followers in the same mirrored arrangement, XCB1 on the left. G1 and G2 rise on metal3 into the bottom plates, and D1 and D2 reach the top plates on metal4 from the ends of their drops, which keep the 1.34 um that capm asks from unrelated metal3.
 - The block is 54 um x 66 um, of which the feedforward capacitors take 14 um of height, the level-shift rows 14 um and the bypass capacitors 8 um.
 
 wc_replica
@@ -25,14 +26,15 @@ wc_replica
 
 .. image:: layout_wc_replica.png
 
-Six rows of single-finger units under the capacitor, with metal2 trunks at the left and a metal3 bus of each row's nets above it.
+Six rows of single-finger units under CX and the bypass capacitors, with metal2 trunks at the left and a metal3 bus of each row's nets above it.
 
 - The tail row holds the two master diodes (M), the ten main tail units (T) and the two replica tail units (S), all W = 6 um and L = 0.75 um, in the order T T T S T T M M T T S T T T with a dummy at each end, so the three groups share one centroid.
-- The follower sinks and the followers stand in two rows above the tail row between dummies, the sinks as SR1 SR2, each one finger of the core's 1.5 um x 0.75 um, and the followers as FR1 FR2 FR2 FR1, each device as two units of 1 um x 1.5 um. They carry half the core's current at half its follower width, so RD1 sits at D1. The replica has no bypass capacitors, because they carry no current and the replica sees only the slow steps of its loop.
+- The follower sinks and the followers stand in two rows above the tail row between dummies, the sinks as SR1 SR2, each one finger of the core's 1.5 um x 0.75 um, and the followers as FR1 FR2 FR2 FR1, each device as two units of 1 um x 1.5 um. They carry half the core's current at half its follower width, so RD1 sits at D1.
 - The replica pair is drawn as the main pair, A B B A with dummies, each device as two units of W = 6 um at L = 8 um.
 - The ratio units run NR7A NR7B NR5 NR7C between dummies. One diode and three copies cannot share a centroid in one row of four, so the diode lies 0.67 of a pitch from it.
 - The PMOS mirror (pfet_01v8) runs PR3 PR1 PR5 PR2 between dummies, each copy left of its master as in the core, so a gradient shifts the copy onto X and the copy onto RG5 alike.
 - CX is a 2 x 2 array of 18 um MIM units, bottom plates on VSS (metal3) and top plates joined on metal4 to X.
+- XCB1 and XCB2 (13 um x 13 um MIM units) stand right of CX, XCB1 below XCB2. RD1, RD2, RG1 and RG2 leave their buses above the PMOS row on metal3 past the row's end and rise on metal2 to via stacks 2 um below their capacitor, where RG1 and RG2 meet the bottom plates on metal3 and RD1 and RD2 the top plates on metal4.
 
 wc_out
 ------

@@ -86,8 +86,15 @@ def extracted_blocks(folder):
     return sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
 
 
-def netlist_text(kind, drawn):
+# command benches that take the drawn blocks from their schematics themselves, whatever signoff extracts
+OWN_SCHEMATIC = {"levelshift_schematic": "schematic, wc_core and wc_replica with estimated wire loads"}
+
+
+def netlist_text(kind, drawn, row=None):
     """The netlist column: a run with some blocks extracted says which."""
+    bench = (row or {}).get("figure", "").split(".")[0]
+    if bench in OWN_SCHEMATIC:
+        return OWN_SCHEMATIC[bench]
     if kind == "schematic" and drawn:
         return f"{', '.join(drawn)} extracted"
     return kind
@@ -108,14 +115,14 @@ def table(rows, values, drawn=()):
             worst = min(here, key=lambda value: margin(row, value))
             mark = "" if margin(row, worst) >= 0 else " (missed)"
             cells.append(f"{worst:.4g}{mark}")
-        netlists = sorted({netlist_text(netlist, drawn) for _, _, netlist in found}) or ["none"]
+        netlists = sorted({netlist_text(netlist, drawn, row) for _, _, netlist in found}) or ["none"]
         statistic = f", {row.get('statistic', 'worst')} of {row['samples']} samples" if row.get("samples") else ""
         lines.append(f"| {name}{statistic} | {limit(row).strip()} | " + " | ".join(cells) + f" | {', '.join(netlists)} |")
     return lines
 
 
 def source(netlists, drawn, row):
-    kinds = sorted({netlist_text(netlist, drawn) for netlist in netlists})
+    kinds = sorted({netlist_text(netlist, drawn, row) for netlist in netlists})
     text = ", ".join(kinds) if kinds else "none"
     return f"model against transistors ({text})" if row["figure"].startswith("model.") else f"transistors ({text})"
 

@@ -31,6 +31,16 @@ class Results(unittest.TestCase):
                 self.assertEqual(cells[4], "21 (missed)")
                 self.assertEqual(cells[3], "not run")
 
+    def test_own_schematic_bench_is_named_as_schematic(self):
+        rows = [{"name": "levelshift_replica_pm", "figure": "levelshift.replica_pm_deg", "min": 45, "unit": "deg"},
+                {"name": "levelshift_replica_pm_schematic", "figure": "levelshift_schematic.replica_pm_deg", "min": 45, "unit": "deg"}]
+        with tempfile.TemporaryDirectory() as name:
+            values_file(Path(name), ["levelshift_replica_pm,tt,56.9,deg,schematic", "levelshift_replica_pm_schematic,tt,55.2,deg,schematic"])
+            lines = results.table(rows, results.figures(Path(name)), drawn=["wc_core", "wc_replica"])
+            self.assertTrue(lines[2].endswith("| wc_core, wc_replica extracted |"))
+            self.assertIn("| schematic, wc_core and wc_replica with estimated wire loads |", lines[3])
+            self.assertNotIn("extracted", lines[3])
+
     def test_two_sided_worst_is_the_nearest_bar(self):
         with tempfile.TemporaryDirectory() as name:
             values_file(Path(name), ["thr_lower,tt vcm=1.0,-90.0,mV,schematic", "thr_lower,tt vcm=1.3,-109.0,mV,schematic"])

@@ -60,7 +60,7 @@ Every figure below is a simulation of the whole circuit on transistors, with wc_
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the signoff run of signoff/window.toml on commit ce5395a (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
+Figures from the signoff run of signoff/window.toml on commit 8878573 (make signoff), with wc_core, wc_replica and wc_out extracted, with wc_core, wc_out, wc_replica extracted from their layouts and the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ss_hot | fs_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -68,25 +68,25 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
 | function | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
 | thr_upper | >= 88 and <= 112 mV | 99 | 98.8 | 99.6 | 99.8 | 100 | wc_core, wc_out, wc_replica extracted |
 | thr_lower | >= -112 and <= -88 mV | -98.8 | -98.4 | -99.2 | -99.6 | -99.8 | wc_core, wc_out, wc_replica extracted |
-| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.474 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.393 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| thr_upper_sigma, sigma of 50 samples | <= 5 mV | 3.411 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| thr_lower_sigma, sigma of 50 samples | <= 5 mV | 3.145 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 | drift_upper | >= -8 and <= 8 mV | 0.8 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 | drift_lower | >= -8 and <= 8 mV | -0.8 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 | delay_upper | <= 20 ns | 9.916 | 8.551 | 15.83 | 15.47 | 13.64 | wc_core, wc_out, wc_replica extracted |
-| delay_lower | <= 20 ns | 10.16 | 8.935 | 16.16 | 15.68 | 13.8 | wc_core, wc_out, wc_replica extracted |
-| loop_pm | >= 50 deg | 64.89 | 68.39 | 73.92 | 74.09 | 71.29 | wc_core, wc_out, wc_replica extracted |
-| startup | <= 3 us | 1.909 | 2.167 | 2.059 | 1.973 | 1.651 | wc_core, wc_out, wc_replica extracted |
+| delay_lower | <= 20 ns | 10.16 | 8.934 | 16.16 | 15.68 | 13.8 | wc_core, wc_out, wc_replica extracted |
+| loop_pm | >= 50 deg | 67.31 | 70.1 | 76.67 | 76.81 | 74.13 | wc_core, wc_out, wc_replica extracted |
+| startup | <= 3 us | 1.908 | 2.167 | 2.059 | 1.973 | 1.651 | wc_core, wc_out, wc_replica extracted |
 | supply_current | <= 300 uA | 266 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
 | model_error | <= 3 mV | 0.06395 | 0.1029 | 0.157 | 0.1171 | 0.02733 | wc_core, wc_out, wc_replica extracted |
 | thr_upper_cm (stretch) | >= 88 and <= 112 mV | 99 | 98.8 | 99.6 | 99.8 | 99.8 | wc_core, wc_out, wc_replica extracted |
 | thr_lower_cm (stretch) | >= -112 and <= -88 mV | -98.8 | -98.4 | -99.2 | -99.4 | -99.6 | wc_core, wc_out, wc_replica extracted |
 | delay_upper_fast (stretch) | <= 10 ns | 9.916 | 8.551 | 15.83 (missed) | 15.47 (missed) | 13.64 (missed) | wc_core, wc_out, wc_replica extracted |
-| delay_lower_fast (stretch) | <= 10 ns | 10.16 (missed) | 8.935 | 16.16 (missed) | 15.68 (missed) | 13.8 (missed) | wc_core, wc_out, wc_replica extracted |
+| delay_lower_fast (stretch) | <= 10 ns | 10.16 (missed) | 8.934 | 16.16 (missed) | 15.68 (missed) | 13.8 (missed) | wc_core, wc_out, wc_replica extracted |
 | thr_upper_symmetric | >= 88 and <= 112 mV | 98.8 | 98.6 | 99.4 | 99.6 | 99.8 | wc_core, wc_out, wc_replica extracted |
 | thr_lower_symmetric | >= -112 and <= -88 mV | -98.8 | -98.6 | -99.4 | -99.6 | -99.8 | wc_core, wc_out, wc_replica extracted |
 | thr_upper_ibias | >= 88 and <= 112 mV | 98.8 | 98.4 | 99.2 | 99.6 | 99.6 | wc_core, wc_out, wc_replica extracted |
 | thr_lower_ibias | >= -112 and <= -88 mV | -98.6 | -98.2 | -99 | -99.2 | -99.4 | wc_core, wc_out, wc_replica extracted |
-| startup_ibias | <= 3 us | 2.285 | 2.557 | 2.49 | 2.406 | 1.995 | wc_core, wc_out, wc_replica extracted |
+| startup_ibias | <= 3 us | 2.285 | 2.556 | 2.49 | 2.406 | 1.995 | wc_core, wc_out, wc_replica extracted |
 | startup_false_ibias | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
 | ea_steering | <= 92 % | 73.48 | 57.28 | 88.15 | 88.19 | 89.76 | wc_core, wc_out, wc_replica extracted |
 | pair_headroom_cm10 | >= 0 mV | 655.2 | 398.8 | 529.2 | 613.7 | 922.4 | wc_core, wc_out, wc_replica extracted |
@@ -98,15 +98,23 @@ Figures from the signoff run of signoff/window.toml on commit ce5395a (make sign
 | load_headroom | >= 0 mV | 248.4 | 370.5 | 144.3 | 69.62 | 80.54 | wc_core, wc_out, wc_replica extracted |
 | follower_headroom | >= 0 mV | 1080 | 1235 | 895.9 | 841.5 | 866.2 | wc_core, wc_out, wc_replica extracted |
 | sink_headroom | >= 0 mV | 387.5 | 63.34 | 379.1 | 432.9 | 759.3 | wc_core, wc_out, wc_replica extracted |
-| inband_entry | <= 20 ns | 23.23 (missed) | 20.79 (missed) | 36.17 (missed) | 33.21 (missed) | 31.91 (missed) | wc_core, wc_out, wc_replica extracted |
-| wake | <= 3 us | 1.258 | 1.289 | 1.415 | 1.451 | 1.211 | wc_core, wc_out, wc_replica extracted |
+| inband_entry | <= 20 ns | 23.22 (missed) | 20.79 (missed) | 36.19 (missed) | 33.22 (missed) | 31.91 (missed) | wc_core, wc_out, wc_replica extracted |
+| wake | <= 3 us | 1.258 | 1.288 | 1.415 | 1.452 | 1.211 | wc_core, wc_out, wc_replica extracted |
 | cold_wake | <= 3 us | 1.259 | 1.288 | 1.415 | 1.451 | 1.212 | wc_core, wc_out, wc_replica extracted |
 | startup_false | <= 0 | 0 | 0 | 0 | 0 | 0 | wc_core, wc_out, wc_replica extracted |
 | ramp_false_samples, worst of 30 samples | <= 0 |  |  |  | 0 |  | wc_core, wc_out, wc_replica extracted |
-| ramp_peak_samples, worst of 30 samples | <= 25 % |  |  |  | 16.06 |  | wc_core, wc_out, wc_replica extracted |
-| supply_samples, worst of 30 samples | <= 300 uA | 290.7 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| startup_samples, worst of 30 samples | <= 3 us | 2.126 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
-| cold_wake_samples, worst of 30 samples | <= 3 us | 1.48 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| ramp_peak_samples, worst of 30 samples | <= 25 % |  |  |  | 15.4 |  | wc_core, wc_out, wc_replica extracted |
+| supply_samples, worst of 30 samples | <= 300 uA | 284.6 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| startup_samples, worst of 30 samples | <= 3 us | 2.12 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| cold_wake_samples, worst of 30 samples | <= 3 us | 1.481 |  |  |  |  | wc_core, wc_out, wc_replica extracted |
+| levelshift_core_pm | >= 45 deg | 50.94 | 53.43 | 55.62 | 57.03 | 51.44 | wc_core, wc_out, wc_replica extracted |
+| levelshift_replica_pm | >= 45 deg | 56.87 | 59.12 | 60.06 | 60.89 | 55.99 | wc_core, wc_out, wc_replica extracted |
+| levelshift_core_pm_schematic | >= 45 deg | 48.49 | 50.86 | 53.26 | 54.51 | 49.08 | schematic, wc_core and wc_replica with estimated wire loads |
+| levelshift_replica_pm_schematic | >= 45 deg | 55.18 | 57.58 | 58.72 | 59.63 | 54.84 | schematic, wc_core and wc_replica with estimated wire loads |
+| levelshift_replica_kick | <= 10 % | 0.0344 | 0.01558 | 0.2064 | 0.2286 | 0.3118 | wc_core, wc_out, wc_replica extracted |
+| levelshift_core_kick | <= 10 % | 5.855e-06 | 3.27e-07 | 0.02031 | 0.02215 | 0.006215 | wc_core, wc_out, wc_replica extracted |
+| levelshift_replica_kick_schematic | <= 10 % | 0.08269 | 0.01355 | 0.2314 | 0.2536 | 0.3984 | schematic, wc_core and wc_replica with estimated wire loads |
+| levelshift_core_kick_schematic | <= 10 % | 8.095e-06 | 1.674e-07 | 0.01565 | 0.01812 | 0.004224 | schematic, wc_core and wc_replica with estimated wire loads |
 
 <!-- end of results -->
 
@@ -136,6 +144,7 @@ The runs that take too long for CI are make targets, and each writes its tables 
 
 ```
 make crossings     # the short testbenches at the crossings that the locked corners leave out
+make levelshift    # the follower loops' margins and kicks on both views, at the locked corners and at ff, 1.98 V, -40 C
 make mismatch      # 200 mismatch samples of the thresholds at tt, and 50 at sf
 make delay-sweep   # exit delay against overdrive at tt and fs_hot
 make delay-model   # the delay model fitted to that sweep, its table and plot
@@ -150,7 +159,7 @@ make plots         # the datasheet curves: start-up, thresholds over the corners
 
 Every target that simulates builds the netlists and the GDS first. Outside CI a missed row does not stop a run half way: each target runs all its simulations, prints signoff sim's lines for each (window-cm's points write them into logs, below), and writes its table, with each missed figure marked "(missed)" and named in the table's note. Then:
 
-- crossings, mismatch, extracted-compare, noise and model-records fail (`make: *** [Makefile:NN: TARGET] Error 1`) if any of their runs missed a row that is not a stretch row, or failed.
+- crossings, levelshift, mismatch, extracted-compare, noise and model-records fail (`make: *** [Makefile:NN: TARGET] Error 1`) if any of their runs missed a row that is not a stretch row, or failed.
 - delay-sweep, power-down and plots hold their runs at conditions that the rows are not written for, so they ignore signoff sim's verdict (make prints `make: [Makefile:NN: TARGET] Error 1 (ignored)`) and fail only when a table or a figure cannot be made.
 - window-cm, and the common-mode points of plots, run each point on its own, two at a time, into FOLDER.log beside the point's folder, and print `CORNER vcm=V window_offset=V: exit N` for each (N is 1 where a row missed or the run failed); those exits do not fail the target.
 - delay-model reads $(RUNS)/delay_sweep and the yield of model-records reads $(RUNS)/mismatch_tt (RUNS is build/runs): where that run's spec/values.csv is missing, the target first makes the run as delay-sweep or mismatch would (the mismatch run takes about 20 minutes on three cores), and stops with "... was not written: the run failed, see its folder" if the run wrote no figures.
@@ -166,7 +175,7 @@ The documents of the project are in doc/.
 | Design review | findings of the design review, with the fix and the run that covers each |
 | Operating points | headroom margins and loop operating point at every corner |
 | Corner crossings | the crossings of supply, process, temperature and passives that the sign-off corners leave out |
-| Characterisation | mismatch of 200 samples, delay against overdrive and its model, the window's common mode, input noise, and the threshold model's records |
+| Characterisation | the follower loops' stability, mismatch of 200 samples, delay against overdrive and its model, the window's common mode, input noise, and the threshold model's records |
 | Layout | the drawn blocks: floorplans, unit orders, size and wiring capacitance |
 | Extracted against schematic | each row on the schematic and with the drawn blocks extracted |
 | Design failures | design failures met, with cause and fix |
