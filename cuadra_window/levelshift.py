@@ -6,7 +6,6 @@ and wc_replica carry estimated wire loads, and every other block from
 SIGNOFF_NETLIST. Figures are printed as name = number.
 """
 
-import cmath
 import os
 import re
 import sys
@@ -144,7 +143,6 @@ def open_replica_loop(text):
     if len(pattern.findall(text)) != 1:
         raise BenchError("wc_top has no single instance of wc_ea with its input on X")
     return pattern.sub(r"\1XA\2\nlreplica X XA {lreplica}", text)
-
 
 
 def analyses(loops=LOOPS, kicks=KICKS):

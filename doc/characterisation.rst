@@ -10,7 +10,7 @@ Each follower and its PMOS master form a local loop: the pair drain drives the f
 
 .. levelshift: written by scripts/run_tables.py
 
-Figures from ``make levelshift``, run on 2026-12-26 on commit c80ab26, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics. Missed: levelshift_replica_pm at tt, levelshift_replica_pm at ss_cold, levelshift_replica_pm at ss_hot, levelshift_replica_pm at fs_hot, levelshift_replica_pm at ff_hot, levelshift_replica_pm at ff_cold_high_vdd, levelshift_replica_pm_schematic at tt, levelshift_replica_pm_schematic at ss_cold, levelshift_replica_pm_schematic at ss_hot, levelshift_replica_pm_schematic at fs_hot, levelshift_replica_pm_schematic at ff_hot, levelshift_replica_pm_schematic at ff_cold_high_vdd, levelshift_core_kick_schematic at tt, levelshift_core_kick_schematic at ss_cold, levelshift_core_kick_schematic at ff_cold_high_vdd, levelshift_replica_kick_schematic at tt, levelshift_replica_kick_schematic at ss_cold, levelshift_replica_kick_schematic at ff_cold_high_vdd.
+Figures from ``make levelshift``, run on 2026-12-26 on commit 2677401, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -33,28 +33,28 @@ Figures from ``make levelshift``, run on 2026-12-26 on commit c80ab26, with wc_c
      - 47.5
    * - levelshift_core_pm_schematic
      - >= 45 deg
-     - 50.5
-     - 52.7
-     - 55.4
-     - 56.7
-     - 51.2
-     - 46.9
+     - 48.5
+     - 50.9
+     - 53.3
+     - 54.5
+     - 49.1
+     - 45.2
    * - levelshift_replica_pm
      - >= 45 deg
-     - 8.7 (missed)
-     - 11.4 (missed)
-     - 12.6 (missed)
-     - 14.2 (missed)
-     - 11.5 (missed)
-     - 6.1 (missed)
+     - 56.9
+     - 59.1
+     - 60.1
+     - 60.9
+     - 56.0
+     - 53.3
    * - levelshift_replica_pm_schematic
      - >= 45 deg
-     - -5.0 (missed)
-     - -4.1 (missed)
-     - 1.3 (missed)
-     - 6.2 (missed)
-     - 1.7 (missed)
-     - -8.6 (missed)
+     - 55.2
+     - 57.6
+     - 58.7
+     - 59.6
+     - 54.8
+     - 51.9
    * - levelshift_core_kick
      - <= 10 %
      - 0.0
@@ -65,30 +65,32 @@ Figures from ``make levelshift``, run on 2026-12-26 on commit c80ab26, with wc_c
      - 0.0
    * - levelshift_core_kick_schematic
      - <= 10 %
-     - 90.4 (missed)
-     - 76.6 (missed)
-     - 0.2
      - 0.0
-     - 0.2
-     - 92.7 (missed)
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
    * - levelshift_replica_kick
      - <= 10 %
-     - 1.3
-     - 0.1
-     - 1.4
-     - 0.8
-     - 1.7
-     - 1.1
+     - 0.0
+     - 0.0
+     - 0.2
+     - 0.2
+     - 0.3
+     - 0.0
    * - levelshift_replica_kick_schematic
      - <= 10 %
-     - 29.2 (missed)
-     - 10.1 (missed)
-     - 4.0
-     - 1.1
-     - 5.6
-     - 163.9 (missed)
+     - 0.1
+     - 0.0
+     - 0.2
+     - 0.3
+     - 0.4
+     - 0.0
 
 .. end of levelshift
+
+In the run above the replica's loops hold 51.9 to 60.9 degrees and the core's 45.2 to 57.0 degrees over both views, the least of each on the schematic at ff, 1.98 V, -40 C, where the loops cross over highest. Every kick has died to under 0.4 % of its first swing 300 ns later. The estimated wire loads cost the replica's loops about 1 to 2 degrees and the core's about 2: on the schematic without them the replica's loops keep 52.9 degrees and the core's 46.9 degrees at ff, 1.98 V, -40 C (signoff sim of the schematic testbench at the six corners on the working tree that became commit 5368dd3, before its wire loads were added), so the margin does not rest on the wiring.
 
 Threshold mismatch
 ------------------

@@ -756,7 +756,7 @@ The slope factor n is the one that fits the operating range from about a fifth t
 Typical characteristics
 -----------------------
 
-Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The curves, the delay model, the noise estimate and the power-down table below come from commit abf106a or bee3070, whose design had follower sinks of a whole tail unit and 4/2 um followers. The sinks were halved and the followers shortened in commit ce5395a, which moved the exits by up to 0.5 ns and the thresholds by up to 0.8 mV between the signoff runs of commits cdefe0a and ce5395a, and these records have not been repeated since.
+Each curve is drawn by a committed script from the run named on the plot and in its PNG text chunk (scripts/plots.py and scripts/plot_delay.py). The curves, the delay model, the noise estimate and the power-down table below come from commit abf106a or bee3070, whose design had follower sinks of a whole tail unit and 4/2 um followers. The sinks were halved and the followers shortened in commit ce5395a, which moved the exits by up to 0.5 ns and the thresholds by up to 0.8 mV between the signoff runs of commits cdefe0a and ce5395a, and these records have not been repeated since, nor after the replica's bypass capacitors were added in commit 5368dd3.
 
 .. figure:: corners.png
 
@@ -796,7 +796,7 @@ Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit 169fd30,
 Power-up, power-down and bias
 -----------------------------
 
-READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and until the timer capacitor passes one NMOS threshold, about the first half of the settling time, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider drives VTRIP, so the error amplifier is balanced and the master current sits at I0. The tie outlasts the reset because the bias-good terms are met early in a supply ramp at the fast corners (0.77 V at fs_hot), before X has followed VTRIP up. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot no flag is wrongly high, and the highest flag level before READY is 9.4 to 16.1 % of the supply (rows ramp_false_samples and ramp_peak_samples). After a loss of IBIAS with PD low, all three outputs are low within 11.6 to 27.3 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit ce5395a).
+READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and until the timer capacitor passes one NMOS threshold, about the first half of the settling time, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider drives VTRIP, so the error amplifier is balanced and the master current sits at I0. The tie outlasts the reset because the bias-good terms are met early in a supply ramp at the fast corners (0.77 V at fs_hot), before X has followed VTRIP up. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot no flag is wrongly high, and the highest flag level before READY is 8.6 to 15.4 % of the supply (rows ramp_false_samples and ramp_peak_samples). After a loss of IBIAS with PD low, all three outputs are low within 11.6 to 27.3 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit 8878573).
 
 In power-down the tail, the replica, the error amplifier and the READY detector carry no current. The IBIAS diode is not switched, so a bias current source that stays on keeps its 10 uA flowing into the IP through that diode to VSS. That current is drawn from the bias source, not from VDD, and is not in the table below. Without IBIAS and with PD low, the IP draws only its leakage and the start-up current, and all three outputs are low.
 
@@ -845,7 +845,7 @@ In the same run, in power-down, the IP draws 0.08 to 1.2 uA from VDD, most of it
 Layout
 ------
 
-wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Layout document). Each passes DRC (Magic and KLayout) and LVS in its own configuration, with a function row on the block alone. wc_replica's function row counts two errors at ss_cold, at the top of its sweep of the master current, and stands in the open items.
+wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Layout document). Each passes DRC (Magic and KLayout) and LVS in its own configuration, with a function row on the block alone that counts no error at any locked corner.
 
 .. list-table::
    :header-rows: 1
@@ -858,12 +858,12 @@ wc_core, wc_replica and wc_out are drawn in Magic by the scripts in layout/ (Lay
      - 223
    * - wc_replica
      - 8854
-     - 474
+     - 531
    * - wc_out
      - 4906
      - 455
 
-The areas and wiring capacitances come from the signoff runs of the block configurations on commit ce5395a (make signoff). wc_ea, wc_bias and the top level are not drawn.
+The areas and wiring capacitances come from the signoff runs of the block configurations on commit 8878573 (make signoff). wc_ea, wc_bias and the top level are not drawn.
 
 .. image:: layout_wc_core.png
 .. image:: layout_wc_replica.png
@@ -901,7 +901,7 @@ Every item of signoff/pending, which CI prints, is listed here with its reason.
    * - Item
      - Reason
    * - inband_entry
-     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.8 to 36.2 ns after the input enters the band over the locked corners (row inband_entry, signoff run of signoff/window.toml on commit ce5395a, extracted), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner.
+     - INBAND's rising edge is held so that a jump across the band never reads in band while the far side's diodes collapse, and the feedforward capacitors of wc_core shorten that wait. INBAND still rises 20.8 to 36.2 ns after the input enters the band over the locked corners (row inband_entry, signoff run of signoff/window.toml on commit 8878573, extracted), against the 20 ns exit allowance. The near side of an entry reaches the trip point 10 to 11 ns after the input at the hot corners, and the hold must outlast the far side of a jump to -/+113 mV, which decides 10 to 12 ns after that jump's near side. Three recorded attempts of new levers came no nearer (document "INBAND entry time"). The function rows, which give INBAND 40 ns and judge every other instant, hold at every corner.
    * - flags_measured_edges
      - Judged against the edges that the threshold testbench measured in the same run instead of the 100 +/- 12 mV limits, INBAND is high for 13.1 to 31.6 ns after the jumps to -/+106 mV, and a side flag stays up to 7.6 ns beyond the 20 ns allowance in the two-sine segments (section "Delay against overdrive"). The function row counts no error. No fix has been run.
    * - stretch rows

@@ -367,3 +367,5 @@ Each follower and its PMOS master form a local loop, and in wc_replica that loop
 In the first cut of the testbench the replica loop stayed closed. A break at FR2's gate takes PR5, the copy into X, off RD2 along with PR2, so the replica loop through PR3 closed around the break and made the return ratio at FR2 about -131 at low frequency. The testbench now takes the error amplifier's input off X through a large inductor in its ac runs, as the loop testbench does, so that each follower's loop is measured alone.
 
 Bypass capacitors from RD1 to RG1 and from RD2 to RG2 were tried on the schematic without wire loads (the same testbench, one working tree for each size). The RD2 side, which carries a quarter of the replica's tail, was the weaker in every run, and the cause of that was not isolated. Its least margin, at ff, 1.98 V, -40 C, was 28.1 degrees with 6.5 um capacitors as in the core, 45.1 degrees with 10 um, 52.9 degrees with 13 um and 57.3 degrees with 16 um. Capacitors of 13 um are built, drawn right of CX. With them the loop testbench on the schematic gives 70.8 degrees at tt and settles in 0.27 us, and start-up at tt takes 1.90 us.
+
+As built, the replica's loops hold 54.8 to 59.6 degrees on the schematic and 56.0 to 60.9 degrees extracted at the locked corners, and no kick rings on (signoff run of signoff/window.toml on commit 8878573). At ff, 1.98 V, -40 C they hold 51.9 degrees on the schematic and 53.3 degrees extracted (``make levelshift`` on commit 2677401). The replica loop's phase margin rose from 64.9 to 67.3 degrees at tt, the nominal thresholds are unchanged, and the exits and start-up times moved by at most 0.01 ns and 0.01 us against the run of commit ce5395a. The schematics of wc_core and wc_replica carry estimated wire loads again, each net's extracted wiring rounded up, and with them the core's loops read 48.5 to 54.5 degrees at the locked corners and 45.2 degrees at ff, 1.98 V, -40 C, against 50.9 to 57.0 and 47.5 degrees extracted.

@@ -121,7 +121,7 @@ Each load is 0.12 fF a micrometre of route, which covers a minimum-width metal2 
 Size and wiring
 ---------------
 
-The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and those of wc_core and wc_replica from the signoff runs of their configurations on commit ce5395a (``make signoff``), with half-unit sinks in the core and quarter-unit sinks in the replica (2026-12-26). The area is that of the drawn cell, and the wiring capacitance is the sum that Magic extracts. DRC (both decks) and LVS passed on all three. The function rows of wc_core and wc_out gave 0 errors at all five locked corners. replica_function gave 0 errors at all five, with the block supply rule taken as 2.25 times the master for the quarter-unit sinks (document "Design failures", section "Replica supply rule without the followers").
+The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and those of wc_core and wc_replica from the signoff runs of their configurations on commit 8878573 (``make signoff``), with the replica's bypass capacitors (2026-12-26). The area is that of the drawn cell, and the wiring capacitance is the sum that Magic extracts. DRC (both decks) and LVS passed on all three. The function rows of wc_core and wc_out gave 0 errors at all five locked corners. replica_function gave 0 errors at all five, with the block supply rule taken as 2.25 times the master for the quarter-unit sinks (document "Design failures", section "Replica supply rule without the followers").
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The figures of wc_out come from .ci/run on a clean clone of commit 73c8fc7, and 
      - core_function
    * - wc_replica
      - 8854
-     - 474
+     - 531
      - replica_function
    * - wc_out
      - 4906

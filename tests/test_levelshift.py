@@ -124,6 +124,20 @@ class OpenLoops(unittest.TestCase):
             levelshift.open_loops(NETLIST.replace("RD1 RG1 VSS sky130_fd_pr__nfet_01v8", "RD1 RG1 VSS sky130_fd_pr__pfet_01v8"))
 
 
+class ReplicaLoop(unittest.TestCase):
+    def test_amplifier_taken_off_x(self):
+        top = (levelshift.ROOT / "spice/wc_top.spice").read_text()
+        text = levelshift.open_replica_loop(top)
+        self.assertIn("xea VDD VSS XA VTRIP PB VTG wc_ea\nlreplica X XA {lreplica}", text)
+        self.assertIn("xrep VDD VSS WINP WINN TAIL VTG X wc_replica", text)
+        self.assertIn("xbias VDD VSS IBIAS PD PDB PB VTG X VTRIP READY wc_bias", text)
+
+    def test_amplifier_elsewhere_fails(self):
+        top = (levelshift.ROOT / "spice/wc_top.spice").read_text().replace("xea VDD VSS X ", "xea VDD VSS XB ")
+        with self.assertRaisesRegex(BenchError, "wc_ea"):
+            levelshift.open_replica_loop(top)
+
+
 class Figures(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())

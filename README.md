@@ -31,7 +31,7 @@ That half-width follows 1/sqrt(un Cox), so a fixed Ib would let it drift. A repl
 | wc_out | first inverters and their buffers, shorted trip reference with its power-down header, power-down pull-downs, INBAND hold, break-before-make output gates | drawn |
 | wc_bias | IBIAS diode, PMOS bias master PB, I0 into VTG, READY detector, PD inverter and power-down switches | not drawn |
 
-While VDD is within its operating range, the outputs are either right or all low at every instant, through wakes, jumps across the band, loss of bias and the 1 us power-up ramp of row startup. While VDD is below 1.62 V, on a slower power-up ramp, a droop or a brown-out, a flag can be wrongly high, so the flags must be ignored until the chip's own supply monitor reports VDD in range. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and for the first part of the settling time, X is tied to VTRIP, so the error amplifier is balanced and the master current sits at I0, and all three outputs are low within 11.6 to 27.3 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit ce5395a). A wake therefore starts the loop at I0, between the master currents that the corners need, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
+While VDD is within its operating range, the outputs are either right or all low at every instant, through wakes, jumps across the band, loss of bias and the 1 us power-up ramp of row startup. While VDD is below 1.62 V, on a slower power-up ramp, a droop or a brown-out, a flag can be wrongly high, so the flags must be ignored until the chip's own supply monitor reports VDD in range. READY gates all three and rises only after a settling time, from a timer capacitor charged by a PB copy, once the supply is good (above about one PMOS LVT and one NMOS threshold), IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and for the first part of the settling time, X is tied to VTRIP, so the error amplifier is balanced and the master current sits at I0, and all three outputs are low within 11.6 to 27.3 ns of a lost IBIAS over the locked corners (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit 8878573). A wake therefore starts the loop at I0, between the master currents that the corners need, and READY follows 1.2 to 1.5 us later (rows wake and cold_wake in the results below). INBAND's rising edge is held by a capacitor that a copy of the tail current discharges, so a jump across the band does not pass through an in-band reading while the far side's collapsing diodes catch up, and feedforward capacitors from each pair drain to the opposite ratio diode make the far side decide sooner. Its falling edge, which is the exit delay, passes through a single NOR gate. No two flags are ever high together: the output gates are break-before-make, so a side flag rises only after a buffered copy of INBAND has fallen, and the hold starts only once both side flags are low.
 
 A Python model (cuadra_window/model.py) explains each threshold from the devices: an EKV law for the pair devices, the edge where one side carries three quarters of the tail, the replica loop that sets the tail current where the replica pair balances at the window voltage, and the terms that part the main threshold from the window voltage (the pair law of main against replica, the mirror ratios, the error amplifier's gain, the pair's common mode and the tail mirror's VDS). The model testbench fits it at every corner in CI from the devices of the netlist under test and compares its thresholds with the transistors' (row model_error, datasheet section "Threshold model").
 
@@ -118,11 +118,11 @@ Figures from the signoff run of signoff/window.toml on commit 8878573 (make sign
 
 <!-- end of results -->
 
-In that run every binding row of the specification is met at every corner it names, with the three drawn blocks extracted, and so are the function rows and every project row but inband_entry (below). The threshold model agrees with the transistors within 0.16 mV at every corner (row model_error, worst at ss_hot). The slowest exit is 16.2 ns at ss_hot, which leaves 3.8 ns of the 20 ns limit. The thresholds lie between 98.2 and 100.2 mV in magnitude, also at 1.0 and 1.3 V common mode and at 7 and 13 uA of IBIAS. The supply current at tt is 266.0 uA, and 290.7 uA in the worst of 30 mismatch samples. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V.
+In that run every binding row of the specification is met at every corner it names, with the three drawn blocks extracted, and so are the function rows and every project row but inband_entry (below). The threshold model agrees with the transistors within 0.16 mV at every corner (row model_error, worst at ss_hot). The slowest exit is 16.2 ns at ss_hot, which leaves 3.8 ns of the 20 ns limit. The thresholds lie between 98.2 and 100.2 mV in magnitude, also at 1.0 and 1.3 V common mode and at 7 and 13 uA of IBIAS. The supply current at tt is 266.0 uA, and 284.6 uA in the worst of 30 mismatch samples. The threshold testbench holds INN and the window at the common mode and moves INP, as in the static test of "Design of OTA-Based Window Comparator", section 4, and the symmetric rows move both inputs around 1.1 V.
 
 The function row judges every instant of its sequence: direct jumps across the band to +/-150 mV and +/-115 mV, jumps from a settled +/-150 mV to just inside the far limit (-/+106 mV) and just beyond it (-/+113 mV), entries from +/-150 mV to +/-50 mV and across the band to -/+50 mV, PD released above the band after a long PD and below it after a short one, IBIAS removed and restored at +/-115 mV and removed at +/-86 mV, near each edge, and the two-sine segments of the same section. A high flag must be justified by the input within the last 20 ns, every side flag must follow within 20 ns, no two flags may ever be high together, and all three may be low only while the IP wakes. It counts no error at any corner. INBAND is given 40 ns there, because the row inband_entry holds its rise after every entry to 20 ns on its own. That row is missed: INBAND rises 20.8 to 36.2 ns after an entry over the locked corners, because its rise is held until the far side of a jump across the band has decided. The analysis and the attempts behind it are in the document "INBAND entry time". The start-up rows judge the supply ramp and both wakes, each with inputs above, below and inside the band, by the same rule from a supply of 0.4 V.
 
-The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot, and at tt on the lower exit (10.2 ns). The stretch thresholds at 1.0 and 1.3 V common mode hold at every corner, because the level-shifted mirrors keep the main pair in saturation there (row pair_headroom_cm13, 131.5 mV at ss_cold). The headroom rows hold the margins of the operating-point table, and ea_steering holds the error amplifier's larger side under 92 % of its tail at 10 uA of IBIAS. The ramp testbench finds no wrong flag over 30 mismatch samples at fs_hot, because X stays tied to VTRIP until the supply ramp is over and the loop then settles from I0 before READY (rows ramp_false_samples and ramp_peak_samples).
+The stretch delay of 10 ns is missed at ss_hot, fs_hot and ff_hot, and at tt on the lower exit (10.2 ns). The stretch thresholds at 1.0 and 1.3 V common mode hold at every corner, because the level-shifted mirrors keep the main pair in saturation there (row pair_headroom_cm13, 131.5 mV at ss_cold). The headroom rows hold the margins of the operating-point table, and ea_steering holds the error amplifier's larger side under 92 % of its tail at 10 uA of IBIAS. The level-shift rows open each follower's local loop at its gate and hold its phase margin to 45 degrees on the schematic and extracted, and check that a kick into the closed loops dies away (document "Characterisation", section "Level-shift loops"). The ramp testbench finds no wrong flag over 30 mismatch samples at fs_hot, because X stays tied to VTRIP until the supply ramp is over and the loop then settles from I0 before READY (rows ramp_false_samples and ramp_peak_samples).
 
 Rows that are not met yet, the cases that miss at the crossings outside the locked corners, and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
