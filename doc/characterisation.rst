@@ -515,7 +515,7 @@ The thresholds of the specification are measured with INN and the window voltage
 
 .. window-cm: written by scripts/run_tables.py
 
-Figures from ``make window-cm``, run on 2026-12-26 on commit 09ab6ba, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
+Figures from ``make window-cm``, run on 2026-12-26 on commit 2bcc303, with wc_core, wc_out, wc_replica extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -532,32 +532,32 @@ Figures from ``make window-cm``, run on 2026-12-26 on commit 09ab6ba, with wc_co
      - tt upper (mV)
      - tt lower (mV)
    * - 1.0
-     - 100.6
-     - -100.4
-     - 100.4
-     - -100.2
+     - 99.8
+     - -99.4
+     - 99.6
+     - -99.2
      - 98.4
      - -98.0
-     - 99.4
+     - 99.2
      - -99.0
      - 98.8
      - -98.6
    * - 1.1
-     - 100.8
-     - -100.6
-     - 100.6
-     - -100.4
+     - 100.0
+     - -99.8
+     - 99.8
+     - -99.6
      - 98.8
      - -98.4
      - 99.6
-     - -99.4
+     - -99.2
      - 99.0
      - -98.8
    * - 1.2
-     - 101.0
-     - -100.8
-     - 100.8
-     - -100.6
+     - 100.2
+     - -100.0
+     - 100.0
+     - -99.8
      - 99.0
      - -98.8
      - 99.8
@@ -565,18 +565,18 @@ Figures from ``make window-cm``, run on 2026-12-26 on commit 09ab6ba, with wc_co
      - 99.2
      - -99.0
    * - 1.3
-     - 101.2
-     - -101.0
-     - 101.0
-     - -100.8
-     - 99.4
+     - 100.4
+     - -100.2
+     - 100.4
+     - -100.0
+     - 99.6
      - -99.0
      - 100.2
      - -99.8
      - 99.4
      - -99.2
 
-The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from 256 mV below to beyond the sweep above INN.
+The largest fixed-window error is at ss_cold, where the offset sweep below was run. A point that was not measured counts as outside the limits. Where the thresholds hold with the window at INN, they stay within their limits while the window's common mode lies from 256 mV below to 254 mV above INN.
 
 .. list-table::
    :header-rows: 1
@@ -596,11 +596,11 @@ The largest fixed-window error is at ss_cold, where the offset sweep below was r
    * - 1.3
      - -0.30 to +0.30
      - beyond the sweep
-     - beyond the sweep
+     - +254
 
 .. end of window-cm
 
-With the level-shifted mirrors the pair stays in saturation over the whole range, so the window's common mode is a loose condition. In the run above, with the window held at 1.1 V, every threshold at every locked corner lies between 98.0 and 101.2 mV in magnitude for INN from 1.0 to 1.3 V. At ss_cold the thresholds hold with the window anywhere within 300 mV of INN (the ends of the sweep) for INN at 1.1 V and at 1.3 V, and from 256 mV below INN to beyond 300 mV above it for INN at 1.0 V.
+With the level-shifted mirrors the pair stays in saturation over the whole range, so the window's common mode is a loose condition. In the run above, with the window held at 1.1 V, every threshold at every locked corner lies between 98.0 and 100.4 mV in magnitude for INN from 1.0 to 1.3 V. At ss_cold the thresholds hold with the window anywhere within 300 mV of INN (the ends of the sweep) for INN at 1.1 V. With INN at 1.3 V they fall outside 100 +/- 12 mV at ss_cold once the window's common mode is more than 254 mV above INN, and with INN at 1.0 V once it is more than 256 mV below.
 
 Threshold model records
 -----------------------

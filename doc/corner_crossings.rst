@@ -220,4 +220,6 @@ The main pair is in saturation at every crossing and every common mode, because 
 
 The supply current exceeds 300 uA at the three cold crossings (395.8 uA at ss with 1.98 V, 399.2 uA at sf and 391.6 uA at fs), because the loop raises the tail current where the mobility is high and each follower sink is a tail unit. The specification states the supply current at typical process only, so these are listed and not held to the row.
 
+ff at 1.98 V and -40 C, where the follower loops cross over highest, was added to runs/corners.toml after the table above and run with the short testbenches alone (signoff sim through runs/corners.toml on commit 2bcc303). Every row holds there but the supply current, 400.5 uA for the same reason as at the other cold crossings. The thresholds read +98.8 to +99.2 mV and -98.6 to -99.0 mV over the common modes and bias currents, the exits take 6.4 and 6.5 ns, the loop phase margin is 63.9 degrees, and start-up takes 1.74 us (2.06 us at 7 uA of IBIAS). The level-shift loops at this crossing are in the document "Characterisation", section "Level-shift loops".
+
 Delay, loop phase margin and start-up meet their limits at every crossing. The lowest phase margin is 67.1 degrees (ss at 1.98 V and -40 C), the slowest exit 15.3 ns (ss at 125 C with low passives) and the slowest start-up 2.18 us (ss at 1.98 V and -40 C).

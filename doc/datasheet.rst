@@ -134,7 +134,7 @@ Operating conditions
      - -300 mV
      - 0
      - +300 mV
-     - at ss_cold, the worst corner, with INN at 1.1 V; both limits are the ends of the sweep (``make window-cm`` on commit 09ab6ba, wc_core, wc_out and wc_replica extracted, Characterisation document)
+     - at ss_cold, the worst corner, with INN at 1.1 V; both limits are the ends of the sweep (``make window-cm`` on commit 2bcc303, wc_core, wc_out and wc_replica extracted, Characterisation document). With INN at 1.3 V the thresholds leave 100 +/- 12 mV at ss_cold once the window's common mode is more than 254 mV above INN, and with INN at 1.0 V once it is more than 256 mV below.
    * - IBIAS
      - 7 uA
      - 10 uA
