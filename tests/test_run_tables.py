@@ -131,6 +131,30 @@ class Crossings(unittest.TestCase):
                 tables.crossings([str(Path(name) / "sf_cold")])
 
 
+class LevelShift(unittest.TestCase):
+    def test_worst_of_each_corner_misses_and_absent_points(self):
+        lines = []
+        for row in tables.LEVELSHIFT_ROWS:
+            for corner in tables.LEVELSHIFT_CORNERS:
+                if (row, corner) != ("levelshift_core_kick", "ss_hot"):
+                    lines.append((row, corner, 50.0 if row.endswith(("_pm", "_pm_schematic")) else 1.0))
+        lines.append(("levelshift_replica_pm_schematic", "ff_cold_high_vdd", -2.0))
+        with tempfile.TemporaryDirectory() as name:
+            write_values(name, lines)
+            text, misses, absent = tables.levelshift([name])
+        self.assertEqual(misses, ["levelshift_replica_pm_schematic at ff_cold_high_vdd"])
+        self.assertEqual(absent, ["levelshift_core_kick at ss_hot"])
+        row = "\n".join(text).split("* - levelshift_replica_pm_schematic\n")[1].split("* -")[0]
+        cells = [line.strip()[2:] for line in row.splitlines()[1:] if line.strip()]
+        self.assertEqual(cells, ["50.0"] * 5 + ["-2.0 (missed)"])
+        self.assertIn("ff_cold_high_vdd (ff, 1.98 V, -40 C, passives low)", "\n".join(text))
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            with self.assertRaisesRegex(tables.RunError, "missing"):
+                tables.levelshift([name])
+
+
 class Mismatch(unittest.TestCase):
     def write_run(self, name, upper, lower, sigmas):
         write_values(name, [("thr_upper_sigma", '"tt, sigma of 3 samples"', sigmas[0]),
