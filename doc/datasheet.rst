@@ -796,7 +796,7 @@ Over 200 fixed-seed mismatch samples at tt (``make mismatch`` on commit 169fd30,
 Power-up, power-down and bias
 -----------------------------
 
-READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and until the timer capacitor passes one NMOS threshold, about the first half of the settling time, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider drives VTRIP, so the error amplifier is balanced and the master current sits at I0. The tie outlasts the reset because the bias-good terms are met early in a supply ramp at the fast corners (0.77 V at fs_hot), before X has followed VTRIP up. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot no flag is wrongly high, and the highest flag level before READY is 8.6 to 15.4 % of the supply (rows ramp_false_samples and ramp_peak_samples). After a loss of IBIAS with PD low, all three outputs are low within 11.6 to 27.3 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit 8878573).
+READY gates all three outputs and rises only after a settling time, from a timer capacitor charged by a copy of the bias current, once the supply is good, IBIAS is present at its own diode, the tail master carries current and PD is low. While any of these is missing, and until the timer capacitor passes one NMOS threshold, about the first half of the settling time, a transmission gate ties X to VTRIP, and a copy of the trip reference twenty times wider drives VTRIP, so the error amplifier is balanced and the master current sits at I0. The tie outlasts the reset because the bias-good terms are met early in a supply ramp at the fast corners (0.77 V at fs_hot), before X has followed VTRIP up. A wake therefore starts the loop at I0, which lies between the master currents that the corners need (7.4 uA at the hot corners, 19.1 uA at ss_cold), and the loop reaches 2.5 to 32.5 uA at 10 uA of IBIAS (I0 of 3.5 PB units over an amplifier tail of 3). The flags become valid within the times of rows startup (supply ramp from 0 in 1 us), wake (a short PD pulse) and cold_wake (release from a long PD) above, and no flag is high wrongly over the ramp, the PD pulse or either wake at nominal mismatch (row startup_false). Over 30 fixed-seed samples at fs_hot no flag is wrongly high, and the highest flag level before READY is 8.6 to 15.4 % of the supply (rows ramp_false_samples and ramp_peak_samples, the signoff run of signoff/window.toml on commit 8878573, extracted). After a loss of IBIAS with PD low, all three outputs are low within 11.6 to 27.3 ns over the locked corners, also with the input at +86 and -86 mV, 10 mV inside the lowest threshold, where no side flag rises (bias_loss_ns of the function testbench, the signoff run of signoff/window.toml on commit 8878573).
 
 In power-down the tail, the replica, the error amplifier and the READY detector carry no current. The IBIAS diode is not switched, so a bias current source that stays on keeps its 10 uA flowing into the IP through that diode to VSS. That current is drawn from the bias source, not from VDD, and is not in the table below. Without IBIAS and with PD low, the IP draws only its leakage and the start-up current, and all three outputs are low.
 

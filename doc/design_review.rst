@@ -252,7 +252,7 @@ The IP with three blocks drawn (commit a6b94b5) was built from a clean clone wit
      - exists
    * - F18
      - serious
-     - The replica's follower loops had no bypass and oscillated on the schematic at ff, 1.98 V and -40 C (-8 degrees).
-     - A 13 um MIM bypass from each replica pair drain to its master gate.
-     - the levelshift rows, make levelshift
+     - The replica's follower loops had no bypass and read -8 degrees on the schematic at ff, 1.98 V, -40 C (commit c80ab26).
+     - 13 um MIM bypasses from RD1 to RG1 and RD2 to RG2.
+     - levelshift rows
      - exists
