@@ -190,18 +190,21 @@ def return_ratio(forward, back, branch):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def complex_column(table, name):
+    return [complex(re_part, im_part) for re_part, im_part in zip(table.column(name), table.column(name + ".imag"))]
+
+
 def loop_gain(folder, tag, node):
     voltage = read_table(folder / f"{tag}_voltage.txt")
     current = read_table(folder / f"{tag}_current.txt")
     if len(voltage) != len(current) or voltage.scale != current.scale:
         raise MeasureError(f"{tag}: the two injections were swept over different frequencies")
-    back = [complex(re_part, im_part) for re_part, im_part in zip(voltage.column(f"v({node})"), voltage.column(f"v({node}).imag"))]
-    forward = [complex(re_part, im_part) for re_part, im_part in
-               zip(voltage.column(f"v({node}_gate)"), voltage.column(f"v({node}_gate).imag"))]
+    back = complex_column(voltage, f"v({node})")
+    forward = complex_column(voltage, f"v({node}_gate)")
     name = [column for column in current.names[1:] if not column.endswith(".imag")]
     if len(name) != 1:
         raise MeasureError(f"{tag}: expected one branch current, found {' '.join(current.names[1:])}")
-    branch = [complex(re_part, im_part) for re_part, im_part in zip(current.column(name[0]), current.column(name[0] + ".imag"))]
+    branch = complex_column(current, name[0])
     if any(value == 0 for value in forward) or any(value == 0 for value in branch):
         raise MeasureError(f"{tag}: an injection did not reach the loop")
     gains = [return_ratio(*values) for values in zip(forward, back, branch)]

@@ -158,6 +158,27 @@ def list_table(header, rows):
     return lines
 
 
+def row_grid(rows, names, corners, figures):
+    """A table body of each named row at each corner, the worst of its figures there, with the misses
+    and the points that figures(name, corner) has nothing for."""
+    body, misses, absent = [], [], []
+    for name in names:
+        line = [name, limit_text(rows[name])]
+        for corner in corners:
+            numbers = figures(name, corner)
+            if not numbers:
+                line.append("not measured")
+                absent.append(f"{name} at {corner}")
+                continue
+            value = worst(rows[name], numbers)
+            missed = margin(rows[name], value) < 0
+            line.append(cell(value) + (" (missed)" if missed else ""))
+            if missed:
+                misses.append(f"{name} at {corner}")
+        body.append(line)
+    return body, misses, absent
+
+
 def crossings(folders):
     """Every row at every crossing, the worst where a row has several points; each folder is one crossing, named as its corner."""
     rows = rows_of(CONFIGS["crossings"])
@@ -172,20 +193,7 @@ def crossings(folders):
             if where_corner != corner:
                 raise RunError(f"{folder} holds a figure of {where_corner}")
             found[corner].setdefault(name, []).append(value)
-    body, misses, absent = [], [], []
-    for name in CROSSING_ROWS:
-        line = [name, limit_text(rows[name])]
-        for corner in order:
-            if name not in found[corner]:
-                line.append("not measured")
-                absent.append(f"{name} at {corner}")
-                continue
-            value = worst(rows[name], found[corner][name])
-            missed = margin(rows[name], value) < 0
-            line.append(cell(value) + (" (missed)" if missed else ""))
-            if missed:
-                misses.append(f"{name} at {corner}")
-        body.append(line)
+    body, misses, absent = row_grid(rows, CROSSING_ROWS, order, lambda name, corner: found[corner].get(name))
     header = ["Row", "Limit", *(f"{corner} ({condition(corners[corner])})" for corner in order)]
     return list_table(header, body), misses, absent
 
@@ -198,20 +206,7 @@ def levelshift(folders):
     for folder in folders:
         for name, corner, _, value in values(folder):
             found.setdefault((name, corner), []).append(value)
-    body, misses, absent = [], [], []
-    for name in LEVELSHIFT_ROWS:
-        line = [name, limit_text(rows[name])]
-        for corner in LEVELSHIFT_CORNERS:
-            if (name, corner) not in found:
-                line.append("not measured")
-                absent.append(f"{name} at {corner}")
-                continue
-            value = worst(rows[name], found[(name, corner)])
-            missed = margin(rows[name], value) < 0
-            line.append(cell(value) + (" (missed)" if missed else ""))
-            if missed:
-                misses.append(f"{name} at {corner}")
-        body.append(line)
+    body, misses, absent = row_grid(rows, LEVELSHIFT_ROWS, LEVELSHIFT_CORNERS, lambda name, corner: found.get((name, corner)))
     header = ["Row", "Limit", *(f"{corner} ({condition(corners[corner])})" if corner not in CORNER_ORDER else corner
                                 for corner in LEVELSHIFT_CORNERS)]
     return list_table(header, body), misses, absent
